@@ -1,0 +1,104 @@
+* cell bench: four delay cells in a chain fed by the SPG, at five VCN points
+
+* VCN points span the assumed charge pump range of 0.75 V to 1.20 V
+* supply ramps up so that every cell starts from its own reset state;
+* the trigger waits 10 ns, by which time the power-up pulses have left the chains
+VDD VDD 0 PWL(0 0 0.5n {vdd})
+VHALF HALF 0 {vdd/2}
+VCLK CLK 0 PULSE(0 {vdd} 10n 30p 30p 2.5n 20n)
+
+* chain 1
+VCN1 VCN1 0 0.75
+XS_1 CLK VCN1 P0_1 VDD 0 spg
+X1_1 P0_1 0 VDD VCN1 O1_1 VDD 0 pwscdc
+X2_1 0 O1_1 VDD VCN1 O2_1 VDD 0 pwscdc
+X3_1 0 O2_1 VDD VCN1 O3_1 VDD 0 pwscdc
+X4_1 0 O3_1 VDD VCN1 O4_1 VDD 0 pwscdc
+CT1_1 O1_1 0 2f
+CT2_1 O2_1 0 2f
+CT3_1 O3_1 0 2f
+CT4_1 O4_1 0 2f
+CN_1 O4_1 0 2f
+
+* chain 2
+VCN2 VCN2 0 0.85
+XS_2 CLK VCN2 P0_2 VDD 0 spg
+X1_2 P0_2 0 VDD VCN2 O1_2 VDD 0 pwscdc
+X2_2 0 O1_2 VDD VCN2 O2_2 VDD 0 pwscdc
+X3_2 0 O2_2 VDD VCN2 O3_2 VDD 0 pwscdc
+X4_2 0 O3_2 VDD VCN2 O4_2 VDD 0 pwscdc
+CT1_2 O1_2 0 2f
+CT2_2 O2_2 0 2f
+CT3_2 O3_2 0 2f
+CT4_2 O4_2 0 2f
+CN_2 O4_2 0 2f
+
+* chain 3
+VCN3 VCN3 0 0.95
+XS_3 CLK VCN3 P0_3 VDD 0 spg
+X1_3 P0_3 0 VDD VCN3 O1_3 VDD 0 pwscdc
+X2_3 0 O1_3 VDD VCN3 O2_3 VDD 0 pwscdc
+X3_3 0 O2_3 VDD VCN3 O3_3 VDD 0 pwscdc
+X4_3 0 O3_3 VDD VCN3 O4_3 VDD 0 pwscdc
+CT1_3 O1_3 0 2f
+CT2_3 O2_3 0 2f
+CT3_3 O3_3 0 2f
+CT4_3 O4_3 0 2f
+CN_3 O4_3 0 2f
+
+* chain 4
+VCN4 VCN4 0 1.05
+XS_4 CLK VCN4 P0_4 VDD 0 spg
+X1_4 P0_4 0 VDD VCN4 O1_4 VDD 0 pwscdc
+X2_4 0 O1_4 VDD VCN4 O2_4 VDD 0 pwscdc
+X3_4 0 O2_4 VDD VCN4 O3_4 VDD 0 pwscdc
+X4_4 0 O3_4 VDD VCN4 O4_4 VDD 0 pwscdc
+CT1_4 O1_4 0 2f
+CT2_4 O2_4 0 2f
+CT3_4 O3_4 0 2f
+CT4_4 O4_4 0 2f
+CN_4 O4_4 0 2f
+
+* chain 5
+VCN5 VCN5 0 1.2
+XS_5 CLK VCN5 P0_5 VDD 0 spg
+X1_5 P0_5 0 VDD VCN5 O1_5 VDD 0 pwscdc
+X2_5 0 O1_5 VDD VCN5 O2_5 VDD 0 pwscdc
+X3_5 0 O2_5 VDD VCN5 O3_5 VDD 0 pwscdc
+X4_5 0 O3_5 VDD VCN5 O4_5 VDD 0 pwscdc
+CT1_5 O1_5 0 2f
+CT2_5 O2_5 0 2f
+CT3_5 O3_5 0 2f
+CT4_5 O4_5 0 2f
+CN_5 O4_5 0 2f
+
+.options reltol=1e-4
+.control
+set num_threads=1
+tran 2p 16n
+let half = v(half)[0]
+let after = time gt 9.9e-9
+let npts = length(time)
+
+* edges after the trigger at 10 ns; a chain that drops the pulse leaves its edge measures empty
+foreach n 1 2 3 4 5
+  let high = (v(o4_{$n}) gt half) * after
+  let pulses_$n = mean(pos(high[1,npts-1] - high[0,npts-2])) * (npts - 1)
+  meas tran spg_rise_$n when v(p0_$n)=$&half rise=1 td=9.9n
+  meas tran spg_fall_$n when v(p0_$n)=$&half fall=1 td=9.9n
+  meas tran out1_rise_$n when v(o1_$n)=$&half rise=1 td=9.9n
+  meas tran out3_rise_$n when v(o3_$n)=$&half rise=1 td=9.9n
+  meas tran out3_fall_$n when v(o3_$n)=$&half fall=1 td=9.9n
+  meas tran m5_on_$n when v(x3_{$n}.sw3)=$&half fall=1 td=9.9n
+
+  let spg_width_ps_$n = (spg_fall_$n - spg_rise_$n) * 1e12
+  print spg_width_ps_$n pulses_$n
+  if pulses_$n gt 0
+    let td_ps_$n = (out3_rise_$n - out1_rise_$n) / 2 * 1e12
+    let width_ps_$n = (out3_fall_$n - out3_rise_$n) * 1e12
+    let m5_on_ps_$n = (m5_on_$n - out3_rise_$n) * 1e12
+    print td_ps_$n width_ps_$n m5_on_ps_$n
+  end
+end
+.endc
+.end

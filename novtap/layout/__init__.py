@@ -1,0 +1,61 @@
+"""Layouts of the vernier cells: Magic scripts and GDS in build/."""
+
+import json
+from pathlib import Path
+
+from . import circuit, drawing, magic, tile
+from .circuit import CircuitError
+from .magic import MagicError
+from .tile import LayoutError
+
+# nets that run the full width of a tile so that abutted tiles share them
+FULL_WIDTH = {"pwscdc": ("VCN", "EN")}
+
+
+def plan(kit, path=None):
+    """Planned tiles of every cell, from the design sizes."""
+    return {
+        name: tile.plan(cell, FULL_WIDTH.get(name, ()))
+        for name, cell in circuit.load(kit, path).items()
+    }
+
+
+def _summary(planned):
+    return {
+        "cell": planned.name,
+        "width_um": planned.width / 1000,
+        "height_um": planned.height / 1000,
+        "pins": {
+            net: {"layer": "met2", "y_um": track / 1000, "x_um": [extent[0] / 1000, extent[1] / 1000]}
+            for net, (track, extent) in planned.tracks.items()
+            if net in planned.ports
+        },
+    }
+
+
+def build(kit, build_dir, path=None):
+    """Write build/layout/CELL.tcl, run Magic on it and leave build/gds/CELL.gds."""
+    tiles = plan(kit, path)
+    build_dir = Path(build_dir)
+    scripts = build_dir / "layout"
+    gds_dir = build_dir / "gds"
+    scripts.mkdir(parents=True, exist_ok=True)
+    gds_dir.mkdir(parents=True, exist_ok=True)
+
+    written = {}
+    for name, planned in tiles.items():
+        shapes, labels = drawing.draw(planned)
+        gds = (gds_dir / f"{name}.gds").resolve()
+        script = scripts / f"{name}.tcl"
+        script.write_text(magic.script(name, shapes, labels, gds, (planned.width, planned.height)))
+        (scripts / f"{name}.mag").unlink(missing_ok=True)
+        try:
+            magic.run(script, gds)
+        except MagicError as err:
+            raise LayoutError(str(err)) from None
+        (scripts / f"{name}.json").write_text(json.dumps(_summary(planned), indent=2) + "\n")
+        written[name] = gds
+    return written
+
+
+__all__ = ["build", "plan", "CircuitError", "LayoutError", "MagicError"]

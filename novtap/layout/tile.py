@@ -1,0 +1,448 @@
+"""Placement and routing of a cell as one tile: NMOS on the VSS rail, PMOS under VDD."""
+
+import math
+import random
+from dataclasses import dataclass
+
+from . import rules as R
+from .circuit import RAILS, CircuitError
+
+STEP = 20
+GAP_STEP = 100
+GAP_STEPS = 60
+TRIES = 30
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+@dataclass
+class Placed:
+    device: object
+    x0: int = 0
+    flip: bool = False
+
+    @property
+    def fingers(self):
+        return math.ceil(self.device.w / R.FINGER_MAX)
+
+    @property
+    def finger_w(self):
+        return 5 * round(self.device.w / self.fingers / 5)
+
+    @property
+    def pitch(self):
+        return R.CUT + 2 * R.CUT_TO_GATE + self.device.l
+
+    def sd(self, k):
+        return self.x0 + k * self.pitch
+
+    def gate_left(self, k):
+        return self.sd(k) + R.CUT // 2 + R.CUT_TO_GATE
+
+    @property
+    def over_rail(self):
+        """Gate contact above the first source, which drops to the rail instead of rising."""
+        return self.sd_net(0) == RAILS[self.device.kind]
+
+    @property
+    def gate_column(self):
+        if self.over_rail:
+            return self.sd(0)
+        return self.sd(self.fingers) + R.COLUMN
+
+    def next_start(self, following):
+        """Smallest first column of the device that follows in the same row."""
+        if self.over_rail:
+            return self.sd(self.fingers) + R.CUT + 2 * R.DIFF_CUT_END + R.DIFF_SPACE
+        if following.over_rail:
+            pad = R.CUT // 2 + R.PC_POLY_END
+            return self.gate_column + 2 * pad + R.POLY_SPACE
+        return self.gate_column + R.COLUMN
+
+    @property
+    def right(self):
+        if self.over_rail:
+            return self.sd(self.fingers) + R.CUT // 2 + R.DIFF_CUT_END + R.NWELL_PDIFF
+        return self.gate_column + R.CUT // 2 + R.PC_POLY_END + R.POLY_SPACE // 2
+
+    def sd_net(self, k):
+        first, second = self.device.source, self.device.drain
+        if self.flip:
+            first, second = second, first
+        return first if k % 2 == 0 else second
+
+
+@dataclass
+class Column:
+    x: int
+    net: str
+    row: str
+    lo: int
+    hi: int
+    rail: bool
+    gate: bool
+    track: bool = False
+    mcon: int = 0
+    span: tuple = (0, 0)
+
+
+@dataclass
+class Frame:
+    n_bottom: int
+    n_top: int
+    p_bottom: int
+    p_top: int
+    height: int
+    pc_n: int
+    pc_p: int
+
+    @classmethod
+    def make(cls, n_width, p_width, gap):
+        n_bottom = R.DIFF_ROW
+        n_top = n_bottom + n_width
+        p_bottom = n_top + gap
+        p_top = p_bottom + p_width
+        return cls(
+            n_bottom=n_bottom,
+            n_top=n_top,
+            p_bottom=p_bottom,
+            p_top=p_top,
+            height=p_top + R.DIFF_ROW,
+            pc_n=n_top + R.PC_TO_NDIFF,
+            pc_p=p_bottom - R.PC_TO_PDIFF - R.CUT,
+        )
+
+
+@dataclass
+class Tile:
+    name: str
+    width: int
+    height: int
+    frame: Frame
+    devices: list
+    columns: list
+    tracks: dict
+    ports: tuple
+
+
+def _min_gap():
+    # gate pads of the two rows may face each other across the gap
+    li = R.PC_TO_NDIFF + R.CUT + R.LI_SPACE + R.PC_TO_PDIFF + R.CUT
+    poly = R.PC_TO_NDIFF + R.CUT + R.PC_POLY + R.POLY_SPACE + R.PC_TO_PDIFF + R.CUT + R.PC_POLY
+    return max(li, poly)
+
+
+def _pad(m):
+    return (m - R.MCON_END, m + R.CUT + R.MCON_END)
+
+
+def _columns(slots, frame):
+    columns = []
+    for placed in (p for slot in slots for p in slot if p):
+        device = placed.device
+        row = device.kind
+        width = placed.finger_w
+        if row == "n":
+            bottom = frame.n_bottom
+            gate_m = frame.pc_n
+        else:
+            bottom = frame.p_top - width
+            gate_m = frame.pc_p
+        lo = bottom + R.DIFF_CUT
+        hi = bottom + width - R.DIFF_CUT - R.CUT
+        for k in range(placed.fingers + 1):
+            net = placed.sd_net(k)
+            columns.append(Column(placed.sd(k), net, row, lo, hi, net == RAILS[row], False))
+        gate = device.gate
+        columns.append(Column(placed.gate_column, gate, row, gate_m, gate_m, gate == RAILS[row], True))
+    return columns
+
+
+def _span(column, track, height):
+    """Extent in y of a column's stub, for a track at height track (or None)."""
+    if track is None:
+        m = column.lo if column.row == "n" else column.hi
+    else:
+        m = min(max(track - R.CUT // 2, column.lo), column.hi)
+    low, high = _pad(m)
+    if track is not None:
+        low = min(low, track - R.VIA // 2 - R.VIA_END)
+        high = max(high, track + R.VIA // 2 + R.VIA_END)
+    if column.rail:
+        if column.row == "n":
+            low = 0
+        else:
+            high = height
+    elif track is None:
+        low, high = m - R.LONE_END, m + R.CUT + R.LONE_END
+    return m, (low, high)
+
+
+def _clash(a, span_a, b, span_b):
+    if abs(a.x - b.x) >= R.COLUMN:
+        return False
+    if a.net == b.net and a.x == b.x:
+        return False
+    return span_a[0] < span_b[1] + R.M1_SPACE and span_b[0] < span_a[1] + R.M1_SPACE
+
+
+def bridges(columns):
+    """Metal1 that joins two close stubs of one net where they run side by side."""
+    joins = []
+    tracked = [c for c in columns if c.track]
+    for i, a in enumerate(tracked):
+        for b in tracked[i + 1:]:
+            if a.net != b.net or a.x == b.x or abs(a.x - b.x) >= R.COLUMN:
+                continue
+            low = max(a.span[0], b.span[0])
+            high = min(a.span[1], b.span[1])
+            left, right = sorted((a.x, b.x))
+            joins.append((left - R.STUB // 2, low, right + R.STUB // 2, high))
+    return joins
+
+
+class _Router:
+    # Each source, drain and gate contact is a column: a metal1 stub up or down
+    # to its rail or to the one metal2 track of its net. Stubs of two nets
+    # closer than a column pitch in x must not meet in y.
+
+    def __init__(self, columns, frame, width, ports, full_width):
+        self.columns = columns
+        self.frame = frame
+        self.width = width
+        self.low = R.RAIL + R.M1_SPACE + R.VIA // 2 + R.VIA_END
+        self.high = frame.height - self.low
+        self.neighbours = {
+            id(c): [d for d in columns if d is not c and abs(d.x - c.x) < R.COLUMN] for c in columns
+        }
+        self.full_width = set(full_width)
+        self.nets = self._nets(ports)
+
+    def _nets(self, ports):
+        by_net = {}
+        for column in self.columns:
+            by_net.setdefault(column.net, []).append(column)
+        nets = {}
+        for net, members in by_net.items():
+            if net in RAILS.values():
+                far = [c for c in members if not c.rail]
+                if not far:
+                    continue
+                near = [c for c in members if c.rail]
+                if not near:
+                    raise LayoutError(f"net {net} reaches no device on its own rail")
+                centre = sum(c.x for c in far) / len(far)
+                anchor = min(near, key=lambda c: abs(c.x - centre))
+                members = far + [anchor]
+            elif len(members) == 1 and net not in ports:
+                continue
+            for column in members:
+                column.track = True
+            nets[net] = members
+        for net in self.full_width:
+            nets.setdefault(net, [])
+        return nets
+
+    def extent(self, net):
+        members = self.nets[net]
+        if net in self.full_width or not members:
+            return (0, self.width)
+        xs = [c.x for c in members]
+        reach = R.VIA // 2 + R.VIA_END
+        return (min(xs) - reach, max(xs) + reach)
+
+    def run(self, order):
+        fixed = {}
+        for column in self.columns:
+            if not column.track:
+                fixed[id(column)] = _span(column, None, self.frame.height)[1]
+        placed = {}
+        spans = dict(fixed)
+        for net in order:
+            best = None
+            extent = self.extent(net)
+            for track in range(self.low, self.high + 1, STEP):
+                if not self._track_free(track, extent, placed):
+                    continue
+                cost = 0
+                trial = {}
+                for column in self.nets[net]:
+                    span = _span(column, track, self.frame.height)[1]
+                    if not self._stub_free(column, span, spans):
+                        break
+                    trial[id(column)] = span
+                    cost += span[1] - span[0]
+                else:
+                    if best is None or cost < best[0]:
+                        best = (cost, track, trial)
+            if best is None:
+                return None
+            placed[net] = (best[1], extent)
+            spans.update(best[2])
+        return placed
+
+    def _track_free(self, track, extent, placed):
+        for other, (other_track, other_extent) in placed.items():
+            if extent[0] < other_extent[1] + R.M2_SPACE and other_extent[0] < extent[1] + R.M2_SPACE:
+                if abs(track - other_track) < R.TRACK:
+                    return False
+        return True
+
+    def _stub_free(self, column, span, spans):
+        for other in self.neighbours[id(column)]:
+            other_span = spans.get(id(other))
+            if other_span is None:
+                other_span = self._unavoidable(other)
+                if other_span is None:
+                    continue
+            if _clash(column, span, other, other_span):
+                return False
+        return True
+
+    def _unavoidable(self, column):
+        low = column.hi - R.MCON_END
+        high = column.lo + R.CUT + R.MCON_END
+        return (low, high) if low < high else None
+
+
+def _pairs(devices):
+    """Slots of one NMOS over one PMOS: complementary pairs first, then gate twins."""
+    nmos = [d for d in devices if d.kind == "n"]
+    pmos = [d for d in devices if d.kind == "p"]
+    slots = []
+    for strict in (True, False):
+        for p in list(pmos):
+            for n in nmos:
+                if n.gate != p.gate:
+                    continue
+                shared = ({n.drain, n.source} & {p.drain, p.source}) - set(RAILS.values())
+                if strict and not shared:
+                    continue
+                slots.append([n, p])
+                nmos.remove(n)
+                pmos.remove(p)
+                break
+    return slots, nmos, pmos
+
+
+def _orient(slot, rng):
+    """Placed devices of a slot: a pair's shared net on one column, rails first."""
+    n, p = slot
+    placed_n = Placed(n) if n else None
+    placed_p = Placed(p) if p else None
+    if placed_n and placed_p:
+        shared = ({n.drain, n.source} & {p.drain, p.source}) - set(RAILS.values())
+        if shared:
+            net = sorted(shared)[0]
+            placed_n.flip = placed_n.sd_net(1) != net
+            placed_p.flip = placed_p.sd_net(1) != net
+            return [placed_n, placed_p]
+    for placed in (placed_n, placed_p):
+        if placed and not placed.over_rail:
+            placed.flip = True
+            if not placed.over_rail:
+                placed.flip = rng.random() < 0.5
+    return [placed_n, placed_p]
+
+
+def _arrangements(devices, seed):
+    pairs, nmos, pmos = _pairs(devices)
+    rng = random.Random(seed)
+    shared = [list(s) for s in pairs]
+    together = shared + [[n, p] for n, p in zip(nmos, pmos)]
+    together += [[n, None] for n in nmos[len(pmos):]] + [[None, p] for p in pmos[len(nmos):]]
+    apart = shared + [[n, None] for n in nmos] + [[None, p] for p in pmos]
+    for base in (together, apart):
+        yield [_orient(s, rng) for s in base], False
+        for _ in range(TRIES):
+            order = base[:]
+            rng.shuffle(order)
+            yield [_orient(s, rng) for s in order], False
+
+    # No column shares its x with the other row here, so only track count limits routing.
+    alone = [[n, None] for n, _ in shared] + [[None, p] for _, p in shared]
+    alone += [[n, None] for n in nmos] + [[None, p] for p in pmos]
+    yield [_orient(s, rng) for s in alone], True
+
+
+def _place(slots, separate):
+    first = R.TAP_INSET + R.DIFF_CUT_END + R.CUT // 2
+    last = [None, None]
+    right = 0
+    for slot in slots:
+        x = first
+        for row, placed in enumerate(slot):
+            if not placed:
+                continue
+            for previous in (last if separate else [last[row]]):
+                if previous:
+                    x = max(x, previous.next_start(placed))
+        for row, placed in enumerate(slot):
+            if placed:
+                placed.x0 = x
+                last[row] = placed
+                right = max(right, placed.right)
+    return right
+
+
+def plan(circuit, full_width=()):
+    """Smallest tile found over a seeded search of slot orders and flips."""
+    for device in circuit.devices:
+        if device.w < R.W_MIN or device.l < R.L_MIN:
+            raise CircuitError(
+                f"device {device.name}: w={device.w / 1000:g} l={device.l / 1000:g} um is under the kit minimum"
+            )
+    missing = [net for net in full_width if net not in circuit.ports]
+    if missing:
+        raise LayoutError(f"cell {circuit.name} has no port {', '.join(missing)}")
+    widths = {}
+    for kind in "np":
+        fingers = [Placed(d).finger_w for d in circuit.devices if d.kind == kind]
+        widths[kind] = max(fingers, default=R.W_MIN)
+
+    def frame_at(step):
+        return Frame.make(widths["n"], widths["p"], _min_gap() + step * GAP_STEP)
+
+    def attempt(slots, width, step):
+        frame = frame_at(step)
+        columns = _columns(slots, frame)
+        router = _Router(columns, frame, width, circuit.ports, full_width)
+        order = sorted(router.nets, key=lambda net: (net not in full_width, -len(router.nets[net])))
+        tracks = router.run(order)
+        if tracks is None:
+            return None
+        return (width * frame.height, width, frame, slots, columns, tracks)
+
+    # Try each arrangement first at the largest gap that could still beat the
+    # best tile so far, then bisect down to its smallest routable gap.
+    best = None
+    for slots, separate in _arrangements(circuit.devices, seed=len(circuit.devices)):
+        width = _place(slots, separate)
+        top = GAP_STEPS
+        if best is not None:
+            while top >= 0 and width * frame_at(top).height >= best[0]:
+                top -= 1
+            if top < 0:
+                continue
+        found = attempt(slots, width, top)
+        if found is None:
+            continue
+        low, high = -1, top
+        while high - low > 1:
+            middle = (low + high) // 2
+            trial = attempt(slots, width, middle)
+            if trial is None:
+                low = middle
+            else:
+                high, found = middle, trial
+        best = found
+    if best is None:
+        raise LayoutError(f"cell {circuit.name}: no routing within {GAP_STEPS * GAP_STEP / 1000:g} um of extra height")
+    _, width, frame, slots, columns, tracks = best
+    for column in columns:
+        track = tracks[column.net][0] if column.track else None
+        column.mcon, column.span = _span(column, track, frame.height)
+    devices = [p for slot in slots for p in slot if p]
+    return Tile(circuit.name, width, frame.height, frame, devices, columns, tracks, circuit.ports)

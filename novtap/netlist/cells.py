@@ -1,0 +1,117 @@
+"""Schematic netlists of the vernier cells, written from the design sizes."""
+
+from ..design import DesignError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+
+PORTS = {
+    "pwscdc": ["IN1", "IN2", "EN", "VCN", "OUT", "VDD", "VSS"],
+    "spg": ["CLK", "VCN", "OUT", "VDD", "VSS"],
+}
+
+
+def _size(sizes, name, *keys):
+    try:
+        group = sizes[name]
+        return [float(group[key]) for key in keys]
+    except (KeyError, TypeError, ValueError):
+        raise DesignError(f"size '{name}' needs {', '.join(keys)}") from None
+
+
+def _mos(name, model, drain, gate, source, body, w, l):
+    return f"X{name} {drain} {gate} {source} {body} {model} w={w:g} l={l:g}"
+
+
+def _inverter(name, sizes, key, a, y):
+    wn, wp, l = _size(sizes, key, "wn", "wp", "l")
+    return [
+        _mos(f"{name}N", NFET, y, a, "VSS", "VSS", wn, l),
+        _mos(f"{name}P", PFET, y, a, "VDD", "VDD", wp, l),
+    ]
+
+
+def _device(name, sizes, key, model, drain, gate, source):
+    w, l = _size(sizes, key, "w", "l")
+    body = "VSS" if model == NFET else "VDD"
+    return _mos(name, model, drain, gate, source, body, w, l)
+
+
+def pwscdc(sizes):
+    s = sizes["pwscdc"]
+    lines = [f".subckt pwscdc {' '.join(PORTS['pwscdc'])}"]
+
+    # input pull-downs, enable in series with M2
+    lines.append(_device("M1", s, "m1", NFET, "OUTB", "IN1", "X"))
+    lines.append(_device("M2", s, "m2", NFET, "OUTB", "IN2", "N2"))
+    lines.append(_device("MEN", s, "men", NFET, "N2", "EN", "X"))
+
+    # leakage break and starving device
+    lines.append(_device("M3", s, "m3", NFET, "X", "SW2", "Y"))
+    lines.append(_device("M4", s, "m4", NFET, "Y", "VCN", "VSS"))
+
+    # reset pull-up and keeper
+    lines.append(_device("M5", s, "m5", PFET, "OUTB", "SW3", "VDD"))
+    lines.append(_device("M6", s, "m6", PFET, "OUTB", "A", "VDD"))
+
+    # VCN decoupling
+    lines.append(_device("M7", s, "m7", NFET, "VSS", "VCN", "VSS"))
+
+    # output and pulse-width chain
+    # INV1 pull-down starved from VCN, so the pulse ends later than it starts at every corner
+    wn, wp, l = _size(s, "inv1", "wn", "wp", "l")
+    lines.append(_mos("I1N", NFET, "OUT", "OUTB", "S1", "VSS", wn, l))
+    lines.append(_mos("I1P", PFET, "OUT", "OUTB", "VDD", "VDD", wp, l))
+    lines.append(_device("M9", s, "m9", NFET, "S1", "VCN", "VSS"))
+    # INV2 pull-down starved from VCN, so the pulse width follows the stage delay
+    wn, wp, l = _size(s, "inv2", "wn", "wp", "l")
+    lines.append(_mos("I2N", NFET, "SW1", "OUT", "S2", "VSS", wn, l))
+    lines.append(_mos("I2P", PFET, "SW1", "OUT", "VDD", "VDD", wp, l))
+    lines.append(_device("M8", s, "m8", NFET, "S2", "VCN", "VSS"))
+    lines += _inverter("I3", s, "inv3", "SW1", "A")
+    lines += _inverter("I4", s, "inv4", "A", "SW3")
+
+    # M3 gate: SW1 and SW3, so M3 is off before M5 turns on and back on after M5 is off
+    wn, wp, l = _size(s, "nand", "wn", "wp", "l")
+    lines.append(_mos("GNA", NFET, "G", "SW1", "NG", "VSS", wn, l))
+    lines.append(_mos("GNB", NFET, "NG", "SW3", "VSS", "VSS", wn, l))
+    lines.append(_mos("GPA", PFET, "G", "SW1", "VDD", "VDD", wp, l))
+    lines.append(_mos("GPB", PFET, "G", "SW3", "VDD", "VDD", wp, l))
+    lines += _inverter("I5", s, "inv5", "G", "SW2")
+
+    lines.append(".ends pwscdc")
+    return "\n".join(lines) + "\n"
+
+
+def spg(sizes):
+    s = sizes["spg"]
+    lines = [f".subckt spg {' '.join(PORTS['spg'])}"]
+
+    # edge window: CLK high and CLKD not yet low
+    lines += _inverter("D1", s, "dly", "CLK", "D1")
+    lines += _inverter("D2", s, "dly", "D1", "D2")
+    lines += _inverter("D3", s, "dly", "D2", "CLKD")
+    lines.append(_device("M1", s, "m1", NFET, "OUTB", "CLK", "N1"))
+    lines.append(_device("M4", s, "m4", NFET, "N1", "CLKD", "VSS"))
+
+    # latch on OUTB, output pull-down starved from VCN as in the delay cell
+    wn, wp, l = _size(s, "inv1", "wn", "wp", "l")
+    lines.append(_mos("I1N", NFET, "OUT", "OUTB", "S1", "VSS", wn, l))
+    lines.append(_mos("I1P", PFET, "OUT", "OUTB", "VDD", "VDD", wp, l))
+    lines.append(_device("M9", s, "m9", NFET, "S1", "VCN", "VSS"))
+    lines += _inverter("K", s, "keep", "OUT", "OUTB")
+
+    # width feedback, first pull-down starved from VCN
+    wn, wp, l = _size(s, "fb", "wn", "wp", "l")
+    lines.append(_mos("F1N", NFET, "F1", "OUT", "S2", "VSS", wn, l))
+    lines.append(_mos("F1P", PFET, "F1", "OUT", "VDD", "VDD", wp, l))
+    lines.append(_device("M8", s, "m8", NFET, "S2", "VCN", "VSS"))
+    lines += _inverter("F2", s, "fb", "F1", "F2")
+    lines += _inverter("F3", s, "fb", "F2", "FB")
+    lines.append(_device("M2", s, "m2", PFET, "OUTB", "FB", "VDD"))
+
+    lines.append(".ends spg")
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"pwscdc": pwscdc, "spg": spg}

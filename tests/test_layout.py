@@ -1,0 +1,82 @@
+import json
+
+import pytest
+
+from novtap import design, layout
+from novtap.layout import circuit, magic
+from novtap.netlist import cells
+
+
+def test_build_writes_gds_per_cell(tmp_path):
+    written = layout.build("sky130", tmp_path)
+
+    assert set(written) == set(cells.CELLS)
+    for name, gds in written.items():
+        assert gds == (tmp_path / "gds" / f"{name}.gds").resolve()
+        assert gds.stat().st_size > 0
+        assert (tmp_path / "layout" / f"{name}.tcl").is_file()
+        summary = json.loads((tmp_path / "layout" / f"{name}.json").read_text())
+        assert summary["width_um"] > 0 and summary["height_um"] > 0
+
+
+def test_devices_come_from_netlist_writer():
+    sizes = design.load("sky130")
+    tiles = layout.plan("sky130")
+    for name, writer in cells.CELLS.items():
+        names = [line.split()[0][1:] for line in writer(sizes).splitlines() if line.startswith("X")]
+        assert sorted(p.device.name for p in tiles[name].devices) == sorted(names)
+        assert tiles[name].ports == tuple(cells.PORTS[name])
+
+
+def test_missing_design_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot read"):
+        layout.build("sky130", tmp_path, path=tmp_path / "absent.toml")
+    assert not (tmp_path / "gds").exists()
+
+
+def test_garbled_design_fails(tmp_path):
+    garbled = tmp_path / "sky130.toml"
+    garbled.write_text('kit = "sky130"\n[pwscdc\nm1 = {w = 0.84')
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        layout.build("sky130", tmp_path, path=garbled)
+
+
+def test_design_without_sizes_fails(tmp_path):
+    empty = tmp_path / "sky130.toml"
+    empty.write_text('kit = "sky130"\nvdd = 1.8\n')
+    with pytest.raises(design.DesignError):
+        layout.build("sky130", tmp_path, path=empty)
+
+
+def test_unknown_kit_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="nokit"):
+        layout.build("nokit", tmp_path)
+
+
+def test_device_under_kit_minimum_fails():
+    text = ".subckt tiny A VDD VSS\nXM1 A A VSS VSS sky130_fd_pr__nfet_01v8 w=0.3 l=0.15\n.ends tiny\n"
+    with pytest.raises(design.DesignError, match="kit minimum"):
+        layout.tile.plan(circuit.parse(text))
+
+
+def test_magic_error_raises(tmp_path):
+    text = magic.script("broken", [("m1", 0, 0, 1000, 480)], [], tmp_path / "broken.gds", (1000, 480))
+    script = tmp_path / "broken.tcl"
+    script.write_text(text.replace("drc off", "drc off\n    no_such_command"))
+    with pytest.raises(magic.MagicError, match="exited with 2"):
+        magic.run(script, tmp_path / "broken.gds")
+
+
+def test_unwritable_gds_raises(tmp_path):
+    gds = tmp_path / "absent" / "cell.gds"
+    script = tmp_path / "cell.tcl"
+    script.write_text(magic.script("cell", [("m1", 0, 0, 1000, 480)], [], gds, (1000, 480)))
+    with pytest.raises(magic.MagicError, match="no GDS"):
+        magic.run(script, gds)
+
+
+def test_magic_without_kit_raises(tmp_path, monkeypatch):
+    # without its rc file Magic paints nothing and only says so
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
+    with pytest.raises(layout.LayoutError, match="bounding box"):
+        layout.build("sky130", tmp_path)

@@ -1,0 +1,36 @@
+# Novtap
+
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130 (doc/pwscdc.md). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+
+## Set-up
+
+```
+make          # netlists and layouts of every cell from design/sky130.toml, into build/
+make test     # unit tests, signoff run signoff/vernier_sky130.toml, then signoff/pending
+```
+
+`make cell-runs` runs the cell bench at the five corners on the extracted cells and writes runs/cell_sky130.md.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 and pytest | the package `novtap` and its tests |
+| ngspice 45 | every bench |
+| Magic 8.3 | layouts, drawn from Tcl that `novtap views` writes |
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
+| SKY130 PDK in `$PDK_ROOT` | device models and rule decks |
+
+The sign-off is the `signoff` command installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `novtap/` | the tool: `netlist`, `layout`, `cellbench`, `cli.py` |
+| `design/` | sizes per kit |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `doc/` | cell descriptions and the design review table |
+| `runs/` | short reports of runs, each naming the command that made it |
+| `tests/` | unit tests, `cases/` for inputs written here, `faults/` for planted patches |
