@@ -1,6 +1,7 @@
 * cell bench: four delay cells in a chain fed by the SPG, at five VCN points
 
-* VCN points span the assumed charge pump range of 0.75 V to 1.20 V
+* VCN points span the range the loop is assumed to use: from the charge pump's
+* lowest output, 0.75 V, up to the supply, where the start switch can hold it
 * supply ramps up so that every cell starts from its own reset state;
 * the trigger waits 10 ns, by which time the power-up pulses have left the chains
 VDD VDD 0 PWL(0 0 0.5n {vdd})
@@ -34,7 +35,7 @@ CT4_2 O4_2 0 2f
 CN_2 O4_2 0 2f
 
 * chain 3
-VCN3 VCN3 0 0.95
+VCN3 VCN3 0 1.0
 XS_3 CLK VCN3 P0_3 VDD 0 spg
 X1_3 P0_3 0 VDD VCN3 O1_3 VDD 0 pwscdc
 X2_3 0 O1_3 VDD VCN3 O2_3 VDD 0 pwscdc
@@ -47,7 +48,7 @@ CT4_3 O4_3 0 2f
 CN_3 O4_3 0 2f
 
 * chain 4
-VCN4 VCN4 0 1.05
+VCN4 VCN4 0 1.2
 XS_4 CLK VCN4 P0_4 VDD 0 spg
 X1_4 P0_4 0 VDD VCN4 O1_4 VDD 0 pwscdc
 X2_4 0 O1_4 VDD VCN4 O2_4 VDD 0 pwscdc
@@ -60,7 +61,7 @@ CT4_4 O4_4 0 2f
 CN_4 O4_4 0 2f
 
 * chain 5
-VCN5 VCN5 0 1.2
+VCN5 VCN5 0 {vdd}
 XS_5 CLK VCN5 P0_5 VDD 0 spg
 X1_5 P0_5 0 VDD VCN5 O1_5 VDD 0 pwscdc
 X2_5 0 O1_5 VDD VCN5 O2_5 VDD 0 pwscdc

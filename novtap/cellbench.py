@@ -2,6 +2,7 @@
 
 import math
 import re
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,7 +18,7 @@ FLOP_PULSE_PS = 414.8
 SLOW_CORNERS = ("ss_cold", "ss_hot")
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-VCN_LINE = re.compile(r"^VCN(\d+)\s+VCN\1\s+0\s+([0-9.]+)\s*$", re.M)
+VCN_LINE = re.compile(r"^VCN(\d+)\s+VCN\1\s+0\s+([0-9.]+|\{vdd\})\s*$", re.M)
 FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -45,7 +46,8 @@ class Corner:
 
 
 def vcn_points(deck):
-    points = {int(n): float(v) for n, v in VCN_LINE.findall(Path(deck).read_text())}
+    """VCN of each chain in V, or None where the chain runs at the supply."""
+    points = {int(n): None if v == "{vdd}" else float(v) for n, v in VCN_LINE.findall(Path(deck).read_text())}
     if not points or sorted(points) != list(range(1, len(points) + 1)):
         raise BenchError(f"{deck}: VCN sources VCN1..VCNn not found")
     return [points[n] for n in sorted(points)]
@@ -65,10 +67,11 @@ def parse_figures(text, source):
     return figures
 
 
-def parse_corner(name, text, vcns, source="bench output"):
+def parse_corner(name, text, vcns, vdd, source="bench output"):
     figures = parse_figures(text, source)
     points = []
     for n, vcn in enumerate(vcns, 1):
+        vcn = vdd if vcn is None else vcn
         def get(figure, required=True):
             key = f"{figure}_{n}"
             if key not in figures:
@@ -139,10 +142,20 @@ def judge(corner):
     return misses
 
 
-def read_runs(folder, vcns, corners=CORNERS):
+def corner_supplies(limits):
+    try:
+        spec = tomllib.loads(Path(limits).read_text())
+        return {corner["name"]: float(corner["vdd"]) for corner in spec["corner"]}
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as err:
+        raise BenchError(f"cannot read the corners of {limits}: {err}") from None
+
+
+def read_runs(folder, vcns, supplies, corners=CORNERS):
     folder = Path(folder)
     result = []
     for name in corners:
+        if name not in supplies:
+            raise BenchError(f"corner {name} is not in the specification")
         out, timing = folder / f"{name}.txt", folder / f"{name}.time"
         try:
             text = out.read_text()
@@ -153,7 +166,7 @@ def read_runs(folder, vcns, corners=CORNERS):
             raise BenchError(f"{timing}: expected 'status start end'") from None
         if status != "0":
             raise BenchError(f"{out}: signoff sim exited with {status}")
-        corner = parse_corner(name, text, vcns, str(out))
+        corner = parse_corner(name, text, vcns, supplies[name], str(out))
         corner.seconds = float(end) - float(start)
         result.append(corner)
     return result
@@ -178,7 +191,8 @@ def report(corners, devices, command):
         "",
         "Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. "
         "The stage delay is half the time from the rise of cell 1 to the rise of cell 3, and the width is taken at cell 3. "
-        "VCN spans the charge pump range assumed for the loop, 0.75 V to 1.20 V at every corner.",
+        "VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, "
+        "where the start switch can hold it during reset.",
         "",
         f"Made by `{command}` (benches/cell.sp through `signoff sim` at each corner).",
         "",

@@ -17,7 +17,8 @@ def cmd_views(args):
 
 def cmd_cell_report(args):
     vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
-    corners = cellbench.read_runs(args.runs, vcns)
+    supplies = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{args.kit}.limits.toml")
+    corners = cellbench.read_runs(args.runs, vcns, supplies)
     for corner in corners:
         cellbench.judge(corner)
     build = Path(args.runs).parent

@@ -7,7 +7,8 @@ from novtap.cellbench import BenchError, Corner, Point
 from novtap.design import ROOT
 
 CASES = ROOT / "tests" / "cases"
-VCNS = [0.75, 0.85, 0.95, 1.05, 1.20]
+VCNS = [0.75, 0.85, 0.95, 1.05, None]
+SUPPLIES = {"tt": 1.8}
 FAST = cellbench.TARGET_PS * 0.85
 SLOW = cellbench.TARGET_PS * 1.15
 
@@ -32,7 +33,7 @@ def good(name="tt"):
 # parsing
 
 def test_parse_sample():
-    corner = cellbench.parse_corner("tt", sample(), VCNS)
+    corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
     assert [p.fired for p in corner.points] == [False, True, True, True, True]
     assert corner.points[2].td == 120.0
     assert math.isnan(corner.points[0].td)
@@ -41,29 +42,51 @@ def test_parse_sample():
 def test_missing_figure_fails():
     text = sample().replace("width_ps_3 = 3.800000e+02\n", "")
     with pytest.raises(BenchError, match="width_ps_3 missing"):
-        cellbench.parse_corner("tt", text, VCNS)
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
 
 
 def test_garbled_number_fails():
     text = sample().replace("td_ps_4 = 1.000000e+02", "td_ps_4 = 1.0x0e+02")
     with pytest.raises(BenchError, match="td_ps_4"):
-        cellbench.parse_corner("tt", text, VCNS)
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
 
 
 @pytest.mark.parametrize("value", ["1.5", "-1"])
 def test_pulse_count_must_be_a_count(value):
     text = sample().replace("pulses_3 = 1.000000e+00", f"pulses_3 = {value}")
     with pytest.raises(BenchError, match="not a count"):
-        cellbench.parse_corner("tt", text, VCNS)
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
 
 
 def test_empty_output_fails():
     with pytest.raises(BenchError, match="missing"):
-        cellbench.parse_corner("tt", "", VCNS)
+        cellbench.parse_corner("tt", "", VCNS, 1.8)
 
 
 def test_deck_vcn_points():
-    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == VCNS
+    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == [0.75, 0.85, 1.0, 1.2, None]
+
+
+def test_supply_point_takes_the_corner_supply():
+    corner = cellbench.parse_corner("ss_cold", sample(), VCNS, 1.62)
+    assert corner.points[-1].vcn == 1.62
+
+
+def test_corner_supplies_from_the_specification():
+    supplies = cellbench.corner_supplies(ROOT / "signoff" / "vernier_sky130.limits.toml")
+    assert supplies == {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
+
+
+def test_garbled_specification_fails(tmp_path):
+    limits = tmp_path / "nokit.limits.toml"
+    limits.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(BenchError, match="corners"):
+        cellbench.corner_supplies(limits)
+
+
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(BenchError, match="not in the specification"):
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["ss_cold"])
 
 
 def test_deck_without_vcn_fails(tmp_path):
@@ -76,7 +99,7 @@ def test_deck_without_vcn_fails(tmp_path):
 # lock point, against a hand calculation
 
 def test_lock_interpolation_by_hand():
-    corner = cellbench.parse_corner("tt", sample(), VCNS)
+    corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
     lock = cellbench.at_lock(corner)
     # between (0.85 V, 200 ps) and (0.95 V, 120 ps): f = 43.75 / 80 = 0.546875
     assert lock["vcn"] == pytest.approx(0.9046875, abs=1e-9)
@@ -86,7 +109,7 @@ def test_lock_interpolation_by_hand():
 
 
 def test_lock_ignores_point_order():
-    corner = cellbench.parse_corner("tt", sample(), VCNS)
+    corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
     reverse = Corner("tt", list(reversed(corner.points)))
     assert cellbench.at_lock(reverse) == cellbench.at_lock(corner)
 
@@ -182,25 +205,25 @@ def write_run(folder, name, text, timing):
 
 def test_read_runs(tmp_path):
     write_run(tmp_path, "tt", sample(), "0 100.0 160.5\n")
-    (corner,) = cellbench.read_runs(tmp_path, VCNS, corners=["tt"])
+    (corner,) = cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
     assert corner.seconds == pytest.approx(60.5)
 
 
 def test_missing_run_fails(tmp_path):
     with pytest.raises(BenchError, match="cannot read the tt run"):
-        cellbench.read_runs(tmp_path, VCNS, corners=["tt"])
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
 
 
 def test_failed_run_fails(tmp_path):
     write_run(tmp_path, "tt", sample(), "1 100.0 160.5\n")
     with pytest.raises(BenchError, match="exited with 1"):
-        cellbench.read_runs(tmp_path, VCNS, corners=["tt"])
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
 
 
 def test_garbled_time_fails(tmp_path):
     write_run(tmp_path, "tt", sample(), "0 100.0\n")
     with pytest.raises(BenchError, match="status start end"):
-        cellbench.read_runs(tmp_path, VCNS, corners=["tt"])
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
 
 
 def test_cost_by_hand():

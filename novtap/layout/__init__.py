@@ -11,11 +11,20 @@ from .tile import LayoutError
 # nets that run the full width of a tile so that abutted tiles share them
 FULL_WIDTH = {"pwscdc": ("VCN", "EN")}
 
+# nets whose wiring sets the delay, most sensitive first
+TIMING = {
+    "pwscdc": ("OUTB", "OUT", "X", "Y", "N2", "SW1", "A", "SW3", "G", "SW2", "S1", "S2"),
+    "spg": ("OUTB", "OUT", "F1", "F2", "FB", "N1", "CLKD"),
+}
+
+# tiles of a delay line abut top to bottom too, so their height does not follow the sizes
+HEIGHT = {"pwscdc": 6000}
+
 
 def plan(kit, path=None):
     """Planned tiles of every cell, from the design sizes."""
     return {
-        name: tile.plan(cell, FULL_WIDTH.get(name, ()))
+        name: tile.plan(cell, FULL_WIDTH.get(name, ()), TIMING.get(name, ()), HEIGHT.get(name))
         for name, cell in circuit.load(kit, path).items()
     }
 

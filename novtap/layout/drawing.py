@@ -64,14 +64,44 @@ def _wiring(tile, add):
     via = R.VIA // 2
     for column in tile.columns:
         add("mcon", column.x - half, column.mcon, column.x + half, column.mcon + R.CUT)
-        add("m1", column.x - stub, column.span[0], column.x + stub, column.span[1])
-        if column.track:
-            track = tile.tracks[column.net][0]
-            add("via1", column.x - via, track - via, column.x + via, track + via)
+        if not column.track or column.rail:
+            add("m1", column.x - stub, column.span[0], column.x + stub, column.span[1])
+            continue
+        track = tile.tracks[column.net][0]
+        add("via1", column.x - via, track - via, column.x + via, track + via)
+        pads = [_pad(column.mcon, R.CUT, R.MCON_END), _pad(track - via, R.VIA, R.VIA_END)]
+        for low, high in pads:
+            add("m1", column.x - stub, max(low, column.span[0]), column.x + stub, min(high, column.span[1]))
+        _body(add, "m1", column.x, R.STUB, R.M1_WIDTH, R.M1_SPACE, sorted(pads), column.span, vertical=True)
     for x0, y0, x1, y1 in bridges(tile.columns):
         add("m1", x0, y0, x1, y1)
     for net, (track, extent) in tile.tracks.items():
-        add("m2", extent[0], track - via, extent[1], track + via)
+        xs = sorted(c.x for c in tile.columns if c.track and c.net == net)
+        pads = sorted({(x - via - R.VIA_END, x + via + R.VIA_END) for x in xs})
+        for low, high in pads:
+            add("m2", max(low, extent[0]), track - via, min(high, extent[1]), track + via)
+        _body(add, "m2", track, R.VIA, R.M2_WIDTH, R.M2_SPACE, pads, extent, vertical=False)
+
+
+def _pad(low, cut, end):
+    return (low - end, low + cut + end)
+
+
+def _body(add, layer, centre, full, narrow, space, pads, extent, vertical):
+    # Only the via and contact pads are drawn wide and a minimum-width body
+    # joins them, which keeps the wire's own and coupling capacitance down. A
+    # gap between pads under the spacing is filled at full width, since a
+    # narrow neck there would leave a notch.
+    runs = [(extent[0], pads[0][0])] + [(a[1], b[0]) for a, b in zip(pads, pads[1:])] + [(pads[-1][1], extent[1])]
+    for low, high in runs:
+        if high <= low:
+            continue
+        inner = low != extent[0] and high != extent[1]
+        half = (full if inner and high - low < space else narrow) // 2
+        if vertical:
+            add(layer, centre - half, low, centre + half, high)
+        else:
+            add(layer, low, centre - half, high, centre + half)
 
 
 def draw(tile):
@@ -88,7 +118,7 @@ def draw(tile):
     shapes.sort(key=lambda shape: LAYERS.index(shape[0]))
 
     labels = []
-    via = R.VIA // 2
+    neck = R.M2_WIDTH // 2
     for index, port in enumerate(tile.ports, start=1):
         if port == "VSS":
             labels.append((port, index, "m1", 0, 0, tile.width, R.RAIL))
@@ -96,7 +126,7 @@ def draw(tile):
             labels.append((port, index, "m1", 0, tile.height - R.RAIL, tile.width, tile.height))
         elif port in tile.tracks:
             track, extent = tile.tracks[port]
-            labels.append((port, index, "m2", extent[0], track - via, extent[1], track + via))
+            labels.append((port, index, "m2", extent[0], track - neck, extent[1], track + neck))
         else:
             raise LayoutError(f"port {port} of {tile.name} has no wire")
     return shapes, labels

@@ -12,6 +12,21 @@ GAP_STEP = 100
 GAP_STEPS = 60
 TRIES = 30
 
+# wire cost weights: timing nets from 3 down to 1 with the first LEAD times
+# that, any other net QUIET
+QUIET = 0.3
+LEAD = 3
+AREA_WEIGHT = 1.0
+AREA_SLACK = 1.25
+
+# cost of a metal2 run beside another, by distance in track pitches
+NEAR = {1: 2.0, 2: 0.5, 3: 0.15}
+
+# placement and routing search
+ROUTE_TRIES = 12
+ANNEAL_RUNS = 6
+ANNEAL_MOVES = 8000
+
 
 class LayoutError(RuntimeError):
     pass
@@ -208,8 +223,9 @@ class _Router:
     # to its rail or to the one metal2 track of its net. Stubs of two nets
     # closer than a column pitch in x must not meet in y.
 
-    def __init__(self, columns, frame, width, ports, full_width):
+    def __init__(self, columns, frame, width, ports, full_width, weights):
         self.columns = columns
+        self.weights = weights
         self.frame = frame
         self.width = width
         self.low = R.RAIL + R.M1_SPACE + R.VIA // 2 + R.VIA_END
@@ -253,35 +269,72 @@ class _Router:
         reach = R.VIA // 2 + R.VIA_END
         return (min(xs) - reach, max(xs) + reach)
 
+    def weight(self, net):
+        return self.weights.get(net, QUIET)
+
+    def coupling(self, net, track, extent, placed):
+        """Weighted length that a track would run beside tracks already placed."""
+        total = 0
+        for other, (other_track, other_extent) in placed.items():
+            overlap = min(extent[1], other_extent[1]) - max(extent[0], other_extent[0])
+            if overlap <= 0:
+                continue
+            near = NEAR.get(abs(track - other_track) // R.TRACK, 0)
+            total += near * overlap * (self.weight(net) + self.weight(other))
+        return total
+
     def run(self, order):
+        """Tracks of every net and the weighted wire cost, or the first net that finds no track."""
         fixed = {}
         for column in self.columns:
             if not column.track:
                 fixed[id(column)] = _span(column, None, self.frame.height)[1]
         placed = {}
         spans = dict(fixed)
+        total = 0
         for net in order:
             best = None
             extent = self.extent(net)
+            weight = self.weight(net)
             for track in range(self.low, self.high + 1, STEP):
                 if not self._track_free(track, extent, placed):
                     continue
-                cost = 0
+                cost = weight * (extent[1] - extent[0]) + self.coupling(net, track, extent, placed)
                 trial = {}
                 for column in self.nets[net]:
                     span = _span(column, track, self.frame.height)[1]
                     if not self._stub_free(column, span, spans):
                         break
                     trial[id(column)] = span
-                    cost += span[1] - span[0]
+                    cost += weight * (span[1] - span[0])
                 else:
                     if best is None or cost < best[0]:
                         best = (cost, track, trial)
             if best is None:
-                return None
+                return net
             placed[net] = (best[1], extent)
             spans.update(best[2])
-        return placed
+            total += best[0]
+        return placed, total
+
+    def route(self, first):
+        """Cheapest routing over a few net orders, or None.
+
+        The greedy pass fixes each track for good, so an order that strands a
+        net is tried again with that net moved to the front.
+        """
+        orders = [list(first), sorted(self.nets, key=lambda net: (net not in self.full_width, -len(self.nets[net])))]
+        best = None
+        for order in orders:
+            for _ in range(ROUTE_TRIES):
+                routed = self.run(order)
+                if not isinstance(routed, str):
+                    if best is None or routed[1] < best[1]:
+                        best = routed
+                    break
+                order.remove(routed)
+                order.insert(0, routed)
+        return best
 
     def _track_free(self, track, extent, placed):
         for other, (other_track, other_extent) in placed.items():
@@ -347,6 +400,14 @@ def _orient(slot, rng):
     return [placed_n, placed_p]
 
 
+def _weights(timing):
+    count = len(timing)
+    weights = {net: 1 + 2 * (count - index) / count for index, net in enumerate(timing)}
+    if timing:
+        weights[timing[0]] *= LEAD
+    return weights
+
+
 def _arrangements(devices, seed):
     pairs, nmos, pmos = _pairs(devices)
     rng = random.Random(seed)
@@ -387,8 +448,84 @@ def _place(slots, separate):
     return right
 
 
-def plan(circuit, full_width=()):
-    """Smallest tile found over a seeded search of slot orders and flips."""
+def _spread(slots, weights, full_width):
+    """Weighted x span of the signal nets plus width: the placement cost."""
+    width = _place(slots, False)
+    pins = {}
+    for placed in (p for slot in slots for p in slot if p):
+        rail = RAILS[placed.device.kind]
+        for k in range(placed.fingers + 1):
+            net = placed.sd_net(k)
+            if net != rail:
+                pins.setdefault(net, []).append(placed.sd(k))
+        if placed.device.gate != rail:
+            pins.setdefault(placed.device.gate, []).append(placed.gate_column)
+    cost = AREA_WEIGHT * width
+    for net, xs in pins.items():
+        if net not in full_width and net not in RAILS.values():
+            cost += weights.get(net, QUIET) * (max(xs) - min(xs))
+    return cost
+
+
+def _slots(state):
+    return [[Placed(n, flip=n_flip) if n else None, Placed(p, flip=p_flip) if p else None] for n, n_flip, p, p_flip in state]
+
+
+def _twins(slot):
+    return slot[0] is not None and slot[2] is not None and slot[0].gate == slot[2].gate
+
+
+def _move(state, rng):
+    state = [list(slot) for slot in state]
+    count = len(state)
+    i, j = rng.randrange(count), rng.randrange(count)
+    choice = rng.random()
+    if choice < 0.35:
+        state[i], state[j] = state[j], state[i]
+    elif choice < 0.6:
+        state.insert(j, state.pop(i))
+    elif choice < 0.85:
+        # Gate twins stay together: their gate contacts share a column, and
+        # splitting them leaves stubs of two nets stacked in one column, which
+        # soon orders the tracks into a cycle that no routing meets.
+        if _twins(state[i]) or _twins(state[j]):
+            return state
+        row = rng.choice((0, 2))
+        state[i][row:row + 2], state[j][row:row + 2] = state[j][row:row + 2], state[i][row:row + 2]
+        state = [slot for slot in state if slot[0] or slot[2]]
+    else:
+        row = rng.choice([r for r in (0, 2) if state[i][r]])
+        state[i][row + 1] = not state[i][row + 1]
+    return state
+
+
+def _anneal(slots, weights, full_width, seed):
+    """Slot order, pairing and flips that keep the weighted nets short."""
+    rng = random.Random(seed)
+    state = [
+        [n.device if n else None, n.flip if n else False, p.device if p else None, p.flip if p else False]
+        for n, p in slots
+    ]
+    cost = _spread(_slots(state), weights, full_width)
+    best = (cost, state)
+    start = 0.05 * cost
+    for move in range(ANNEAL_MOVES):
+        temperature = start * 0.001 ** (move / ANNEAL_MOVES)
+        trial = _move(state, rng)
+        trial_cost = _spread(_slots(trial), weights, full_width)
+        if trial_cost <= cost or rng.random() < math.exp((cost - trial_cost) / temperature):
+            state, cost = trial, trial_cost
+            if cost < best[0]:
+                best = (cost, state)
+    return _slots(best[1])
+
+
+def plan(circuit, full_width=(), timing=(), height=None):
+    """Tile with the least weighted wiring, from annealed and compact placements.
+
+    With a height the tile keeps it whatever the sizes; without, each placement
+    takes its smallest routable gap or a little more where that routes cheaper.
+    """
     for device in circuit.devices:
         if device.w < R.W_MIN or device.l < R.L_MIN:
             raise CircuitError(
@@ -397,50 +534,67 @@ def plan(circuit, full_width=()):
     missing = [net for net in full_width if net not in circuit.ports]
     if missing:
         raise LayoutError(f"cell {circuit.name} has no port {', '.join(missing)}")
+    weights = _weights(timing)
     widths = {}
     for kind in "np":
         fingers = [Placed(d).finger_w for d in circuit.devices if d.kind == kind]
         widths[kind] = max(fingers, default=R.W_MIN)
 
     def frame_at(step):
+        if height is not None:
+            return Frame.make(widths["n"], widths["p"], height - 2 * R.DIFF_ROW - widths["n"] - widths["p"])
         return Frame.make(widths["n"], widths["p"], _min_gap() + step * GAP_STEP)
 
-    def attempt(slots, width, step):
+    if height is not None and frame_at(0).p_bottom - frame_at(0).n_top < _min_gap():
+        raise LayoutError(f"cell {circuit.name}: rows do not fit in a height of {height / 1000:g} um")
+
+    def attempt(slots, separate, step):
+        width = _place(slots, separate)
         frame = frame_at(step)
         columns = _columns(slots, frame)
-        router = _Router(columns, frame, width, circuit.ports, full_width)
-        order = sorted(router.nets, key=lambda net: (net not in full_width, -len(router.nets[net])))
-        tracks = router.run(order)
-        if tracks is None:
+        router = _Router(columns, frame, width, circuit.ports, full_width, weights)
+        routed = router.route(sorted(router.nets, key=lambda net: (-router.weight(net), -len(router.nets[net]))))
+        if routed is None:
             return None
-        return (width * frame.height, width, frame, slots, columns, tracks)
+        tracks, cost = routed
+        return (cost, width * frame.height, width, frame, slots, columns, tracks)
 
-    # Try each arrangement first at the largest gap that could still beat the
-    # best tile so far, then bisect down to its smallest routable gap.
-    best = None
-    for slots, separate in _arrangements(circuit.devices, seed=len(circuit.devices)):
-        width = _place(slots, separate)
-        top = GAP_STEPS
-        if best is not None:
-            while top >= 0 and width * frame_at(top).height >= best[0]:
-                top -= 1
-            if top < 0:
-                continue
-        found = attempt(slots, width, top)
+    def settle(slots, separate):
+        if height is not None:
+            return attempt(slots, separate, 0)
+        low, high = -1, GAP_STEPS
+        found = attempt(slots, separate, high)
         if found is None:
-            continue
-        low, high = -1, top
+            return None
         while high - low > 1:
             middle = (low + high) // 2
-            trial = attempt(slots, width, middle)
+            trial = attempt(slots, separate, middle)
             if trial is None:
                 low = middle
             else:
                 high, found = middle, trial
-        best = found
-    if best is None:
-        raise LayoutError(f"cell {circuit.name}: no routing within {GAP_STEPS * GAP_STEP / 1000:g} um of extra height")
-    _, width, frame, slots, columns, tracks = best
+        for step in (high + 1, high + 2):
+            trial = attempt(slots, separate, step)
+            if trial is not None and trial[0] < found[0]:
+                found = trial
+        return found
+
+    # Annealed placements first, within a little more area than the most
+    # compact arrangement; the compact arrangements only if none of them routes.
+    seed = len(circuit.devices)
+    compact = list(_arrangements(circuit.devices, seed))
+    narrowest = min(_place(slots, separate) for slots, separate in compact)
+    limit = AREA_SLACK * narrowest * frame_at(0).height
+    annealed = [(_anneal(compact[0][0], weights, full_width, seed + run), False) for run in range(ANNEAL_RUNS)]
+    routed = [found for found in map(lambda candidate: settle(*candidate), annealed) if found and found[1] <= limit]
+    if routed:
+        best = min(routed, key=lambda found: found[0])
+    else:
+        routed = [found for found in (settle(*candidate) for candidate in compact) if found]
+        if not routed:
+            raise LayoutError(f"cell {circuit.name}: no routing within {GAP_STEPS * GAP_STEP / 1000:g} um of extra height")
+        best = min(routed, key=lambda found: found[1])
+    _, _, width, frame, slots, columns, tracks = best
     for column in columns:
         track = tracks[column.net][0] if column.track else None
         column.mcon, column.span = _span(column, track, frame.height)

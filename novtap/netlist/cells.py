@@ -46,9 +46,10 @@ def pwscdc(sizes):
     lines.append(_device("M2", s, "m2", NFET, "OUTB", "IN2", "N2"))
     lines.append(_device("MEN", s, "men", NFET, "N2", "EN", "X"))
 
-    # leakage break and starving device
-    lines.append(_device("M3", s, "m3", NFET, "X", "SW2", "Y"))
-    lines.append(_device("M4", s, "m4", NFET, "Y", "VCN", "VSS"))
+    # starving device right under the inputs, so that OUT_ shares its charge with X alone,
+    # and the leakage break below it
+    lines.append(_device("M4", s, "m4", NFET, "X", "VCN", "Y"))
+    lines.append(_device("M3", s, "m3", NFET, "Y", "SW2", "VSS"))
 
     # reset pull-up and keeper
     lines.append(_device("M5", s, "m5", PFET, "OUTB", "SW3", "VDD"))
