@@ -32,7 +32,8 @@ cell-runs: views
 	  cp -r signoff benches design build/cell/$$corner/ && \
 	  mkdir -p build/cell/$$corner/build && cp -r build/spice build/gds build/cell/$$corner/build/ && \
 	  ( cd build/cell/$$corner && start=$$(date +%s.%N) && \
-	    signoff sim $(CONFIG) cell --corner $$corner > ../$$corner.txt 2>&1; \
+	    signoff sim $(CONFIG) cell --corner $$corner > ../$$corner.out 2>&1 && \
+	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/run.log ../$$corner.txt; \
 	    echo "$$? $$start $$(date +%s.%N)" > ../$$corner.time ) & \
 	done; wait
 	$(PYTHON) -m novtap cell-report $(KIT) build/cell

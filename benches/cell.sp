@@ -85,18 +85,20 @@ let npts = length(time)
 foreach n 1 2 3 4 5
   let high = (v(o4_{$n}) gt half) * after
   let pulses_$n = mean(pos(high[1,npts-1] - high[0,npts-2])) * (npts - 1)
-  meas tran spg_rise_$n when v(p0_$n)=$&half rise=1 td=9.9n
-  meas tran spg_fall_$n when v(p0_$n)=$&half fall=1 td=9.9n
+  let spg_stuck_$n = v(p0_{$n})[npts-1] gt half
+  let out_stuck_$n = v(o3_{$n})[npts-1] gt half
+  meas tran spg_area_$n integ v(p0_$n) from=9.9n to=16n
+  meas tran out3_area_$n integ v(o3_$n) from=9.9n to=16n
   meas tran out1_rise_$n when v(o1_$n)=$&half rise=1 td=9.9n
   meas tran out3_rise_$n when v(o3_$n)=$&half rise=1 td=9.9n
-  meas tran out3_fall_$n when v(o3_$n)=$&half fall=1 td=9.9n
   meas tran m5_on_$n when v(x3_{$n}.sw3)=$&half fall=1 td=9.9n
 
-  let spg_width_ps_$n = (spg_fall_$n - spg_rise_$n) * 1e12
-  print spg_width_ps_$n pulses_$n
+  * widths from the area under each pulse, so that a pulse still high at the end reads short, not void
+  let spg_width_ps_$n = spg_area_$n / v(vdd)[npts-1] * 1e12
+  print spg_width_ps_$n pulses_$n spg_stuck_$n out_stuck_$n
   if pulses_$n gt 0
     let td_ps_$n = (out3_rise_$n - out1_rise_$n) / 2 * 1e12
-    let width_ps_$n = (out3_fall_$n - out3_rise_$n) * 1e12
+    let width_ps_$n = out3_area_$n / v(vdd)[npts-1] * 1e12
     let m5_on_ps_$n = (m5_on_$n - out3_rise_$n) * 1e12
     print td_ps_$n width_ps_$n m5_on_ps_$n
   end

@@ -72,7 +72,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Leakage or a stop mid-edge leaves OUT_ part way down, and the next TRIG starts early or the cell fires by itself.
      - degrades ring_survival and ring_idle
      - A weak keeper M6 on OUT_ in every cell, gated by node A so that it does not load OUT.
-     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench). The ring-level stop is not built yet.
+     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the planted fault no_keeper, which removes M6 and must fail keeper_idle. The ring-level stop is not built yet.
    * - C2
      - The second TRIG edge of the ring bench lands on the returning pulse.
      - A faulty arming that fires on every TRIG edge still gives one pulse per cycle.

@@ -32,6 +32,8 @@ class Point:
     fired: bool
     extra: bool
     spg_width: float
+    spg_stuck: bool = False
+    out_stuck: bool = False
     td: float = math.nan
     width: float = math.nan
     m5_on: float = math.nan
@@ -83,7 +85,10 @@ def parse_corner(name, text, vcns, vdd, source="bench output"):
         pulses = get("pulses")
         if pulses < 0 or pulses != int(pulses):
             raise BenchError(f"{source}: pulses_{n} = {pulses} is not a count")
-        point = Point(vcn, pulses >= 1, pulses > 1, get("spg_width_ps"))
+        flags = [get("spg_stuck"), get("out_stuck")]
+        if any(flag not in (0.0, 1.0) for flag in flags):
+            raise BenchError(f"{source}: spg_stuck_{n} and out_stuck_{n} must be 0 or 1")
+        point = Point(vcn, pulses >= 1, pulses > 1, get("spg_width_ps"), flags[0] == 1.0, flags[1] == 1.0)
         if point.fired:
             point.td = get("td_ps")
             point.width = get("width_ps")
@@ -123,6 +128,10 @@ def judge(corner):
     if not slowest >= TARGET_PS * (1 + RANGE_MARGIN):
         misses.append(f"slowest stage delay {slowest:.1f} ps is below {TARGET_PS * (1 + RANGE_MARGIN):.1f} ps")
     for p in corner.points:
+        if p.spg_stuck:
+            misses.append(f"the SPG pulse did not end within the run at VCN {p.vcn:.3f} V")
+        if p.out_stuck:
+            misses.append(f"the cell pulse did not end within the run at VCN {p.vcn:.3f} V")
         if p.extra:
             misses.append(f"a second pulse left the chain at VCN {p.vcn:.3f} V")
         if p.fired and not p.spg_width > p.width:
@@ -190,7 +199,8 @@ def report(corners, devices, command):
         "# Cell bench on SKY130",
         "",
         "Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. "
-        "The stage delay is half the time from the rise of cell 1 to the rise of cell 3, and the width is taken at cell 3. "
+        "The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. "
+        "Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. "
         "VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, "
         "where the start switch can hold it during reset.",
         "",
@@ -202,9 +212,10 @@ def report(corners, devices, command):
     for corner in corners:
         for p in corner.points:
             ratio = p.width / p.td if p.fired else math.nan
+            spg = f"{p.spg_width:.0f}" + (" (still high)" if p.spg_stuck else "")
             lines.append(
                 f"| {corner.name} | {p.vcn:.3f} | {fmt(p.td, 1)} | {fmt(p.width)} | {fmt(ratio, 2)} | "
-                f"{fmt(p.m5_on)} | {p.spg_width:.0f} |"
+                f"{fmt(p.m5_on)} | {spg} |"
             )
     lines += [
         "",

@@ -239,3 +239,16 @@ def test_report_names_command_and_misses():
     text = cellbench.report([corner], 500, "make cell-runs")
     assert "`make cell-runs`" in text
     assert "fastest stage delay" in text
+
+
+@pytest.mark.parametrize("flag", ["spg_stuck_4", "out_stuck_4"])
+def test_pulse_still_high_is_a_miss(flag):
+    text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = 1.000000e+00")
+    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
+    assert any("did not end" in m for m in cellbench.judge(corner))
+
+
+def test_garbled_flag_fails():
+    text = sample().replace("spg_stuck_2 = 0.000000e+00", "spg_stuck_2 = 5.000000e-01")
+    with pytest.raises(BenchError, match="must be 0 or 1"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)

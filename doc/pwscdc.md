@@ -66,3 +66,12 @@ Both cells are painted transistor by transistor, with NMOS on a row above the VS
 | `hold` | pwscdc | an idle cell at its operating point, then IN2 rising and EN falling 80 ps later | `outb_idle_pct`, `outb_dip_pct`, `outb_final_pct`, `out_peak_pct` |
 
 The VCN points of `cell` are 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop is assumed to use: the charge pump pulls VCN down to 0.75 V, and the start switch holds it at V_START, which may be as high as the supply, during reset.
+
+The hold bench backs two rows of the project's own configuration, at every corner on the extracted cell.
+
+| Row | Figure | Limit |
+|---|---|---|
+| keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point | at least 95% of the supply |
+| keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after EN falls 80 ps into a discharge | at least 95% of the supply |
+
+The 10 ns is the minimum RING_EN low time of two reference periods that the ring will state. The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell, and `signoff run` must see keeper_idle fail with it.
