@@ -28,7 +28,7 @@ test: views unit signoff pending
 cell-runs: views
 	mkdir -p build/cell
 	for corner in $(CORNERS); do \
-	  rm -rf build/cell/$$corner && mkdir -p build/cell/$$corner && \
+	  rm -rf build/cell/$$corner build/cell/$$corner.* && mkdir -p build/cell/$$corner && \
 	  cp -r signoff benches design build/cell/$$corner/ && \
 	  mkdir -p build/cell/$$corner/build && cp -r build/spice build/gds build/cell/$$corner/build/ && \
 	  ( cd build/cell/$$corner && start=$$(date +%s.%N) && \
