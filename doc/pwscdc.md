@@ -75,3 +75,21 @@ The hold bench backs two rows of the project's own configuration, at every corne
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after EN falls 80 ps into a discharge | at least 95% of the supply |
 
 The 10 ns is the minimum RING_EN low time of two reference periods that the ring will state. The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell, and `signoff run` must see keeper_idle fail with it.
+
+## Results
+
+The corner table of the cell bench is in runs/cell_sky130.md, made by `make cell-runs` on the extracted cells. In short:
+
+| Corner | VCN at 156.25 ps (V) | Fastest stage (ps) | Slowest carried stage (ps) | Width at lock (stage delays) |
+|---|---|---|---|---|
+| tt | 0.959 | 91.5 | 411.0 | 4.08 |
+| ss_cold | 1.182 | 135.3 | 634.3 | 4.57 |
+| ss_hot | 1.145 | 138.4 | 389.5 | 4.37 |
+| ff_cold | 0.881 | 65.1 | 360.8 | 4.13 |
+| ff_hot | 0.786 | 71.0 | 172.8 | 5.80 |
+
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and the width floor and constraint (8) hold at lock at every corner. Three corners miss the 15% margin of the tuning range (ss_cold and ss_hot at the fast end, ff_hot at the slow end), the pulse is four to six stage delays wide instead of two to three, and at the lowest VCN points of the cold and slow corners the SPG pulse is narrower than the cell's or does not end. Each of these stands as a `novtap:miss:` row in signoff/pending. Below about 0.8 V at the cold corners the chain drops the pulse, because M4 no longer outweighs the keeper.
+
+The extracted cell is about 50% slower than the schematic, most of it from drain junctions and wiring on OUT_, OUT and the pulse-width chain, so sizes are chosen on extracted cells. Placement is searched by the layout generator, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.
+
+The keeper rows hold at every corner in `signoff run signoff/vernier_sky130.toml`: keeper_idle at 99.998% at worst (ff_hot) and keeper_recovery at 96.7% at worst (ss_cold).
