@@ -31,6 +31,15 @@ def _inverter(name, sizes, key, a, y):
     ]
 
 
+def _starved_inverter(name, sizes, key, starve, a, y, tail):
+    wn, wp, l = _size(sizes, key, "wn", "wp", "l")
+    return [
+        _mos(f"{name}N", NFET, y, a, tail, "VSS", wn, l),
+        _mos(f"{name}P", PFET, y, a, "VDD", "VDD", wp, l),
+        _device(starve.upper(), sizes, starve, NFET, tail, "VCN", "VSS"),
+    ]
+
+
 def _device(name, sizes, key, model, drain, gate, source):
     w, l = _size(sizes, key, "w", "l")
     body = "VSS" if model == NFET else "VDD"
@@ -59,16 +68,9 @@ def pwscdc(sizes):
     lines.append(_device("M7", s, "m7", NFET, "VSS", "VCN", "VSS"))
 
     # output and pulse-width chain
-    # INV1 pull-down starved from VCN, so the pulse ends later than it starts at every corner
-    wn, wp, l = _size(s, "inv1", "wn", "wp", "l")
-    lines.append(_mos("I1N", NFET, "OUT", "OUTB", "S1", "VSS", wn, l))
-    lines.append(_mos("I1P", PFET, "OUT", "OUTB", "VDD", "VDD", wp, l))
-    lines.append(_device("M9", s, "m9", NFET, "S1", "VCN", "VSS"))
-    # INV2 pull-down starved from VCN, so the pulse width follows the stage delay
-    wn, wp, l = _size(s, "inv2", "wn", "wp", "l")
-    lines.append(_mos("I2N", NFET, "SW1", "OUT", "S2", "VSS", wn, l))
-    lines.append(_mos("I2P", PFET, "SW1", "OUT", "VDD", "VDD", wp, l))
-    lines.append(_device("M8", s, "m8", NFET, "S2", "VCN", "VSS"))
+    # INV1 and INV2 pull-downs starved from VCN, so the pulse width follows the stage delay
+    lines += _starved_inverter("I1", s, "inv1", "m9", "OUTB", "OUT", "S1")
+    lines += _starved_inverter("I2", s, "inv2", "m8", "OUT", "SW1", "S2")
     lines += _inverter("I3", s, "inv3", "SW1", "A")
     lines += _inverter("I4", s, "inv4", "A", "SW3")
 
@@ -96,17 +98,11 @@ def spg(sizes):
     lines.append(_device("M4", s, "m4", NFET, "N1", "CLKD", "VSS"))
 
     # latch on OUTB, output pull-down starved from VCN as in the delay cell
-    wn, wp, l = _size(s, "inv1", "wn", "wp", "l")
-    lines.append(_mos("I1N", NFET, "OUT", "OUTB", "S1", "VSS", wn, l))
-    lines.append(_mos("I1P", PFET, "OUT", "OUTB", "VDD", "VDD", wp, l))
-    lines.append(_device("M9", s, "m9", NFET, "S1", "VCN", "VSS"))
+    lines += _starved_inverter("I1", s, "inv1", "m9", "OUTB", "OUT", "S1")
     lines += _inverter("K", s, "keep", "OUT", "OUTB")
 
     # width feedback, first pull-down starved from VCN
-    wn, wp, l = _size(s, "fb", "wn", "wp", "l")
-    lines.append(_mos("F1N", NFET, "F1", "OUT", "S2", "VSS", wn, l))
-    lines.append(_mos("F1P", PFET, "F1", "OUT", "VDD", "VDD", wp, l))
-    lines.append(_device("M8", s, "m8", NFET, "S2", "VCN", "VSS"))
+    lines += _starved_inverter("F1", s, "fb", "m8", "OUT", "F1", "S2")
     lines += _inverter("F2", s, "fb", "F1", "F2")
     lines += _inverter("F3", s, "fb", "F2", "FB")
     lines.append(_device("M2", s, "m2", PFET, "OUTB", "FB", "VDD"))
