@@ -82,14 +82,14 @@ The corner table of the cell bench is in runs/cell_sky130.md, made by `make cell
 
 | Corner | VCN at 156.25 ps (V) | Fastest stage (ps) | Slowest carried stage (ps) | Width at lock (stage delays) |
 |---|---|---|---|---|
-| tt | 0.959 | 91.5 | 411.0 | 4.08 |
-| ss_cold | 1.182 | 135.3 | 634.3 | 4.57 |
-| ss_hot | 1.145 | 138.4 | 389.5 | 4.37 |
-| ff_cold | 0.881 | 65.1 | 360.8 | 4.13 |
-| ff_hot | 0.786 | 71.0 | 172.8 | 5.80 |
+| tt | 0.975 | 92.7 | 500.1 | 3.16 |
+| ss_cold | 1.192 | 137.4 | 732.4 | 4.17 |
+| ss_hot | 1.180 | 141.7 | 461.0 | 3.92 |
+| ff_cold | 0.904 | 65.3 | 438.4 | 2.97 |
+| ff_hot | 0.814 | 71.7 | 192.7 | 3.60 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and the width floor and constraint (8) hold at lock at every corner. Three corners miss the 15% margin of the tuning range (ss_cold and ss_hot at the fast end, ff_hot at the slow end), the pulse is four to six stage delays wide instead of two to three, and at the lowest VCN points of the cold and slow corners the SPG pulse is narrower than the cell's or does not end. Each of these stands as a `novtap:miss:` row in signoff/pending. Below about 0.8 V at the cold corners the chain drops the pulse, because M4 no longer outweighs the keeper.
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and the width floor and constraint (8) hold at lock at every corner. Two corners miss the 15% margin at the fast end of the tuning range (ss_cold and ss_hot, with VCN at the supply). The pulse is wider than three stage delays at four corners, and at ss_cold and 0.75 V the SPG pulse does not end and the chain carries nothing. Each of these stands as a `novtap:miss:` row in signoff/pending. At the cold corners the chain stops carrying the pulse just below 0.8 V, because M4 no longer outweighs the keeper.
 
-The extracted cell is about 50% slower than the schematic, most of it from drain junctions and wiring on OUT_, OUT and the pulse-width chain, so sizes are chosen on extracted cells. Placement is searched by the layout generator, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.
+The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.
 
-The keeper rows hold at every corner in `signoff run signoff/vernier_sky130.toml`: keeper_idle at 99.998% at worst (ff_hot) and keeper_recovery at 96.7% at worst (ss_cold).
+The keeper rows hold at every corner in `signoff run signoff/vernier_sky130.toml`. keeper_idle is 99.999% at worst (ff_hot), and keeper_recovery is 98.97% at worst (ss_hot).

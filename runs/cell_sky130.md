@@ -6,31 +6,31 @@ Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
 | corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | SPG width (ps) |
 |---|---|---|---|---|---|---|
-| tt | 0.750 | 411.0 | 2221 | 5.40 | 1099 | 2117 |
-| tt | 0.850 | 218.9 | 944 | 4.31 | 499 | 991 |
-| tt | 1.000 | 132.9 | 522 | 3.93 | 292 | 686 |
-| tt | 1.200 | 102.0 | 457 | 4.48 | 260 | 611 |
-| tt | 1.800 | 91.5 | 442 | 4.83 | 250 | 583 |
-| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | 5020 (still high) |
-| ss_cold | 0.850 | 634.3 | 2396 | 3.78 | 1307 | 1815 |
-| ss_cold | 1.000 | 225.7 | 814 | 3.61 | 476 | 1081 |
-| ss_cold | 1.200 | 149.4 | 705 | 4.72 | 411 | 1002 |
-| ss_cold | 1.620 | 135.3 | 693 | 5.12 | 399 | 973 |
-| ss_hot | 0.750 | 389.5 | 2127 | 5.46 | 1079 | 1922 |
-| ss_hot | 0.850 | 253.3 | 1089 | 4.30 | 585 | 1194 |
-| ss_hot | 1.000 | 175.5 | 721 | 4.11 | 418 | 950 |
-| ss_hot | 1.200 | 148.9 | 668 | 4.49 | 390 | 884 |
-| ss_hot | 1.620 | 138.4 | 647 | 4.67 | 378 | 852 |
-| ff_cold | 0.750 | 360.8 | 1865 | 5.17 | 910 | 2401 |
-| ff_cold | 0.850 | 171.0 | 714 | 4.17 | 375 | 875 |
-| ff_cold | 1.000 | 99.3 | 384 | 3.86 | 209 | 524 |
-| ff_cold | 1.200 | 74.1 | 320 | 4.32 | 180 | 449 |
-| ff_cold | 1.980 | 65.1 | 310 | 4.77 | 173 | 425 |
-| ff_hot | 0.750 | 172.8 | 1070 | 6.19 | 500 | 1112 |
-| ff_hot | 0.850 | 126.5 | 609 | 4.82 | 302 | 701 |
-| ff_hot | 1.000 | 93.7 | 409 | 4.37 | 212 | 531 |
-| ff_hot | 1.200 | 78.6 | 362 | 4.61 | 194 | 468 |
-| ff_hot | 1.980 | 71.0 | 345 | 4.85 | 186 | 437 |
+| tt | 0.750 | 500.1 | 1529 | 3.06 | 758 | 2120 |
+| tt | 0.850 | 240.8 | 710 | 2.95 | 370 | 994 |
+| tt | 1.000 | 139.0 | 450 | 3.24 | 242 | 685 |
+| tt | 1.200 | 104.1 | 425 | 4.09 | 225 | 610 |
+| tt | 1.800 | 92.7 | 418 | 4.51 | 219 | 582 |
+| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | 5017 (still high) |
+| ss_cold | 0.850 | 732.4 | 1665 | 2.27 | 922 | 1820 |
+| ss_cold | 1.000 | 239.0 | 681 | 2.85 | 385 | 1087 |
+| ss_cold | 1.200 | 152.8 | 650 | 4.25 | 347 | 998 |
+| ss_cold | 1.620 | 137.4 | 647 | 4.71 | 339 | 968 |
+| ss_hot | 0.750 | 461.0 | 1490 | 3.23 | 753 | 1928 |
+| ss_hot | 0.850 | 277.8 | 834 | 3.00 | 443 | 1196 |
+| ss_hot | 1.000 | 183.9 | 633 | 3.44 | 346 | 946 |
+| ss_hot | 1.200 | 153.2 | 611 | 3.99 | 328 | 881 |
+| ss_hot | 1.620 | 141.7 | 600 | 4.24 | 320 | 850 |
+| ff_cold | 0.750 | 438.4 | 1287 | 2.94 | 629 | 2401 |
+| ff_cold | 0.850 | 186.2 | 540 | 2.90 | 277 | 877 |
+| ff_cold | 1.000 | 103.0 | 327 | 3.18 | 171 | 522 |
+| ff_cold | 1.200 | 75.1 | 299 | 3.98 | 156 | 448 |
+| ff_cold | 1.980 | 65.3 | 296 | 4.53 | 152 | 424 |
+| ff_hot | 0.750 | 192.7 | 740 | 3.84 | 358 | 1113 |
+| ff_hot | 0.850 | 135.4 | 462 | 3.41 | 231 | 702 |
+| ff_hot | 1.000 | 97.0 | 352 | 3.63 | 180 | 528 |
+| ff_hot | 1.200 | 79.8 | 333 | 4.17 | 170 | 467 |
+| ff_hot | 1.980 | 71.7 | 323 | 4.51 | 165 | 436 |
 
 ## At the stage delay target
 
@@ -38,11 +38,11 @@ Interpolated linearly in VCN to 156.25 ps. The floor is a stage delay plus the t
 
 | corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | result |
 |---|---|---|---|---|---|---|
-| tt | 0.959 | 637 | 4.08 | 505 | 1.21 | miss |
-| ss_cold | 1.182 | 715 | 4.57 | 573 | 1.41 | miss |
-| ss_hot | 1.145 | 683 | 4.37 | 554 | 1.32 | miss |
-| ff_cold | 0.881 | 646 | 4.13 | 497 | 1.24 | miss |
-| ff_hot | 0.786 | 906 | 5.80 | 585 | 1.07 | miss |
+| tt | 0.975 | 494 | 3.16 | 420 | 1.49 | miss |
+| ss_cold | 1.192 | 651 | 4.17 | 505 | 1.54 | miss |
+| ss_hot | 1.180 | 613 | 3.92 | 486 | 1.45 | miss |
+| ff_cold | 0.904 | 463 | 2.97 | 395 | 1.62 | pass |
+| ff_hot | 0.814 | 563 | 3.60 | 433 | 1.51 | miss |
 
 ## Tuning range
 
@@ -50,11 +50,11 @@ The range must reach 132.8 ps and 179.7 ps (the target less and more 15%) at eve
 
 | corner | fastest (ps) | slowest carried (ps) | misses |
 |---|---|---|---|
-| tt | 91.5 | 411.0 | SPG pulse 2117 ps is not wider than the cell's 2221 ps at VCN 0.750 V; pulse width at lock is 4.08 stage delays |
-| ss_cold | 135.3 | 634.3 | fastest stage delay 135.3 ps is above 132.8 ps; the SPG pulse did not end within the run at VCN 0.750 V; SPG pulse 1815 ps is not wider than the cell's 2396 ps at VCN 0.850 V; pulse width at lock is 4.57 stage delays |
-| ss_hot | 138.4 | 389.5 | fastest stage delay 138.4 ps is above 132.8 ps; SPG pulse 1922 ps is not wider than the cell's 2127 ps at VCN 0.750 V; pulse width at lock is 4.37 stage delays |
-| ff_cold | 65.1 | 360.8 | pulse width at lock is 4.13 stage delays |
-| ff_hot | 71.0 | 172.8 | slowest stage delay 172.8 ps is below 179.7 ps; pulse width at lock is 5.80 stage delays |
+| tt | 92.7 | 500.1 | pulse width at lock is 3.16 stage delays |
+| ss_cold | 137.4 | 732.4 | fastest stage delay 137.4 ps is above 132.8 ps; the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 4.17 stage delays |
+| ss_hot | 141.7 | 461.0 | fastest stage delay 141.7 ps is above 132.8 ps; pulse width at lock is 3.92 stage delays |
+| ff_cold | 65.3 | 438.4 | none |
+| ff_hot | 71.7 | 192.7 | pulse width at lock is 3.60 stage delays |
 
 ## Cost
 
@@ -62,8 +62,8 @@ Each corner simulates 16 ns of 805 transistors on one thread at a 2 ps maximum s
 
 | corner | wall time (s) | ms per transistor per simulated ns |
 |---|---|---|
-| tt | 305 | 23.66 |
-| ss_cold | 343 | 26.66 |
-| ss_hot | 301 | 23.38 |
-| ff_cold | 309 | 24.02 |
-| ff_hot | 291 | 22.60 |
+| tt | 317 | 24.63 |
+| ss_cold | 360 | 27.94 |
+| ss_hot | 303 | 23.56 |
+| ff_cold | 317 | 24.61 |
+| ff_hot | 317 | 24.64 |
