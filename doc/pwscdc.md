@@ -36,7 +36,7 @@ Four choices differ from the cell of the reference paper (section II-A).
 
 - M4 sits directly under M1 and M2 and M3 under M4. With M4 at the bottom, OUT_ shared its charge with both inner nodes as soon as an input rose, and at the fast corners that alone dropped OUT_ through INV1's threshold, so the delay stopped following VCN below about 0.8 V.
 - M2 sits above MEN, so that the node between them is held at the inner node X by MEN and not left to creep up through it between pulses.
-- The keeper M6 holds OUT_ high in an idle cell against leakage (second review, case C1). Its gate is A, not OUT, so that it adds no load to OUT. It is 4 um long so that it costs little of the M4 current.
+- The keeper M6 holds OUT_ high in an idle cell against leakage (second review, case C1). Its gate is A, not OUT, so that it adds no load to OUT. It is 3 um long, so that it costs little of the M4 current and still restores OUT_ within the 10 ns of the hold bench.
 - M8 and M9 starve the pull-downs of INV2 and INV1 from VCN, so the pulse width follows the stage delay across corners instead of the inverter speed alone.
 
 The pulse width has two floors. It must exceed one stage delay plus the time from the rise of OUT to M5 turning on, so that the input is still high when M5 turns on and M3 is what keeps M5 from fighting M1. At the slow corners it must also reach the 415 ps minimum clock pulse of the kit's D flip-flop (sky130_fd_sc_hd__dfxtp_1, ss_n40C_1v60), which stands for the counter and index flip-flops downstream. The target is two to three stage delays, the smallest pulse above both floors, because the supply budget leaves no room for a wider one (review finding R8).
