@@ -33,7 +33,8 @@ cell-runs: views
 	  mkdir -p build/cell/$$corner/build && cp -r build/spice build/gds build/cell/$$corner/build/ && \
 	  ( cd build/cell/$$corner && start=$$(date +%s.%N) && \
 	    signoff sim $(CONFIG) cell --corner $$corner > ../$$corner.out 2>&1 && \
-	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/run.log ../$$corner.txt; \
+	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/run.log ../$$corner.txt && \
+	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/cells.spice ../$$corner.cells.spice; \
 	    echo "$$? $$start $$(date +%s.%N)" > ../$$corner.time ) & \
 	done; wait
 	$(PYTHON) -m novtap cell-report $(KIT) build/cell

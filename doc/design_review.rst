@@ -18,7 +18,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 2.5 to 6 ms per transistor per simulated ns plus a minute of set-up made the long benches run for hours.
      - blocks CI
      - Budget rebuilt from the measured rate, half-line extractions, seeded searches, 20 ps steps where a 2 ps run agrees, early exit of the ring deck.
-     - The cell bench records its cost in the cell report (runs/cell_sky130.md): 24 to 28 ms per transistor per simulated ns in wall time, set-up and extraction included, with five corners at once. That is four to nine times the rate the budget assumes, because the extracted cells carry their parasitic capacitors and the step is 2 ps. The long benches are not built yet, and their budget must be checked against this rate.
+     - The cell bench records its cost in the cell report (runs/cell_sky130.md): 21 to 24 ms per transistor per simulated ns in wall time, set-up and extraction included, with five corners at once. That is four to nine times the rate the budget assumes, because the extracted cells carry their parasitic capacitors and the step is 2 ps. The long benches are not built yet, and their budget must be checked against this rate.
    * - R2
      - The start-up gate hid the edge that opened it, so the loop never locked.
      - The first edge seen was REF k+1 paired with REP k+1, so UP stayed on and VCN went to VDD.

@@ -181,8 +181,20 @@ def read_runs(folder, vcns, supplies, corners=CORNERS):
     return result
 
 
-def transistors(netlist):
-    return sum(1 for line in Path(netlist).read_text().splitlines() if line[:1] in "XxMm")
+def transistors(netlist, cell):
+    """Devices in one subcircuit of the netlist that a run simulated."""
+    count, inside, found = 0, False, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", cell]:
+            inside = found = True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and line[:1] in "XxMm":
+            count += 1
+    if not found or count == 0:
+        raise BenchError(f"{netlist}: no devices in subcircuit {cell}")
+    return count
 
 
 def cost_ms(seconds, devices, sim_ns=SIM_NS):

@@ -21,9 +21,8 @@ def cmd_cell_report(args):
     corners = cellbench.read_runs(args.runs, vcns, supplies)
     for corner in corners:
         cellbench.judge(corner)
-    build = Path(args.runs).parent
-    chain = cellbench.transistors(build / "extracted" / "spg.spice") + 4 * cellbench.transistors(
-        build / "extracted" / "pwscdc.spice")
+    netlist = Path(args.runs) / f"{corners[0].name}.cells.spice"
+    chain = cellbench.transistors(netlist, "spg") + 4 * cellbench.transistors(netlist, "pwscdc")
     text = cellbench.report(corners, chain * len(vcns), "make cell-runs")
     out = ROOT / "runs" / f"cell_{args.kit}.md"
     out.write_text(text)

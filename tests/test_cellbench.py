@@ -252,3 +252,22 @@ def test_garbled_flag_fails():
     text = sample().replace("spg_stuck_2 = 0.000000e+00", "spg_stuck_2 = 5.000000e-01")
     with pytest.raises(BenchError, match="must be 0 or 1"):
         cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+def test_transistors_counted_per_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt spg A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\nX1 Y A VDD VDD p w=1 l=1\nC0 Y VSS 1f\n.ends spg\n"
+        ".subckt pwscdc A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\n.ends pwscdc\n"
+    )
+    assert cellbench.transistors(netlist, "spg") == 2
+    assert cellbench.transistors(netlist, "pwscdc") == 1
+
+
+def test_transistors_of_a_missing_subcircuit_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt spg A Y\n.ends spg\n")
+    with pytest.raises(BenchError, match="pwscdc"):
+        cellbench.transistors(netlist, "pwscdc")
+    with pytest.raises(BenchError, match="spg"):
+        cellbench.transistors(netlist, "spg")

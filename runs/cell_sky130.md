@@ -58,12 +58,12 @@ The range must reach 132.8 ps and 179.7 ps (the target less and more 15%) at eve
 
 ## Cost
 
-Each corner simulates 16 ns of 805 transistors on one thread at a 2 ps maximum step. The wall time includes the extraction that `signoff sim` runs first and the model set-up, and the five corners ran at once on this machine.
+Each corner simulates 16 ns of 925 transistors on one thread at a 2 ps maximum step. The wall time includes the extraction that `signoff sim` runs first and the model set-up, and the five corners ran at once on this machine.
 
 | corner | wall time (s) | ms per transistor per simulated ns |
 |---|---|---|
-| tt | 317 | 24.63 |
-| ss_cold | 360 | 27.94 |
-| ss_hot | 303 | 23.56 |
-| ff_cold | 317 | 24.61 |
-| ff_hot | 317 | 24.64 |
+| tt | 317 | 21.43 |
+| ss_cold | 360 | 24.32 |
+| ss_hot | 303 | 20.50 |
+| ff_cold | 317 | 21.42 |
+| ff_hot | 317 | 21.45 |
