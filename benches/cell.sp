@@ -8,6 +8,13 @@ VDD VDD 0 PWL(0 0 0.5n {vdd})
 VHALF HALF 0 {vdd/2}
 VCLK CLK 0 PULSE(0 {vdd} 10n 30p 30p 2.5n 20n)
 
+* threshold references for the M3 margin: 1 um devices at 0.1 uA per square,
+* so M3 counts as off below VT_N and M5 as on below VDD - |VT_P| at this corner
+XVTN VTN VTN 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+IVTN VDD VTN 0.667u
+XVTP VTP VTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+IVTP VTP 0 0.667u
+
 * chain 1
 VCN1 VCN1 0 0.75
 XS_1 CLK VCN1 P0_1 VDD 0 spg
@@ -73,13 +80,18 @@ CT3_5 O3_5 0 2f
 CT4_5 O4_5 0 2f
 CN_5 O4_5 0 2f
 
-.options reltol=1e-4
 .control
 set num_threads=1
-tran 2p 16n
+* 10 ps maximum step, default reltol: within 0.3% and 0.4 ps of a 2 ps run (runs/cell_sky130.md)
+tran 10p 16n 0 10p
 let half = v(half)[0]
 let after = time gt 9.9e-9
 let npts = length(time)
+let m3_off = v(vtn)[npts-1]
+let m5_on = v(vtp)[npts-1]
+let m3_off_v = m3_off
+let m5_on_v = m5_on
+print m3_off_v m5_on_v
 
 * edges after the trigger at 10 ns; a chain that drops the pulse leaves its edge measures empty
 foreach n 1 2 3 4 5
@@ -92,6 +104,8 @@ foreach n 1 2 3 4 5
   meas tran out1_rise_$n when v(o1_$n)=$&half rise=1 td=9.9n
   meas tran out3_rise_$n when v(o3_$n)=$&half rise=1 td=9.9n
   meas tran m5_on_$n when v(x3_{$n}.sw3)=$&half fall=1 td=9.9n
+  meas tran m3_off_t_$n when v(x3_{$n}.sw2)=$&m3_off fall=1 td=9.9n
+  meas tran m5_on_t_$n when v(x3_{$n}.sw3)=$&m5_on fall=1 td=9.9n
 
   * widths from the area under each pulse, so that a pulse still high at the end reads short, not void
   let spg_width_ps_$n = spg_area_$n / v(vdd)[npts-1] * 1e12
@@ -100,7 +114,8 @@ foreach n 1 2 3 4 5
     let td_ps_$n = (out3_rise_$n - out1_rise_$n) / 2 * 1e12
     let width_ps_$n = out3_area_$n / v(vdd)[npts-1] * 1e12
     let m5_on_ps_$n = (m5_on_$n - out3_rise_$n) * 1e12
-    print td_ps_$n width_ps_$n m5_on_ps_$n
+    let m3_margin_ps_$n = (m5_on_t_$n - m3_off_t_$n) * 1e12
+    print td_ps_$n width_ps_$n m5_on_ps_$n m3_margin_ps_$n
   end
 end
 .endc

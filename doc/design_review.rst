@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), and a second reading of the plan and the specification added five cases (C1 to C5). This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 2.5 to 6 ms per transistor per simulated ns plus a minute of set-up made the long benches run for hours.
      - blocks CI
      - Budget rebuilt from the measured rate, half-line extractions, seeded searches, 20 ps steps where a 2 ps run agrees, early exit of the ring deck.
-     - The cell bench records its cost in the cell report (runs/cell_sky130.md): 21 to 24 ms per transistor per simulated ns in wall time, set-up and extraction included, with five corners at once. That is four to nine times the rate the budget assumes, because the extracted cells carry their parasitic capacitors and the step is 2 ps. The long benches are not built yet, and their budget must be checked against this rate.
+     - Each bench records its cost in runs/, and the step of the cell bench was chosen against a 2 ps run of itself (runs/cell_sky130.md). The long benches are not built yet, and their budget must be checked against the measured rates.
    * - R2
      - The start-up gate hid the edge that opened it, so the loop never locked.
      - The first edge seen was REF k+1 paired with REP k+1, so UP stayed on and VCN went to VDD.
@@ -35,7 +35,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Low loop gain and a start from VDD made lock slow.
      - K_D near zero at VDD and alpha 0.03 left settling inside the phase error.
      - blocks lock_time and phase_error
-     - Alpha between 0.1 and 0.5 with all of C_VCN, start at V_START just above the highest lock voltage.
+     - Alpha between 0.1 and 0.5 with all of C_VCN, start at V_START just above the highest lock voltage. R11 and R14 later replaced the start voltage and the gain window.
      - Not built yet (sizer and dll bench). The cell report gives the lock voltage of the cell at each corner, which sets V_START.
    * - R5
      - A replica-biased charge pump would cancel the cp_up_half fault.
@@ -67,12 +67,90 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - degrades stage_delay
      - 3 x sigma_stage x sqrt(2/32) + 0.5% under 3% in the sizer.
      - Not built yet (sizer and Monte Carlo study).
+   * - R10
+     - The revised CI budget still ran past the hour.
+     - The ring bench alone took 31 minutes a corner at the measured rate, the loose solver setting missed the ring's own accuracy gate, and the dll stop rule made runs of 300 to 350 ns. CI came to about 635 CPU minutes.
+     - blocks CI
+     - Fewer fingers in the cell and a 20 ps step at default reltol qualified on the ring. The ring's accuracy gate matches its rows, and a dll run stops 10 settled comparisons after it first comes within 50 ps.
+     - In part. Every bench records its cost in runs/, and the cell report (runs/cell_sky130.md) gives the costs of the cell and hold benches and the step comparison. The long benches are not built yet.
+   * - R11
+     - A replica that starts long locks at twice the period.
+     - With V_START just above the highest lock voltage, the replica at ss is only 2% short, about 3 sigma of the 32-stage sum. A replica at 5.03 ns is paired with the reference edge two periods on and settles at 10 ns (312.5 ps a stage).
+     - blocks lock_time and stage_delay on a share of parts
+     - V_START leaves the replica at least 5% short with 3-sigma mismatch counted. A REF_TAP edge while the gate is closed, or a DN pulse longer than three quarters of a period, repeats the reset with VCN at VDD.
+     - Not built yet (sizer and dll bench). It is pending under the rows vernier_sky130:spec:lock_time and novtap:tool:sizing of signoff/pending.
+   * - R12
+     - The locked stage delay was never measured together with the loop's phase error.
+     - A ring 2.6% off the replica passes line at 160.3 ps and a 25 ps phase error passes dll, yet the ring then runs at 161.1 ps, 3.1% off target.
+     - hides a fault
+     - The line bench searches the replica to 4.975 and 5.025 ns, the two ends that the phase-error row allows, and keeps the worse ring figure. The sizer's 3% sum takes the measured offset.
+     - Not built yet (line bench and sizer). The rule stands in the vernier_sky130:spec:stage_delay row of signoff/pending.
+   * - R13
+     - The supply-current budget did not close.
+     - A ring of 32 extracted cells with 5 fF on each output drew 0.92 mA at tt (149 fC a stage event), so the two lines alone would draw about 1.8 mA against the 1.5 mA row.
+     - blocks supply_current
+     - The sizer counts every buffer, dummy load and the pump's steered current from the charge per stage event of extracted cells, and the switched charge is cut while M4 stays large. The half-rate replica was the fallback and got its own review (R15 to R19).
+     - Not built yet (sizer and power bench). It is pending under the rows vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+   * - R14
+     - No fixed window of loop gain suits the measured delay slope.
+     - K_D at lock runs from about 4 ns/V at ss_hot to 20 ns/V at ff_cold, a spread of five to nine times against the five times the window allows, so alpha cannot stay within 0.1 to 0.5 at every corner.
+     - degrades the plan
+     - The sizer steps the fitted delay curve at every corner and holds alpha below 1, lock within 60 periods and a settled error within 2 ps. A pump current that tracks K_D narrows the spread.
+     - Not built yet (sizer and dll bench). It is pending under the rows novtap:tool:sizing and vernier_sky130:spec:lock_time of signoff/pending.
+   * - R15
+     - Healthy starts tripped the long-start guard.
+     - With REF_TAP firing every period, a release at 6 ns at ss_hot brings REF_TAP at 10.3 ns while the gate still waits for REP_TAP32 at 14.95 ns. The reset repeats with VCN at VDD and never ends.
+     - blocks lock_time
+     - Complementary gates, so the reference SPG fires only while LAUNCH_EN is low and REF_TAP has an edge only after a launch. RST shuts both gates, and the launch gate opens on a falling REF edge.
+     - Not built yet (loop schematic and dll bench). It is pending under the rows vernier_sky130:spec:lock_time, vernier_sky130:spec:phase_error and novtap:schematic:dll of signoff/pending.
+   * - R16
+     - The supply budget still did not close with a half-rate replica.
+     - 48 stage events at 115 fC, the tap buffers and the pump's least steered current make 1.30 mA before the SPGs, gates, IBIAS, the VCN copy and short-circuit current. At the 125 fC that keeps the tuning range it is 1.40 mA.
+     - blocks supply_current at the fast corners
+     - The sizer counts every term, and the cell must come to about 105 fC at the fast corners with its range kept, mainly through a tighter layout.
+     - Not built yet (sizer and power bench). It is pending under the rows vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+   * - R17
+     - The loop rule and the bench lengths still assumed one comparison every period.
+     - With alpha below 1 at ff_cold, ss_hot needs 39 comparisons (390 ns) to come within 50 ps and about 62 to settle, so a dll run costs about 26 CPU minutes and CI grows to about 460. The long start from VDD needs over 700 ns.
+     - blocks CI
+     - A pump current that tracks K_D holds alpha near 0.5 at every corner. The dll runs are budgeted from the sizer's stepped lock, and the long-start case runs outside CI as a study.
+     - Not built yet (charge pump, sizer and dll bench). It is pending under the rows novtap:tool:sizing, vernier_sky130:spec:lock_time and vernier_sky130:spec:phase_error of signoff/pending.
+   * - R18
+     - The line bench timed the ring with no pulse history.
+     - In service a ring cell rests about 4.5 ns between pulses and a replica cell about 9.5 ns. The bench timed the ring's first pass, where stages 2 to 32 had not yet fired, so any history effect would read as no offset.
+     - hides a fault in stage_delay
+     - The replica is timed at the loop's launch rate and the ring on its third pass or later.
+     - Not built yet (replica line and line bench). It is pending under the rows vernier_sky130:spec:stage_delay and novtap:cell:replica_line of signoff/pending.
+   * - R19
+     - The two launch paths were not alike.
+     - The replica SPG drove stage 1 while the reference SPG drove one buffer input, and they fired every 10 and every 5 ns. Their random mismatch was in no budget.
+     - degrades stage_delay
+     - Each SPG carries the other's load and both fire every 10 ns. The gate and SPG pairs are abutted, and their mismatch joins the 3-sigma term.
+     - Not built yet (replica line and line bench). It is pending under the rows vernier_sky130:spec:stage_delay and novtap:cell:replica_line of signoff/pending.
+   * - R20
+     - With EN in the M3 gate, a pulse held off at stage 1 still drags OUT\_ down.
+     - With M3 off, a rising IN2 joins OUT\_ (10 to 15 fF) through M2 to the X and Y nodes at 0 V (3 to 4 fF each). At ff_hot with VCN 0.814 V, OUT\_ drops to 1.3 to 1.6 V, where MEN keeps it near 1.85 V. Should stage 1 fire, a stale pulse outlives a minimum stop and the next TRIG adds a second one.
+     - blocks the restart case of ring_survival, and ring_idle, at the fast corners
+     - Change not taken, and MEN stays in the cell (doc/pwscdc.md). A variant would need a PMOS that holds X at VDD while EN is low, and its own review.
+     - No test is needed while the change is not taken. Should the variant return, it brings a hold case with EN low and then IN2 rising.
+   * - R21
+     - The cut would trail RING_EN by the whole gate.
+     - EN would act together with SW1, so the cut follows RING_EN by INV3 and INV4 plus 24 ps, about 50 ps at tt and more at ss. Every stop point of the hold bench would then fire the cell at the slow corners, and keeper_recovery would read the restore by M5 again.
+     - hides a fault
+     - Change not taken, and MEN stays in the cell (doc/pwscdc.md).
+     - No test is needed while the change is not taken. The hold bench defines its stop points against the fall of EN, which cuts the path directly through MEN.
+   * - R22
+     - A third input would slow the path that already breaks constraint (5).
+     - An extra PMOS drain and the charged stack nodes add 10 to 20% to a gate output of about 3 fF, which moves the (5) margin at tt from -24 ps to about -28 to -32 ps.
+     - degrades cell_m3_margin
+     - Change not taken, and MEN stays in the cell (doc/pwscdc.md). The gate is sized for (5) as it stands (S1).
+     - Row cell_m3_margin of the project's configuration (cell bench, every corner).
    * - C1
-     - Nothing held OUT_ high in an idle delay cell.
-     - Leakage or a stop mid-edge leaves OUT_ part way down, and the next TRIG starts early or the cell fires by itself.
+     - Nothing held OUT\_ high in an idle delay cell.
+     - Leakage or a stop mid-edge leaves OUT\_ part way down, and the next TRIG starts early or the cell fires by itself.
      - degrades ring_survival and ring_idle
-     - A weak keeper M6 on OUT_ in every cell, gated by node A so that it does not load OUT.
-     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the planted fault no_keeper, which removes M6 and must fail keeper_idle. The ring-level stop is not built yet.
+     - A weak keeper M6 on OUT\_ in every cell, gated by node A so that it does not load OUT.
+     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the fault entries no_keeper_idle and no_keeper_recovery. Both plant the patch that removes M6, and each must fail its own row. The ring-level stop is not built yet.
    * - C2
      - The second TRIG edge of the ring bench lands on the returning pulse.
      - A faulty arming that fires on every TRIG edge still gives one pulse per cycle.
@@ -97,3 +175,21 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - degrades stage_delay
      - At every corner the line offset, the loop phase error and the 3-sigma mismatch must add up to under 3%.
      - Not built yet (line and dll benches). The rule stands in the stage_delay row of signoff/pending.
+   * - S1
+     - M5 turned on while M3 was still on, so constraint (5) of the reference paper (section II-A) was broken.
+     - At tt, in chains 1, 3 and 5 of the cell bench, SW3 fell through half the supply about 24 ps before SW2. In chain 3 (VCN 1.0 V), cell 3, SW3 was at 0.42 V while SW2 was still at 1.01 V and IN2 at 1.42 V, so M5 pulled OUT\_ up against the path through M2, M4 and M3 for 30 to 40 ps. The gate that drives M3 (a minimum-size NAND and INV5 on a 3 um M3) was as slow as INV3 and INV4 together.
+     - degrades the cell (DC current and an ill-defined end of the pulse)
+     - The PMOS of the NAND was widened from 0.42 to 1.2 um and the NMOS of INV5 from 0.42 to 2.0 um, so SW2 falls well ahead of SW3.
+     - Row cell_m3_margin of the project's configuration, at least 20 ps at every corner on the extracted cell. It is measured from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (doc/pwscdc.md gives the thresholds and the reason for 20 ps).
+   * - S2
+     - keeper_recovery did not test the keeper.
+     - With M6 deleted from the extracted netlist the row still read 98.5 to 99.8% at all five corners, because with EN falling 80 ps into the discharge the cell fired and M5 restored OUT\_. The idle operating point was taken with EN at 0 V, and only VCN 0.95 V was tried.
+     - hides a fault
+     - The hold bench runs twelve cases (VCN 0.8, 1.0 and 1.2 V, each with EN falling 20, 40, 60 and 80 ps after IN2), with EN high at the operating point. keeper_recovery is the worst case, and the bench fails when no case leaves the cell unfired.
+     - Rows keeper_idle and keeper_recovery of the project's configuration, and the fault entries no_keeper_idle and no_keeper_recovery, each of which must fail its own row.
+   * - S3
+     - No row gated the cell bench.
+     - Signoff listed the cell bench as not run because no row used it. The tuning range, the widths and the SPG figures were read only by make cell-runs, and the novtap:miss rows stood for figures that no check read.
+     - hides a fault
+     - Rows of the project's configuration on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses).
+     - Rows cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses of the project's configuration, measured by signoff run at every corner; figures in runs/cell_sky130.md.

@@ -1,4 +1,4 @@
-"""Corner table of the cell bench: tuning range, pulse width and SPG width."""
+"""Cell bench figures: worst cases of one run, and the corner table of tuning range and widths."""
 
 import math
 import re
@@ -18,8 +18,12 @@ FLOP_PULSE_PS = 414.8
 SLOW_CORNERS = ("ss_cold", "ss_hot")
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-VCN_LINE = re.compile(r"^VCN(\d+)\s+VCN\1\s+0\s+([0-9.]+|\{vdd\})\s*$", re.M)
-FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VCN_LINE = re.compile(rf"^\s*VCN(\d+)\s+VCN(\d+)\s+0\s+(\{{vdd\}}|{NUMBER})\s*$", re.I)
+ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
+FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps")
+CELL_FIGURES = re.compile(rf"(?:{'|'.join(CHAIN_FIGURES)})_\d+|m3_off_v|m5_on_v")
 
 
 class BenchError(Exception):
@@ -29,14 +33,27 @@ class BenchError(Exception):
 @dataclass
 class Point:
     vcn: float
-    fired: bool
-    extra: bool
+    pulses: int
     spg_width: float
     spg_stuck: bool = False
     out_stuck: bool = False
     td: float = math.nan
     width: float = math.nan
     m5_on: float = math.nan
+    m3_margin: float = math.nan
+    at_supply: bool = False
+
+    @property
+    def fired(self):
+        return self.pulses >= 1
+
+    @property
+    def extra(self):
+        return self.pulses > 1
+
+    @property
+    def bad(self):
+        return self.pulses != 1 or self.spg_stuck or self.out_stuck
 
 
 @dataclass
@@ -49,55 +66,189 @@ class Corner:
 
 def vcn_points(deck):
     """VCN of each chain in V, or None where the chain runs at the supply."""
-    points = {int(n): None if v == "{vdd}" else float(v) for n, v in VCN_LINE.findall(Path(deck).read_text())}
-    if not points or sorted(points) != list(range(1, len(points) + 1)):
-        raise BenchError(f"{deck}: VCN sources VCN1..VCNn not found")
+    try:
+        text = Path(deck).read_text()
+    except OSError as err:
+        raise BenchError(f"cannot read the deck {deck}: {err.strerror}") from None
+    points = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not re.match(r"\s*VCN", line, re.I):
+            continue
+        match = VCN_LINE.match(line)
+        if not match or match[1] != match[2]:
+            raise BenchError(f"{deck}:{number}: '{line.strip()}' is not a source 'VCNn VCNn 0 value'")
+        n = int(match[1])
+        if n in points:
+            raise BenchError(f"{deck}:{number}: VCN{n} is defined twice")
+        points[n] = None if match[3].lower() == "{vdd}" else float(match[3])
+    if not points:
+        raise BenchError(f"{deck}: no VCN sources")
+    if sorted(points) != list(range(1, len(points) + 1)):
+        found = ", ".join(str(n) for n in sorted(points))
+        raise BenchError(f"{deck}: VCN sources must be numbered 1..n without gaps, found {found}")
     return [points[n] for n in sorted(points)]
 
 
-def parse_figures(text, source):
+def read_figures(text, source, known):
+    """Figures whose names fullmatch known, each printed once as 'name = number'."""
+    # Only lines with '=' are figures: the node table of the transient also
+    # starts lines with net names, which can match a figure name.
     figures = {}
-    for line in text.splitlines():
+    for number, line in enumerate(text.splitlines(), 1):
+        assignment = ASSIGNMENT.match(line)
+        if not assignment or not known.fullmatch(assignment[1].lower()):
+            continue
+        name = assignment[1].lower()
         match = FIGURE_LINE.match(line)
         if not match:
-            continue
-        name, value = match.groups()
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"{source}: '{name}' has no number: {value}") from None
+            raise BenchError(f"{source}:{number}: '{line.strip()}' is not '{name} = number'")
+        if name in figures:
+            raise BenchError(f"{source}:{number}: {name} is printed twice")
+        figures[name] = float(match[2])
     return figures
 
 
+def numbered(figures, names, source):
+    """Figures 'name_k' grouped by k."""
+    groups = {}
+    for key, value in figures.items():
+        name, _, k = key.rpartition("_")
+        if name in names:
+            group = groups.setdefault(int(k), {})
+            # pulses_01 and pulses_1 are one figure
+            if name in group:
+                raise BenchError(f"{source}: {name}_{int(k)} is printed twice")
+            group[name] = value
+    return groups
+
+
 def parse_corner(name, text, vcns, vdd, source="bench output"):
-    figures = parse_figures(text, source)
+    figures = read_figures(text, source, CELL_FIGURES)
+    chains = numbered(figures, CHAIN_FIGURES, source)
+    beyond = sorted(n for n in chains if not 1 <= n <= len(vcns))
+    if beyond:
+        raise BenchError(f"{source}: chain {beyond[0]} is printed but the deck has {len(vcns)} VCN sources")
+
     points = []
     for n, vcn in enumerate(vcns, 1):
-        vcn = vdd if vcn is None else vcn
-        def get(figure, required=True):
-            key = f"{figure}_{n}"
-            if key not in figures:
-                if required:
-                    raise BenchError(f"{source}: {key} missing")
-                return math.nan
-            return figures[key]
+        chain = chains.get(n, {})
+
+        def get(figure):
+            if figure not in chain:
+                raise BenchError(f"{source}: {figure}_{n} missing")
+            return chain[figure]
 
         pulses = get("pulses")
         if pulses < 0 or pulses != int(pulses):
-            raise BenchError(f"{source}: pulses_{n} = {pulses} is not a count")
-        flags = [get("spg_stuck"), get("out_stuck")]
-        if any(flag not in (0.0, 1.0) for flag in flags):
-            raise BenchError(f"{source}: spg_stuck_{n} and out_stuck_{n} must be 0 or 1")
-        point = Point(vcn, pulses >= 1, pulses > 1, get("spg_width_ps"), flags[0] == 1.0, flags[1] == 1.0)
+            raise BenchError(f"{source}: pulses_{n} = {pulses:g} is not a count")
+        flags = {flag: get(flag) for flag in ("spg_stuck", "out_stuck")}
+        for flag, value in flags.items():
+            if value not in (0.0, 1.0):
+                raise BenchError(f"{source}: {flag}_{n} = {value:g} must be 0 or 1")
+        point = Point(vdd if vcn is None else vcn, int(pulses), get("spg_width_ps"),
+                      flags["spg_stuck"] == 1.0, flags["out_stuck"] == 1.0, at_supply=vcn is None)
         if point.fired:
             point.td = get("td_ps")
             point.width = get("width_ps")
             point.m5_on = get("m5_on_ps")
-        for value in (point.spg_width, point.td, point.width, point.m5_on):
-            if point.fired and not value > 0:
-                raise BenchError(f"{source}: chain {n} fired but a figure is not positive")
+            point.m3_margin = get("m3_margin_ps")
+            for figure, value in (("spg_width_ps", point.spg_width), ("td_ps", point.td),
+                                  ("width_ps", point.width), ("m5_on_ps", point.m5_on)):
+                if not value > 0:
+                    raise BenchError(f"{source}: chain {n} carried a pulse but {figure}_{n} = {value:g} is not positive")
         points.append(point)
     return Corner(name, points)
+
+
+# worst cases over the chains of one run
+
+def carried(points):
+    found = [p for p in points if p.fired]
+    if not found:
+        raise BenchError("no chain carried a pulse")
+    return found
+
+
+def td_fast(points):
+    """Stage delay of the chain at the supply."""
+    supply = [p for p in points if p.at_supply]
+    if len(supply) != 1:
+        raise BenchError(f"expected one chain at the supply, found {len(supply)}")
+    if not supply[0].fired:
+        raise BenchError("the chain at the supply carried no pulse")
+    return supply[0].td
+
+
+def td_slow(points):
+    return max(p.td for p in carried(points))
+
+
+def m3_margin(points):
+    return min(p.m3_margin for p in carried(points))
+
+
+def spg_margin(points):
+    return min(p.spg_width - p.width for p in carried(points))
+
+
+def bad_chains(points):
+    return sum(1 for p in points if p.bad)
+
+
+def worst_cases(points):
+    return {
+        "td_fast_ps": td_fast(points),
+        "td_slow_ps": td_slow(points),
+        "m3_margin_ps": m3_margin(points),
+        "spg_margin_ps": spg_margin(points),
+        "bad_chains": bad_chains(points),
+    }
+
+
+# The lock does not let signoff/pending hold a failing row of our own
+# configuration, so these rows are judged here and a miss is listed as
+# novtap:miss:ROW instead.
+
+POST_FIGURES = ("td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains")
+OWN_ROWS = {
+    "cell_range_fast": ("td_fast_ps", TARGET_PS * (1 - RANGE_MARGIN)),
+    "cell_pulses": ("bad_chains", 0),
+}
+
+
+def read_post(folder, corner):
+    """Figures of post.log in the corner's run folder."""
+    run = Path(folder) / corner
+    if not run.is_dir():
+        raise BenchError(f"no {corner} run: {run} is missing")
+    log = run / "post.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as err:
+        raise BenchError(f"cannot read {log}: {err.strerror}") from None
+    figures = read_figures(text, str(log), re.compile("|".join(POST_FIGURES)))
+    for name in POST_FIGURES:
+        if name not in figures:
+            raise BenchError(f"{log}: {name} missing")
+    return figures
+
+
+def judge_rows(runs):
+    """Each own row against its ceiling: values by corner, worst corner and corners that miss."""
+    result = []
+    for row, (figure, most) in OWN_ROWS.items():
+        values = {corner: figures[figure] for corner, figures in runs.items()}
+        worst = max(values, key=values.get)
+        misses = [corner for corner, value in values.items() if not value <= most]
+        result.append((row, figure, most, values, worst, misses))
+    return result
+
+
+def or_nan(figure, points):
+    try:
+        return figure(points)
+    except BenchError:
+        return math.nan
 
 
 def at_lock(corner):
@@ -120,13 +271,20 @@ def at_lock(corner):
 
 def judge(corner):
     misses = []
-    fired = [p for p in corner.points if p.fired]
-    fastest = min((p.td for p in fired), default=math.nan)
-    slowest = max((p.td for p in fired), default=math.nan)
-    if not fastest <= TARGET_PS * (1 - RANGE_MARGIN):
-        misses.append(f"fastest stage delay {fastest:.1f} ps is above {TARGET_PS * (1 - RANGE_MARGIN):.1f} ps")
-    if not slowest >= TARGET_PS * (1 + RANGE_MARGIN):
-        misses.append(f"slowest stage delay {slowest:.1f} ps is below {TARGET_PS * (1 + RANGE_MARGIN):.1f} ps")
+    fast_limit = TARGET_PS * (1 - RANGE_MARGIN)
+    slow_limit = TARGET_PS * (1 + RANGE_MARGIN)
+    try:
+        fastest = td_fast(corner.points)
+        if not fastest <= fast_limit:
+            misses.append(f"stage delay at the supply {fastest:.1f} ps is above {fast_limit:.1f} ps")
+    except BenchError as err:
+        misses.append(str(err))
+    try:
+        slowest = td_slow(corner.points)
+        if not slowest >= slow_limit:
+            misses.append(f"slowest stage delay carried {slowest:.1f} ps is below {slow_limit:.1f} ps")
+    except BenchError as err:
+        misses.append(str(err))
     for p in corner.points:
         if p.spg_stuck:
             misses.append(f"the SPG pulse did not end within the run at VCN {p.vcn:.3f} V")
@@ -167,30 +325,37 @@ def read_runs(folder, vcns, supplies, corners=CORNERS):
             raise BenchError(f"corner {name} is not in the specification")
         out, timing = folder / f"{name}.txt", folder / f"{name}.time"
         try:
-            text = out.read_text()
-            status, start, end = timing.read_text().split()
+            text = out.read_text(errors="replace")
+            words = timing.read_text().split()
         except OSError as err:
             raise BenchError(f"cannot read the {name} run: {err.strerror}: {err.filename}") from None
+        try:
+            status, start, end = words
+            seconds = float(end) - float(start)
         except ValueError:
-            raise BenchError(f"{timing}: expected 'status start end'") from None
+            raise BenchError(f"{timing}: expected 'status start end' with times in seconds") from None
         if status != "0":
             raise BenchError(f"{out}: signoff sim exited with {status}")
         corner = parse_corner(name, text, vcns, supplies[name], str(out))
-        corner.seconds = float(end) - float(start)
+        corner.seconds = seconds
         result.append(corner)
     return result
 
 
 def transistors(netlist, cell):
     """Devices in one subcircuit of the netlist that a run simulated."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as err:
+        raise BenchError(f"cannot read the netlist {netlist}: {err.strerror}") from None
     count, inside, found = 0, False, False
-    for line in Path(netlist).read_text().splitlines():
+    for line in lines:
         words = line.split()
         if words[:2] == [".subckt", cell]:
             inside = found = True
         elif inside and words[:1] == [".ends"]:
             inside = False
-        elif inside and line[:1] in "XxMm":
+        elif inside and words and words[0][0] in "XxMm":
             count += 1
     if not found or count == 0:
         raise BenchError(f"{netlist}: no devices in subcircuit {cell}")
@@ -214,12 +379,13 @@ def report(corners, devices, command):
         "The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. "
         "Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. "
         "VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, "
-        "where the start switch can hold it during reset.",
+        "where the start switch can hold it during reset. "
+        "The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first.",
         "",
         f"Made by `{command}` (benches/cell.sp through `signoff sim` at each corner).",
         "",
-        "| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | SPG width (ps) |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | SPG width (ps) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         for p in corner.points:
@@ -227,7 +393,7 @@ def report(corners, devices, command):
             spg = f"{p.spg_width:.0f}" + (" (still high)" if p.spg_stuck else "")
             lines.append(
                 f"| {corner.name} | {p.vcn:.3f} | {fmt(p.td, 1)} | {fmt(p.width)} | {fmt(ratio, 2)} | "
-                f"{fmt(p.m5_on)} | {spg} |"
+                f"{fmt(p.m5_on)} | {fmt(p.m3_margin)} | {spg} |"
             )
     lines += [
         "",
@@ -253,17 +419,16 @@ def report(corners, devices, command):
         "## Tuning range",
         "",
         f"The range must reach {TARGET_PS * (1 - RANGE_MARGIN):.1f} ps and {TARGET_PS * (1 + RANGE_MARGIN):.1f} ps "
-        "(the target less and more 15%) at every corner, with the chain still carrying the pulse.",
+        "(the target less and more 15%) at every corner. The fast end is the chain with VCN at the supply, "
+        "the slow end the slowest chain that still carries the pulse.",
         "",
-        "| corner | fastest (ps) | slowest carried (ps) | misses |",
+        "| corner | at the supply (ps) | slowest carried (ps) | misses |",
         "|---|---|---|---|",
     ]
     for corner in corners:
-        fired = [p.td for p in corner.points if p.fired]
-        lines.append(
-            f"| {corner.name} | {min(fired, default=math.nan):.1f} | {max(fired, default=math.nan):.1f} | "
-            f"{'; '.join(corner.misses) or 'none'} |"
-        )
+        fastest = or_nan(td_fast, corner.points)
+        slowest = or_nan(td_slow, corner.points)
+        lines.append(f"| {corner.name} | {fmt(fastest, 1)} | {fmt(slowest, 1)} | {'; '.join(corner.misses) or 'none'} |")
     lines += [
         "",
         "## Cost",

@@ -1,18 +1,21 @@
 """novtap command line."""
 
 import argparse
+import math
+import os
 import sys
 from pathlib import Path
 
-from . import cellbench, views
+from . import cellbench, holdbench, views
+from .cellbench import BenchError
 from .design import ROOT, DesignError
 
 
 def cmd_views(args):
-    for path in views.write_netlists(args.kit, args.build):
+    for path in views.write_netlists(args.kit, args.build, args.design):
         print(f"wrote {path}")
     from . import layout
-    layout.build(args.kit, args.build)
+    layout.build(args.kit, args.build, path=args.design)
 
 
 def cmd_cell_report(args):
@@ -32,6 +35,94 @@ def cmd_cell_report(args):
             print(f"miss: {corner.name}: {miss}")
 
 
+def listed_misses(pending):
+    """Own rows listed as novtap:miss:ROW in the open items."""
+    try:
+        text = Path(pending).read_text()
+    except OSError as err:
+        raise BenchError(f"cannot read the open items {pending}: {err.strerror}") from None
+    listed = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        kind, _, row = words[0].rpartition(":")
+        if kind != "novtap:miss" or row not in cellbench.OWN_ROWS:
+            continue
+        if len(words) < 4:
+            raise BenchError(f"{pending}:{number}: {words[0]} needs its reason, in three words or more")
+        listed.add(row)
+    return listed
+
+
+def cmd_cell_check(args):
+    folder = args.runs or ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    pending = args.pending or ROOT / "signoff" / "pending"
+    runs = {corner: cellbench.read_post(folder, corner) for corner in cellbench.CORNERS}
+    rows = cellbench.judge_rows(runs)
+    listed = listed_misses(pending)
+
+    # table
+    table = [["row", "figure", "limit", *cellbench.CORNERS, "worst", "result"]]
+    for row, figure, most, values, worst, misses in rows:
+        table.append([row, figure, f"<= {most:.10g}", *(f"{values[c]:g}" for c in cellbench.CORNERS),
+                      worst, "miss" if misses else "met"])
+    widths = [max(len(line[k]) for line in table) for k in range(len(table[0]))]
+    for line in table:
+        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+
+    # against the open items
+    faults = []
+    for row, figure, most, values, worst, misses in rows:
+        if misses and row not in listed:
+            faults.append(f"{row} misses at {', '.join(misses)} but {pending} has no novtap:miss:{row} row")
+        elif not misses and row in listed:
+            faults.append(f"{row} is met at every corner: drop novtap:miss:{row} from {pending}")
+        elif misses:
+            print(f"listed miss: {row} at {', '.join(misses)}")
+    if faults:
+        raise BenchError("; ".join(faults))
+    if not listed:
+        print("no listed misses")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def supply():
+    value = environment("SIGNOFF_VDD")
+    try:
+        vdd = float(value)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD = {value} is not a number") from None
+    if not vdd > 0:
+        raise BenchError(f"SIGNOFF_VDD = {value} is not a supply")
+    return vdd
+
+
+def cmd_post(args):
+    log = Path(environment("SIGNOFF_DIR")) / "run.log"
+    try:
+        text = log.read_text(errors="replace")
+    except OSError as err:
+        raise BenchError(f"cannot read the run's output {log}: {err.strerror}") from None
+
+    if args.bench == "cell":
+        vcns = cellbench.vcn_points(args.deck)
+        vdd = supply() if None in vcns else math.nan
+        corner = cellbench.parse_corner(os.environ.get("SIGNOFF_CORNER", ""), text, vcns, vdd, str(log))
+        figures = cellbench.worst_cases(corner.points)
+    else:
+        figures = holdbench.worst_cases(holdbench.parse_cases(text, str(log)))
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="novtap")
     sub = parser.add_subparsers(dest="command", required=True)
@@ -39,6 +130,7 @@ def main(argv=None):
     p = sub.add_parser("views", help="schematic netlists and layouts in build/")
     p.add_argument("kit")
     p.add_argument("--build", default=str(ROOT / "build"))
+    p.add_argument("--design", help="design file in place of design/KIT.toml")
     p.set_defaults(func=cmd_views)
 
     p = sub.add_parser("cell-report", help="corner table of the cell bench")
@@ -46,10 +138,21 @@ def main(argv=None):
     p.add_argument("runs", help="folder with CORNER.txt and CORNER.time")
     p.set_defaults(func=cmd_cell_report)
 
+    p = sub.add_parser("cell-check", help="own cell rows at every corner against novtap:miss rows")
+    p.add_argument("kit")
+    p.add_argument("--runs", help="folder of the corner runs, build/signoff/vernier_KIT/spec/cell by default")
+    p.add_argument("--pending", help="open items, signoff/pending by default")
+    p.set_defaults(func=cmd_cell_check)
+
+    p = sub.add_parser("post", help="worst-case figures of one signoff run, from $SIGNOFF_DIR/run.log")
+    p.add_argument("bench", choices=["cell", "hold"])
+    p.add_argument("--deck", default="benches/cell.sp", help="cell deck with the VCN sources")
+    p.set_defaults(func=cmd_post)
+
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DesignError, cellbench.BenchError) as err:
+    except (DesignError, BenchError) as err:
         print(f"novtap: {err}", file=sys.stderr)
         return 2
     return 0

@@ -6,13 +6,14 @@ from . import design as designs
 from .netlist import cells
 
 
-def write_netlists(kit, build):
-    sizes = designs.load(kit)
+def write_netlists(kit, build, path=None):
+    sizes = designs.load(kit, path)
+    source = path or f"design/{kit}.toml"
     folder = Path(build) / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name, writer in cells.CELLS.items():
-        path = folder / f"{name}.spice"
-        path.write_text(f"* {name}: written by novtap views from design/{kit}.toml\n" + writer(sizes))
-        written.append(path)
+        netlist = folder / f"{name}.spice"
+        netlist.write_text(f"* {name}: written by novtap views from {source}\n" + writer(sizes))
+        written.append(netlist)
     return written

@@ -9,34 +9,59 @@ from novtap.design import ROOT
 CASES = ROOT / "tests" / "cases"
 VCNS = [0.75, 0.85, 0.95, 1.05, None]
 SUPPLIES = {"tt": 1.8}
-FAST = cellbench.TARGET_PS * 0.85
-SLOW = cellbench.TARGET_PS * 1.15
+
+# 156.25 ps less and more 15%
+FAST = 132.8125
+SLOW = 179.6875
 
 
 def sample():
     return (CASES / "cell_tt.txt").read_text()
 
 
-def point(vcn, td, width=None, spg=None, m5_on=100.0, pulses=1):
-    width = 2.5 * cellbench.TARGET_PS if width is None else width
+def point(vcn, td, width=400.0, spg=None, m5_on=100.0, pulses=1, m3_margin=20.0, supply=False):
     spg = 1.3 * width if spg is None else spg
-    p = Point(vcn, pulses >= 1, pulses > 1, spg)
+    p = Point(vcn, pulses, spg, at_supply=supply)
     if p.fired:
-        p.td, p.width, p.m5_on = td, width, m5_on
+        p.td, p.width, p.m5_on, p.m3_margin = td, width, m5_on, m3_margin
+    return p
+
+
+def dead(vcn, td, supply=False, m3_margin=20.0):
+    """A chain that carried no pulse, with figures left over that must not count."""
+    p = Point(vcn, 0, 900.0, at_supply=supply)
+    p.td, p.width, p.m5_on, p.m3_margin = td, 400.0, 100.0, m3_margin
     return p
 
 
 def good(name="tt"):
-    return Corner(name, [point(0.75, 200.0), point(0.95, 150.0), point(1.2, 120.0)])
+    return Corner(name, [point(0.75, 200.0), point(0.95, 150.0), point(1.8, 120.0, supply=True)])
+
+
+def deck(tmp_path, text):
+    path = tmp_path / "cell.sp"
+    path.write_text("* cell bench\n" + text)
+    return path
 
 
 # parsing
 
 def test_parse_sample():
     corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
-    assert [p.fired for p in corner.points] == [False, True, True, True, True]
+    assert [p.pulses for p in corner.points] == [0, 1, 1, 1, 1]
     assert corner.points[2].td == 120.0
+    assert corner.points[2].m3_margin == 15.0
     assert math.isnan(corner.points[0].td)
+    assert [p.at_supply for p in corner.points] == [False, False, False, False, True]
+
+
+def test_parse_log_among_ngspice_lines():
+    text = (CASES / "cell_run.txt").read_text()
+    corner = cellbench.parse_corner("ss_cold", text, [0.75, 0.85, 1.0, 1.2, None], 1.62)
+    assert [p.pulses for p in corner.points] == [0, 1, 1, 1, 1]
+    assert corner.points[0].spg_stuck and not corner.points[0].out_stuck
+    assert corner.points[3].m3_margin == -8.5
+    assert corner.points[4].vcn == 1.62
 
 
 def test_missing_figure_fails():
@@ -45,9 +70,28 @@ def test_missing_figure_fails():
         cellbench.parse_corner("tt", text, VCNS, 1.8)
 
 
-def test_garbled_number_fails():
-    text = sample().replace("td_ps_4 = 1.000000e+02", "td_ps_4 = 1.0x0e+02")
-    with pytest.raises(BenchError, match="td_ps_4"):
+def test_missing_m3_margin_fails():
+    text = sample().replace("m3_margin_ps_4 = 1.000000e+01\n", "")
+    with pytest.raises(BenchError, match="m3_margin_ps_4 missing"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+@pytest.mark.parametrize("value", ["1.0x0e+02", "nan", "", "1.0e+02 from= 9.9e-09"])
+def test_garbled_number_fails(value):
+    text = sample().replace("td_ps_4 = 1.000000e+02", f"td_ps_4 = {value}")
+    with pytest.raises(BenchError, match="is not 'td_ps_4 = number'"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+def test_figure_printed_twice_fails():
+    text = sample() + "td_ps_4 = 1.100000e+02\n"
+    with pytest.raises(BenchError, match="td_ps_4 is printed twice"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+def test_chain_beyond_the_deck_fails():
+    text = sample() + "spg_width_ps_6 = 4.500000e+02\n"
+    with pytest.raises(BenchError, match="chain 6 is printed but the deck has 5"):
         cellbench.parse_corner("tt", text, VCNS, 1.8)
 
 
@@ -63,8 +107,32 @@ def test_empty_output_fails():
         cellbench.parse_corner("tt", "", VCNS, 1.8)
 
 
-def test_deck_vcn_points():
-    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == [0.75, 0.85, 1.0, 1.2, None]
+@pytest.mark.parametrize("flag", ["spg_stuck_2", "out_stuck_2"])
+@pytest.mark.parametrize("value", ["5.000000e-01", "2.000000e+00", "-1.000000e+00"])
+def test_garbled_flag_fails(flag, value):
+    text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = {value}")
+    with pytest.raises(BenchError, match=f"{flag} = .* must be 0 or 1"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+def test_stuck_flags_keep_their_own_pulse():
+    text = sample().replace("spg_stuck_4 = 0.000000e+00", "spg_stuck_4 = 1.000000e+00")
+    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
+    assert (corner.points[3].spg_stuck, corner.points[3].out_stuck) == (True, False)
+    text = sample().replace("out_stuck_4 = 0.000000e+00", "out_stuck_4 = 1.000000e+00")
+    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
+    assert (corner.points[3].spg_stuck, corner.points[3].out_stuck) == (False, True)
+
+
+def test_fired_chain_with_zero_delay_fails():
+    text = sample().replace("td_ps_3 = 1.200000e+02", "td_ps_3 = 0.000000e+00")
+    with pytest.raises(BenchError, match="td_ps_3 = 0 is not positive"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+def test_negative_m3_margin_is_a_figure():
+    text = sample().replace("m3_margin_ps_3 = 1.500000e+01", "m3_margin_ps_3 = -2.000000e+00")
+    assert cellbench.parse_corner("tt", text, VCNS, 1.8).points[2].m3_margin == -2.0
 
 
 def test_supply_point_takes_the_corner_supply():
@@ -72,51 +140,135 @@ def test_supply_point_takes_the_corner_supply():
     assert corner.points[-1].vcn == 1.62
 
 
-def test_corner_supplies_from_the_specification():
-    supplies = cellbench.corner_supplies(ROOT / "signoff" / "vernier_sky130.limits.toml")
-    assert supplies == {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
+# VCN sources of the deck
+
+def test_deck_vcn_points():
+    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == [0.75, 0.85, 1.0, 1.2, None]
 
 
-def test_garbled_specification_fails(tmp_path):
-    limits = tmp_path / "nokit.limits.toml"
-    limits.write_text("[[corner]]\nname = 'tt'\n")
-    with pytest.raises(BenchError, match="corners"):
-        cellbench.corner_supplies(limits)
-
-
-def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(BenchError, match="not in the specification"):
-        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["ss_cold"])
+def test_vcn_sources_in_any_case(tmp_path):
+    path = deck(tmp_path, "VCN1 VCN1 0 0.75\nvcn2 vcn2 0 {VDD}\n* VCN3 is not a source\n")
+    assert cellbench.vcn_points(path) == [0.75, None]
 
 
 def test_deck_without_vcn_fails(tmp_path):
-    deck = tmp_path / "cell.sp"
-    deck.write_text("* no sources\n")
-    with pytest.raises(BenchError, match="VCN"):
-        cellbench.vcn_points(deck)
+    with pytest.raises(BenchError, match="no VCN sources"):
+        cellbench.vcn_points(deck(tmp_path, "VDD VDD 0 1.8\n"))
+
+
+def test_vcn_gap_fails(tmp_path):
+    path = deck(tmp_path, "VCN1 VCN1 0 0.75\nVCN3 VCN3 0 0.95\n")
+    with pytest.raises(BenchError, match="without gaps, found 1, 3"):
+        cellbench.vcn_points(path)
+
+
+@pytest.mark.parametrize("line", ["VCN2 VCN3 0 0.85", "VCN2 VCN2 0 0.8x5", "VCN2 VCN2 VSS 0.85", "VCN2 VCN2 0 DC 0.85"])
+def test_vcn_line_off_the_pattern_fails(tmp_path, line):
+    path = deck(tmp_path, f"VCN1 VCN1 0 0.75\n{line}\n")
+    with pytest.raises(BenchError, match="is not a source 'VCNn VCNn 0 value'"):
+        cellbench.vcn_points(path)
+
+
+def test_vcn_defined_twice_fails(tmp_path):
+    path = deck(tmp_path, "VCN1 VCN1 0 0.75\nVCN1 VCN1 0 0.85\n")
+    with pytest.raises(BenchError, match="VCN1 is defined twice"):
+        cellbench.vcn_points(path)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the deck"):
+        cellbench.vcn_points(tmp_path / "absent.sp")
+
+
+# worst cases
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_of_the_chains_that_carried(order):
+    points = [point(0.85, 300.0), dead(0.75, 900.0), point(1.0, 200.0), point(1.8, 100.0, supply=True)][::order]
+    assert cellbench.td_slow(points) == 300.0
+
+
+def test_fast_end_is_the_supply_chain():
+    points = [point(0.75, 300.0), point(1.8, 110.0, supply=True), point(1.2, 105.0)]
+    assert cellbench.td_fast(points) == 110.0
+
+
+def test_supply_chain_without_pulse_fails():
+    points = [point(0.75, 300.0), dead(1.8, 90.0, supply=True)]
+    with pytest.raises(BenchError, match="chain at the supply carried no pulse"):
+        cellbench.td_fast(points)
+
+
+@pytest.mark.parametrize("supplies", [0, 2])
+def test_one_supply_chain(supplies):
+    points = [point(0.75, 300.0)] + [point(1.8, 100.0, supply=True)] * supplies
+    with pytest.raises(BenchError, match=f"one chain at the supply, found {supplies}"):
+        cellbench.td_fast(points)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_m3_margin(order):
+    points = [point(0.85, 300.0, m3_margin=12.0), dead(0.75, 900.0, m3_margin=-50.0),
+              point(1.0, 200.0, m3_margin=-3.5), point(1.8, 100.0, m3_margin=7.0, supply=True)][::order]
+    assert cellbench.m3_margin(points) == -3.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_spg_margin(order):
+    points = [point(0.85, 300.0, width=700.0, spg=900.0), dead(0.75, 900.0),
+              point(1.0, 200.0, width=450.0, spg=560.0), point(1.8, 100.0, width=420.0, spg=600.0, supply=True)][::order]
+    assert cellbench.spg_margin(points) == 110.0
+
+
+def test_bad_chains_by_cause():
+    stuck_spg, stuck_out = point(1.0, 200.0), point(1.1, 180.0)
+    stuck_spg.spg_stuck, stuck_out.out_stuck = True, True
+    points = [point(0.85, 300.0), Point(0.75, 0, 900.0), point(0.9, 250.0, pulses=2),
+              stuck_spg, stuck_out, point(1.8, 100.0, supply=True)]
+    assert cellbench.bad_chains(points) == 4
+    assert cellbench.bad_chains(points[:1] + points[-1:]) == 0
+
+
+def test_no_chain_carried_fails():
+    with pytest.raises(BenchError, match="no chain carried a pulse"):
+        cellbench.td_slow([Point(0.75, 0, 900.0), Point(1.8, 0, 900.0, at_supply=True)])
+
+
+def test_worst_cases_of_the_case_log():
+    text = (CASES / "cell_run.txt").read_text()
+    corner = cellbench.parse_corner("ss_cold", text, [0.75, 0.85, 1.0, 1.2, None], 1.62)
+    assert cellbench.worst_cases(corner.points) == {
+        "td_fast_ps": 137.4,
+        "td_slow_ps": 732.4,
+        "m3_margin_ps": -8.5,
+        # 1820 - 1665 at 0.85 V
+        "spg_margin_ps": 155.0,
+        "bad_chains": 1,
+    }
 
 
 # lock point, against a hand calculation
 
-def test_lock_interpolation_by_hand():
-    corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
-    lock = cellbench.at_lock(corner)
+LOCK = {
     # between (0.85 V, 200 ps) and (0.95 V, 120 ps): f = 43.75 / 80 = 0.546875
-    assert lock["vcn"] == pytest.approx(0.9046875, abs=1e-9)
-    assert lock["width"] == pytest.approx(500 - 0.546875 * 120, abs=1e-9)
-    assert lock["m5_on"] == pytest.approx(150 - 0.546875 * 20, abs=1e-9)
-    assert lock["spg_width"] == pytest.approx(800 - 0.546875 * 200, abs=1e-9)
+    "vcn": 0.9046875,
+    "width": 500 - 0.546875 * 120,
+    "m5_on": 150 - 0.546875 * 20,
+    "spg_width": 800 - 0.546875 * 200,
+}
 
 
-def test_lock_ignores_point_order():
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_interpolation_by_hand(order):
     corner = cellbench.parse_corner("tt", sample(), VCNS, 1.8)
-    reverse = Corner("tt", list(reversed(corner.points)))
-    assert cellbench.at_lock(reverse) == cellbench.at_lock(corner)
+    corner.points = corner.points[::order]
+    lock = cellbench.at_lock(corner)
+    for key, value in LOCK.items():
+        assert lock[key] == pytest.approx(value, abs=1e-9)
 
 
 def test_no_lock_is_a_miss():
-    corner = Corner("tt", [point(0.75, 170.0), point(1.2, 120.0)])
-    corner.points[0].td = 150.0
+    corner = Corner("tt", [point(0.75, 150.0), point(1.8, 120.0, supply=True)])
     assert any("brackets" in m for m in cellbench.judge(corner))
 
 
@@ -127,30 +279,39 @@ def test_good_corner_passes():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_fastest_just_past_limit(order):
+def test_fast_end_just_past_limit(order):
     corner = good()
-    corner.points[2].td = FAST + 0.01
+    corner.points[2].td = 132.82
     corner.points = corner.points[::order]
-    assert any("fastest" in m for m in cellbench.judge(corner))
-    corner.points[::order][2].td = FAST - 0.01
+    assert any("stage delay at the supply 132.8 ps is above 132.8 ps" in m for m in cellbench.judge(corner))
+    corner.points[::order][2].td = 132.81
     assert cellbench.judge(corner) == []
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slowest_just_past_limit(order):
+def test_slow_end_just_past_limit(order):
     corner = good()
-    corner.points[0].td = SLOW - 0.01
+    corner.points[0].td = 179.68
     corner.points = corner.points[::order]
-    assert any("slowest" in m for m in cellbench.judge(corner))
-    corner.points[::order][0].td = SLOW + 0.01
+    assert any("slowest stage delay carried" in m for m in cellbench.judge(corner))
+    corner.points[::order][0].td = 179.69
     assert cellbench.judge(corner) == []
 
 
-def test_dropped_pulse_does_not_count_as_slow():
+@pytest.mark.parametrize("order", [1, -1])
+def test_dropped_pulse_does_not_count_as_slow(order):
     corner = good()
-    corner.points[0] = point(0.75, math.nan, pulses=0)
-    misses = cellbench.judge(corner)
-    assert any("slowest" in m for m in misses)
+    corner.points[0] = dead(0.75, 900.0)
+    corner.points = corner.points[::order]
+    assert any("slowest stage delay carried 150.0 ps" in m for m in cellbench.judge(corner))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_dropped_pulse_does_not_count_as_fast(order):
+    corner = good()
+    corner.points[2] = dead(1.8, 90.0, supply=True)
+    corner.points = corner.points[::order]
+    assert "the chain at the supply carried no pulse" in cellbench.judge(corner)
 
 
 def test_second_pulse_is_a_miss():
@@ -159,41 +320,49 @@ def test_second_pulse_is_a_miss():
     assert any("second pulse" in m for m in cellbench.judge(corner))
 
 
+@pytest.mark.parametrize("flag, pulse", [("spg_stuck_4", "the SPG pulse"), ("out_stuck_4", "the cell pulse")])
+def test_pulse_still_high_is_a_miss(flag, pulse):
+    text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = 1.000000e+00")
+    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
+    stuck = [m for m in cellbench.judge(corner) if "did not end" in m]
+    assert stuck == [f"{pulse} did not end within the run at VCN 1.050 V"]
+
+
 # pulse width
 
 def lock_corner(width, spg=None, m5_on=100.0, name="tt"):
     return Corner(name, [point(0.75, 200.0, width, spg, m5_on), point(0.95, 150.0, width, spg, m5_on),
-                         point(1.2, 120.0, width, spg, m5_on)])
+                         point(1.8, 120.0, width, spg, m5_on, supply=True)])
 
 
 def test_width_just_above_three_stages():
-    assert any("stage delays" in m for m in cellbench.judge(lock_corner(3.0 * cellbench.TARGET_PS + 0.1)))
-    assert cellbench.judge(lock_corner(3.0 * cellbench.TARGET_PS - 0.1)) == []
+    assert any("stage delays" in m for m in cellbench.judge(lock_corner(468.85)))
+    assert cellbench.judge(lock_corner(468.65)) == []
 
 
 def test_width_just_below_two_stages():
-    assert any("stage delays" in m for m in cellbench.judge(lock_corner(2.0 * cellbench.TARGET_PS - 0.1)))
-    assert cellbench.judge(lock_corner(2.0 * cellbench.TARGET_PS + 0.1, m5_on=50.0)) == []
+    assert any("stage delays" in m for m in cellbench.judge(lock_corner(312.4, m5_on=50.0)))
+    assert cellbench.judge(lock_corner(312.6, m5_on=50.0)) == []
 
 
 def test_width_floor_of_stage_delay_and_m5():
-    width = 400.0
-    m5_on = width - cellbench.TARGET_PS
-    assert any("M5" in m for m in cellbench.judge(lock_corner(width, m5_on=m5_on)))
-    assert cellbench.judge(lock_corner(width, m5_on=m5_on - 0.1)) == []
+    # floor 156.25 + 243.75 = 400 ps
+    assert any("M5" in m for m in cellbench.judge(lock_corner(400.0, m5_on=243.75)))
+    assert cellbench.judge(lock_corner(400.0, m5_on=243.65)) == []
 
 
 def test_flop_floor_at_slow_corner_only():
-    width = cellbench.FLOP_PULSE_PS - 0.1
-    assert any("flip-flop" in m for m in cellbench.judge(lock_corner(width, name="ss_cold")))
-    assert cellbench.judge(lock_corner(width, name="ff_hot")) == []
-    assert cellbench.judge(lock_corner(cellbench.FLOP_PULSE_PS + 0.1, name="ss_hot")) == []
+    # dfxtp_1 minimum CLK high pulse of 414.8 ps
+    for name in ("ss_cold", "ss_hot"):
+        assert any("flip-flop" in m for m in cellbench.judge(lock_corner(414.7, name=name)))
+        assert cellbench.judge(lock_corner(414.9, name=name)) == []
+    for name in ("tt", "ff_cold", "ff_hot"):
+        assert cellbench.judge(lock_corner(380.0, name=name)) == []
 
 
 def test_spg_must_be_wider_than_cell():
-    width = 400.0
-    assert any("SPG" in m for m in cellbench.judge(lock_corner(width, spg=width)))
-    assert cellbench.judge(lock_corner(width, spg=width + 0.1)) == []
+    assert any("SPG" in m for m in cellbench.judge(lock_corner(400.0, spg=400.0)))
+    assert cellbench.judge(lock_corner(400.0, spg=400.1)) == []
 
 
 # runs and cost
@@ -209,6 +378,11 @@ def test_read_runs(tmp_path):
     assert corner.seconds == pytest.approx(60.5)
 
 
+def test_unknown_corner_fails(tmp_path):
+    with pytest.raises(BenchError, match="not in the specification"):
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["ss_cold"])
+
+
 def test_missing_run_fails(tmp_path):
     with pytest.raises(BenchError, match="cannot read the tt run"):
         cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
@@ -220,10 +394,23 @@ def test_failed_run_fails(tmp_path):
         cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
 
 
-def test_garbled_time_fails(tmp_path):
-    write_run(tmp_path, "tt", sample(), "0 100.0\n")
-    with pytest.raises(BenchError, match="status start end"):
+@pytest.mark.parametrize("timing", ["0 100.0\n", "0 100.0 160.5 7\n", "0 start 160.5\n", "0 100.0 1.6e2x\n"])
+def test_garbled_time_fails(tmp_path, timing):
+    write_run(tmp_path, "tt", sample(), timing)
+    with pytest.raises(BenchError, match="expected 'status start end'"):
         cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
+
+
+def test_corner_supplies_from_the_specification():
+    supplies = cellbench.corner_supplies(ROOT / "signoff" / "vernier_sky130.limits.toml")
+    assert supplies == {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_cold": 1.98, "ff_hot": 1.98}
+
+
+def test_garbled_specification_fails(tmp_path):
+    limits = tmp_path / "garbled.limits.toml"
+    limits.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(BenchError, match="cannot read the corners"):
+        cellbench.corner_supplies(limits)
 
 
 def test_cost_by_hand():
@@ -231,43 +418,70 @@ def test_cost_by_hand():
     assert cellbench.cost_ms(120.0, 600) == pytest.approx(12.5)
 
 
-def test_report_names_command_and_misses():
-    corner = good()
-    corner.points[2].td = FAST + 1.0
-    cellbench.judge(corner)
-    corner.seconds = 100.0
-    text = cellbench.report([corner], 500, "make cell-runs")
-    assert "`make cell-runs`" in text
-    assert "fastest stage delay" in text
-
-
-@pytest.mark.parametrize("flag", ["spg_stuck_4", "out_stuck_4"])
-def test_pulse_still_high_is_a_miss(flag):
-    text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = 1.000000e+00")
-    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
-    assert any("did not end" in m for m in cellbench.judge(corner))
-
-
-def test_garbled_flag_fails():
-    text = sample().replace("spg_stuck_2 = 0.000000e+00", "spg_stuck_2 = 5.000000e-01")
-    with pytest.raises(BenchError, match="must be 0 or 1"):
-        cellbench.parse_corner("tt", text, VCNS, 1.8)
-
-
 def test_transistors_counted_per_subcircuit(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(
-        ".subckt spg A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\nX1 Y A VDD VDD p w=1 l=1\nC0 Y VSS 1f\n.ends spg\n"
-        ".subckt pwscdc A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\n.ends pwscdc\n"
+        ".subckt spg A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\n\nX1 Y A VDD VDD p w=1 l=1\n   \nC0 Y VSS 1f\n.ends spg\n"
+        ".subckt pwscdc A Y VDD VSS\n\nX0 Y A VSS VSS n w=1 l=1\n.ends pwscdc\n"
     )
     assert cellbench.transistors(netlist, "spg") == 2
     assert cellbench.transistors(netlist, "pwscdc") == 1
 
 
+def test_subcircuit_of_blank_lines_has_no_devices(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt spg A Y\n\n\n.ends spg\n")
+    with pytest.raises(BenchError, match="no devices in subcircuit spg"):
+        cellbench.transistors(netlist, "spg")
+
+
 def test_transistors_of_a_missing_subcircuit_fail(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt spg A Y\n.ends spg\n")
-    with pytest.raises(BenchError, match="pwscdc"):
+    netlist.write_text(".subckt spg A Y\nX0 Y A VSS VSS n w=1 l=1\n.ends spg\n")
+    with pytest.raises(BenchError, match="no devices in subcircuit pwscdc"):
         cellbench.transistors(netlist, "pwscdc")
-    with pytest.raises(BenchError, match="spg"):
-        cellbench.transistors(netlist, "spg")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the netlist"):
+        cellbench.transistors(tmp_path / "absent.spice", "spg")
+
+
+# report
+
+def report(corners):
+    for corner in corners:
+        cellbench.judge(corner)
+        corner.seconds = 100.0
+    return cellbench.report(corners, 500, "make cell-runs")
+
+
+def test_report_names_command_and_misses():
+    corner = good()
+    corner.points[2].td = 140.0
+    text = report([corner])
+    assert "`make cell-runs`" in text
+    assert "stage delay at the supply 140.0 ps" in text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_tuning_range_ends(order):
+    corner = good()
+    corner.points = [dead(0.6, 950.0)] + corner.points
+    corner.points = corner.points[::order]
+    assert "| tt | 120.0 | 200.0 | none |" in report([corner])
+
+
+def test_report_tuning_range_without_supply_pulse():
+    corner = good()
+    corner.points[2] = dead(1.8, 90.0, supply=True)
+    assert "| tt | no pulse | 200.0 | the chain at the supply carried no pulse |" in report([corner])
+
+
+def test_report_point_rows():
+    corner = good()
+    corner.points[1].m3_margin = -4.0
+    corner.points.insert(0, Point(0.6, 0, 2000.0, spg_stuck=True))
+    text = report([corner])
+    assert "| tt | 0.950 | 150.0 | 400 | 2.67 | 100 | -4 | 520 |" in text
+    assert "| tt | 0.600 | no pulse | no pulse | no pulse | no pulse | no pulse | 2000 (still high) |" in text

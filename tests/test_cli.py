@@ -1,0 +1,129 @@
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from novtap import cli
+from novtap.design import ROOT
+from novtap.netlist import cells
+
+CASES = ROOT / "tests" / "cases"
+DECK = "* cell bench\nVCN1 VCN1 0 0.75\nVCN2 VCN2 0 0.85\nVCN3 VCN3 0 1.0\nVCN4 VCN4 0 1.2\nVCN5 VCN5 0 {vdd}\n"
+
+
+@pytest.fixture
+def run(tmp_path, monkeypatch):
+    """A signoff run folder, with the environment signoff gives a post command."""
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "cell.sp").write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    return folder
+
+
+def post(bench, folder, case, capsys):
+    if case:
+        shutil.copy(CASES / case, folder / "run.log")
+    status = cli.main(["post", bench, "--deck", str(folder.parent / "cell.sp")])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+def failure(bench, folder, case, capsys):
+    status, out, err = post(bench, folder, case, capsys)
+    assert (status, out) == (2, "")
+    assert err.startswith("novtap: ") and err.count("\n") == 1
+    return err
+
+
+# post
+
+def test_post_cell(run, capsys):
+    assert post("cell", run, "cell_run.txt", capsys) == (0, (
+        "td_fast_ps = 137.4\n"
+        "td_slow_ps = 732.4\n"
+        "m3_margin_ps = -8.5\n"
+        "spg_margin_ps = 155\n"
+        "bad_chains = 1\n"
+    ), "")
+
+
+def test_post_hold(run, capsys):
+    assert post("hold", run, "hold_run.txt", capsys) == (0, (
+        "outb_idle_pct = 99.9989\n"
+        "outb_final_pct = 98.974\n"
+        "unfired_cases = 2\n"
+    ), "")
+
+
+def test_post_without_run_folder(run, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert "SIGNOFF_DIR is not set" in failure("hold", run, None, capsys)
+
+
+def test_post_without_log(run, capsys):
+    assert "cannot read the run's output" in failure("cell", run, None, capsys)
+
+
+@pytest.mark.parametrize("value", [None, "1.6x", "0"])
+def test_post_cell_without_supply(run, monkeypatch, capsys, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_VDD")
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", value)
+    assert "SIGNOFF_VDD" in failure("cell", run, "cell_run.txt", capsys)
+
+
+def test_post_cell_garbled_log(run, capsys):
+    (run / "run.log").write_text((CASES / "cell_run.txt").read_text().replace("td_ps_3 = 2.39", "td_ps_3 = x2.39"))
+    assert "is not 'td_ps_3 = number'" in failure("cell", run, None, capsys)
+
+
+def test_post_cell_supply_chain_without_pulse(run, capsys):
+    text = (CASES / "cell_run.txt").read_text().replace("pulses_5 = 1.0000000000e+00", "pulses_5 = 0.0000000000e+00")
+    (run / "run.log").write_text(text)
+    assert "chain at the supply carried no pulse" in failure("cell", run, None, capsys)
+
+
+def test_post_hold_every_case_fired(run, capsys):
+    text = (CASES / "hold_run.txt").read_text()
+    for k in (1, 2):
+        start = text.index(f"out_peak_pct_{k} = ")
+        end = text.index("\n", start)
+        text = text[:start] + f"out_peak_pct_{k} = 5.0010000000e+01" + text[end:]
+    (run / "run.log").write_text(text)
+    assert cli.main(["post", "hold"]) == 0
+    assert "unfired_cases = 0\n" in capsys.readouterr().out
+
+
+def test_post_module_entry(run, tmp_path):
+    (run / "run.log").write_text((CASES / "hold_run.txt").read_text() + "unrelated = 1\nvcn_4 = 0.95\n")
+    env = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "novtap", "post", "hold"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr == "novtap: " + str(run / "run.log") + ": stop_ps_4 missing\n"
+
+
+# views
+
+def test_views_design_option(tmp_path, monkeypatch, capsys):
+    built = []
+    monkeypatch.setattr("novtap.layout.build", lambda kit, build, path=None: built.append((kit, build, path)))
+    design = tmp_path / "trial.toml"
+    shutil.copy(ROOT / "design" / "sky130.toml", design)
+    assert cli.main(["views", "sky130", "--build", str(tmp_path), "--design", str(design)]) == 0
+    assert built == [("sky130", str(tmp_path), str(design))]
+    header = (tmp_path / "spice" / "pwscdc.spice").read_text().splitlines()[0]
+    assert header == f"* pwscdc: written by novtap views from {design}"
+    assert capsys.readouterr().out.count("wrote ") == len(cells.CELLS)
+
+
+def test_views_unknown_kit(tmp_path, capsys):
+    assert cli.main(["views", "nokit", "--build", str(tmp_path)]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
