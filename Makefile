@@ -27,19 +27,37 @@ pending:
 
 test: views unit signoff cell-check pending
 
-# cell bench at every corner on the extracted cells, then the corner table
+# 2 ps reference that the benches' own steps were chosen against
+REFERENCE_OPTIONS := .options reltol=1e-4
+CELL_REFERENCE := tran 2p 16n 0 2p
+HOLD_REFERENCE := tran 2p 20.2n 0 2p
+
+# name, bench, corner: signoff sim in build/cell/NAME, logs and times beside it
+define sim-run
+( cd build/cell/$(1) && start=$$(date +%s.%N) && \
+  /usr/bin/time -f "%U %S" -o ../$(1).cpu signoff sim $(CONFIG) $(2) --corner $(3) > ../$(1).out 2>&1 && \
+  cp build/signoff/vernier_$(KIT).sim.$(2)/spec/$(2)/$(3)/run.log ../$(1).txt && \
+  cp build/signoff/vernier_$(KIT).sim.$(2)/spec/$(2)/$(3)/cells.spice ../$(1).cells.spice; \
+  echo "$$? $$start $$(date +%s.%N)" > ../$(1).time )
+endef
+
+# cell bench at every corner on the extracted cells, hold bench at tt, both against the reference
 cell-runs: views
 	mkdir -p build/cell
+	for run in $(CORNERS) ref_cell_tt hold_tt ref_hold_tt; do \
+	  rm -rf build/cell/$$run build/cell/$$run.* && mkdir -p build/cell/$$run/build && \
+	  cp -r novtap signoff benches design build/cell/$$run/ && \
+	  cp -r build/spice build/gds build/cell/$$run/build/ || exit 1; \
+	done
+	sed -i -e 's/^tran .*/$(CELL_REFERENCE)/' -e '/^\.control/i $(REFERENCE_OPTIONS)' build/cell/ref_cell_tt/benches/cell.sp
+	sed -i -e 's/^tran .*/$(HOLD_REFERENCE)/' -e '/^\.control/i $(REFERENCE_OPTIONS)' build/cell/ref_hold_tt/benches/hold.sp
 	for corner in $(CORNERS); do \
-	  rm -rf build/cell/$$corner build/cell/$$corner.* && mkdir -p build/cell/$$corner && \
-	  cp -r novtap signoff benches design build/cell/$$corner/ && \
-	  mkdir -p build/cell/$$corner/build && cp -r build/spice build/gds build/cell/$$corner/build/ && \
-	  ( cd build/cell/$$corner && start=$$(date +%s.%N) && \
-	    signoff sim $(CONFIG) cell --corner $$corner > ../$$corner.out 2>&1 && \
-	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/run.log ../$$corner.txt && \
-	    cp build/signoff/vernier_$(KIT).sim.cell/spec/cell/$$corner/cells.spice ../$$corner.cells.spice; \
-	    echo "$$? $$start $$(date +%s.%N)" > ../$$corner.time ) & \
-	done; wait
+	  $(call sim-run,$$corner,cell,$$corner) & \
+	done; \
+	$(call sim-run,ref_cell_tt,cell,tt) & \
+	$(call sim-run,hold_tt,hold,tt) & \
+	$(call sim-run,ref_hold_tt,hold,tt) & \
+	wait
 	$(PYTHON) -m novtap cell-report $(KIT) build/cell
 
 clean:

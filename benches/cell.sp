@@ -82,7 +82,7 @@ CN_5 O4_5 0 2f
 
 .control
 set num_threads=1
-* 10 ps maximum step, default reltol: within 0.3% and 0.4 ps of a 2 ps run (runs/cell_sky130.md)
+* 10 ps maximum step, default reltol: within 0.3% and 0.4 ps of a 2 ps run (run report Cell bench on SKY130)
 tran 10p 16n 0 10p
 let half = v(half)[0]
 let after = time gt 9.9e-9

@@ -78,7 +78,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   print outb_idle_pct_$k
 end
 
-* 20 ps maximum step, default reltol: within 0.01 points of a 2 ps run (runs/cell_sky130.md)
+* 20 ps maximum step, default reltol: OUT_ within 0.01 and OUT peaks within 1.5 points of a 2 ps run (run report Cell bench on SKY130)
 tran 10p 20.2n 0 20p
 let supply = v(vdd)[length(time) - 1]
 

@@ -18,7 +18,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 2.5 to 6 ms per transistor per simulated ns plus a minute of set-up made the long benches run for hours.
      - blocks CI
      - Budget rebuilt from the measured rate, half-line extractions, seeded searches, 20 ps steps where a 2 ps run agrees, early exit of the ring deck.
-     - Each bench records its cost in runs/, and the step of the cell bench was chosen against a 2 ps run of itself (runs/cell_sky130.md). The long benches are not built yet, and their budget must be checked against the measured rates.
+     - Each bench records its cost in runs/, and the step of the cell bench was chosen against a 2 ps run of itself (run report Cell bench on SKY130). The long benches are not built yet, and their budget must be checked against the measured rates.
    * - R2
      - The start-up gate hid the edge that opened it, so the loop never locked.
      - The first edge seen was REF k+1 paired with REP k+1, so UP stayed on and VCN went to VDD.
@@ -30,7 +30,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A 38 ps gate at tt gave 0.23 LSB on the 32 to 1 interval.
      - blocks dnl and dnl_corners
      - The return path is a plain wire and RING_EN drives an NMOS in series with M2 in every cell.
-     - The series device MEN is in pwscdc (doc/pwscdc.md) and is passed by LVS. Every cell of the cell bench is fed through IN2 and MEN, as a ring stage is. The dnl rows are not built yet.
+     - The series device MEN is in pwscdc (cell description) and is passed by LVS. Every cell of the cell bench is fed through IN2 and MEN, as a ring stage is. The dnl rows are not built yet.
    * - R4
      - Low loop gain and a start from VDD made lock slow.
      - K_D near zero at VDD and alpha 0.03 left settling inside the phase error.
@@ -72,7 +72,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - The ring bench alone took 31 minutes a corner at the measured rate, the loose solver setting missed the ring's own accuracy gate, and the dll stop rule made runs of 300 to 350 ns. CI came to about 635 CPU minutes.
      - blocks CI
      - Fewer fingers in the cell and a 20 ps step at default reltol qualified on the ring. The ring's accuracy gate matches its rows, and a dll run stops 10 settled comparisons after it first comes within 50 ps.
-     - In part. Every bench records its cost in runs/, and the cell report (runs/cell_sky130.md) gives the costs of the cell and hold benches and the step comparison. The long benches are not built yet.
+     - In part. Every bench records its cost in runs/, and the run report Cell bench on SKY130 gives the costs of the cell and hold benches and the step comparison. The long benches are not built yet.
    * - R11
      - A replica that starts long locks at twice the period.
      - With V_START just above the highest lock voltage, the replica at ss is only 2% short, about 3 sigma of the 32-stage sum. A replica at 5.03 ns is paired with the reference edge two periods on and settles at 10 ns (312.5 ps a stage).
@@ -131,19 +131,19 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - With EN in the M3 gate, a pulse held off at stage 1 still drags OUT\_ down.
      - With M3 off, a rising IN2 joins OUT\_ (10 to 15 fF) through M2 to the X and Y nodes at 0 V (3 to 4 fF each). At ff_hot with VCN 0.814 V, OUT\_ drops to 1.3 to 1.6 V, where MEN keeps it near 1.85 V. Should stage 1 fire, a stale pulse outlives a minimum stop and the next TRIG adds a second one.
      - blocks the restart case of ring_survival, and ring_idle, at the fast corners
-     - Change not taken, and MEN stays in the cell (doc/pwscdc.md). A variant would need a PMOS that holds X at VDD while EN is low, and its own review.
+     - Change not taken, and MEN stays in the cell (cell description). A variant would need a PMOS that holds X at VDD while EN is low, and its own review.
      - No test is needed while the change is not taken. Should the variant return, it brings a hold case with EN low and then IN2 rising.
    * - R21
      - The cut would trail RING_EN by the whole gate.
      - EN would act together with SW1, so the cut follows RING_EN by INV3 and INV4 plus 24 ps, about 50 ps at tt and more at ss. Every stop point of the hold bench would then fire the cell at the slow corners, and keeper_recovery would read the restore by M5 again.
      - hides a fault
-     - Change not taken, and MEN stays in the cell (doc/pwscdc.md).
+     - Change not taken, and MEN stays in the cell (cell description).
      - No test is needed while the change is not taken. The hold bench defines its stop points against the fall of EN, which cuts the path directly through MEN.
    * - R22
      - A third input would slow the path that already breaks constraint (5).
      - An extra PMOS drain and the charged stack nodes add 10 to 20% to a gate output of about 3 fF, which moves the (5) margin at tt from -24 ps to about -28 to -32 ps.
      - degrades cell_m3_margin
-     - Change not taken, and MEN stays in the cell (doc/pwscdc.md). The gate is sized for (5) as it stands (S1).
+     - Change not taken, and MEN stays in the cell (cell description). The gate is sized for (5) as it stands (S1).
      - Row cell_m3_margin of the project's configuration (cell bench, every corner).
    * - C1
      - Nothing held OUT\_ high in an idle delay cell.
@@ -180,7 +180,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - At tt, in chains 1, 3 and 5 of the cell bench, SW3 fell through half the supply about 24 ps before SW2. In chain 3 (VCN 1.0 V), cell 3, SW3 was at 0.42 V while SW2 was still at 1.01 V and IN2 at 1.42 V, so M5 pulled OUT\_ up against the path through M2, M4 and M3 for 30 to 40 ps. The gate that drives M3 (a minimum-size NAND and INV5 on a 3 um M3) was as slow as INV3 and INV4 together.
      - degrades the cell (DC current and an ill-defined end of the pulse)
      - The PMOS of the NAND was widened from 0.42 to 1.2 um and the NMOS of INV5 from 0.42 to 2.0 um, so SW2 falls well ahead of SW3.
-     - Row cell_m3_margin of the project's configuration, at least 20 ps at every corner on the extracted cell. It is measured from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (doc/pwscdc.md gives the thresholds and the reason for 20 ps).
+     - Row cell_m3_margin of the project's configuration, at least 20 ps at every corner on the extracted cell. It is measured from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (the cell description, section M3 off before M5 on, gives the thresholds and the reason for 20 ps).
    * - S2
      - keeper_recovery did not test the keeper.
      - With M6 deleted from the extracted netlist the row still read 98.5 to 99.8% at all five corners, because with EN falling 80 ps into the discharge the cell fired and M5 restored OUT\_. The idle operating point was taken with EN at 0 V, and only VCN 0.95 V was tried.
@@ -191,5 +191,5 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - No row gated the cell bench.
      - Signoff listed the cell bench as not run because no row used it. The tuning range, the widths and the SPG figures were read only by make cell-runs, and the novtap:miss rows stood for figures that no check read.
      - hides a fault
-     - Rows of the project's configuration on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses).
-     - Rows cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses of the project's configuration, measured by signoff run at every corner; figures in runs/cell_sky130.md.
+     - Rows of the project's own on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses), and an own check for the rows that miss, because signoff's lock admits no pending row for a row that the project adds.
+     - Rows cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. cell_range_fast and cell_pulses miss today and are held by make cell-check against their novtap:miss rows in signoff/pending. Figures in the run report Cell bench on SKY130.

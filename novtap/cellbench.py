@@ -61,15 +61,20 @@ class Corner:
     name: str
     points: list
     seconds: float = math.nan
+    cpu: float = math.nan
     misses: list = field(default_factory=list)
+
+
+def read_deck(deck):
+    try:
+        return Path(deck).read_text()
+    except OSError as err:
+        raise BenchError(f"cannot read the deck {deck}: {err.strerror}") from None
 
 
 def vcn_points(deck):
     """VCN of each chain in V, or None where the chain runs at the supply."""
-    try:
-        text = Path(deck).read_text()
-    except OSError as err:
-        raise BenchError(f"cannot read the deck {deck}: {err.strerror}") from None
+    text = read_deck(deck)
     points = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not re.match(r"\s*VCN", line, re.I):
@@ -317,29 +322,65 @@ def corner_supplies(limits):
         raise BenchError(f"cannot read the corners of {limits}: {err}") from None
 
 
-def read_runs(folder, vcns, supplies, corners=CORNERS):
+# runs of make cell-runs
+
+@dataclass
+class Run:
+    name: str
+    text: str
+    seconds: float
+    cpu: float
+    source: str
+
+
+def read_cpu(path):
+    """User plus system seconds, as /usr/bin/time -f "%U %S" writes them."""
+    try:
+        words = Path(path).read_text().split()
+    except OSError as err:
+        raise BenchError(f"cannot read the CPU time {path}: {err.strerror}") from None
+    try:
+        user, system = (float(word) for word in words)
+    except ValueError:
+        raise BenchError(f"{path}: expected 'user system' in seconds") from None
+    if not (0 <= user < math.inf and 0 <= system < math.inf):
+        raise BenchError(f"{path}: expected 'user system' in seconds")
+    return user + system
+
+
+def read_run(folder, name):
     folder = Path(folder)
-    result = []
-    for name in corners:
-        if name not in supplies:
-            raise BenchError(f"corner {name} is not in the specification")
-        out, timing = folder / f"{name}.txt", folder / f"{name}.time"
-        try:
-            text = out.read_text(errors="replace")
-            words = timing.read_text().split()
-        except OSError as err:
-            raise BenchError(f"cannot read the {name} run: {err.strerror}: {err.filename}") from None
-        try:
-            status, start, end = words
-            seconds = float(end) - float(start)
-        except ValueError:
-            raise BenchError(f"{timing}: expected 'status start end' with times in seconds") from None
-        if status != "0":
-            raise BenchError(f"{out}: signoff sim exited with {status}")
-        corner = parse_corner(name, text, vcns, supplies[name], str(out))
-        corner.seconds = seconds
-        result.append(corner)
+    out, timing = folder / f"{name}.txt", folder / f"{name}.time"
+    try:
+        words = timing.read_text().split()
+    except OSError as err:
+        raise BenchError(f"cannot read the {name} run: {err.strerror}: {err.filename}") from None
+    try:
+        status, start, end = words
+        seconds = float(end) - float(start)
+    except ValueError:
+        raise BenchError(f"{timing}: expected 'status start end' with times in seconds") from None
+    if status != "0":
+        raise BenchError(f"{out}: signoff sim exited with {status}")
+    try:
+        text = out.read_text(errors="replace")
+    except OSError as err:
+        raise BenchError(f"cannot read the {name} run: {err.strerror}: {err.filename}") from None
+    return Run(name, text, seconds, read_cpu(folder / f"{name}.cpu"), str(out))
+
+
+def read_corner(folder, name, corner, vcns, supplies):
+    """One run of the cell bench at a corner."""
+    if corner not in supplies:
+        raise BenchError(f"corner {corner} is not in the specification")
+    run = read_run(folder, name)
+    result = parse_corner(corner, run.text, vcns, supplies[corner], run.source)
+    result.seconds, result.cpu = run.seconds, run.cpu
     return result
+
+
+def read_runs(folder, vcns, supplies, corners=CORNERS):
+    return [read_corner(folder, name, name, vcns, supplies) for name in corners]
 
 
 def transistors(netlist, cell):
@@ -363,15 +404,177 @@ def transistors(netlist, cell):
 
 
 def cost_ms(seconds, devices, sim_ns=SIM_NS):
-    """Wall time per transistor per simulated ns, in ms."""
+    """Time per transistor per simulated ns, in ms."""
     return seconds * 1e3 / (devices * sim_ns)
+
+
+# transient setting of a deck
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+SPICE_TIME = re.compile(rf"({NUMBER})([fpnum]?)s?", re.I)
+
+
+@dataclass
+class Setting:
+    tran: str
+    options: list
+
+    @property
+    def stop_ns(self):
+        words = self.tran.split()
+        match = SPICE_TIME.fullmatch(words[2]) if len(words) > 2 else None
+        if not match:
+            raise BenchError(f"'{self.tran}' has no stop time")
+        return float(match[1]) * SPICE_SCALE[match[2].lower()] * 1e9
+
+    def describe(self):
+        if not self.options:
+            return f"`{self.tran}` at the default tolerances"
+        return f"`{self.tran}` with " + " and ".join(f"`{line}`" for line in self.options)
+
+
+def read_setting(deck):
+    """The one tran line of a deck and its .options lines."""
+    trans, options = [], []
+    for line in read_deck(deck).splitlines():
+        word = line.split()[:1]
+        if word == ["tran"]:
+            trans.append(line.strip())
+        elif word == [".options"]:
+            options.append(line.strip())
+    if len(trans) != 1:
+        raise BenchError(f"{deck}: expected one tran line, found {len(trans)}")
+    return Setting(trans[0], options)
+
+
+# step and tolerance against the 2 ps reference at tt
+
+STEP_FIGURES = {"td": "stage delay", "width": "width", "m3_margin": "M3 margin"}
+HOLD_FIGURES = {"outb_final": "outb_final_pct", "out_peak": "out_peak_pct"}
+
+
+@dataclass
+class Difference:
+    at: object
+    figure: str
+    reference: float
+    setting: float
+
+    @property
+    def change(self):
+        return self.setting - self.reference
+
+    @property
+    def percent(self):
+        if not self.reference:
+            return math.nan
+        return self.change / abs(self.reference) * 100
+
+
+def carried_figure(point, figure):
+    return getattr(point, figure) if point.fired else math.nan
+
+
+def compare_points(reference, setting):
+    """Setting less reference at each VCN point of two cell runs."""
+    if [p.vcn for p in reference.points] != [p.vcn for p in setting.points]:
+        raise BenchError(f"the {reference.name} and {setting.name} runs have other VCN points")
+    return [Difference(ours.vcn, figure, carried_figure(theirs, figure), carried_figure(ours, figure))
+            for theirs, ours in zip(reference.points, setting.points) for figure in STEP_FIGURES]
+
+
+def compare_cases(reference, setting):
+    """Setting less reference, in points of the supply, at each hold case."""
+    if [(c.vcn, c.stop) for c in reference] != [(c.vcn, c.stop) for c in setting]:
+        raise BenchError("the hold runs have other cases")
+    return [Difference((ours.vcn, ours.stop), figure, getattr(theirs, figure), getattr(ours, figure))
+            for theirs, ours in zip(reference, setting) for figure in HOLD_FIGURES]
+
+
+def largest(differences, measure):
+    """Per figure, the difference of largest size by measure, skipping points without a pulse."""
+    result = {}
+    for difference in differences:
+        size = abs(measure(difference))
+        if math.isnan(size):
+            continue
+        best = result.get(difference.figure)
+        if best is None or size > abs(measure(best)):
+            result[difference.figure] = difference
+    return result
+
+
+@dataclass
+class StepCheck:
+    """One bench at tt, as set and at the reference setting."""
+    bench: str
+    setting: Setting
+    reference: Setting
+    differences: list
+    cpu: tuple
 
 
 def fmt(value, digits=0):
     return "no pulse" if math.isnan(value) else f"{value:.{digits}f}"
 
 
-def report(corners, devices, command):
+def signed(value, digits):
+    return "" if math.isnan(value) else f"{value:+.{digits}f}"
+
+
+def cell_steps(check):
+    lines = [
+        "| VCN (V) | figure | reference (ps) | setting (ps) | difference (ps) | difference (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for difference in check.differences:
+        lines.append(
+            f"| {difference.at:.3f} | {STEP_FIGURES[difference.figure]} | {fmt(difference.reference, 1)} | "
+            f"{fmt(difference.setting, 1)} | {signed(difference.change, 1)} | {signed(difference.percent, 2)} |"
+        )
+
+    # largest by size
+    by_ps = largest(check.differences, lambda d: d.change)
+    by_percent = largest(check.differences, lambda d: d.percent)
+    lines += [
+        "",
+        "| figure | largest difference (ps) | at VCN (V) | largest difference (%) | at VCN (V) |",
+        "|---|---|---|---|---|",
+    ]
+    for figure, name in STEP_FIGURES.items():
+        ps, percent = by_ps.get(figure), by_percent.get(figure)
+        cells = [f"{signed(ps.change, 1)} | {ps.at:.3f}" if ps else "no pulse | ",
+                 f"{signed(percent.percent, 2)} | {percent.at:.3f}" if percent else " | "]
+        lines.append(f"| {name} | {' | '.join(cells)} |")
+    return lines
+
+
+def hold_steps(check):
+    lines = [
+        "| case | VCN (V) | stop (ps) | " + " | ".join(
+            f"{name} reference | {name} setting | difference (points)" for name in HOLD_FIGURES.values()) + " |",
+        "|---|---|---|" + "---|---|---|" * len(HOLD_FIGURES),
+    ]
+    cases = {}
+    for difference in check.differences:
+        cases.setdefault(difference.at, []).append(difference)
+    for k, ((vcn, stop), row) in enumerate(cases.items(), 1):
+        cells = " | ".join(f"{d.reference:.3f} | {d.setting:.3f} | {signed(d.change, 3)}" for d in row)
+        lines.append(f"| {k} | {vcn:.2f} | {stop:.0f} | {cells} |")
+
+    # largest by size
+    lines += [
+        "",
+        "| figure | largest difference (points) | at VCN (V) | stop (ps) |",
+        "|---|---|---|---|",
+    ]
+    for figure, worst in largest(check.differences, lambda d: d.change).items():
+        vcn, stop = worst.at
+        lines.append(f"| {HOLD_FIGURES[figure]} | {signed(worst.change, 3)} | {vcn:.2f} | {stop:.0f} |")
+    return lines
+
+
+def report(corners, devices, command, setting, cell_check, hold_check):
     lines = [
         "# Cell bench on SKY130",
         "",
@@ -433,12 +636,47 @@ def report(corners, devices, command):
         "",
         "## Cost",
         "",
-        f"Each corner simulates {SIM_NS:.0f} ns of {devices} transistors on one thread at a 2 ps maximum step. "
-        "The wall time includes the extraction that `signoff sim` runs first and the model set-up, and the five corners ran at once on this machine.",
+        f"Each corner simulates {setting.stop_ns:g} ns of {devices} transistors on one thread with {setting.describe()}. "
+        "The CPU time is the user and system time of `signoff sim` and the programs it starts, "
+        "so it includes the extraction that `signoff sim` runs first and the model set-up. "
+        "The five corners and the three runs of the next section ran at once on this machine. "
+        "The hold bench runs only at tt here, so it has no row in this table, and its CPU time is given below.",
         "",
-        "| corner | wall time (s) | ms per transistor per simulated ns |",
-        "|---|---|---|",
+        "| corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |",
+        "|---|---|---|---|",
     ]
     for corner in corners:
-        lines.append(f"| {corner.name} | {corner.seconds:.0f} | {cost_ms(corner.seconds, devices):.2f} |")
+        lines.append(f"| {corner.name} | {corner.seconds:.0f} | {corner.cpu:.0f} | "
+                     f"{cost_ms(corner.cpu, devices, setting.stop_ns):.2f} |")
+
+    lines += [
+        "",
+        "## Step and tolerance",
+        "",
+        "Both benches were set against a run of the same deck at tt with a 2 ps step and a tighter tolerance, "
+        "the reference below. Each difference is the setting less the reference, and the percentage is of the reference.",
+        "",
+        "### Cell bench",
+        "",
+        f"The setting is {cell_check.setting.describe()}, the tt rows above. "
+        f"The reference is {cell_check.reference.describe()}.",
+        "",
+        *cell_steps(cell_check),
+        "",
+        "### Hold bench",
+        "",
+        f"The setting is {hold_check.setting.describe()} and the reference {hold_check.reference.describe()}. "
+        "Both figures are a share of the supply, so their differences are in points.",
+        "",
+        *hold_steps(hold_check),
+        "",
+        "### CPU time at tt",
+        "",
+        "| bench | setting (s) | reference (s) | reference / setting |",
+        "|---|---|---|---|",
+    ]
+    for check in (cell_check, hold_check):
+        ours, theirs = check.cpu
+        ratio = f"{theirs / ours:.1f}" if ours else ""
+        lines.append(f"| {check.bench} | {ours:.0f} | {theirs:.0f} | {ratio} |")
     return "\n".join(lines) + "\n"

@@ -19,15 +19,34 @@ def cmd_views(args):
 
 
 def cmd_cell_report(args):
-    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+    benches, runs = ROOT / "benches", Path(args.runs)
+    vcns = cellbench.vcn_points(benches / "cell.sp")
     supplies = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{args.kit}.limits.toml")
-    corners = cellbench.read_runs(args.runs, vcns, supplies)
+    corners = cellbench.read_runs(runs, vcns, supplies)
     for corner in corners:
         cellbench.judge(corner)
-    netlist = Path(args.runs) / f"{corners[0].name}.cells.spice"
+    netlist = runs / f"{corners[0].name}.cells.spice"
     chain = cellbench.transistors(netlist, "spg") + 4 * cellbench.transistors(netlist, "pwscdc")
-    text = cellbench.report(corners, chain * len(vcns), "make cell-runs")
-    out = ROOT / "runs" / f"cell_{args.kit}.md"
+
+    # against the 2 ps reference at tt
+    setting = cellbench.read_setting(benches / "cell.sp")
+    tt = {corner.name: corner for corner in corners}["tt"]
+    reference = cellbench.read_corner(runs, "ref_cell_tt", "tt", vcns, supplies)
+    cell_check = cellbench.StepCheck(
+        "cell", setting,
+        cellbench.read_setting(runs / "ref_cell_tt" / "benches" / "cell.sp"),
+        cellbench.compare_points(reference, tt), (tt.cpu, reference.cpu))
+    hold = cellbench.read_run(runs, "hold_tt")
+    hold_reference = cellbench.read_run(runs, "ref_hold_tt")
+    hold_check = cellbench.StepCheck(
+        "hold", cellbench.read_setting(benches / "hold.sp"),
+        cellbench.read_setting(runs / "ref_hold_tt" / "benches" / "hold.sp"),
+        cellbench.compare_cases(holdbench.parse_cases(hold_reference.text, hold_reference.source),
+                                holdbench.parse_cases(hold.text, hold.source)),
+        (hold.cpu, hold_reference.cpu))
+
+    text = cellbench.report(corners, chain * len(vcns), "make cell-runs", setting, cell_check, hold_check)
+    out = Path(args.out) if args.out else ROOT / "runs" / f"cell_{args.kit}.md"
     out.write_text(text)
     print(f"wrote {out}")
     for corner in corners:
@@ -135,7 +154,8 @@ def main(argv=None):
 
     p = sub.add_parser("cell-report", help="corner table of the cell bench")
     p.add_argument("kit")
-    p.add_argument("runs", help="folder with CORNER.txt and CORNER.time")
+    p.add_argument("runs", help="folder with RUN.txt, RUN.time and RUN.cpu of every run of make cell-runs")
+    p.add_argument("--out", help="report file, runs/cell_KIT.md by default")
     p.set_defaults(func=cmd_cell_report)
 
     p = sub.add_parser("cell-check", help="own cell rows at every corner against novtap:miss rows")

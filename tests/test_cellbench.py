@@ -3,8 +3,9 @@ import math
 import pytest
 
 from novtap import cellbench
-from novtap.cellbench import BenchError, Corner, Point
+from novtap.cellbench import BenchError, Corner, Point, Setting, StepCheck
 from novtap.design import ROOT
+from novtap.holdbench import Case
 
 CASES = ROOT / "tests" / "cases"
 VCNS = [0.75, 0.85, 0.95, 1.05, None]
@@ -367,15 +368,45 @@ def test_spg_must_be_wider_than_cell():
 
 # runs and cost
 
-def write_run(folder, name, text, timing):
+def write_run(folder, name, text, timing, cpu="52.25 3.5\n"):
     (folder / f"{name}.txt").write_text(text)
     (folder / f"{name}.time").write_text(timing)
+    if cpu is not None:
+        (folder / f"{name}.cpu").write_text(cpu)
 
 
 def test_read_runs(tmp_path):
     write_run(tmp_path, "tt", sample(), "0 100.0 160.5\n")
     (corner,) = cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
     assert corner.seconds == pytest.approx(60.5)
+    assert corner.cpu == pytest.approx(55.75)
+
+
+def test_reference_run_under_its_own_name(tmp_path):
+    write_run(tmp_path, "ref_cell_tt", sample(), "0 100.0 400.0\n", "280.5 1.5\n")
+    corner = cellbench.read_corner(tmp_path, "ref_cell_tt", "tt", VCNS, SUPPLIES)
+    assert (corner.name, corner.seconds, corner.cpu) == ("tt", 300.0, 282.0)
+    assert corner.points[2].td == 120.0
+
+
+def test_missing_cpu_time_fails(tmp_path):
+    write_run(tmp_path, "tt", sample(), "0 100.0 160.5\n", cpu=None)
+    with pytest.raises(BenchError, match="cannot read the CPU time .*tt.cpu"):
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
+
+
+@pytest.mark.parametrize("cpu", ["", "52.25\n", "52.25 3.5 1.0\n", "52.25 x3.5\n", "-1.0 3.5\n", "nan 3.5\n",
+                                 "Command exited with non-zero status 1\n52.25 3.5\n"])
+def test_garbled_cpu_time_fails(tmp_path, cpu):
+    write_run(tmp_path, "tt", sample(), "0 100.0 160.5\n", cpu)
+    with pytest.raises(BenchError, match="tt.cpu: expected 'user system' in seconds"):
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
+
+
+def test_failed_run_without_log_names_the_status(tmp_path):
+    (tmp_path / "tt.time").write_text("2 100.0 160.5\n")
+    with pytest.raises(BenchError, match="exited with 2"):
+        cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
 
 
 def test_unknown_corner_fails(tmp_path):
@@ -416,6 +447,7 @@ def test_garbled_specification_fails(tmp_path):
 def test_cost_by_hand():
     # 120 s for 600 transistors over 16 ns
     assert cellbench.cost_ms(120.0, 600) == pytest.approx(12.5)
+    assert cellbench.cost_ms(120.0, 600, 20.0) == pytest.approx(10.0)
 
 
 def test_transistors_counted_per_subcircuit(tmp_path):
@@ -447,13 +479,137 @@ def test_missing_netlist_fails(tmp_path):
         cellbench.transistors(tmp_path / "absent.spice", "spg")
 
 
+# transient setting of a deck
+
+def test_deck_tran_line(tmp_path):
+    path = deck(tmp_path, "VCN1 VCN1 0 0.75\n.control\ntran 10p 16n 0 10p\n  meas tran a when v(x)=1 rise=1\n.endc\n")
+    assert cellbench.read_setting(path) == Setting("tran 10p 16n 0 10p", [])
+
+
+def test_tran_line_with_options(tmp_path):
+    path = deck(tmp_path, ".options reltol=1e-4\n.control\n  tran 2p 16n 0 2p  \n.endc\n")
+    setting = cellbench.read_setting(path)
+    assert setting == Setting("tran 2p 16n 0 2p", [".options reltol=1e-4"])
+    assert setting.describe() == "`tran 2p 16n 0 2p` with `.options reltol=1e-4`"
+
+
+@pytest.mark.parametrize("body, found", [
+    (".control\n* tran 10p 16n 0 10p\nmeas tran a when v(x)=1\n.endc\n", 0),
+    (".control\ntran 10p 16n 0 10p\ntran 2p 16n 0 2p\n.endc\n", 2),
+])
+def test_tran_line_missing_or_doubled_fails(tmp_path, body, found):
+    with pytest.raises(BenchError, match=f"expected one tran line, found {found}"):
+        cellbench.read_setting(deck(tmp_path, body))
+
+
+def test_tran_line_of_a_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the deck"):
+        cellbench.read_setting(tmp_path / "absent.sp")
+
+
+@pytest.mark.parametrize("line, stop", [("tran 10p 16n 0 10p", 16.0), ("tran 10p 20.2n 0 20p", 20.2),
+                                        ("tran 1e-11 1.6e-8", 16.0), ("tran 10ps 0.016us", 16.0)])
+def test_stop_time_of_tran_line(line, stop):
+    assert Setting(line, []).stop_ns == pytest.approx(stop)
+
+
+@pytest.mark.parametrize("line", ["tran 10p", "tran 10p 16x"])
+def test_tran_line_without_stop_fails(line):
+    with pytest.raises(BenchError, match="has no stop time"):
+        Setting(line, []).stop_ns
+
+
+# against the reference setting
+
+def reference_pair():
+    reference = Corner("tt", [point(0.75, 500.0, width=1600.0, m3_margin=150.0),
+                              point(1.8, 92.5, width=428.0, m3_margin=-4.0, supply=True)])
+    setting = Corner("tt", [point(0.75, 501.5, width=1596.0, m3_margin=148.0),
+                            point(1.8, 92.9, width=428.0, m3_margin=-3.0, supply=True)])
+    return reference, setting
+
+
+def test_cell_differences_by_hand():
+    differences = cellbench.compare_points(*reference_pair())
+    found = [(d.at, d.figure, d.change, d.percent) for d in differences]
+    # percent of the reference, by size so that a negative margin keeps the sign of the change
+    expected = [
+        (0.75, "td", 1.5, 0.3), (0.75, "width", -4.0, -0.25), (0.75, "m3_margin", -2.0, -2.0 / 150.0 * 100),
+        (1.8, "td", 0.4, 0.4 / 92.5 * 100), (1.8, "width", 0.0, 0.0), (1.8, "m3_margin", 1.0, 25.0),
+    ]
+    assert [f[:2] for f in found] == [e[:2] for e in expected]
+    for (_, _, change, percent), (_, _, want_change, want_percent) in zip(found, expected):
+        assert change == pytest.approx(want_change, abs=1e-9)
+        assert percent == pytest.approx(want_percent, abs=1e-9)
+
+
+def test_largest_cell_differences():
+    differences = cellbench.compare_points(*reference_pair())
+    by_ps = cellbench.largest(differences, lambda d: d.change)
+    by_percent = cellbench.largest(differences, lambda d: d.percent)
+    assert {figure: (d.at, round(d.change, 6)) for figure, d in by_ps.items()} == {
+        "td": (0.75, 1.5), "width": (0.75, -4.0), "m3_margin": (0.75, -2.0)}
+    assert {figure: d.at for figure, d in by_percent.items()} == {"td": 1.8, "width": 0.75, "m3_margin": 1.8}
+
+
+def test_point_without_pulse_is_left_out_of_the_largest():
+    reference, setting = reference_pair()
+    setting.points[0] = dead(0.75, 900.0, m3_margin=-50.0)
+    differences = cellbench.compare_points(reference, setting)
+    assert math.isnan(differences[0].change)
+    by_ps = cellbench.largest(differences, lambda d: d.change)
+    assert by_ps["td"].at == 1.8 and by_ps["m3_margin"].change == pytest.approx(1.0)
+
+
+def test_cell_runs_with_other_vcn_points_fail():
+    reference, setting = reference_pair()
+    setting.points[0].vcn = 0.85
+    with pytest.raises(BenchError, match="other VCN points"):
+        cellbench.compare_points(reference, setting)
+
+
+def hold_pair():
+    reference = [Case(0.8, 20.0, 99.9, 98.5, 1.25), Case(1.0, 40.0, 99.9, 99.0, 60.0)]
+    setting = [Case(0.8, 20.0, 99.9, 98.512, 1.24), Case(1.0, 40.0, 99.9, 98.99, 60.125)]
+    return reference, setting
+
+
+def test_hold_differences_by_hand():
+    differences = cellbench.compare_cases(*hold_pair())
+    assert [(d.at, d.figure) for d in differences] == [
+        ((0.8, 20.0), "outb_final"), ((0.8, 20.0), "out_peak"), ((1.0, 40.0), "outb_final"), ((1.0, 40.0), "out_peak")]
+    assert [d.change for d in differences] == pytest.approx([0.012, -0.01, -0.01, 0.125])
+    by_points = cellbench.largest(differences, lambda d: d.change)
+    assert (by_points["outb_final"].at, by_points["out_peak"].at) == ((0.8, 20.0), (1.0, 40.0))
+
+
+def test_hold_runs_with_other_cases_fail():
+    reference, setting = hold_pair()
+    setting[1].stop = 60.0
+    with pytest.raises(BenchError, match="other cases"):
+        cellbench.compare_cases(reference, setting)
+    with pytest.raises(BenchError, match="other cases"):
+        cellbench.compare_cases(reference, setting[:1])
+
+
 # report
 
-def report(corners):
+SETTING = Setting("tran 10p 16n 0 10p", [])
+
+
+def checks():
+    cell = StepCheck("cell", SETTING, Setting("tran 2p 16n 0 2p", [".options reltol=1e-4"]),
+                     cellbench.compare_points(*reference_pair()), (60.0, 480.0))
+    hold = StepCheck("hold", Setting("tran 10p 20.2n 0 20p", []), Setting("tran 2p 20.2n 0 2p", [".options reltol=1e-4"]),
+                     cellbench.compare_cases(*hold_pair()), (20.0, 150.0))
+    return cell, hold
+
+
+def report(corners, setting=SETTING):
     for corner in corners:
         cellbench.judge(corner)
-        corner.seconds = 100.0
-    return cellbench.report(corners, 500, "make cell-runs")
+        corner.seconds, corner.cpu = 100.0, 80.0
+    return cellbench.report(corners, 500, "make cell-runs", setting, *checks())
 
 
 def test_report_names_command_and_misses():
@@ -485,3 +641,42 @@ def test_report_point_rows():
     text = report([corner])
     assert "| tt | 0.950 | 150.0 | 400 | 2.67 | 100 | -4 | 520 |" in text
     assert "| tt | 0.600 | no pulse | no pulse | no pulse | no pulse | no pulse | 2000 (still high) |" in text
+
+
+def test_report_states_the_deck_tran_line():
+    setting = cellbench.read_setting(ROOT / "benches" / "cell.sp")
+    text = report([good()], setting)
+    assert f"`{setting.tran}`" in text
+    assert "2 ps maximum step" not in text
+
+
+def test_report_cost_from_cpu_time():
+    # 80 s of CPU for 500 transistors over 20 ns
+    text = report([good()], Setting("tran 10p 20n 0 10p", []))
+    assert "| tt | 100 | 80 | 8.00 |" in text
+    assert "extraction" in text
+
+
+def test_report_step_and_tolerance():
+    text = report([good()])
+    assert "## Step and tolerance" in text
+    assert "`tran 2p 16n 0 2p` with `.options reltol=1e-4`" in text
+    assert "| 0.750 | stage delay | 500.0 | 501.5 | +1.5 | +0.30 |" in text
+    assert "| 1.800 | M3 margin | -4.0 | -3.0 | +1.0 | +25.00 |" in text
+    assert "| M3 margin | -2.0 | 0.750 | +25.00 | 1.800 |" in text
+    assert "| 2 | 1.00 | 40 | 99.000 | 98.990 | -0.010 | 60.000 | 60.125 | +0.125 |" in text
+    assert "| cell | 60 | 480 | 8.0 |" in text
+    assert "| hold | 20 | 150 | 7.5 |" in text
+
+
+def test_report_figure_without_pulse_in_either_run():
+    reference, setting = reference_pair()
+    for corner in (reference, setting):
+        corner.points = [dead(p.vcn, 900.0, supply=p.at_supply) for p in corner.points]
+    cell, hold = checks()
+    cell.differences = cellbench.compare_points(reference, setting)
+    corner = good()
+    cellbench.judge(corner)
+    text = cellbench.report([corner], 500, "make cell-runs", SETTING, cell, hold)
+    assert "| 0.750 | stage delay | no pulse | no pulse |  |  |" in text
+    assert "| stage delay | no pulse |  |  |  |" in text

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from novtap import cli
+from novtap import cellbench, cli
 from novtap.design import ROOT
 from novtap.netlist import cells
 
@@ -108,6 +108,62 @@ def test_post_module_entry(run, tmp_path):
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr == "novtap: " + str(run / "run.log") + ": stop_ps_4 missing\n"
+
+
+# cell report
+
+REFERENCE_DECK = ".options reltol=1e-4\n.control\ntran 2p {stop} 0 2p\n.endc\n"
+NETLIST = (".subckt spg A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\n.ends spg\n"
+           ".subckt pwscdc A Y VDD VSS\nX0 Y A VSS VSS n w=1 l=1\nX1 Y A VDD VDD p w=1 l=1\n.ends pwscdc\n")
+
+
+def write_run(folder, name, text, cpu="50.0 2.0\n"):
+    (folder / f"{name}.txt").write_text(text)
+    (folder / f"{name}.time").write_text("0 100.0 160.0\n")
+    (folder / f"{name}.cpu").write_text(cpu)
+
+
+@pytest.fixture
+def cell_runs(tmp_path):
+    """Every run of make cell-runs, the reference runs a little off the others."""
+    folder = tmp_path / "cell"
+    folder.mkdir()
+    cell = (CASES / "cell_run.txt").read_text()
+    hold = (CASES / "hold_run.txt").read_text()
+    for corner in cellbench.CORNERS:
+        write_run(folder, corner, cell)
+    (folder / "tt.cells.spice").write_text(NETLIST)
+    write_run(folder, "ref_cell_tt", cell.replace("td_ps_3 = 2.3900000000e+02", "td_ps_3 = 2.3850000000e+02"), "400.0 4.0\n")
+    write_run(folder, "hold_tt", hold, "30.0 1.0\n")
+    write_run(folder, "ref_hold_tt", hold.replace("outb_final_pct_2 = 9.9366974814e+01", "outb_final_pct_2 = 9.9376974814e+01"),
+              "120.0 4.0\n")
+    for name, bench, stop in (("ref_cell_tt", "cell", "16n"), ("ref_hold_tt", "hold", "20.2n")):
+        (folder / name / "benches").mkdir(parents=True)
+        (folder / name / "benches" / f"{bench}.sp").write_text(REFERENCE_DECK.format(stop=stop))
+    return folder
+
+
+def test_cell_report(cell_runs, capsys):
+    out = cell_runs / "report.md"
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(out)]) == 0
+    assert f"wrote {out}\n" in capsys.readouterr().out
+    text = out.read_text()
+    assert f"`{cellbench.read_setting(ROOT / 'benches' / 'cell.sp').tran}`" in text
+    assert f"`{cellbench.read_setting(ROOT / 'benches' / 'hold.sp').tran}`" in text
+    assert "`tran 2p 20.2n 0 2p` with `.options reltol=1e-4`" in text
+    # 52 s of CPU for 5 chains of 1 + 4 * 2 transistors over the deck's 16 ns
+    assert "| tt | 60 | 52 | 72.22 |" in text
+    assert "| 1.000 | stage delay | 238.5 | 239.0 | +0.5 | +0.21 |" in text
+    assert "| 2 | 0.85 | 40 | 99.377 | 99.367 | -0.010 |" in text
+    assert "| cell | 52 | 404 | 7.8 |" in text
+    assert "| hold | 31 | 124 | 4.0 |" in text
+
+
+def test_cell_report_without_reference_run(cell_runs, capsys):
+    (cell_runs / "ref_hold_tt.cpu").unlink()
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(cell_runs / "report.md")]) == 2
+    assert "cannot read the CPU time" in capsys.readouterr().err
+    assert not (cell_runs / "report.md").exists()
 
 
 # views

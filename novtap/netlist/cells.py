@@ -55,8 +55,8 @@ def pwscdc(sizes):
     lines.append(_device("M2", s, "m2", NFET, "OUTB", "IN2", "N2"))
     lines.append(_device("MEN", s, "men", NFET, "N2", "EN", "X"))
 
-    # starving device right under the inputs, so that OUT_ shares its charge with X alone,
-    # and the leakage break below it
+    # starving device right under the inputs, so that an input edge shares OUT_ with X and N2
+    # only and not with Y, and the leakage break below it
     lines.append(_device("M4", s, "m4", NFET, "X", "VCN", "Y"))
     lines.append(_device("M3", s, "m3", NFET, "Y", "SW2", "VSS"))
 
@@ -74,7 +74,8 @@ def pwscdc(sizes):
     lines += _inverter("I3", s, "inv3", "SW1", "A")
     lines += _inverter("I4", s, "inv4", "A", "SW3")
 
-    # M3 gate: SW1 and SW3, so M3 is off before M5 turns on and back on after M5 is off
+    # M3 gate, SW2 = SW1 and SW3. It races INV3 and INV4 from SW1, so the NAND's PMOS and INV5's
+    # NMOS are sized for SW2 to fall well before SW3 (constraint (5), row cell_m3_margin)
     wn, wp, l = _size(s, "nand", "wn", "wp", "l")
     lines.append(_mos("GNA", NFET, "G", "SW1", "NG", "VSS", wn, l))
     lines.append(_mos("GNB", NFET, "NG", "SW3", "VSS", "VSS", wn, l))

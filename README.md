@@ -1,15 +1,15 @@
 # Novtap
 
-Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130 (doc/pwscdc.md). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
 
 ## Set-up
 
 ```
 make          # netlists and layouts of every cell from design/sky130.toml, into build/
-make test     # unit tests, signoff run signoff/vernier_sky130.toml, then signoff/pending
+make test     # unit tests, signoff run signoff/vernier_sky130.toml, the own cell check, then signoff/pending
 ```
 
-`make cell-runs` runs the cell bench at the five corners on the extracted cells and writes runs/cell_sky130.md.
+`make cell-check` holds the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
 
 ## Tools
 

@@ -4,7 +4,7 @@
 
 ## pwscdc
 
-A rising edge on IN1 or IN2 pulls OUT_ down through M4, whose gate is VCN, so this edge carries the controlled part of the stage delay. INV1 turns the fall of OUT_ into the rising edge of OUT. The pulse then runs through INV2, INV3 and INV4. The gate (a NAND of SW1 and SW3 and an inverter) turns M3 off one gate after SW1 falls, and INV4 turns M5 on two inverters after that, so M3 has broken the path through M4 before M5 starts to pull OUT_ back up. OUT falls, and M3 comes back on only after SW3 has risen and M5 is off again. The cell is then ready for the next edge.
+A rising edge on IN1 or IN2 pulls OUT_ down through M4, whose gate is VCN, so this edge carries the controlled part of the stage delay. INV1 turns the fall of OUT_ into the rising edge of OUT, and INV2 turns that into the fall of SW1. From SW1 two paths race. The gate that drives M3 (a NAND of SW1 and SW3 followed by INV5) pulls SW2 down and turns M3 off, while INV3 and INV4 pull SW3 down and turn M5 on. Both paths are two gates deep, so the gate is sized to win clearly: its NAND has a wide PMOS and INV5 a wide NMOS, and M3 has broken the path through M4 well before M5 starts to pull OUT_ back up (constraint (5) of the reference paper, section II-A). OUT falls, and M3 comes back on only after SW3 has risen and M5 is off again. The cell is then ready for the next edge.
 
 Every cell is fed through IN2 in the ring and in the replica, through M2 and the enable device MEN in series, so that stage 1 with its RING_EN is matched by every other stage (review finding R3). IN1 is used only by the SPG at stage 1.
 
@@ -30,7 +30,7 @@ Every cell is fed through IN2 in the ring and in the replica, through M2 and the
 | M9 | starving device of the INV1 pull-down, gate VCN |
 | INV1 | output inverter, skewed for a fast rise of OUT |
 | INV2 to INV4 | pulse-width chain, nodes SW1, A and SW3 |
-| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3) |
+| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3), with a 1.2 um NAND PMOS and a 2.0 um INV5 NMOS for constraint (5) |
 
 Four choices differ from the cell of the reference paper (section II-A).
 
@@ -40,6 +40,14 @@ Four choices differ from the cell of the reference paper (section II-A).
 - M8 and M9 starve the pull-downs of INV2 and INV1 from VCN, so the pulse width follows the stage delay across corners instead of the inverter speed alone.
 
 The pulse width has two floors. It must exceed one stage delay plus the time from the rise of OUT to M5 turning on, so that the input is still high when M5 turns on and M3 is what keeps M5 from fighting M1. At the slow corners it must also reach the 415 ps minimum clock pulse of the kit's D flip-flop (sky130_fd_sc_hd__dfxtp_1, ss_n40C_1v60), which stands for the counter and index flip-flops downstream. The target is two to three stage delays, the smallest pulse above both floors, because the supply budget leaves no room for a wider one (review finding R8).
+
+### M3 off before M5 on
+
+Constraint (5) asks for M3 to be fully off before M5 starts to conduct, so that M5 never pulls OUT_ up against a path to ground. The cell bench measures it in cell 3 of every chain that carries the pulse, as the time from SW2 falling through VT_N to SW3 falling through VDD - |VT_P|. Both thresholds are constant-current thresholds (0.1 uA per square) of 1 um kit devices, found at each corner by two diode-connected references in the deck itself, so M3 counts as off once it carries less than threshold current and M5 as on once it carries more. These are the strict readings of "off" and "on": at ff_hot |VT_P| is only 0.36 V, so M5 counts as on once SW3 has fallen from 1.98 to 1.62 V.
+
+The row cell_m3_margin holds the margin at 20 ps or more at every corner. That is about one FO4 inverter delay at tt, and it is meant to cover what the corner runs leave out, such as the local mismatch of the two two-gate paths and corner crossings (a fast process at low supply). Neither of those was simulated. Note that the margin is smallest at the fast corners and at high VCN, where the whole cell is fast.
+
+As first drawn, with a minimum NAND and INV5 driving the 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gives 29 ps at ff_hot and 41 to 112 ps elsewhere. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost is about 10 ps of pulse width, because the wider NAND loads SW1 and SW3.
 
 ## spg
 
@@ -62,34 +70,46 @@ Both cells are painted transistor by transistor, with NMOS on a row above the VS
 
 | Bench | Cells | What it runs | Figures |
 |---|---|---|---|
-| `cell` | pwscdc, spg | five chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `spg_width_ps_N`, `pulses_N` |
-| `hold` | pwscdc | an idle cell at its operating point, then IN2 rising and EN falling 80 ps later | `outb_idle_pct`, `outb_dip_pct`, `outb_final_pct`, `out_peak_pct` |
+| `cell` | pwscdc, spg | five chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | per chain `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `m3_margin_ps_N`, `spg_width_ps_N`, `pulses_N`; worst cases `td_fast_ps`, `td_slow_ps`, `m3_margin_ps`, `spg_margin_ps`, `bad_chains` |
+| `hold` | pwscdc | twelve idle cells with EN high at the operating point, then IN2 rising and EN falling 20, 40, 60 or 80 ps later, at VCN 0.8, 1.0 and 1.2 V | per case `outb_idle_pct_K`, `outb_final_pct_K`, `out_peak_pct_K`; worst cases `outb_idle_pct`, `outb_final_pct`, `unfired_cases` |
 
-The VCN points of `cell` are 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop is assumed to use: the charge pump pulls VCN down to 0.75 V, and the start switch holds it at V_START, which may be as high as the supply, during reset.
+The VCN points of `cell` are 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop is assumed to use: the charge pump pulls VCN down to 0.75 V, and the start switch holds it at V_START, which may be as high as the supply, during reset. The worst cases are taken by `novtap post`, which signoff runs after each deck.
 
-The hold bench backs two rows of the project's own configuration, at every corner on the extracted cell.
+In `hold`, the stop time is from IN2 to EN, both at half the supply, so it is measured against the moment MEN cuts the path. The early stops leave the cell unfired at every corner, so only the keeper can restore OUT_ there, and the later ones fire it. OUT_ is read 10 ns after each stop, which is the minimum RING_EN low time of two reference periods that the ring will state. A case counts as fired when OUT rises above half the supply. The operating point needs the idle state as a node-set guess, because at ff_cold it does not converge without one.
+
+The project's own rows on these benches, at every corner on the extracted cells:
 
 | Row | Figure | Limit |
 |---|---|---|
-| keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point | at least 95% of the supply |
-| keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after EN falls 80 ps into a discharge | at least 95% of the supply |
+| cell_range_slow | `cell.td_slow_ps`, slowest stage delay of a chain that still carries the pulse | at least 179.7 ps (156.25 ps and 15%) |
+| cell_m3_margin | `cell.m3_margin_ps`, constraint (5) as above, least over the chains that carry the pulse | at least 20 ps |
+| cell_spg_margin | `cell.spg_margin_ps`, SPG width less the cell's width, least over the chains that carry the pulse (constraint (8)) | at least 0 ps |
+| keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point, least over the cases | at least 95% of the supply |
+| keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
+| keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
+| cell_range_fast | `cell.td_fast_ps`, stage delay with VCN at the supply | at most 132.8 ps (156.25 ps less 15%) |
+| cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
 
-The 10 ns is the minimum RING_EN low time of two reference periods that the ring will state. The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell, and `signoff run` must see keeper_idle fail with it.
+The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by `make cell-check` (`novtap cell-check`) instead of signoff. It reads the cell bench's worst cases from the signoff run, fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and fails on a listed row that no longer misses, which must then move into the signoff configuration.
+
+The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold and 53% at ff_cold, and OUT_ 10 ns after a stop was 48% (ss_cold) to 94% (ff_hot), under 95% at every corner. At the fast corners the stopped cell then drifted down far enough to fire, so every case counted as fired there.
 
 ## Results
 
-The corner table of the cell bench is in runs/cell_sky130.md, made by `make cell-runs` on the extracted cells. In short:
+The corner table of the cell bench is in the run report Cell bench on SKY130, made by `make cell-runs` on the extracted cells, and the rows below come from `signoff run signoff/vernier_sky130.toml`.
 
-| Corner | VCN at 156.25 ps (V) | Fastest stage (ps) | Slowest carried stage (ps) | Width at lock (stage delays) |
-|---|---|---|---|---|
-| tt | 0.975 | 92.7 | 500.1 | 3.16 |
-| ss_cold | 1.192 | 137.4 | 732.4 | 4.17 |
-| ss_hot | 1.180 | 141.7 | 461.0 | 3.92 |
-| ff_cold | 0.904 | 65.3 | 438.4 | 2.97 |
-| ff_hot | 0.814 | 71.7 | 192.7 | 3.60 |
+| Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.974 | 92.9 | 498.8 | 3.26 | 58.8 | 154 | 99.80 |
+| ss_cold | 1.192 | 137.5 | 730.9 | 4.27 | 111.9 | 79 | 99.10 |
+| ss_hot | 1.178 | 141.4 | 457.1 | 4.03 | 78.4 | 236 | 98.38 |
+| ff_cold | 0.904 | 65.6 | 437.4 | 3.06 | 40.9 | 122 | 99.997 |
+| ff_hot | 0.813 | 72.0 | 192.4 | 3.73 | 29.2 | 107 | 99.92 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and the width floor and constraint (8) hold at lock at every corner. Two corners miss the 15% margin at the fast end of the tuning range (ss_cold and ss_hot, with VCN at the supply). The pulse is wider than three stage delays at four corners, and at ss_cold and 0.75 V the SPG pulse does not end and the chain carries nothing. Each of these stands as a `novtap:miss:` row in signoff/pending. At the cold corners the chain stops carrying the pulse just below 0.8 V, because M4 no longer outweighs the keeper.
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
+
+- The fast end of the tuning range misses at ss_cold and ss_hot (137.5 and 141.4 ps with VCN at the supply, against 132.8 ps). The four-device discharge stack sets it, and a lighter cell is the next step.
+- At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
+- The pulse is 3.06 to 4.27 stage delays wide at lock, above the target of two to three, at every corner. It grew by about 10 ps with the wider M3 gate, and the sizer is to take it up.
 
 The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.
-
-The keeper rows hold at every corner in `signoff run signoff/vernier_sky130.toml`. keeper_idle is 99.999% at worst (ff_hot), and keeper_recovery is 98.97% at worst (ss_hot).
