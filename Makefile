@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 
-.PHONY: all views test unit signoff cell-check pending cell-runs clean
+.PHONY: all views test unit signoff cell-check compare kit pending cell-runs clean
 
 all: views
 
@@ -21,11 +21,18 @@ signoff: views
 cell-check:
 	$(PYTHON) -m novtap cell-check $(KIT)
 
+# model against the cell bench runs that signoff run just made
+compare:
+	$(PYTHON) -m novtap compare $(KIT) --runs build/signoff/vernier_$(KIT)/spec/cell
+
+kit:
+	$(PYTHON) -m novtap kit $(KIT)
+
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit signoff cell-check pending
+test: views unit signoff cell-check compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

@@ -6,9 +6,10 @@ import os
 import sys
 from pathlib import Path
 
-from . import cellbench, holdbench, views
+from . import cellbench, holdbench, kit, views
 from .cellbench import BenchError
 from .design import ROOT, DesignError
+from .kit import KitError
 
 
 def cmd_views(args):
@@ -16,6 +17,12 @@ def cmd_views(args):
         print(f"wrote {path}")
     from . import layout
     layout.build(args.kit, args.build, path=args.design)
+
+
+def cmd_kit(args):
+    path, cpu = kit.build(args.kit, args.build, args.design, args.limits, args.out)
+    print(f"wrote {path}")
+    print(f"ngspice CPU time {cpu:.1f} s")
 
 
 def cmd_cell_report(args):
@@ -105,6 +112,22 @@ def cmd_cell_check(args):
         print("no listed misses")
 
 
+def cmd_compare(args):
+    from . import compare
+    failures = compare.run(args.kit, args.runs, args.pending)
+    if failures:
+        for failure in failures:
+            print(failure, file=sys.stderr)
+        raise BenchError(f"model comparison failed: {len(failures)} points against signoff/pending")
+
+
+def cmd_equations(args):
+    from . import compare, equations
+    out = ROOT / "doc" / f"equations_{args.kit}.md"
+    out.write_text(equations.write(args.kit, compare.extract_wiring(args.kit), f"novtap equations {args.kit}"))
+    print(f"wrote {out}")
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -152,6 +175,14 @@ def main(argv=None):
     p.add_argument("--design", help="design file in place of design/KIT.toml")
     p.set_defaults(func=cmd_views)
 
+    p = sub.add_parser("kit", help="kit parameters from ngspice runs at every corner, into novtap/kits/KIT.json")
+    p.add_argument("kit")
+    p.add_argument("--build", default=str(ROOT / "build"), help="run folders go in BUILD/kit/CORNER")
+    p.add_argument("--design", help="design file in place of design/KIT.toml")
+    p.add_argument("--limits", help="limits file in place of signoff/vernier_KIT.limits.toml")
+    p.add_argument("--out", help="kit file in place of novtap/kits/KIT.json")
+    p.set_defaults(func=cmd_kit)
+
     p = sub.add_parser("cell-report", help="corner table of the cell bench")
     p.add_argument("kit")
     p.add_argument("runs", help="folder with RUN.txt, RUN.time and RUN.cpu of every run of make cell-runs")
@@ -164,6 +195,16 @@ def main(argv=None):
     p.add_argument("--pending", help="open items, signoff/pending by default")
     p.set_defaults(func=cmd_cell_check)
 
+    p = sub.add_parser("compare", help="predicted stage delay and pulse width against the cell bench")
+    p.add_argument("kit")
+    p.add_argument("--runs", help="cell bench runs of signoff run (CORNER/run.log); without it the bench is simulated")
+    p.add_argument("--pending", help="open-items file in place of signoff/pending")
+    p.set_defaults(func=cmd_compare)
+
+    p = sub.add_parser("equations", help="the study of equations (2) to (9) at each corner's lock point")
+    p.add_argument("kit")
+    p.set_defaults(func=cmd_equations)
+
     p = sub.add_parser("post", help="worst-case figures of one signoff run, from $SIGNOFF_DIR/run.log")
     p.add_argument("bench", choices=["cell", "hold"])
     p.add_argument("--deck", default="benches/cell.sp", help="cell deck with the VCN sources")
@@ -172,7 +213,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.func(args)
-    except (DesignError, BenchError) as err:
+    except (DesignError, BenchError, KitError) as err:
         print(f"novtap: {err}", file=sys.stderr)
         return 2
     return 0

@@ -183,3 +183,25 @@ def test_views_design_option(tmp_path, monkeypatch, capsys):
 def test_views_unknown_kit(tmp_path, capsys):
     assert cli.main(["views", "nokit", "--build", str(tmp_path)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# model comparison
+
+def test_compare_failures_exit_with_the_fault_words(monkeypatch, capsys):
+    from novtap import compare
+    monkeypatch.setattr(compare, "run", lambda kit, runs, pending: ["listed novtap:model_miss:tt:stage_delay:0.750 no longer misses"])
+    assert cli.main(["compare", "sky130", "--runs", "anywhere"]) == 2
+    err = capsys.readouterr().err
+    assert "no longer misses" in err
+    assert "novtap: model comparison failed: 1 points" in err
+
+
+def test_compare_passes_when_nothing_fails(monkeypatch, capsys):
+    from novtap import compare
+    monkeypatch.setattr(compare, "run", lambda kit, runs, pending: [])
+    assert cli.main(["compare", "sky130"]) == 0
+
+
+def test_compare_of_an_unknown_kit_fails(capsys):
+    assert cli.main(["compare", "nokit", "--runs", "anywhere"]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

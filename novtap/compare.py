@@ -1,0 +1,196 @@
+"""Predicted stage delay and pulse width against the cell bench, at every corner and VCN point."""
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import cellbench, design, model
+from .cellbench import BenchError
+from .design import ROOT
+
+MISS_PCT = 20.0
+FIGURES = ("stage_delay", "pulse_width")
+ROW = re.compile(r"^novtap:model_miss:(\S+)")
+
+# a copy of these is what signoff sim needs to run the cell bench
+PROJECT = ("novtap", "signoff", "benches", "design")
+
+
+@dataclass
+class Point:
+    corner: str
+    vcn: float
+    figure: str
+    predicted: float
+    simulated: float
+
+    @property
+    def key(self):
+        return f"{self.corner}:{self.figure}:{self.vcn:.3f}"
+
+    @property
+    def error_pct(self):
+        if math.isnan(self.predicted) or math.isnan(self.simulated):
+            return math.inf
+        return 100 * (self.predicted - self.simulated) / self.simulated
+
+    @property
+    def miss(self):
+        return not abs(self.error_pct) <= MISS_PCT
+
+    def figures(self):
+        def text(value):
+            return "no pulse" if math.isnan(value) else f"{value:.1f} ps"
+
+        error = "" if math.isinf(self.error_pct) else f" ({self.error_pct:+.1f}%)"
+        return f"predicted {text(self.predicted)}, ngspice {text(self.simulated)}{error}"
+
+
+# ngspice side
+
+def simulate(kit, folder, corners):
+    """The cell bench at every corner through signoff sim, each in its own copy of the project."""
+    folder = Path(folder)
+    config = f"signoff/vernier_{kit}.toml"
+    runs = {}
+    for corner in corners:
+        copy = folder / corner
+        shutil.rmtree(copy, ignore_errors=True)
+        copy.mkdir(parents=True)
+        for name in PROJECT:
+            shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+        for name in ("spice", "gds"):
+            source = ROOT / "build" / name
+            if not source.is_dir():
+                raise BenchError(f"{source} is missing: run `novtap views {kit}` first")
+            shutil.copytree(source, copy / "build" / name)
+        log = open(folder / f"{corner}.out", "w")
+        command = ["signoff", "sim", config, "cell", "--corner", corner]
+        try:
+            runs[corner] = (subprocess.Popen(command, cwd=copy, stdout=log, stderr=subprocess.STDOUT), log)
+        except OSError as err:
+            raise BenchError(f"cannot start signoff sim: {err.strerror}") from None
+
+    logs = {}
+    for corner, (process, log) in runs.items():
+        status = process.wait()
+        log.close()
+        if status:
+            raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status}: see {log.name}")
+        logs[corner] = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / corner / "run.log"
+    return logs
+
+
+def signoff_logs(folder, corners):
+    """run.log of every corner in a folder laid out as signoff run leaves it."""
+    return {corner: Path(folder) / corner / "run.log" for corner in corners}
+
+
+def simulated(logs, vcns, supplies):
+    result = {}
+    for corner, log in logs.items():
+        try:
+            text = log.read_text(errors="replace")
+        except OSError as err:
+            raise BenchError(f"cannot read the cell bench run at {corner}: {err.strerror}: {log}") from None
+        result[corner] = cellbench.parse_corner(corner, text, vcns, supplies[corner], str(log))
+    return result
+
+
+def extract_wiring(kit):
+    command = ["signoff", "extract", f"signoff/vernier_{kit}.toml", "pwscdc", "spg"]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as err:
+        raise BenchError(f"cannot start signoff extract: {err.strerror}") from None
+    if done.returncode:
+        raise BenchError(f"signoff extract exited with {done.returncode}: {done.stdout.strip()[-300:]}")
+    wiring = {}
+    for cell in ("pwscdc", "spg"):
+        wiring.update(model.read_wiring(ROOT / "build" / "extracted" / f"{cell}.spice"))
+    return wiring
+
+
+# comparison
+
+def predicted(sizes, kit, corner, vcn, wiring, figure):
+    params = model.corner_parameters(kit, corner)
+    function = model.stage_delay if figure == "stage_delay" else model.pulse_width
+    try:
+        return function(sizes, params, vcn, wiring)
+    except model.ModelError:
+        # the model says the cell does not fire at this VCN
+        return math.nan
+
+
+def points(sizes, kit, corners, wiring):
+    found = []
+    for name, corner in corners.items():
+        for point in corner.points:
+            sim = {"stage_delay": point.td, "pulse_width": point.width} if point.fired else {}
+            for figure in FIGURES:
+                prediction = predicted(sizes, kit, name, point.vcn, wiring, figure)
+                value = sim.get(figure, math.nan)
+                if math.isnan(prediction) and math.isnan(value):
+                    continue
+                found.append(Point(name, point.vcn, figure, prediction, value))
+    return found
+
+
+def listed_misses(pending):
+    try:
+        lines = Path(pending).read_text().splitlines()
+    except OSError as err:
+        raise BenchError(f"cannot read {pending}: {err.strerror}") from None
+    listed = {}
+    for line in lines:
+        match = ROW.match(line)
+        if match and match[1] != "*":
+            listed[match[1]] = line
+    return listed
+
+
+def judge(found, listed):
+    """Failures: a miss that is not listed, and a listed miss that no longer misses."""
+    misses = {point.key for point in found if point.miss}
+    failures = [f"novtap:model_miss:{point.key} is not listed: {point.figures()}"
+                for point in found if point.miss and point.key not in listed]
+    failures += [f"listed novtap:model_miss:{key} no longer misses" for key in sorted(listed) if key not in misses]
+    return failures
+
+
+def table(found):
+    lines = [f"{'corner':8} {'figure':12} {'VCN (V)':>8} {'model (ps)':>11} {'ngspice (ps)':>13} {'error':>8}  result"]
+    for point in found:
+        error = "" if math.isinf(point.error_pct) else f"{point.error_pct:+.1f}%"
+        model_ps = "no pulse" if math.isnan(point.predicted) else f"{point.predicted:.1f}"
+        sim_ps = "no pulse" if math.isnan(point.simulated) else f"{point.simulated:.1f}"
+        lines.append(f"{point.corner:8} {point.figure:12} {point.vcn:8.3f} {model_ps:>11} {sim_ps:>13} {error:>8}  "
+                     f"{'miss' if point.miss else 'within'}")
+    return "\n".join(lines)
+
+
+def run(kit, runs=None, pending=None, folder=None):
+    """Print the comparison and return the failures."""
+    sizes = design.load(kit)
+    kit_data = model.load_kit(kit)
+    corners = model.corner_names(kit)
+    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+    supplies = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{kit}.limits.toml")
+
+    wiring = extract_wiring(kit)
+    if runs:
+        logs = signoff_logs(runs, corners)
+    else:
+        logs = simulate(kit, folder or ROOT / "build" / "compare", corners)
+    found = points(sizes, kit_data, simulated(logs, vcns, supplies), wiring)
+    print(table(found))
+
+    listed = listed_misses(pending or ROOT / "signoff" / "pending")
+    for point in found:
+        if point.miss and point.key in listed:
+            print(f"listed miss: {point.key}: {point.figures()}")
+    return judge(found, listed)

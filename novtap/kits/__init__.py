@@ -1,0 +1,1 @@
+"""Kit parameters measured by `novtap kit`."""

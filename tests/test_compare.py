@@ -1,0 +1,104 @@
+import math
+
+import pytest
+
+from novtap import compare
+from novtap.cellbench import BenchError
+from novtap.compare import Point
+from novtap.design import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def point(predicted, simulated, corner="tt", vcn=1.0, figure="stage_delay"):
+    return Point(corner, vcn, figure, predicted, simulated)
+
+
+# a miss is more than 20% off ngspice
+
+@pytest.mark.parametrize("predicted", [120.01, 79.99])
+def test_just_past_twenty_percent_misses(predicted):
+    assert point(predicted, 100.0).miss
+
+
+@pytest.mark.parametrize("predicted", [119.99, 80.01, 100.0])
+def test_just_inside_twenty_percent(predicted):
+    assert not point(predicted, 100.0).miss
+
+
+def test_error_against_ngspice_by_hand():
+    # (150 - 120) / 120
+    assert point(150.0, 120.0).error_pct == pytest.approx(25.0)
+    assert point(120.0, 150.0).error_pct == pytest.approx(-20.0)
+
+
+@pytest.mark.parametrize("predicted, simulated", [(math.nan, 150.0), (150.0, math.nan)])
+def test_pulse_on_one_side_only_misses(predicted, simulated):
+    found = point(predicted, simulated)
+    assert found.miss
+    assert "no pulse" in found.figures()
+
+
+def test_key_names_corner_figure_and_vcn():
+    assert point(1.0, 1.0, "ss_hot", 0.85, "pulse_width").key == "ss_hot:pulse_width:0.850"
+
+
+# against the open items
+
+def test_unlisted_miss_fails():
+    failures = compare.judge([point(130.0, 100.0), point(101.0, 100.0, vcn=1.2)], {})
+    assert len(failures) == 1
+    assert "tt:stage_delay:1.000 is not listed" in failures[0]
+    assert "predicted 130.0 ps, ngspice 100.0 ps (+30.0%)" in failures[0]
+
+
+def test_listed_miss_passes():
+    assert compare.judge([point(130.0, 100.0)], {"tt:stage_delay:1.000": "row"}) == []
+
+
+def test_listed_miss_that_no_longer_misses_fails():
+    failures = compare.judge([point(110.0, 100.0)], {"tt:stage_delay:1.000": "row"})
+    assert failures == ["listed novtap:model_miss:tt:stage_delay:1.000 no longer misses"]
+
+
+def test_listed_miss_of_a_point_not_compared_fails():
+    failures = compare.judge([], {"tt:stage_delay:0.700": "row"})
+    assert "no longer misses" in failures[0]
+
+
+def test_pending_rows_read_without_the_wildcard(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(
+        "novtap:model_miss:*         each corner where ...\n"
+        "novtap:model_miss:tt:stage_delay:0.750   predicted 400.0 ps, ngspice 500.0 ps (-20.0%)\n"
+        "novtap:miss:cell_width  other\n"
+    )
+    assert list(compare.listed_misses(pending)) == ["tt:stage_delay:0.750"]
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        compare.listed_misses(tmp_path / "absent")
+
+
+# ngspice side
+
+def test_missing_run_fails(tmp_path):
+    logs = compare.signoff_logs(tmp_path, ["tt"])
+    with pytest.raises(BenchError, match="cannot read the cell bench run at tt"):
+        compare.simulated(logs, [0.75, 0.85, 0.95, 1.05, None], {"tt": 1.8})
+
+
+def test_garbled_run_fails(tmp_path):
+    (tmp_path / "tt").mkdir()
+    text = (CASES / "cell_tt.txt").read_text().replace("td_ps_3 = 1.200000e+02", "td_ps_3 = 1.2x0e+02")
+    (tmp_path / "tt" / "run.log").write_text(text)
+    with pytest.raises(BenchError, match="td_ps_3"):
+        compare.simulated(compare.signoff_logs(tmp_path, ["tt"]), [0.75, 0.85, 0.95, 1.05, None], {"tt": 1.8})
+
+
+def test_run_reads_simulated_points(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "run.log").write_text((CASES / "cell_tt.txt").read_text())
+    corners = compare.simulated(compare.signoff_logs(tmp_path, ["tt"]), [0.75, 0.85, 0.95, 1.05, None], {"tt": 1.8})
+    assert [p.td for p in corners["tt"].points][2] == 120.0

@@ -1,15 +1,17 @@
 # Novtap
 
-Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
 
 ## Set-up
 
 ```
 make          # netlists and layouts of every cell from design/sky130.toml, into build/
-make test     # unit tests, signoff run signoff/vernier_sky130.toml, the own cell check, then signoff/pending
+make test     # unit tests, signoff run signoff/vernier_sky130.toml, the own cell check, the model
+              # comparison, then signoff/pending
+make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
 ```
 
-`make cell-check` holds the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` holds the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
 
 ## Tools
 
@@ -27,7 +29,7 @@ The sign-off is the `signoff` command installed on the machine. Only a run whose
 
 | Folder | Contents |
 |---|---|
-| `novtap/` | the tool: `netlist`, `layout`, `cellbench`, `cli.py` |
+| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `cli.py` |
 | `design/` | sizes per kit |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
