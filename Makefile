@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 
-.PHONY: all views test unit signoff cell-check compare kit pending cell-runs clean
+.PHONY: all views test unit generated signoff cell-check compare kit pending cell-runs clean
 
 all: views
 
@@ -28,11 +28,19 @@ compare:
 kit:
 	$(PYTHON) -m novtap kit $(KIT)
 
+# the committed kit figures and study against what their generators write today
+generated: views
+	mkdir -p build/generated
+	$(PYTHON) -m novtap kit $(KIT) --out build/generated/$(KIT).json
+	diff -q novtap/kits/$(KIT).json build/generated/$(KIT).json || { echo "novtap/kits/$(KIT).json is stale: run make kit"; exit 1; }
+	$(PYTHON) -m novtap equations $(KIT) --out build/generated/equations_$(KIT).md
+	diff -q doc/equations_$(KIT).md build/generated/equations_$(KIT).md || { echo "doc/equations_$(KIT).md is stale: run novtap equations $(KIT)"; exit 1; }
+
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit signoff cell-check compare pending
+test: views unit generated signoff cell-check compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

@@ -123,7 +123,7 @@ def cmd_compare(args):
 
 def cmd_equations(args):
     from . import compare, equations
-    out = ROOT / "doc" / f"equations_{args.kit}.md"
+    out = Path(args.out) if args.out else ROOT / "doc" / f"equations_{args.kit}.md"
     out.write_text(equations.write(args.kit, compare.extract_wiring(args.kit), f"novtap equations {args.kit}"))
     print(f"wrote {out}")
 
@@ -203,6 +203,7 @@ def main(argv=None):
 
     p = sub.add_parser("equations", help="the study of equations (2) to (9) at each corner's lock point")
     p.add_argument("kit")
+    p.add_argument("--out", help="study file in place of doc/equations_KIT.md")
     p.set_defaults(func=cmd_equations)
 
     p = sub.add_parser("post", help="worst-case figures of one signoff run, from $SIGNOFF_DIR/run.log")

@@ -152,6 +152,17 @@ def write(kit_name, wiring, command):
     rows.append(["keeper M6 current (uA)"] + [f"{pairs[c]['i_m6_ua']:.1f}" for c in corners])
     lines += table(["quantity", *corners], rows)
 
+    pelgrom = kit["pelgrom"]
+    lines += [
+        "",
+        f"Mismatch from the kit's own mismatch models at tt ({pelgrom['samples']} instances of each of two sizes, "
+        f"seed {pelgrom['seed']}): AVT is {pelgrom['n']['avt_mv_um']:.2f} mV um for the NMOS and "
+        f"{pelgrom['p']['avt_mv_um']:.2f} mV um for the PMOS, as sigma of one device's threshold times the square "
+        "root of its area. The models draw threshold mismatch only, so the current-factor figures "
+        f"({pelgrom['n']['abeta_pct_um']:.3g} and {pelgrom['p']['abeta_pct_um']:.3g} % um) are that same threshold "
+        "mismatch seen in the current and must not be added to it.",
+    ]
+
     lines += [
         "",
         "## Terms of (2) to (4) at the lock point",

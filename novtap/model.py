@@ -49,8 +49,7 @@ def corner_names(kit_name):
 
 def load_kit(kit_name, path=None, sizes=None):
     """Kit parameters of `novtap kit`, checked against the limits file's corners and the design's sizes."""
-    if kit_name not in design.KITS:
-        raise ModelError(f"unknown kit '{kit_name}': known kits are {', '.join(sorted(design.KITS))}")
+    design.check_kit(kit_name)
     path = Path(path) if path else kit_path(kit_name)
     try:
         text = path.read_text()

@@ -6,6 +6,7 @@ import pytest
 
 from novtap import model
 from novtap.model import ModelError
+from novtap.design import DesignError
 
 CASES = Path(__file__).parent / "cases"
 FIXTURE = CASES / "kit_fixture.json"
@@ -258,7 +259,7 @@ def write_kit(tmp_path, change):
 
 
 def test_unknown_kit_fails():
-    with pytest.raises(ModelError, match="unknown kit 'nokit'"):
+    with pytest.raises(DesignError, match="unknown kit 'nokit'"):
         model.load_kit("nokit", FIXTURE)
 
 

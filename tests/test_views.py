@@ -53,6 +53,6 @@ def test_design_file_without_kit_fails(tmp_path):
 
 
 def test_design_file_of_another_kit_fails(tmp_path):
-    path = trial(tmp_path, 'kit = "gf180mcu"\n')
-    with pytest.raises(DesignError, match="is for kit 'gf180mcu', not 'sky130'"):
+    path = trial(tmp_path, 'kit = "nokit"\n')
+    with pytest.raises(DesignError, match="is for kit 'nokit', not 'sky130'"):
         views.write_netlists("sky130", tmp_path, path)

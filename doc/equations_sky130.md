@@ -35,6 +35,8 @@ Measured by `novtap kit sky130` (n and p devices, 1.8 V thin oxide).
 | M5 current (uA) | 249 | 143 | 183 | 316 | 338 |
 | keeper M6 current (uA) | 3.0 | 1.9 | 1.6 | 5.3 | 3.6 |
 
+Mismatch from the kit's own mismatch models at tt (60 instances of each of two sizes, seed 1): AVT is 8.44 mV um for the NMOS and 5.65 mV um for the PMOS, as sigma of one device's threshold times the square root of its area. The models draw threshold mismatch only, so the current-factor figures (0.45 and 0.0452 % um) are that same threshold mismatch seen in the current and must not be added to it.
+
 ## Terms of (2) to (4) at the lock point
 
 Made by `novtap equations sky130`: the model at the VCN of each corner's lock point.
