@@ -70,6 +70,11 @@ C12 OUT12 0 4f
 .nodeset v(x11.outb)={vdd} v(out11)=0 v(x11.sw1)={vdd} v(x11.a)=0 v(x11.sw3)={vdd} v(x11.sw2)={vdd}
 .nodeset v(x12.outb)={vdd} v(out12)=0 v(x12.sw1)={vdd} v(x12.a)=0 v(x12.sw3)={vdd} v(x12.sw2)={vdd}
 
+* 1 Tohm from every node to ground, so that the operating point also converges in a cell
+* without its keeper, where OUT_ has no stable state; it adds 2 pA of leakage, the harder
+* direction for keeper_idle
+.options rshunt=1e12
+
 .control
 set num_threads=1
 op

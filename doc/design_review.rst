@@ -192,4 +192,4 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Signoff listed the cell bench as not run because no row used it. The tuning range, the widths and the SPG figures were read only by make cell-runs, and the novtap:miss rows stood for figures that no check read.
      - hides a fault
      - Rows of the project's own on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses), and an own check for the rows that miss, because signoff's lock admits no pending row for a row that the project adds.
-     - Rows cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. cell_range_fast and cell_pulses miss today and are held by make cell-check against their novtap:miss rows in signoff/pending. Figures in the run report Cell bench on SKY130.
+     - Rows cell_range_fast, cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. cell_pulses misses today and is held by make cell-check against its novtap:miss row in signoff/pending. Figures in the run report Cell bench on SKY130.

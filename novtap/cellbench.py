@@ -216,7 +216,6 @@ def worst_cases(points):
 
 POST_FIGURES = ("td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains")
 OWN_ROWS = {
-    "cell_range_fast": ("td_fast_ps", TARGET_PS * (1 - RANGE_MARGIN)),
     "cell_pulses": ("bad_chains", 0),
 }
 

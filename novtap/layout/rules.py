@@ -5,7 +5,7 @@ W_MIN = 420
 L_MIN = 150
 
 # widest finger; wider devices are folded
-FINGER_MAX = 1000
+FINGER_MAX = 2000
 
 # rails and taps
 RAIL = 480

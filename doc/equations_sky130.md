@@ -43,23 +43,23 @@ Made by `novtap equations sky130`: the model at the VCN of each corner's lock po
 
 | term | equation | tt | ss_cold | ss_hot | ff_cold | ff_hot | paper, 0.35 um |
 |---|---|---|---|---|---|---|---|
-| VCN at lock (V) |  | 0.982 | 1.162 | 1.024 | 0.931 | 0.774 |  |
-| discharge current, stack less keeper (uA) | (2) | 140.2 | 208.7 | 124.8 | 144.3 | 59.4 | 640 (I_M4) |
-| C_total on OUT_ for the fall (fF) | (2) | 17.6 | 17.7 | 17.7 | 17.5 | 17.5 | about 20 (C_layout alone) |
-| C on OUT_ for the rise, without X and N2 (fF) | (3) | 12.5 | 12.6 | 12.7 | 12.3 | 12.4 | not given |
-| OUT_ ramp seen by INV1 (ps) | (2) | 226.3 | 137.1 | 229.3 | 240.6 | 583.6 | not given |
-| t_PHL,OUT_ (ps) | (2) | 90.5 | 76.1 | 83.1 | 101.8 | 130.5 | 150 |
-| t_d,INV1, OUT rising (ps) | (2) | 65.8 | 80.2 | 73.2 | 54.5 | 25.8 | 150 |
-| stage delay t_d (ps) | (2) | 156.3 | 156.2 | 156.2 | 156.3 | 156.2 | 300 |
-| t_d,INV2, SW1 falling (ps) | (4) | 77.9 | 84.8 | 107.3 | 63.8 | 133.5 | not given |
-| t_d,INV3, A rising (ps) | (4) | 118.7 | 177.1 | 148.1 | 103.7 | 116.4 | not given |
-| t_d,INV4, SW3 falling (ps) | (4) | 70.1 | 109.0 | 103.6 | 47.3 | 56.5 | not given |
-| t_PLH,OUT_ (ps) | (3) | 72.7 | 106.0 | 99.5 | 58.9 | 70.4 | 750 |
-| INV1 falling, OUT (ps) | (4) | 110.3 | 131.6 | 144.7 | 100.5 | 230.8 | not given |
-| t_W,OUT (ps) | (4) | 449.7 | 608.6 | 603.2 | 374.2 | 607.7 | 1350 |
-| t_d,AND, G rising (ps) | (5) | 70.7 | 103.8 | 91.7 | 59.6 | 58.2 | not given |
-| t_PHL,SW2 (ps) | (5) | 24.7 | 41.6 | 40.0 | 15.2 | 17.2 | not given |
-| t_W,SPG (ps) | (8) | 679.6 | 860.9 | 839.4 | 645.2 | 1142.2 | not given |
+| VCN at lock (V) |  | 0.991 | 1.168 | 1.043 | 0.938 | 0.816 |  |
+| discharge current, stack less keeper (uA) | (2) | 155.7 | 224.3 | 143.4 | 158.7 | 84.4 | 640 (I_M4) |
+| C_total on OUT_ for the fall (fF) | (2) | 17.9 | 17.9 | 17.9 | 17.8 | 17.8 | about 20 (C_layout alone) |
+| C on OUT_ for the rise, without X and N2 (fF) | (3) | 12.8 | 12.8 | 12.9 | 12.6 | 12.6 | not given |
+| OUT_ ramp seen by INV1 (ps) | (2) | 206.6 | 129.4 | 202.4 | 221.8 | 416.7 | not given |
+| t_PHL,OUT_ (ps) | (2) | 91.3 | 77.8 | 84.2 | 102.2 | 125.1 | 150 |
+| t_d,INV1, OUT rising (ps) | (2) | 65.0 | 78.4 | 72.0 | 54.1 | 31.2 | 150 |
+| stage delay t_d (ps) | (2) | 156.2 | 156.2 | 156.2 | 156.2 | 156.2 | 300 |
+| t_d,INV2, SW1 falling (ps) | (4) | 69.9 | 78.4 | 96.6 | 56.2 | 94.2 | not given |
+| t_d,INV3, A rising (ps) | (4) | 115.4 | 173.9 | 143.8 | 100.6 | 105.6 | not given |
+| t_d,INV4, SW3 falling (ps) | (4) | 64.3 | 102.5 | 96.2 | 42.3 | 50.1 | not given |
+| t_PLH,OUT_ (ps) | (3) | 69.3 | 101.2 | 95.0 | 55.9 | 64.4 | 750 |
+| INV1 falling, OUT (ps) | (4) | 107.9 | 130.4 | 142.7 | 98.2 | 173.5 | not given |
+| t_W,OUT (ps) | (4) | 426.8 | 586.4 | 574.2 | 353.3 | 487.8 | 1350 |
+| t_d,AND, G rising (ps) | (5) | 68.1 | 101.1 | 88.0 | 57.5 | 57.6 | not given |
+| t_PHL,SW2 (ps) | (5) | 27.1 | 45.0 | 43.2 | 17.3 | 19.6 | not given |
+| t_W,SPG (ps) | (8) | 692.3 | 896.7 | 859.0 | 650.5 | 911.6 | not given |
 
 ## Margins of (5) to (9) at the lock point
 
@@ -67,19 +67,19 @@ Made by `novtap equations sky130`. A margin is positive when its constraint is m
 
 | margin (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 93.4 | 140.7 | 120.0 | 76.1 | 97.6 |
-| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 363.4 | 460.9 | 414.7 | 337.2 | 352.4 |
-| (7) retrigger limit less t_W,OUT | 214.3 | 231.3 | 231.9 | 189.2 | 102.0 |
-| (8) t_W,SPG less t_W,OUT | 229.9 | 252.3 | 236.2 | 271.0 | 534.5 |
-| (8) t_PHL,OUT_ less t_d,INV1 | 24.7 | -4.1 | 9.9 | 47.3 | 104.7 |
-| (9) 32 t_d less the recovery of stage 1 | 4515.9 | 4376.6 | 4431.2 | 4567.1 | 4573.0 |
+| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 84.4 | 130.2 | 108.8 | 68.1 | 78.4 |
+| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 349.9 | 442.0 | 398.2 | 325.1 | 325.8 |
+| (7) retrigger limit less t_W,OUT | 210.3 | 227.7 | 225.4 | 185.6 | 127.8 |
+| (8) t_W,SPG less t_W,OUT | 265.5 | 310.3 | 284.8 | 297.2 | 423.9 |
+| (8) t_PHL,OUT_ less t_d,INV1 | 26.3 | -0.6 | 12.2 | 48.1 | 93.9 |
+| (9) 32 t_d less the recovery of stage 1 | 4526.0 | 4389.1 | 4445.0 | 4575.7 | 4585.0 |
 
-The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 102 ps to spare at every corner.
+The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 128 ps to spare at every corner.
 
 ## Thin and negative margins
 
 These margins fall under 20 ps at some corner (worst corner given):
 
-- (8) t_PHL,OUT_ less t_d,INV1: -4.1 ps at ss_cold, negative.
+- (8) t_PHL,OUT_ less t_d,INV1: -0.6 ps at ss_cold, negative.
 
 No row of the specification or of the project's own holds these margins yet, and no bench has shown a failure that follows from them.

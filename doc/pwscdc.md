@@ -22,7 +22,7 @@ Every cell is fed through IN2 in the ring and in the replica, through M2 and the
 | M1, M2 | input pull-downs on OUT_ from IN1 and IN2 |
 | MEN | enable device in series with M2, gate EN |
 | M4 | starving device, gate VCN, right under the inputs |
-| M3 | leakage break under M4, gate SW2 |
+| M3 | leakage break under M4, gate SW2, 4 um wide for the fast end of the range |
 | M5 | reset pull-up of OUT_, gate SW3 |
 | M6 | weak keeper of OUT_, gate A |
 | M7 | MOS capacitor on VCN |
@@ -47,7 +47,7 @@ Constraint (5) asks for M3 to be fully off before M5 starts to conduct, so that 
 
 The row cell_m3_margin holds the margin at 20 ps or more at every corner. That is about one FO4 inverter delay at tt, and it is meant to cover what the corner runs leave out, such as the local mismatch of the two two-gate paths and corner crossings (a fast process at low supply). Neither of those was simulated. Note that the margin is smallest at the fast corners and at high VCN, where the whole cell is fast.
 
-As first drawn, with a minimum NAND and INV5 driving the 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gives 29 ps at ff_hot and 41 to 112 ps elsewhere. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost is about 10 ps of pulse width, because the wider NAND loads SW1 and SW3.
+As first drawn, with a minimum NAND and INV5 driving a 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gave 29 ps at ff_hot and 41 to 112 ps elsewhere in the 6 um tile. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost was about 10 ps of pulse width, because the wider NAND loads SW1 and SW3. In the taller tile with M3 at 4 um (Layout, below) the margin is 26 ps at ff_hot and 39 to 93 ps elsewhere.
 
 ## spg
 
@@ -64,7 +64,9 @@ The arming logic that lets only the first TRIG edge after a RING_EN rise through
 
 ## Layout
 
-Both cells are painted transistor by transistor, with NMOS on a row above the VSS rail and PMOS on a row under the VDD rail, metal1 rails of 0.48 um over tap strips, and the n-well across the full width. `pwscdc` is a tile of fixed height 6.0 um that abuts in a row. VCN and EN run on full-width metal2 tracks, IN1, IN2 and OUT are metal2 pins, and every shape other than the rails, the well and the full-width tracks stays half a spacing inside the left and right edges. Placement is searched with a fixed seed to keep the wiring on OUT_ and the other timing nets short.
+Both cells are painted transistor by transistor, with NMOS on a row above the VSS rail and PMOS on a row under the VDD rail, metal1 rails of 0.48 um over tap strips, and the n-well across the full width. `pwscdc` is a tile of fixed height 8.0 um that abuts in a row. VCN and EN run on full-width metal2 tracks, IN1, IN2 and OUT are metal2 pins, and every shape other than the rails, the well and the full-width tracks stays half a spacing inside the left and right edges. Placement is searched with a fixed seed to keep the wiring on OUT_ and the other timing nets short.
+
+Fingers are up to 2 um wide, which the 8 um tile makes room for in both rows. In the first 6 um tile they were 1 um, and the extracted cell had 41 devices for its 26 transistors. Now it has 29, so every long bench pays about 30% less for each cell. The same step took the wiring from 41.3 to 37.8 fF and the area from 151.5 to 158.5 um2 (signoff's pex and lvs figures). The shorter drains and wiring sped up the fast end by 5 to 6% at the slow corners (137.5 to 131.2 ps at ss_cold and 141.4 to 133.8 ps at ss_hot with VCN at the supply, cell bench through `signoff sim`), and widening M3 from 3 to 4 um (two fingers) brought ss_hot under the 132.8 ps that the range needs. M3 was chosen over M4 because it is a switch in series, so it speeds the fast end and leaves the slow end alone: a 4 um M4 instead met the fast end too, but left only 155 ps at ff_hot and VCN 0.75 V, below the 179.7 ps of the slow end. The SPG is drawn the same way and has no fixed height.
 
 ## Benches
 
@@ -81,18 +83,18 @@ The project's own rows on these benches, at every corner on the extracted cells:
 
 | Row | Figure | Limit |
 |---|---|---|
+| cell_range_fast | `cell.td_fast_ps`, stage delay with VCN at the supply | at most 132.8 ps (156.25 ps less 15%) |
 | cell_range_slow | `cell.td_slow_ps`, slowest stage delay of a chain that still carries the pulse | at least 179.7 ps (156.25 ps and 15%) |
 | cell_m3_margin | `cell.m3_margin_ps`, constraint (5) as above, least over the chains that carry the pulse | at least 20 ps |
 | cell_spg_margin | `cell.spg_margin_ps`, SPG width less the cell's width, least over the chains that carry the pulse (constraint (8)) | at least 0 ps |
 | keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point, least over the cases | at least 95% of the supply |
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
 | keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
-| cell_range_fast | `cell.td_fast_ps`, stage delay with VCN at the supply | at most 132.8 ps (156.25 ps less 15%) |
 | cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
 
-The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by `make cell-check` (`novtap cell-check`) instead of signoff. It reads the cell bench's worst cases from the signoff run, fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and fails on a listed row that no longer misses, which must then move into the signoff configuration.
+The last row misses today. Signoff's lock admits no pending row for a row that the project adds, so it is held by `make cell-check` (`novtap cell-check`) instead of signoff. It reads the cell bench's worst cases from the signoff run, fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and fails on a listed row that no longer misses, which must then move into the signoff configuration.
 
-The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold and 53% at ff_cold, and OUT_ 10 ns after a stop was 48% (ss_cold) to 94% (ff_hot), under 95% at every corner. At the fast corners the stopped cell then drifted down far enough to fire, so every case counted as fired there.
+The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt, and OUT_ 10 ns after a stop was 50% (ss_cold) to 93% (ff_hot), under 95% at every corner. At the fast corners the stopped cell then drifted down far enough to fire, so every case counted as fired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 
 ## Results
 
@@ -100,16 +102,15 @@ The corner table of the cell bench is in the run report Cell bench on SKY130, ma
 
 | Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.974 | 92.9 | 498.8 | 3.26 | 58.8 | 154 | 99.80 |
-| ss_cold | 1.192 | 137.5 | 730.9 | 4.27 | 111.9 | 79 | 99.10 |
-| ss_hot | 1.178 | 141.4 | 457.1 | 4.03 | 78.4 | 236 | 98.38 |
-| ff_cold | 0.904 | 65.6 | 437.4 | 3.06 | 40.9 | 122 | 99.997 |
-| ff_hot | 0.813 | 72.0 | 192.4 | 3.73 | 29.2 | 107 | 99.92 |
+| tt | 0.953 | 88.8 | 446.1 | 3.23 | 51.1 | 195 | 99.84 |
+| ss_cold | 1.156 | 128.1 | 579.1 | 3.97 | 93.3 | 402 | 98.46 |
+| ss_hot | 1.073 | 130.7 | 399.9 | 3.90 | 66.2 | 302 | 98.18 |
+| ff_cold | 0.885 | 63.4 | 410.2 | 3.02 | 39.4 | 135 | 99.995 |
+| ff_hot | 0.800 | 70.9 | 183.7 | 3.73 | 26.1 | 121 | 99.92 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The slow end has the least room at ff_hot (183.7 against 179.7 ps) and the fast end at ss_hot (130.7 against 132.8 ps). keeper_idle is 99.997% at worst (ff_hot). Two figures miss and stand in signoff/pending as `novtap:miss:` rows:
 
-- The fast end of the tuning range misses at ss_cold and ss_hot (137.5 and 141.4 ps with VCN at the supply, against 132.8 ps). The four-device discharge stack sets it, and a lighter cell is the next step.
 - At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
-- The pulse is 3.06 to 4.27 stage delays wide at lock, above the target of two to three, at every corner. It grew by about 10 ps with the wider M3 gate, and the sizer is to take it up.
+- The pulse is 3.02 to 3.97 stage delays wide at lock, above the target of two to three, at every corner. The sizer is to take it up.
 
 The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.

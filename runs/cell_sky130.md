@@ -6,31 +6,31 @@ Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
 | corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | SPG width (ps) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.750 | 498.8 | 1607 | 3.22 | 817 | 150 | 2119 |
-| tt | 0.850 | 240.3 | 733 | 3.05 | 394 | 79 | 994 |
-| tt | 1.000 | 138.9 | 462 | 3.33 | 254 | 61 | 685 |
-| tt | 1.200 | 104.2 | 435 | 4.17 | 235 | 60 | 610 |
-| tt | 1.800 | 92.9 | 428 | 4.60 | 228 | 59 | 582 |
-| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | 5017 (still high) |
-| ss_cold | 0.850 | 730.9 | 1740 | 2.38 | 982 | 176 | 1818 |
-| ss_cold | 1.000 | 238.6 | 705 | 2.95 | 400 | 113 | 1087 |
-| ss_cold | 1.200 | 152.8 | 666 | 4.36 | 358 | 112 | 999 |
-| ss_cold | 1.620 | 137.5 | 664 | 4.83 | 350 | 112 | 970 |
-| ss_hot | 0.750 | 457.1 | 1560 | 3.41 | 810 | 152 | 1927 |
-| ss_hot | 0.850 | 276.1 | 861 | 3.12 | 470 | 91 | 1196 |
-| ss_hot | 1.000 | 183.2 | 652 | 3.56 | 363 | 81 | 948 |
-| ss_hot | 1.200 | 152.8 | 626 | 4.10 | 344 | 79 | 882 |
-| ss_hot | 1.620 | 141.4 | 614 | 4.34 | 335 | 78 | 850 |
-| ff_cold | 0.750 | 437.4 | 1352 | 3.09 | 680 | 120 | 2400 |
-| ff_cold | 0.850 | 185.9 | 556 | 2.99 | 295 | 60 | 877 |
-| ff_cold | 1.000 | 102.9 | 336 | 3.26 | 179 | 43 | 523 |
-| ff_cold | 1.200 | 75.3 | 306 | 4.06 | 163 | 41 | 448 |
-| ff_cold | 1.980 | 65.6 | 302 | 4.60 | 158 | 41 | 424 |
-| ff_hot | 0.750 | 192.4 | 770 | 4.00 | 387 | 65 | 1113 |
-| ff_hot | 0.850 | 135.2 | 473 | 3.50 | 247 | 40 | 702 |
-| ff_hot | 1.000 | 97.0 | 359 | 3.70 | 190 | 31 | 529 |
-| ff_hot | 1.200 | 80.0 | 339 | 4.24 | 179 | 31 | 467 |
-| ff_hot | 1.980 | 72.0 | 330 | 4.58 | 173 | 29 | 437 |
+| tt | 0.750 | 446.1 | 1362 | 3.05 | 614 | 102 | 2656 |
+| tt | 0.850 | 217.8 | 645 | 2.96 | 320 | 59 | 1122 |
+| tt | 1.000 | 128.4 | 442 | 3.44 | 232 | 52 | 727 |
+| tt | 1.200 | 98.8 | 422 | 4.27 | 220 | 51 | 641 |
+| tt | 1.800 | 88.8 | 416 | 4.69 | 214 | 51 | 611 |
+| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | 5151 (still high) |
+| ss_cold | 0.850 | 579.1 | 1341 | 2.32 | 645 | 112 | 1974 |
+| ss_cold | 1.000 | 208.5 | 640 | 3.07 | 341 | 94 | 1146 |
+| ss_cold | 1.200 | 141.4 | 616 | 4.35 | 319 | 93 | 1044 |
+| ss_cold | 1.620 | 128.1 | 614 | 4.79 | 313 | 93 | 1016 |
+| ss_hot | 0.750 | 399.9 | 1332 | 3.33 | 617 | 103 | 2206 |
+| ss_hot | 0.850 | 244.2 | 771 | 3.16 | 390 | 71 | 1296 |
+| ss_hot | 1.000 | 165.2 | 617 | 3.74 | 327 | 67 | 988 |
+| ss_hot | 1.200 | 140.6 | 597 | 4.25 | 314 | 66 | 920 |
+| ss_hot | 1.620 | 130.7 | 588 | 4.50 | 308 | 66 | 889 |
+| ff_cold | 0.750 | 410.2 | 1187 | 2.89 | 543 | 87 | 3300 |
+| ff_cold | 0.850 | 173.8 | 513 | 2.95 | 255 | 48 | 1045 |
+| ff_cold | 1.000 | 97.4 | 337 | 3.46 | 174 | 40 | 568 |
+| ff_cold | 1.200 | 72.2 | 314 | 4.36 | 163 | 39 | 474 |
+| ff_cold | 1.980 | 63.4 | 312 | 4.92 | 159 | 40 | 447 |
+| ff_hot | 0.750 | 183.7 | 710 | 3.87 | 322 | 46 | 1371 |
+| ff_hot | 0.850 | 128.4 | 453 | 3.53 | 221 | 30 | 796 |
+| ff_hot | 1.000 | 93.1 | 362 | 3.89 | 184 | 27 | 566 |
+| ff_hot | 1.200 | 78.1 | 346 | 4.43 | 176 | 26 | 492 |
+| ff_hot | 1.980 | 70.9 | 338 | 4.77 | 172 | 26 | 458 |
 
 ## At the stage delay target
 
@@ -38,11 +38,11 @@ Interpolated linearly in VCN to 156.25 ps. The floor is a stage delay plus the t
 
 | corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | result |
 |---|---|---|---|---|---|---|
-| tt | 0.974 | 509 | 3.26 | 434 | 1.45 | miss |
-| ss_cold | 1.192 | 668 | 4.27 | 516 | 1.50 | miss |
-| ss_hot | 1.178 | 629 | 4.03 | 502 | 1.41 | miss |
-| ff_cold | 0.904 | 478 | 3.06 | 410 | 1.57 | miss |
-| ff_hot | 0.813 | 582 | 3.73 | 454 | 1.47 | miss |
+| tt | 0.953 | 505 | 3.23 | 416 | 1.68 | miss |
+| ss_cold | 1.156 | 621 | 3.97 | 480 | 1.72 | miss |
+| ss_hot | 1.073 | 610 | 3.90 | 479 | 1.58 | miss |
+| ff_cold | 0.885 | 472 | 3.02 | 393 | 1.98 | miss |
+| ff_hot | 0.800 | 583 | 3.73 | 428 | 1.86 | miss |
 
 ## Tuning range
 
@@ -50,23 +50,23 @@ The range must reach 132.8 ps and 179.7 ps (the target less and more 15%) at eve
 
 | corner | at the supply (ps) | slowest carried (ps) | misses |
 |---|---|---|---|
-| tt | 92.9 | 498.8 | pulse width at lock is 3.26 stage delays |
-| ss_cold | 137.5 | 730.9 | stage delay at the supply 137.5 ps is above 132.8 ps; the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 4.27 stage delays |
-| ss_hot | 141.4 | 457.1 | stage delay at the supply 141.4 ps is above 132.8 ps; pulse width at lock is 4.03 stage delays |
-| ff_cold | 65.6 | 437.4 | pulse width at lock is 3.06 stage delays |
-| ff_hot | 72.0 | 192.4 | pulse width at lock is 3.73 stage delays |
+| tt | 88.8 | 446.1 | pulse width at lock is 3.23 stage delays |
+| ss_cold | 128.1 | 579.1 | the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 3.97 stage delays |
+| ss_hot | 130.7 | 399.9 | pulse width at lock is 3.90 stage delays |
+| ff_cold | 63.4 | 410.2 | pulse width at lock is 3.02 stage delays |
+| ff_hot | 70.9 | 183.7 | pulse width at lock is 3.73 stage delays |
 
 ## Cost
 
-Each corner simulates 16 ns of 985 transistors on one thread with `tran 10p 16n 0 10p` at the default tolerances. The CPU time is the user and system time of `signoff sim` and the programs it starts, so it includes the extraction that `signoff sim` runs first and the model set-up. The five corners and the three runs of the next section ran at once on this machine. The hold bench runs only at tt here, so it has no row in this table, and its CPU time is given below.
+Each corner simulates 16 ns of 690 transistors on one thread with `tran 10p 16n 0 10p` at the default tolerances. The CPU time is the user and system time of `signoff sim` and the programs it starts, so it includes the extraction that `signoff sim` runs first and the model set-up. The five corners and the three runs of the next section ran at once on this machine. The hold bench runs only at tt here, so it has no row in this table, and its CPU time is given below.
 
 | corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |
 |---|---|---|---|
-| tt | 76 | 76 | 4.80 |
-| ss_cold | 76 | 76 | 4.80 |
-| ss_hot | 67 | 67 | 4.24 |
-| ff_cold | 81 | 81 | 5.14 |
-| ff_hot | 82 | 81 | 5.16 |
+| tt | 55 | 55 | 4.97 |
+| ss_cold | 54 | 54 | 4.87 |
+| ss_hot | 48 | 48 | 4.34 |
+| ff_cold | 56 | 56 | 5.08 |
+| ff_hot | 58 | 57 | 5.17 |
 
 ## Step and tolerance
 
@@ -78,55 +78,55 @@ The setting is `tran 10p 16n 0 10p` at the default tolerances, the tt rows above
 
 | VCN (V) | figure | reference (ps) | setting (ps) | difference (ps) | difference (%) |
 |---|---|---|---|---|---|
-| 0.750 | stage delay | 498.8 | 498.8 | -0.0 | -0.01 |
-| 0.750 | width | 1607.5 | 1607.5 | -0.1 | -0.00 |
-| 0.750 | M3 margin | 149.8 | 149.8 | -0.0 | -0.01 |
-| 0.850 | stage delay | 240.4 | 240.3 | -0.1 | -0.02 |
-| 0.850 | width | 732.2 | 732.6 | +0.4 | +0.05 |
-| 0.850 | M3 margin | 78.9 | 78.8 | -0.0 | -0.05 |
-| 1.000 | stage delay | 138.9 | 138.9 | -0.0 | -0.01 |
-| 1.000 | width | 462.1 | 462.5 | +0.4 | +0.09 |
-| 1.000 | M3 margin | 60.8 | 60.8 | +0.0 | +0.07 |
-| 1.200 | stage delay | 104.1 | 104.2 | +0.2 | +0.17 |
-| 1.200 | width | 434.3 | 434.8 | +0.5 | +0.11 |
-| 1.200 | M3 margin | 59.7 | 59.7 | -0.0 | -0.05 |
-| 1.800 | stage delay | 92.6 | 92.9 | +0.3 | +0.29 |
-| 1.800 | width | 427.2 | 427.7 | +0.5 | +0.12 |
-| 1.800 | M3 margin | 59.1 | 58.8 | -0.3 | -0.54 |
+| 0.750 | stage delay | 446.1 | 446.1 | -0.0 | -0.01 |
+| 0.750 | width | 1361.8 | 1361.7 | -0.1 | -0.01 |
+| 0.750 | M3 margin | 101.8 | 101.8 | -0.0 | -0.02 |
+| 0.850 | stage delay | 217.9 | 217.8 | -0.1 | -0.03 |
+| 0.850 | width | 644.2 | 644.5 | +0.3 | +0.05 |
+| 0.850 | M3 margin | 58.8 | 58.8 | -0.0 | -0.07 |
+| 1.000 | stage delay | 128.4 | 128.4 | +0.0 | +0.00 |
+| 1.000 | width | 441.4 | 442.0 | +0.5 | +0.12 |
+| 1.000 | M3 margin | 52.0 | 52.0 | +0.0 | +0.04 |
+| 1.200 | stage delay | 98.6 | 98.8 | +0.2 | +0.18 |
+| 1.200 | width | 421.2 | 421.8 | +0.6 | +0.15 |
+| 1.200 | M3 margin | 51.4 | 51.3 | -0.1 | -0.12 |
+| 1.800 | stage delay | 88.5 | 88.8 | +0.3 | +0.32 |
+| 1.800 | width | 415.5 | 416.0 | +0.4 | +0.10 |
+| 1.800 | M3 margin | 51.1 | 51.1 | -0.0 | -0.02 |
 
 | figure | largest difference (ps) | at VCN (V) | largest difference (%) | at VCN (V) |
 |---|---|---|---|---|
-| stage delay | +0.3 | 1.800 | +0.29 | 1.800 |
-| width | +0.5 | 1.800 | +0.12 | 1.800 |
-| M3 margin | -0.3 | 1.800 | -0.54 | 1.800 |
+| stage delay | +0.3 | 1.800 | +0.32 | 1.800 |
+| width | +0.6 | 1.200 | +0.15 | 1.200 |
+| M3 margin | -0.1 | 1.200 | -0.12 | 1.200 |
 
 ### Hold bench
 
-The setting is `tran 10p 20.2n 0 20p` at the default tolerances and the reference `tran 2p 20.2n 0 2p` with `.options reltol=1e-4`. Both figures are a share of the supply, so their differences are in points.
+The setting is `tran 10p 20.2n 0 20p` with `.options rshunt=1e12` and the reference `tran 2p 20.2n 0 2p` with `.options rshunt=1e12` and `.options reltol=1e-4`. Both figures are a share of the supply, so their differences are in points.
 
 | case | VCN (V) | stop (ps) | outb_final_pct reference | outb_final_pct setting | difference (points) | out_peak_pct reference | out_peak_pct setting | difference (points) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.80 | 20 | 99.937 | 99.937 | -0.000 | 0.355 | 0.315 | -0.040 |
-| 2 | 0.80 | 40 | 99.913 | 99.913 | -0.001 | 1.640 | 1.722 | +0.082 |
-| 3 | 0.80 | 60 | 99.897 | 99.897 | -0.000 | 5.681 | 5.822 | +0.141 |
-| 4 | 0.80 | 80 | 99.885 | 99.885 | -0.000 | 12.204 | 12.440 | +0.236 |
-| 5 | 1.00 | 20 | 99.932 | 99.931 | -0.000 | 0.313 | 0.279 | -0.034 |
-| 6 | 1.00 | 40 | 99.886 | 99.885 | -0.001 | 7.499 | 7.918 | +0.419 |
-| 7 | 1.00 | 60 | 99.806 | 99.797 | -0.008 | 58.154 | 59.567 | +1.414 |
-| 8 | 1.00 | 80 | 99.972 | 99.972 | -0.000 | 94.338 | 94.570 | +0.232 |
-| 9 | 1.20 | 20 | 99.929 | 99.928 | -0.001 | 0.292 | 0.260 | -0.031 |
-| 10 | 1.20 | 40 | 99.843 | 99.841 | -0.001 | 42.945 | 44.300 | +1.355 |
-| 11 | 1.20 | 60 | 99.972 | 99.972 | -0.000 | 99.487 | 99.041 | -0.446 |
-| 12 | 1.20 | 80 | 99.973 | 99.973 | +0.000 | 102.743 | 102.442 | -0.301 |
+| 1 | 0.80 | 20 | 99.915 | 99.915 | -0.000 | 0.595 | 0.538 | -0.058 |
+| 2 | 0.80 | 40 | 99.885 | 99.884 | -0.001 | 2.698 | 2.832 | +0.134 |
+| 3 | 0.80 | 60 | 99.863 | 99.863 | -0.001 | 8.820 | 9.088 | +0.268 |
+| 4 | 0.80 | 80 | 99.845 | 99.845 | -0.000 | 19.364 | 19.784 | +0.421 |
+| 5 | 1.00 | 20 | 99.907 | 99.906 | -0.001 | 0.537 | 0.488 | -0.049 |
+| 6 | 1.00 | 40 | 99.839 | 99.837 | -0.001 | 17.370 | 18.394 | +1.024 |
+| 7 | 1.00 | 60 | 99.962 | 99.962 | +0.000 | 75.269 | 76.076 | +0.807 |
+| 8 | 1.00 | 80 | 99.962 | 99.962 | +0.000 | 97.903 | 98.054 | +0.151 |
+| 9 | 1.20 | 20 | 99.903 | 99.902 | -0.001 | 0.509 | 0.511 | +0.002 |
+| 10 | 1.20 | 40 | 99.960 | 99.960 | +0.000 | 63.707 | 64.988 | +1.281 |
+| 11 | 1.20 | 60 | 99.962 | 99.962 | -0.000 | 100.995 | 100.615 | -0.380 |
+| 12 | 1.20 | 80 | 99.963 | 99.963 | -0.000 | 103.138 | 102.847 | -0.291 |
 
 | figure | largest difference (points) | at VCN (V) | stop (ps) |
 |---|---|---|---|
-| outb_final_pct | -0.008 | 1.00 | 60 |
-| out_peak_pct | +1.414 | 1.00 | 60 |
+| outb_final_pct | -0.001 | 1.00 | 40 |
+| out_peak_pct | +1.281 | 1.20 | 40 |
 
 ### CPU time at tt
 
 | bench | setting (s) | reference (s) | reference / setting |
 |---|---|---|---|
-| cell | 76 | 282 | 3.7 |
-| hold | 25 | 137 | 5.6 |
+| cell | 55 | 219 | 4.0 |
+| hold | 18 | 92 | 5.2 |
