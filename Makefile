@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 
-.PHONY: all views test unit generated signoff cell-check compare kit pending cell-runs clean
+.PHONY: all views test unit generated signoff cell-check cell-charge compare kit pending cell-runs clean
 
 all: views
 
@@ -20,6 +20,10 @@ signoff: views
 
 cell-check:
 	$(PYTHON) -m novtap cell-check $(KIT)
+
+# charge per stage event at the nominal supply: the cell bench again at 1.8 V at every corner
+cell-charge: views
+	$(PYTHON) -m novtap cell-charge $(KIT)
 
 # model against the cell bench runs that signoff run just made
 compare:
@@ -40,7 +44,7 @@ pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit generated signoff cell-check compare pending
+test: views unit generated signoff cell-check cell-charge compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

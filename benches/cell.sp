@@ -15,13 +15,16 @@ IVTN VDD VTN 0.667u
 XVTP VTP VTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
 IVTP VTP 0 0.667u
 
+* each chain's four cells draw from their own supply VDDCn, for the charge per stage event
+
 * chain 1
+VDDC1 VDDC1 0 PWL(0 0 0.5n {vdd})
 VCN1 VCN1 0 0.75
 XS_1 CLK VCN1 P0_1 VDD 0 spg
-X1_1 P0_1 0 VDD VCN1 O1_1 VDD 0 pwscdc
-X2_1 0 O1_1 VDD VCN1 O2_1 VDD 0 pwscdc
-X3_1 0 O2_1 VDD VCN1 O3_1 VDD 0 pwscdc
-X4_1 0 O3_1 VDD VCN1 O4_1 VDD 0 pwscdc
+X1_1 P0_1 0 VDD VCN1 O1_1 VDDC1 0 pwscdc
+X2_1 0 O1_1 VDD VCN1 O2_1 VDDC1 0 pwscdc
+X3_1 0 O2_1 VDD VCN1 O3_1 VDDC1 0 pwscdc
+X4_1 0 O3_1 VDD VCN1 O4_1 VDDC1 0 pwscdc
 CT1_1 O1_1 0 2f
 CT2_1 O2_1 0 2f
 CT3_1 O3_1 0 2f
@@ -29,12 +32,13 @@ CT4_1 O4_1 0 2f
 CN_1 O4_1 0 2f
 
 * chain 2
+VDDC2 VDDC2 0 PWL(0 0 0.5n {vdd})
 VCN2 VCN2 0 0.85
 XS_2 CLK VCN2 P0_2 VDD 0 spg
-X1_2 P0_2 0 VDD VCN2 O1_2 VDD 0 pwscdc
-X2_2 0 O1_2 VDD VCN2 O2_2 VDD 0 pwscdc
-X3_2 0 O2_2 VDD VCN2 O3_2 VDD 0 pwscdc
-X4_2 0 O3_2 VDD VCN2 O4_2 VDD 0 pwscdc
+X1_2 P0_2 0 VDD VCN2 O1_2 VDDC2 0 pwscdc
+X2_2 0 O1_2 VDD VCN2 O2_2 VDDC2 0 pwscdc
+X3_2 0 O2_2 VDD VCN2 O3_2 VDDC2 0 pwscdc
+X4_2 0 O3_2 VDD VCN2 O4_2 VDDC2 0 pwscdc
 CT1_2 O1_2 0 2f
 CT2_2 O2_2 0 2f
 CT3_2 O3_2 0 2f
@@ -42,12 +46,13 @@ CT4_2 O4_2 0 2f
 CN_2 O4_2 0 2f
 
 * chain 3
+VDDC3 VDDC3 0 PWL(0 0 0.5n {vdd})
 VCN3 VCN3 0 1.0
 XS_3 CLK VCN3 P0_3 VDD 0 spg
-X1_3 P0_3 0 VDD VCN3 O1_3 VDD 0 pwscdc
-X2_3 0 O1_3 VDD VCN3 O2_3 VDD 0 pwscdc
-X3_3 0 O2_3 VDD VCN3 O3_3 VDD 0 pwscdc
-X4_3 0 O3_3 VDD VCN3 O4_3 VDD 0 pwscdc
+X1_3 P0_3 0 VDD VCN3 O1_3 VDDC3 0 pwscdc
+X2_3 0 O1_3 VDD VCN3 O2_3 VDDC3 0 pwscdc
+X3_3 0 O2_3 VDD VCN3 O3_3 VDDC3 0 pwscdc
+X4_3 0 O3_3 VDD VCN3 O4_3 VDDC3 0 pwscdc
 CT1_3 O1_3 0 2f
 CT2_3 O2_3 0 2f
 CT3_3 O3_3 0 2f
@@ -55,12 +60,13 @@ CT4_3 O4_3 0 2f
 CN_3 O4_3 0 2f
 
 * chain 4
+VDDC4 VDDC4 0 PWL(0 0 0.5n {vdd})
 VCN4 VCN4 0 1.2
 XS_4 CLK VCN4 P0_4 VDD 0 spg
-X1_4 P0_4 0 VDD VCN4 O1_4 VDD 0 pwscdc
-X2_4 0 O1_4 VDD VCN4 O2_4 VDD 0 pwscdc
-X3_4 0 O2_4 VDD VCN4 O3_4 VDD 0 pwscdc
-X4_4 0 O3_4 VDD VCN4 O4_4 VDD 0 pwscdc
+X1_4 P0_4 0 VDD VCN4 O1_4 VDDC4 0 pwscdc
+X2_4 0 O1_4 VDD VCN4 O2_4 VDDC4 0 pwscdc
+X3_4 0 O2_4 VDD VCN4 O3_4 VDDC4 0 pwscdc
+X4_4 0 O3_4 VDD VCN4 O4_4 VDDC4 0 pwscdc
 CT1_4 O1_4 0 2f
 CT2_4 O2_4 0 2f
 CT3_4 O3_4 0 2f
@@ -68,12 +74,13 @@ CT4_4 O4_4 0 2f
 CN_4 O4_4 0 2f
 
 * chain 5
+VDDC5 VDDC5 0 PWL(0 0 0.5n {vdd})
 VCN5 VCN5 0 {vdd}
 XS_5 CLK VCN5 P0_5 VDD 0 spg
-X1_5 P0_5 0 VDD VCN5 O1_5 VDD 0 pwscdc
-X2_5 0 O1_5 VDD VCN5 O2_5 VDD 0 pwscdc
-X3_5 0 O2_5 VDD VCN5 O3_5 VDD 0 pwscdc
-X4_5 0 O3_5 VDD VCN5 O4_5 VDD 0 pwscdc
+X1_5 P0_5 0 VDD VCN5 O1_5 VDDC5 0 pwscdc
+X2_5 0 O1_5 VDD VCN5 O2_5 VDDC5 0 pwscdc
+X3_5 0 O2_5 VDD VCN5 O3_5 VDDC5 0 pwscdc
+X4_5 0 O3_5 VDD VCN5 O4_5 VDDC5 0 pwscdc
 CT1_5 O1_5 0 2f
 CT2_5 O2_5 0 2f
 CT3_5 O3_5 0 2f
@@ -101,6 +108,8 @@ foreach n 1 2 3 4 5
   let out_stuck_$n = v(o3_{$n})[npts-1] gt half
   meas tran spg_area_$n integ v(p0_$n) from=9.9n to=16n
   meas tran out3_area_$n integ v(o3_$n) from=9.9n to=16n
+  meas tran supply_$n integ i(vddc{$n}) from=9.9n to=16n
+  meas tran idle_$n find i(vddc{$n}) at=9.8n
   meas tran out1_rise_$n when v(o1_$n)=$&half rise=1 td=9.9n
   meas tran out3_rise_$n when v(o3_$n)=$&half rise=1 td=9.9n
   meas tran m5_on_$n when v(x3_{$n}.sw3)=$&half fall=1 td=9.9n
@@ -115,7 +124,9 @@ foreach n 1 2 3 4 5
     let width_ps_$n = out3_area_$n / v(vdd)[npts-1] * 1e12
     let m5_on_ps_$n = (m5_on_$n - out3_rise_$n) * 1e12
     let m3_margin_ps_$n = (m5_on_t_$n - m3_off_t_$n) * 1e12
-    print td_ps_$n width_ps_$n m5_on_ps_$n m3_margin_ps_$n
+    * charge of the four cells over the pulse, less their idle current, per stage event
+    let charge_fc_$n = (idle_$n * 6.1e-9 - supply_$n) / 4 * 1e15
+    print td_ps_$n width_ps_$n m5_on_ps_$n m3_margin_ps_$n charge_fc_$n
   end
 end
 .endc

@@ -72,7 +72,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - The ring bench alone took 31 minutes a corner at the measured rate, the loose solver setting missed the ring's own accuracy gate, and the dll stop rule made runs of 300 to 350 ns. CI came to about 635 CPU minutes.
      - blocks CI
      - Fewer fingers in the cell and a 20 ps step at default reltol qualified on the ring. The ring's accuracy gate matches its rows, and a dll run stops 10 settled comparisons after it first comes within 50 ps.
-     - In part. Every bench records its cost in runs/, and the run report Cell bench on SKY130 gives the costs of the cell and hold benches and the step comparison. The long benches are not built yet.
+     - In part. The cell is drawn with 2 um fingers in an 8 um tile, which takes the extracted cell from 41 to 29 devices. Every bench records its cost in runs/, and the run report Cell bench on SKY130 gives the costs of the cell and hold benches and the step comparison. The long benches are not built yet.
    * - R11
      - A replica that starts long locks at twice the period.
      - With V_START just above the highest lock voltage, the replica at ss is only 2% short, about 3 sigma of the 32-stage sum. A replica at 5.03 ns is paired with the reference edge two periods on and settles at 10 ns (312.5 ps a stage).
@@ -90,7 +90,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A ring of 32 extracted cells with 5 fF on each output drew 0.92 mA at tt (149 fC a stage event), so the two lines alone would draw about 1.8 mA against the 1.5 mA row.
      - blocks supply_current
      - The sizer counts every buffer, dummy load and the pump's steered current from the charge per stage event of extracted cells, and the switched charge is cut while M4 stays large. The half-rate replica was the fallback and got its own review (R15 to R19).
-     - Not built yet (sizer and power bench). It is pending under the rows vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+     - In part. The cell bench measures the charge per stage event of the extracted cell, and the project's row cell_charge holds it at 105 fC with the supply at 1.8 V at every corner (make cell-charge). It misses today at 150 to 159 fC and stands as novtap:miss:cell_charge in signoff/pending. A ring of 32 cells at tt agreed with the chain within 0.3% (run report Supply charge per stage event on SKY130). The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
    * - R14
      - No fixed window of loop gain suits the measured delay slope.
      - K_D at lock runs from about 4 ns/V at ss_hot to 20 ns/V at ff_cold, a spread of five to nine times against the five times the window allows, so alpha cannot stay within 0.1 to 0.5 at every corner.
@@ -108,7 +108,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 48 stage events at 115 fC, the tap buffers and the pump's least steered current make 1.30 mA before the SPGs, gates, IBIAS, the VCN copy and short-circuit current. At the 125 fC that keeps the tuning range it is 1.40 mA.
      - blocks supply_current at the fast corners
      - The sizer counts every term, and the cell must come to about 105 fC at the fast corners with its range kept, mainly through a tighter layout.
-     - Not built yet (sizer and power bench). It is pending under the rows vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+     - In part, as R13: the row cell_charge (105 fC at 1.8 V, every corner) stands as novtap:miss:cell_charge. The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
    * - R17
      - The loop rule and the bench lengths still assumed one comparison every period.
      - With alpha below 1 at ff_cold, ss_hot needs 39 comparisons (390 ns) to come within 50 ps and about 62 to settle, so a dll run costs about 26 CPU minutes and CI grows to about 460. The long start from VDD needs over 700 ns.

@@ -22,7 +22,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VCN_LINE = re.compile(rf"^\s*VCN(\d+)\s+VCN(\d+)\s+0\s+(\{{vdd\}}|{NUMBER})\s*$", re.I)
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps")
+CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps",
+                 "charge_fc")
 CELL_FIGURES = re.compile(rf"(?:{'|'.join(CHAIN_FIGURES)})_\d+|m3_off_v|m5_on_v")
 
 
@@ -41,6 +42,7 @@ class Point:
     width: float = math.nan
     m5_on: float = math.nan
     m3_margin: float = math.nan
+    charge: float = math.nan
     at_supply: bool = False
 
     @property
@@ -157,8 +159,9 @@ def parse_corner(name, text, vcns, vdd, source="bench output"):
             point.width = get("width_ps")
             point.m5_on = get("m5_on_ps")
             point.m3_margin = get("m3_margin_ps")
+            point.charge = get("charge_fc")
             for figure, value in (("spg_width_ps", point.spg_width), ("td_ps", point.td),
-                                  ("width_ps", point.width), ("m5_on_ps", point.m5_on)):
+                                  ("width_ps", point.width), ("m5_on_ps", point.m5_on), ("charge_fc", point.charge)):
                 if not value > 0:
                     raise BenchError(f"{source}: chain {n} carried a pulse but {figure}_{n} = {value:g} is not positive")
         points.append(point)
@@ -200,6 +203,14 @@ def bad_chains(points):
     return sum(1 for p in points if p.bad)
 
 
+def charge_at_lock(points):
+    """Charge per stage event in fC, interpolated to the stage delay target."""
+    lock = at_lock(Corner("", points))
+    if lock is None:
+        raise BenchError("no pair of chains brackets the stage delay target, so there is no charge at lock")
+    return lock["charge"]
+
+
 def worst_cases(points):
     return {
         "td_fast_ps": td_fast(points),
@@ -207,6 +218,7 @@ def worst_cases(points):
         "m3_margin_ps": m3_margin(points),
         "spg_margin_ps": spg_margin(points),
         "bad_chains": bad_chains(points),
+        "charge_fc": charge_at_lock(points),
     }
 
 
@@ -218,6 +230,23 @@ POST_FIGURES = ("td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "ba
 OWN_ROWS = {
     "cell_pulses": ("bad_chains", 0),
 }
+
+
+# Charge per stage event at the lock point, at the nominal supply at every corner, as the
+# supply-current row is held. Its limit comes from the supply budget of the plan (Ring and
+# replica, and review finding R16): 48 stage events a period within 1.3 mA with the buffers,
+# SPGs and pump.
+CHARGE_ROW = "cell_charge"
+CHARGE_LIMIT_FC = 105.0
+NOMINAL_VDD = 1.8
+
+
+def judge_charge(corners):
+    """Charge at lock of every corner: values, worst corner and the corners over the limit."""
+    values = {name: charge_at_lock(corner.points) for name, corner in corners.items()}
+    worst = max(values, key=values.get)
+    misses = [name for name, value in values.items() if not value <= CHARGE_LIMIT_FC]
+    return values, worst, misses
 
 
 def read_post(folder, corner):
@@ -269,6 +298,7 @@ def at_lock(corner):
                 "width": mix(slow.width, fast.width),
                 "m5_on": mix(slow.m5_on, fast.m5_on),
                 "spg_width": mix(slow.spg_width, fast.spg_width),
+                "charge": mix(slow.charge, fast.charge),
             }
     return None
 
@@ -582,12 +612,14 @@ def report(corners, devices, command, setting, cell_check, hold_check):
         "Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. "
         "VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, "
         "where the start switch can hold it during reset. "
-        "The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first.",
+        "The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first. "
+        "The charge is what the chain's four cells draw from their own supply over the pulse, less their idle current, "
+        "per stage event, at the corner's own supply (the row cell_charge holds it at 1.8 V).",
         "",
         f"Made by `{command}` (benches/cell.sp through `signoff sim` at each corner).",
         "",
-        "| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | SPG width (ps) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | charge (fC) | SPG width (ps) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         for p in corner.points:
@@ -595,7 +627,7 @@ def report(corners, devices, command, setting, cell_check, hold_check):
             spg = f"{p.spg_width:.0f}" + (" (still high)" if p.spg_stuck else "")
             lines.append(
                 f"| {corner.name} | {p.vcn:.3f} | {fmt(p.td, 1)} | {fmt(p.width)} | {fmt(ratio, 2)} | "
-                f"{fmt(p.m5_on)} | {fmt(p.m3_margin)} | {spg} |"
+                f"{fmt(p.m5_on)} | {fmt(p.m3_margin)} | {fmt(p.charge)} | {spg} |"
             )
     lines += [
         "",
@@ -603,18 +635,18 @@ def report(corners, devices, command, setting, cell_check, hold_check):
         "",
         f"Interpolated linearly in VCN to {TARGET_PS} ps. The floor is a stage delay plus the time from the rise of OUT to M5 turning on.",
         "",
-        "| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | result |",
-        "|---|---|---|---|---|---|---|",
+        "| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) | result |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         lock = at_lock(corner)
         verdict = "pass" if not corner.misses else "miss"
         if lock is None:
-            lines.append(f"| {corner.name} | none | | | | | {verdict} |")
+            lines.append(f"| {corner.name} | none | | | | | | {verdict} |")
             continue
         lines.append(
             f"| {corner.name} | {lock['vcn']:.3f} | {lock['width']:.0f} | {lock['width'] / TARGET_PS:.2f} | "
-            f"{TARGET_PS + lock['m5_on']:.0f} | {lock['spg_width'] / lock['width']:.2f} | {verdict} |"
+            f"{TARGET_PS + lock['m5_on']:.0f} | {lock['spg_width'] / lock['width']:.2f} | {lock['charge']:.0f} | {verdict} |"
         )
     lines += [
         "",

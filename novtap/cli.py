@@ -61,8 +61,9 @@ def cmd_cell_report(args):
             print(f"miss: {corner.name}: {miss}")
 
 
-def listed_misses(pending):
+def listed_misses(pending, rows=None):
     """Own rows listed as novtap:miss:ROW in the open items."""
+    rows = cellbench.OWN_ROWS if rows is None else rows
     try:
         text = Path(pending).read_text()
     except OSError as err:
@@ -73,7 +74,7 @@ def listed_misses(pending):
         if not words or words[0].startswith("#"):
             continue
         kind, _, row = words[0].rpartition(":")
-        if kind != "novtap:miss" or row not in cellbench.OWN_ROWS:
+        if kind != "novtap:miss" or row not in rows:
             continue
         if len(words) < 4:
             raise BenchError(f"{pending}:{number}: {words[0]} needs its reason, in three words or more")
@@ -110,6 +111,36 @@ def cmd_cell_check(args):
         raise BenchError("; ".join(faults))
     if not listed:
         print("no listed misses")
+
+
+def cmd_cell_charge(args):
+    from . import compare
+    corners = model_corners(args.kit)
+    if args.runs:
+        logs = compare.signoff_logs(args.runs, corners)
+    else:
+        logs = compare.simulate(args.kit, ROOT / "build" / "charge", corners, vdd=cellbench.NOMINAL_VDD)
+    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+    supplies = {corner: cellbench.NOMINAL_VDD for corner in corners}
+    values, worst, misses = cellbench.judge_charge(compare.simulated(logs, vcns, supplies))
+
+    row = cellbench.CHARGE_ROW
+    print(f"{row}: charge per stage event at lock, {cellbench.NOMINAL_VDD:g} V, at most {cellbench.CHARGE_LIMIT_FC:g} fC")
+    for corner, value in values.items():
+        print(f"  {corner:8} {value:7.1f} fC{'  miss' if corner in misses else ''}")
+    listed = listed_misses(args.pending or ROOT / "signoff" / "pending", (row,))
+    if misses and row not in listed:
+        raise BenchError(f"{row} misses at {', '.join(misses)} (worst {values[worst]:.1f} fC at {worst}) "
+                         f"but signoff/pending has no novtap:miss:{row} row")
+    if not misses and row in listed:
+        raise BenchError(f"{row} is met at every corner: drop novtap:miss:{row} from signoff/pending")
+    if misses:
+        print(f"listed miss: {row} at {', '.join(misses)}")
+
+
+def model_corners(kit):
+    from . import model
+    return model.corner_names(kit)
 
 
 def cmd_compare(args):
@@ -194,6 +225,12 @@ def main(argv=None):
     p.add_argument("--runs", help="folder of the corner runs, build/signoff/vernier_KIT/spec/cell by default")
     p.add_argument("--pending", help="open items, signoff/pending by default")
     p.set_defaults(func=cmd_cell_check)
+
+    p = sub.add_parser("cell-charge", help="charge per stage event at lock, at the nominal supply at every corner")
+    p.add_argument("kit")
+    p.add_argument("--runs", help="cell bench runs at the nominal supply (CORNER/run.log); without it they are simulated")
+    p.add_argument("--pending", help="open-items file in place of signoff/pending")
+    p.set_defaults(func=cmd_cell_charge)
 
     p = sub.add_parser("compare", help="predicted stage delay and pulse width against the cell bench")
     p.add_argument("kit")

@@ -51,8 +51,11 @@ class Point:
 
 # ngspice side
 
-def simulate(kit, folder, corners):
-    """The cell bench at every corner through signoff sim, each in its own copy of the project."""
+def simulate(kit, folder, corners, vdd=None):
+    """The cell bench at every corner through signoff sim, each in its own copy of the project.
+
+    With vdd, every corner runs at that supply in place of its own.
+    """
     folder = Path(folder)
     config = f"signoff/vernier_{kit}.toml"
     runs = {}
@@ -69,6 +72,8 @@ def simulate(kit, folder, corners):
             shutil.copytree(source, copy / "build" / name)
         log = open(folder / f"{corner}.out", "w")
         command = ["signoff", "sim", config, "cell", "--corner", corner]
+        if vdd is not None:
+            command += ["--at", f"vdd={vdd:g}"]
         try:
             runs[corner] = (subprocess.Popen(command, cwd=copy, stdout=log, stderr=subprocess.STDOUT), log)
         except OSError as err:
@@ -80,7 +85,8 @@ def simulate(kit, folder, corners):
         log.close()
         if status:
             raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status}: see {log.name}")
-        logs[corner] = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / corner / "run.log"
+        where = corner if vdd is None else f"{corner}_vdd_{vdd:g}"
+        logs[corner] = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / where / "run.log"
     return logs
 
 

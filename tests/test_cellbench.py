@@ -245,6 +245,8 @@ def test_worst_cases_of_the_case_log():
         # 1820 - 1665 at 0.85 V
         "spg_margin_ps": 155.0,
         "bad_chains": 1,
+        # lock between 1.0 V (239.0 ps, 155 fC) and 1.2 V (152.8 ps, 159 fC), f = 82.75 / 86.2
+        "charge_fc": pytest.approx(155 + 82.75 / 86.2 * 4, abs=1e-9),
     }
 
 
@@ -637,10 +639,11 @@ def test_report_tuning_range_without_supply_pulse():
 def test_report_point_rows():
     corner = good()
     corner.points[1].m3_margin = -4.0
+    corner.points[1].charge = 141.0
     corner.points.insert(0, Point(0.6, 0, 2000.0, spg_stuck=True))
     text = report([corner])
-    assert "| tt | 0.950 | 150.0 | 400 | 2.67 | 100 | -4 | 520 |" in text
-    assert "| tt | 0.600 | no pulse | no pulse | no pulse | no pulse | no pulse | 2000 (still high) |" in text
+    assert "| tt | 0.950 | 150.0 | 400 | 2.67 | 100 | -4 | 141 | 520 |" in text
+    assert "| tt | 0.600 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 2000 (still high) |" in text
 
 
 def test_report_states_the_deck_tran_line():

@@ -206,3 +206,55 @@ def test_default_places(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(cli, "ROOT", tmp_path)
     assert cli.main(["cell-check", "sky130"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "no listed misses"
+
+
+# charge per stage event at the nominal supply
+
+def corner_with_charge(charge, name="tt"):
+    # lock between the 0.85 and 0.95 V chains of the case, both at this charge
+    corner = cellbench.parse_corner(name, (CASES / "cell_tt.txt").read_text(), [0.75, 0.85, 0.95, 1.05, None], 1.8)
+    for point in corner.points:
+        point.charge = charge
+    return corner
+
+
+@pytest.mark.parametrize("charge, misses", [(105.01, ["tt"]), (105.0, [])])
+def test_charge_just_past_and_inside(charge, misses):
+    assert cellbench.judge_charge({"tt": corner_with_charge(charge)})[2] == misses
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charge_worst_corner(order):
+    corners = dict(list({"tt": corner_with_charge(100.0), "ff_hot": corner_with_charge(110.0, "ff_hot")}.items())[::order])
+    values, worst, misses = cellbench.judge_charge(corners)
+    assert (worst, misses) == ("ff_hot", ["ff_hot"])
+
+
+def charge_runs(tmp_path):
+    for corner in CORNERS:
+        (tmp_path / corner).mkdir(parents=True)
+        (tmp_path / corner / "run.log").write_text((CASES / "cell_tt.txt").read_text())
+    return tmp_path
+
+
+def test_charge_miss_must_be_listed(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cellbench, "vcn_points", lambda deck: [0.75, 0.85, 0.95, 1.05, None])
+    pending = tmp_path / "pending"
+    pending.write_text("novtap:miss:cell_pulses  at ss_cold the chain carries no pulse\n")
+    runs = charge_runs(tmp_path / "runs")
+    assert cli.main(["cell-charge", "sky130", "--runs", str(runs), "--pending", str(pending)]) == 2
+    assert "cell_charge misses at tt" in capsys.readouterr().err
+
+    # 150 - 0.546875 * 20 fC at lock in the case
+    pending.write_text("novtap:miss:cell_charge  charge per stage event above 105 fC\n")
+    assert cli.main(["cell-charge", "sky130", "--runs", str(runs), "--pending", str(pending)]) == 0
+    assert "139.1 fC  miss" in capsys.readouterr().out
+
+
+def test_charge_listed_but_met_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cellbench, "vcn_points", lambda deck: [0.75, 0.85, 0.95, 1.05, None])
+    monkeypatch.setattr(cellbench, "CHARGE_LIMIT_FC", 200.0)
+    pending = tmp_path / "pending"
+    pending.write_text("novtap:miss:cell_charge  charge per stage event above 105 fC\n")
+    assert cli.main(["cell-charge", "sky130", "--runs", str(charge_runs(tmp_path / "runs")), "--pending", str(pending)]) == 2
+    assert "drop novtap:miss:cell_charge" in capsys.readouterr().err

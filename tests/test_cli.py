@@ -49,6 +49,7 @@ def test_post_cell(run, capsys):
         "m3_margin_ps = -8.5\n"
         "spg_margin_ps = 155\n"
         "bad_chains = 1\n"
+        "charge_fc = 158.84\n"
     ), "")
 
 

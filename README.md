@@ -6,12 +6,12 @@ Novtap sizes the timing vernier of a pin-electronics timing generator. From one 
 
 ```
 make          # netlists and layouts of every cell from design/sky130.toml, into build/
-make test     # unit tests, signoff run signoff/vernier_sky130.toml, the own cell check, the model
-              # comparison, then signoff/pending
+make test     # unit tests, generated files, signoff run signoff/vernier_sky130.toml, the own cell
+              # checks, the model comparison, then signoff/pending
 make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
 ```
 
-`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` holds the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
 
 ## Tools
 

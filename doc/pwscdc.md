@@ -72,7 +72,7 @@ Fingers are up to 2 um wide, which the 8 um tile makes room for in both rows. In
 
 | Bench | Cells | What it runs | Figures |
 |---|---|---|---|
-| `cell` | pwscdc, spg | five chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | per chain `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `m3_margin_ps_N`, `spg_width_ps_N`, `pulses_N`; worst cases `td_fast_ps`, `td_slow_ps`, `m3_margin_ps`, `spg_margin_ps`, `bad_chains` |
+| `cell` | pwscdc, spg | five chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | per chain `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `m3_margin_ps_N`, `charge_fc_N`, `spg_width_ps_N`, `pulses_N`; worst cases `td_fast_ps`, `td_slow_ps`, `m3_margin_ps`, `spg_margin_ps`, `bad_chains`, and `charge_fc` at lock |
 | `hold` | pwscdc | twelve idle cells with EN high at the operating point, then IN2 rising and EN falling 20, 40, 60 or 80 ps later, at VCN 0.8, 1.0 and 1.2 V | per case `outb_idle_pct_K`, `outb_final_pct_K`, `out_peak_pct_K`; worst cases `outb_idle_pct`, `outb_final_pct`, `unfired_cases` |
 
 The VCN points of `cell` are 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop is assumed to use: the charge pump pulls VCN down to 0.75 V, and the start switch holds it at V_START, which may be as high as the supply, during reset. The worst cases are taken by `novtap post`, which signoff runs after each deck.
@@ -90,9 +90,10 @@ The project's own rows on these benches, at every corner on the extracted cells:
 | keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point, least over the cases | at least 95% of the supply |
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
 | keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
+| cell_charge | `cell.charge_fc` at lock, charge per stage event with the supply at 1.8 V | at most 105 fC |
 | cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
 
-The last row misses today. Signoff's lock admits no pending row for a row that the project adds, so it is held by `make cell-check` (`novtap cell-check`) instead of signoff. It reads the cell bench's worst cases from the signoff run, fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and fails on a listed row that no longer misses, which must then move into the signoff configuration.
+The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by own checks instead of signoff: cell_pulses by `make cell-check` (`novtap cell-check`), which reads the cell bench's worst cases from the signoff run, and cell_charge by `make cell-charge` (`novtap cell-charge`), which runs the cell bench again at 1.8 V at every corner, as the supply-current row is held at the nominal supply. Each fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and on a listed row that no longer misses, which must then move into the signoff configuration.
 
 The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt, and OUT_ 10 ns after a stop was 50% (ss_cold) to 93% (ff_hot), under 95% at every corner. At the fast corners the stopped cell then drifted down far enough to fire, so every case counted as fired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 
@@ -108,9 +109,12 @@ The corner table of the cell bench is in the run report Cell bench on SKY130, ma
 | ff_cold | 0.885 | 63.4 | 410.2 | 3.02 | 39.4 | 135 | 99.995 |
 | ff_hot | 0.800 | 70.9 | 183.7 | 3.73 | 26.1 | 121 | 99.92 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The slow end has the least room at ff_hot (183.7 against 179.7 ps) and the fast end at ss_hot (130.7 against 132.8 ps). keeper_idle is 99.997% at worst (ff_hot). Two figures miss and stand in signoff/pending as `novtap:miss:` rows:
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The slow end has the least room at ff_hot (183.7 against 179.7 ps) and the fast end at ss_hot (130.7 against 132.8 ps). keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
 
+- The charge per stage event at lock, with the supply at 1.8 V, is 149.6 (ff_cold) to 159.3 fC (ff_hot), against 105 fC (`make cell-charge`). A ring of 32 of these cells at tt drew 153.0 fC a stage event against the chain's 153.5 fC at the same VCN (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. A lighter cell, with less wiring on OUT_, OUT and the pulse-width chain, is the next step.
 - At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
 - The pulse is 3.02 to 3.97 stage delays wide at lock, above the target of two to three, at every corner. The sizer is to take it up.
+
+The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at the interpolated 0.953 V ran at 145 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
 
 The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.

@@ -1,48 +1,48 @@
 # Cell bench on SKY130
 
-Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, where the start switch can hold it during reset. The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first.
+Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, where the start switch can hold it during reset. The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first. The charge is what the chain's four cells draw from their own supply over the pulse, less their idle current, per stage event, at the corner's own supply (the row cell_charge holds it at 1.8 V).
 
 Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
-| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | SPG width (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.750 | 446.1 | 1362 | 3.05 | 614 | 102 | 2656 |
-| tt | 0.850 | 217.8 | 645 | 2.96 | 320 | 59 | 1122 |
-| tt | 1.000 | 128.4 | 442 | 3.44 | 232 | 52 | 727 |
-| tt | 1.200 | 98.8 | 422 | 4.27 | 220 | 51 | 641 |
-| tt | 1.800 | 88.8 | 416 | 4.69 | 214 | 51 | 611 |
-| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | 5151 (still high) |
-| ss_cold | 0.850 | 579.1 | 1341 | 2.32 | 645 | 112 | 1974 |
-| ss_cold | 1.000 | 208.5 | 640 | 3.07 | 341 | 94 | 1146 |
-| ss_cold | 1.200 | 141.4 | 616 | 4.35 | 319 | 93 | 1044 |
-| ss_cold | 1.620 | 128.1 | 614 | 4.79 | 313 | 93 | 1016 |
-| ss_hot | 0.750 | 399.9 | 1332 | 3.33 | 617 | 103 | 2206 |
-| ss_hot | 0.850 | 244.2 | 771 | 3.16 | 390 | 71 | 1296 |
-| ss_hot | 1.000 | 165.2 | 617 | 3.74 | 327 | 67 | 988 |
-| ss_hot | 1.200 | 140.6 | 597 | 4.25 | 314 | 66 | 920 |
-| ss_hot | 1.620 | 130.7 | 588 | 4.50 | 308 | 66 | 889 |
-| ff_cold | 0.750 | 410.2 | 1187 | 2.89 | 543 | 87 | 3300 |
-| ff_cold | 0.850 | 173.8 | 513 | 2.95 | 255 | 48 | 1045 |
-| ff_cold | 1.000 | 97.4 | 337 | 3.46 | 174 | 40 | 568 |
-| ff_cold | 1.200 | 72.2 | 314 | 4.36 | 163 | 39 | 474 |
-| ff_cold | 1.980 | 63.4 | 312 | 4.92 | 159 | 40 | 447 |
-| ff_hot | 0.750 | 183.7 | 710 | 3.87 | 322 | 46 | 1371 |
-| ff_hot | 0.850 | 128.4 | 453 | 3.53 | 221 | 30 | 796 |
-| ff_hot | 1.000 | 93.1 | 362 | 3.89 | 184 | 27 | 566 |
-| ff_hot | 1.200 | 78.1 | 346 | 4.43 | 176 | 26 | 492 |
-| ff_hot | 1.980 | 70.9 | 338 | 4.77 | 172 | 26 | 458 |
+| corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | charge (fC) | SPG width (ps) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.750 | 446.1 | 1362 | 3.05 | 614 | 102 | 145 | 2656 |
+| tt | 0.850 | 217.8 | 645 | 2.96 | 320 | 59 | 149 | 1122 |
+| tt | 1.000 | 128.4 | 442 | 3.44 | 232 | 52 | 156 | 727 |
+| tt | 1.200 | 98.8 | 422 | 4.27 | 220 | 51 | 159 | 641 |
+| tt | 1.800 | 88.8 | 416 | 4.69 | 214 | 51 | 161 | 611 |
+| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 5151 (still high) |
+| ss_cold | 0.850 | 579.1 | 1341 | 2.32 | 645 | 112 | 127 | 1974 |
+| ss_cold | 1.000 | 208.5 | 640 | 3.07 | 341 | 94 | 135 | 1146 |
+| ss_cold | 1.200 | 141.4 | 616 | 4.35 | 319 | 93 | 139 | 1044 |
+| ss_cold | 1.620 | 128.1 | 614 | 4.79 | 313 | 93 | 141 | 1016 |
+| ss_hot | 0.750 | 399.9 | 1332 | 3.33 | 617 | 103 | 132 | 2206 |
+| ss_hot | 0.850 | 244.2 | 771 | 3.16 | 390 | 71 | 138 | 1296 |
+| ss_hot | 1.000 | 165.2 | 617 | 3.74 | 327 | 67 | 142 | 988 |
+| ss_hot | 1.200 | 140.6 | 597 | 4.25 | 314 | 66 | 144 | 920 |
+| ss_hot | 1.620 | 130.7 | 588 | 4.50 | 308 | 66 | 145 | 889 |
+| ff_cold | 0.750 | 410.2 | 1187 | 2.89 | 543 | 87 | 167 | 3300 |
+| ff_cold | 0.850 | 173.8 | 513 | 2.95 | 255 | 48 | 163 | 1045 |
+| ff_cold | 1.000 | 97.4 | 337 | 3.46 | 174 | 40 | 171 | 568 |
+| ff_cold | 1.200 | 72.2 | 314 | 4.36 | 163 | 39 | 174 | 474 |
+| ff_cold | 1.980 | 63.4 | 312 | 4.92 | 159 | 40 | 176 | 447 |
+| ff_hot | 0.750 | 183.7 | 710 | 3.87 | 322 | 46 | 183 | 1371 |
+| ff_hot | 0.850 | 128.4 | 453 | 3.53 | 221 | 30 | 179 | 796 |
+| ff_hot | 1.000 | 93.1 | 362 | 3.89 | 184 | 27 | 182 | 566 |
+| ff_hot | 1.200 | 78.1 | 346 | 4.43 | 176 | 26 | 184 | 492 |
+| ff_hot | 1.980 | 70.9 | 338 | 4.77 | 172 | 26 | 186 | 458 |
 
 ## At the stage delay target
 
 Interpolated linearly in VCN to 156.25 ps. The floor is a stage delay plus the time from the rise of OUT to M5 turning on.
 
-| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | result |
-|---|---|---|---|---|---|---|
-| tt | 0.953 | 505 | 3.23 | 416 | 1.68 | miss |
-| ss_cold | 1.156 | 621 | 3.97 | 480 | 1.72 | miss |
-| ss_hot | 1.073 | 610 | 3.90 | 479 | 1.58 | miss |
-| ff_cold | 0.885 | 472 | 3.02 | 393 | 1.98 | miss |
-| ff_hot | 0.800 | 583 | 3.73 | 428 | 1.86 | miss |
+| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) | result |
+|---|---|---|---|---|---|---|---|
+| tt | 0.953 | 505 | 3.23 | 416 | 1.68 | 154 | miss |
+| ss_cold | 1.156 | 621 | 3.97 | 480 | 1.72 | 138 | miss |
+| ss_hot | 1.073 | 610 | 3.90 | 479 | 1.58 | 143 | miss |
+| ff_cold | 0.885 | 472 | 3.02 | 393 | 1.98 | 165 | miss |
+| ff_hot | 0.800 | 583 | 3.73 | 428 | 1.86 | 181 | miss |
 
 ## Tuning range
 
@@ -62,11 +62,11 @@ Each corner simulates 16 ns of 690 transistors on one thread with `tran 10p 16n 
 
 | corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |
 |---|---|---|---|
-| tt | 55 | 55 | 4.97 |
-| ss_cold | 54 | 54 | 4.87 |
-| ss_hot | 48 | 48 | 4.34 |
-| ff_cold | 56 | 56 | 5.08 |
-| ff_hot | 58 | 57 | 5.17 |
+| tt | 66 | 59 | 5.33 |
+| ss_cold | 68 | 62 | 5.60 |
+| ss_hot | 62 | 56 | 5.04 |
+| ff_cold | 66 | 60 | 5.42 |
+| ff_hot | 65 | 57 | 5.17 |
 
 ## Step and tolerance
 
@@ -128,5 +128,5 @@ The setting is `tran 10p 20.2n 0 20p` with `.options rshunt=1e12` and the refere
 
 | bench | setting (s) | reference (s) | reference / setting |
 |---|---|---|---|
-| cell | 55 | 219 | 4.0 |
-| hold | 18 | 92 | 5.2 |
+| cell | 59 | 222 | 3.8 |
+| hold | 17 | 99 | 5.9 |
