@@ -117,4 +117,4 @@ The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell
 
 The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at the interpolated 0.953 V ran at 145 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
 
-The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement, and a change of sizes can move the stage delay at the supply by up to 10% through placement alone.
+The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement anew for every set of sizes. In the 6 um tile a change of sizes could move the stage delay at the supply by up to 10% through placement alone. In the 8 um tile a 5% step of M4 either way moved the stage delay smoothly and the expected way, by 2.3 to 2.6% near the lock point at tt (run report A 5% step of M4 on SKY130). Only that one step was run.
