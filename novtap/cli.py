@@ -82,6 +82,17 @@ def listed_misses(pending, rows=None):
     return listed
 
 
+def against_pending(row, misses, listed, pending):
+    """The fault of an own row against its novtap:miss row, or None."""
+    if misses and row not in listed:
+        return f"{row} misses at {', '.join(misses)} but {pending} has no novtap:miss:{row} row"
+    if not misses and row in listed:
+        return f"{row} is met at every corner: drop novtap:miss:{row} from {pending}"
+    if misses:
+        print(f"listed miss: {row} at {', '.join(misses)}")
+    return None
+
+
 def cmd_cell_check(args):
     folder = args.runs or ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
     pending = args.pending or ROOT / "signoff" / "pending"
@@ -99,14 +110,8 @@ def cmd_cell_check(args):
         print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
 
     # against the open items
-    faults = []
-    for row, figure, most, values, worst, misses in rows:
-        if misses and row not in listed:
-            faults.append(f"{row} misses at {', '.join(misses)} but {pending} has no novtap:miss:{row} row")
-        elif not misses and row in listed:
-            faults.append(f"{row} is met at every corner: drop novtap:miss:{row} from {pending}")
-        elif misses:
-            print(f"listed miss: {row} at {', '.join(misses)}")
+    faults = [against_pending(row, misses, listed, pending) for row, _, _, _, _, misses in rows]
+    faults = [fault for fault in faults if fault]
     if faults:
         raise BenchError("; ".join(faults))
     if not listed:
@@ -115,7 +120,7 @@ def cmd_cell_check(args):
 
 def cmd_cell_charge(args):
     from . import compare
-    corners = model_corners(args.kit)
+    corners = cellbench.CORNERS
     if args.runs:
         logs = compare.signoff_logs(args.runs, corners)
     else:
@@ -128,19 +133,10 @@ def cmd_cell_charge(args):
     print(f"{row}: charge per stage event at lock, {cellbench.NOMINAL_VDD:g} V, at most {cellbench.CHARGE_LIMIT_FC:g} fC")
     for corner, value in values.items():
         print(f"  {corner:8} {value:7.1f} fC{'  miss' if corner in misses else ''}")
-    listed = listed_misses(args.pending or ROOT / "signoff" / "pending", (row,))
-    if misses and row not in listed:
-        raise BenchError(f"{row} misses at {', '.join(misses)} (worst {values[worst]:.1f} fC at {worst}) "
-                         f"but signoff/pending has no novtap:miss:{row} row")
-    if not misses and row in listed:
-        raise BenchError(f"{row} is met at every corner: drop novtap:miss:{row} from signoff/pending")
-    if misses:
-        print(f"listed miss: {row} at {', '.join(misses)}")
-
-
-def model_corners(kit):
-    from . import model
-    return model.corner_names(kit)
+    pending = args.pending or ROOT / "signoff" / "pending"
+    fault = against_pending(row, misses, listed_misses(pending, (row,)), pending)
+    if fault:
+        raise BenchError(f"{fault} (worst {values[worst]:.1f} fC at {worst})")
 
 
 def cmd_compare(args):
