@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 
-.PHONY: all views test unit generated signoff cell-check cell-charge compare kit pending cell-runs clean
+.PHONY: all views test unit generated signoff cell-check cell-charge charge-split compare kit pending cell-runs clean
 
 all: views
 
@@ -32,6 +32,12 @@ compare:
 kit:
 	$(PYTHON) -m novtap kit $(KIT)
 
+# supply charge of the delay cell by node, from the tt run of the cell bench that signoff run just made
+charge-split:
+	mkdir -p build/generated
+	$(PYTHON) -m novtap charge-split $(KIT) > build/generated/charge_split_$(KIT).md
+	diff -q runs/charge_split_$(KIT).md build/generated/charge_split_$(KIT).md || { echo "runs/charge_split_$(KIT).md is stale: run novtap charge-split $(KIT) > runs/charge_split_$(KIT).md"; exit 1; }
+
 # the committed kit figures and study against what their generators write today
 generated: views
 	mkdir -p build/generated
@@ -44,7 +50,7 @@ pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit generated signoff cell-check cell-charge compare pending
+test: views unit generated signoff cell-check cell-charge charge-split compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

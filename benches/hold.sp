@@ -2,7 +2,7 @@
 
 * twelve cases, VCN 0.8, 1.0 and 1.2 V across the lock range of every corner, each
 * with EN falling 20, 40, 60 and 80 ps after IN2 rises; the early stops leave the
-* cell unfired at every corner, so only the keeper M6 restores OUT_
+* cell unfired at every corner, so only the keeper (M6 over M6B) restores OUT_
 
 * the operating point holds every idle cell with EN high at full supply for ever; the
 * transient ramps the supply so that each cell starts from its own reset state
@@ -57,18 +57,18 @@ X12 0 IN2 EN12 VCN3 OUT12 VDD 0 pwscdc
 C12 OUT12 0 4f
 
 * the idle state as a guess for the operating point, which does not converge at ff_cold without it
-.nodeset v(x1.outb)={vdd} v(out1)=0 v(x1.sw1)={vdd} v(x1.a)=0 v(x1.sw3)={vdd} v(x1.sw2)={vdd}
-.nodeset v(x2.outb)={vdd} v(out2)=0 v(x2.sw1)={vdd} v(x2.a)=0 v(x2.sw3)={vdd} v(x2.sw2)={vdd}
-.nodeset v(x3.outb)={vdd} v(out3)=0 v(x3.sw1)={vdd} v(x3.a)=0 v(x3.sw3)={vdd} v(x3.sw2)={vdd}
-.nodeset v(x4.outb)={vdd} v(out4)=0 v(x4.sw1)={vdd} v(x4.a)=0 v(x4.sw3)={vdd} v(x4.sw2)={vdd}
-.nodeset v(x5.outb)={vdd} v(out5)=0 v(x5.sw1)={vdd} v(x5.a)=0 v(x5.sw3)={vdd} v(x5.sw2)={vdd}
-.nodeset v(x6.outb)={vdd} v(out6)=0 v(x6.sw1)={vdd} v(x6.a)=0 v(x6.sw3)={vdd} v(x6.sw2)={vdd}
-.nodeset v(x7.outb)={vdd} v(out7)=0 v(x7.sw1)={vdd} v(x7.a)=0 v(x7.sw3)={vdd} v(x7.sw2)={vdd}
-.nodeset v(x8.outb)={vdd} v(out8)=0 v(x8.sw1)={vdd} v(x8.a)=0 v(x8.sw3)={vdd} v(x8.sw2)={vdd}
-.nodeset v(x9.outb)={vdd} v(out9)=0 v(x9.sw1)={vdd} v(x9.a)=0 v(x9.sw3)={vdd} v(x9.sw2)={vdd}
-.nodeset v(x10.outb)={vdd} v(out10)=0 v(x10.sw1)={vdd} v(x10.a)=0 v(x10.sw3)={vdd} v(x10.sw2)={vdd}
-.nodeset v(x11.outb)={vdd} v(out11)=0 v(x11.sw1)={vdd} v(x11.a)=0 v(x11.sw3)={vdd} v(x11.sw2)={vdd}
-.nodeset v(x12.outb)={vdd} v(out12)=0 v(x12.sw1)={vdd} v(x12.a)=0 v(x12.sw3)={vdd} v(x12.sw2)={vdd}
+.nodeset v(x1.outb)={vdd} v(out1)=0 v(x1.sw1)={vdd} v(x1.a)=0 v(x1.sw3)={vdd} v(x1.sw2)={vdd} v(x1.k)={vdd}
+.nodeset v(x2.outb)={vdd} v(out2)=0 v(x2.sw1)={vdd} v(x2.a)=0 v(x2.sw3)={vdd} v(x2.sw2)={vdd} v(x2.k)={vdd}
+.nodeset v(x3.outb)={vdd} v(out3)=0 v(x3.sw1)={vdd} v(x3.a)=0 v(x3.sw3)={vdd} v(x3.sw2)={vdd} v(x3.k)={vdd}
+.nodeset v(x4.outb)={vdd} v(out4)=0 v(x4.sw1)={vdd} v(x4.a)=0 v(x4.sw3)={vdd} v(x4.sw2)={vdd} v(x4.k)={vdd}
+.nodeset v(x5.outb)={vdd} v(out5)=0 v(x5.sw1)={vdd} v(x5.a)=0 v(x5.sw3)={vdd} v(x5.sw2)={vdd} v(x5.k)={vdd}
+.nodeset v(x6.outb)={vdd} v(out6)=0 v(x6.sw1)={vdd} v(x6.a)=0 v(x6.sw3)={vdd} v(x6.sw2)={vdd} v(x6.k)={vdd}
+.nodeset v(x7.outb)={vdd} v(out7)=0 v(x7.sw1)={vdd} v(x7.a)=0 v(x7.sw3)={vdd} v(x7.sw2)={vdd} v(x7.k)={vdd}
+.nodeset v(x8.outb)={vdd} v(out8)=0 v(x8.sw1)={vdd} v(x8.a)=0 v(x8.sw3)={vdd} v(x8.sw2)={vdd} v(x8.k)={vdd}
+.nodeset v(x9.outb)={vdd} v(out9)=0 v(x9.sw1)={vdd} v(x9.a)=0 v(x9.sw3)={vdd} v(x9.sw2)={vdd} v(x9.k)={vdd}
+.nodeset v(x10.outb)={vdd} v(out10)=0 v(x10.sw1)={vdd} v(x10.a)=0 v(x10.sw3)={vdd} v(x10.sw2)={vdd} v(x10.k)={vdd}
+.nodeset v(x11.outb)={vdd} v(out11)=0 v(x11.sw1)={vdd} v(x11.a)=0 v(x11.sw3)={vdd} v(x11.sw2)={vdd} v(x11.k)={vdd}
+.nodeset v(x12.outb)={vdd} v(out12)=0 v(x12.sw1)={vdd} v(x12.a)=0 v(x12.sw3)={vdd} v(x12.sw2)={vdd} v(x12.k)={vdd}
 
 * 1 Tohm from every node to ground, so that the operating point also converges in a cell
 * without its keeper, where OUT_ has no stable state; it adds 2 pA of leakage, the harder

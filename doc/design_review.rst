@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell added L1 to L5. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +193,33 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - hides a fault
      - Rows of the project's own on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses), and an own check for the rows that miss, because signoff's lock admits no pending row for a row that the project adds.
      - Rows cell_range_fast, cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. cell_pulses misses today and is held by make cell-check against its novtap:miss row in signoff/pending. Figures in the run report Cell bench on SKY130.
+   * - L1
+     - The keeper's long gate on A held the margin of constraint (5) and a large share of the charge.
+     - With the 0.42/3 um keeper split into a minimum switch on A over a long device that is always on, A drew about 10 fC less a stage event, and the M3 margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130).
+     - degrades the cell
+     - The split keeper is kept, and INV3's PMOS and INV4's NMOS at the minimum width slow the path to M5 instead.
+     - Row cell_m3_margin of the project's configuration at every corner (25.4 ps at worst). The split of the charge by node is in the run report Supply charge of the delay cell by node on SKY130.
+   * - L2
+     - A rail net wired to a gate across the rows was left open.
+     - The gate of M6B is at VSS. The router gave VSS a track from a contact on its rail to that PMOS gate, but the drawing put no via on the rail contact, and netgen found the gate on a net of its own.
+     - blocks LVS
+     - A rail contact that anchors a track now draws its via.
+     - test_rail_net_on_a_far_gate_reaches_its_track, which fails on the drawing before the fix, and the LVS of pwscdc in signoff run.
+   * - L3
+     - The operating point of the hold bench did not converge at ff_cold once the keeper had an inner node.
+     - Gmin and source stepping failed, and every figure read "argument out of range for divide".
+     - blocks keeper_idle and keeper_recovery
+     - The node-set of every case holds the keeper's inner node K at the supply.
+     - Rows keeper_idle, keeper_recovery and keeper_cases, measured at every corner by signoff run.
+   * - L4
+     - The supply budget does not hold the lines at the charge the cell reaches.
+     - 48 stage events a period at 131.3 fC (ss_hot, at 1.8 V) draw 1.26 mA in the two lines alone, against the plan's 1.3 mA for lines, tap buffers, SPGs and pump together (R16).
+     - blocks supply_current
+     - None in this step. Sixteen attempts brought the cell from 159.3 to 131.3 fC at worst. The run report Attempts at the charge of the delay cell on SKY130 gives why 105 fC is out of reach with the generator's placement style.
+     - cell_charge stands in signoff/pending with its best figure (make cell-charge). The supply_current row is not built yet.
+   * - L5
+     - The delay model lost the keeper's channel from the fall of OUT_ when the keeper was split.
+     - Only devices with a drain on OUT_ counted, so the 3 um channel of M6B, now behind the switch M6, dropped out. The model then read 21 to 34% fast at ss_hot and ff_hot, where it had been within 20%.
+     - degrades the model
+     - The fall counts the keeper's inner node K and half of M6B's channel, as it counted half of the single keeper's channel before.
+     - test_fall_of_outb, a hand calculation of the fall with both terms, and make compare against the cell bench at every corner. The model still reads 23 to 67% slow at the lowest VCN points of tt, ss_cold, ss_hot and ff_cold, and those points stand as novtap:model_miss rows.

@@ -603,7 +603,7 @@ def hold_steps(check):
     return lines
 
 
-def report(corners, devices, command, setting, cell_check, hold_check):
+def report(corners, devices, command, setting, cell_check, hold_check, before=None, after=None):
     lines = [
         "# Cell bench on SKY130",
         "",
@@ -710,4 +710,86 @@ def report(corners, devices, command, setting, cell_check, hold_check):
         ours, theirs = check.cpu
         ratio = f"{theirs / ours:.1f}" if ours else ""
         lines.append(f"| {check.bench} | {ours:.0f} | {theirs:.0f} | {ratio} |")
+    if before is not None:
+        lines += [
+            "",
+            "## Before and after",
+            "",
+            f"Before is {before.source} After is the cell of design/sky130.toml as this report was made: "
+            "the fastest stage and the CPU time from the corner runs above, the charge from the cell bench "
+            "with the supply at 1.8 V at every corner (`make cell-charge`), and wiring and area from the last "
+            "`signoff run`. CPU times depend on how many runs shared the machine.",
+            "",
+            *before_after(before, after),
+        ]
     return "\n".join(lines) + "\n"
+
+
+# Before and after a change of the cell: figures of the cell as it stood, from a committed
+# file, against the same figures of the cell today.
+
+BEFORE_FIGURES = ("wiring_ff", "devices", "area_um2")
+BEFORE_TABLES = ("fastest_ps", "charge_fc", "cpu_s")
+
+
+@dataclass
+class Cell:
+    """Figures of one version of the delay cell."""
+    wiring_ff: float
+    devices: int
+    area_um2: float
+    fastest_ps: dict
+    charge_fc: dict
+    cpu_s: dict
+    source: str = ""
+
+
+def read_before(path, corners=CORNERS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except OSError as err:
+        raise BenchError(f"cannot read {path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise BenchError(f"{path} is not valid TOML: {err}") from None
+    try:
+        figures = {name: float(data[name]) for name in BEFORE_FIGURES}
+        tables = {name: {corner: float(data[name][corner]) for corner in corners} for name in BEFORE_TABLES}
+        source = str(data["source"])
+    except (KeyError, TypeError, ValueError) as err:
+        raise BenchError(f"{path}: missing or not a number: {err}") from None
+    return Cell(figures["wiring_ff"], int(figures["devices"]), figures["area_um2"], **tables, source=source)
+
+
+def signoff_figures(report, cell="pwscdc"):
+    """Wiring and area of a cell from signoff's report.json."""
+    import json
+    try:
+        figures = json.loads(Path(report).read_text())["figures"]
+        return float(figures[f"{cell}.wiring_fF"]), float(figures[f"{cell}.area_um2"])
+    except OSError as err:
+        raise BenchError(f"cannot read {report}: {err.strerror}: run signoff first") from None
+    except (KeyError, TypeError, ValueError) as err:
+        raise BenchError(f"{report}: no {cell} wiring or area figure ({err})") from None
+
+
+def before_after(before, after, corners=CORNERS):
+    def change(old, new):
+        return f"{100 * (new - old) / old:+.1f}" if old else ""
+
+    rows = [
+        ("wiring of pwscdc, signoff pex (fF)", before.wiring_ff, after.wiring_ff, 1),
+        ("extracted devices of pwscdc", before.devices, after.devices, 0),
+        ("area of pwscdc, signoff lvs (um2)", before.area_um2, after.area_um2, 1),
+    ]
+    for corner in corners:
+        rows.append((f"fastest stage, VCN at the supply, {corner} (ps)", before.fastest_ps[corner],
+                     after.fastest_ps[corner], 1))
+    for corner in corners:
+        rows.append((f"charge per stage event at lock, 1.8 V, {corner} (fC)", before.charge_fc[corner],
+                     after.charge_fc[corner], 1))
+    for corner in corners:
+        rows.append((f"CPU time of the cell bench, {corner} (s)", before.cpu_s[corner], after.cpu_s[corner], 0))
+    lines = ["| figure | before | after | change (%) |", "|---|---|---|---|"]
+    for name, old, new, digits in rows:
+        lines.append(f"| {name} | {fmt(old, digits)} | {fmt(new, digits)} | {change(old, new)} |")
+    return lines

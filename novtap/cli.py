@@ -52,7 +52,21 @@ def cmd_cell_report(args):
                                 holdbench.parse_cases(hold.text, hold.source)),
         (hold.cpu, hold_reference.cpu))
 
-    text = cellbench.report(corners, chain * len(vcns), "make cell-runs", setting, cell_check, hold_check)
+    # before and after
+    before = cellbench.read_before(args.before or ROOT / "runs" / f"cell_{args.kit}_before.toml")
+    wiring, area = cellbench.signoff_figures(args.signoff or ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
+    from . import compare
+    charge_runs = Path(args.charge) if args.charge else ROOT / "build" / "charge"
+    logs = {corner.name: charge_runs / corner.name / "build" / "signoff" / f"vernier_{args.kit}.sim.cell" / "spec" / "cell"
+            / f"{corner.name}_vdd_{cellbench.NOMINAL_VDD:g}" / "run.log" for corner in corners}
+    charged = compare.simulated(logs, vcns, {name: cellbench.NOMINAL_VDD for name in logs})
+    after = cellbench.Cell(
+        wiring, cellbench.transistors(netlist, "pwscdc"), area,
+        {corner.name: cellbench.or_nan(cellbench.td_fast, corner.points) for corner in corners},
+        {name: cellbench.charge_at_lock(corner.points) for name, corner in charged.items()},
+        {corner.name: corner.cpu for corner in corners})
+
+    text = cellbench.report(corners, chain * len(vcns), "make cell-runs", setting, cell_check, hold_check, before, after)
     out = Path(args.out) if args.out else ROOT / "runs" / f"cell_{args.kit}.md"
     out.write_text(text)
     print(f"wrote {out}")
@@ -148,6 +162,33 @@ def cmd_compare(args):
         raise BenchError(f"model comparison failed: {len(failures)} points against signoff/pending")
 
 
+def cmd_charge_split(args):
+    from . import chargesplit
+    runs = Path(args.runs) if args.runs else ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    folder = runs / args.corner
+    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+    try:
+        text = (folder / "run.log").read_text(errors="replace")
+    except OSError as err:
+        raise BenchError(f"cannot read the cell bench run at {args.corner}: {err.strerror}: {folder / 'run.log'}") from None
+    vdd = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{args.kit}.limits.toml").get(args.corner)
+    if vdd is None:
+        raise BenchError(f"no corner {args.corner} in the limits of {args.kit}")
+    lock = cellbench.at_lock(cellbench.parse_corner(args.corner, text, vcns, vdd, str(folder / "run.log")))
+    if lock is None:
+        raise BenchError(f"the cell bench at {args.corner} does not bracket the stage delay target")
+    vcn = args.vcn if args.vcn is not None else round(lock["vcn"], 3)
+    total, branches, charges = chargesplit.run(folder, vcn, ROOT / "build" / "charge_split" / args.corner)
+    schematic = ROOT / "build" / "spice" / "pwscdc.spice"
+    try:
+        schematic = schematic.read_text()
+    except OSError as err:
+        raise BenchError(f"cannot read the schematic netlist: {err.strerror}: {schematic}") from None
+    print(chargesplit.report(args.kit, args.corner, vcn, vdd, total, branches, charges, lock["charge"],
+                             f"novtap charge-split {args.kit}" + (f" --corner {args.corner}" if args.corner != "tt" else ""),
+                             schematic))
+
+
 def cmd_equations(args):
     from . import compare, equations
     out = Path(args.out) if args.out else ROOT / "doc" / f"equations_{args.kit}.md"
@@ -214,6 +255,9 @@ def main(argv=None):
     p.add_argument("kit")
     p.add_argument("runs", help="folder with RUN.txt, RUN.time and RUN.cpu of every run of make cell-runs")
     p.add_argument("--out", help="report file, runs/cell_KIT.md by default")
+    p.add_argument("--before", help="figures of the cell before, runs/cell_KIT_before.toml by default")
+    p.add_argument("--signoff", help="signoff's report.json, build/signoff/vernier_KIT/report.json by default")
+    p.add_argument("--charge", help="cell bench runs at 1.8 V of make cell-charge, build/charge by default")
     p.set_defaults(func=cmd_cell_report)
 
     p = sub.add_parser("cell-check", help="own cell rows at every corner against novtap:miss rows")
@@ -233,6 +277,13 @@ def main(argv=None):
     p.add_argument("--runs", help="cell bench runs of signoff run (CORNER/run.log); without it the bench is simulated")
     p.add_argument("--pending", help="open-items file in place of signoff/pending")
     p.set_defaults(func=cmd_compare)
+
+    p = sub.add_parser("charge-split", help="supply charge of the extracted delay cell, node by node, at lock")
+    p.add_argument("kit")
+    p.add_argument("--corner", default="tt")
+    p.add_argument("--vcn", type=float, help="VCN in place of the lock point of the cell bench run")
+    p.add_argument("--runs", help="cell bench runs of signoff run, build/signoff/vernier_KIT/spec/cell by default")
+    p.set_defaults(func=cmd_charge_split)
 
     p = sub.add_parser("equations", help="the study of equations (2) to (9) at each corner's lock point")
     p.add_argument("kit")

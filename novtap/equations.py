@@ -129,7 +129,8 @@ def write(kit_name, wiring, command):
         "| drain junctions of M1, M2, M5 and M6 on OUT_ | (2), (3) | at 0.15 um a drain is as large as the gate it is added to |",
         "| wiring of every net, from the extracted cell | every load | the paper's C_layout stands for OUT_ alone, and every net of ours carries wiring |",
         "| stack current in place of I_M4, as a table against M2's gate | (2) | MEN, M2 and M3 are in series with M4, and M2's gate is still rising while OUT_ falls |",
-        "| keeper current taken off the discharge | (2) | M6 is on until A rises |",
+        "| keeper current taken off the discharge | (2) | the switch M6 is on until A rises |",
+        "| the keeper's inner node K and half the channel of M6B in the fall | (2) | behind the switch M6, which is on until A rises, they move with OUT_ |",
         "| charge of X and N2 | (2), (3) | an input edge joins these nodes, idle at 0 V, to OUT_, and the still-high input joins them again while M5 recharges OUT_ |",
         "| INV1's switching threshold as the end of the swing | (2), (3) | INV1 is skewed, so OUT rises when OUT_ crosses about 1.0 V and not half the supply |",
         "| each gate read at its own input ramp | (4), (5) | the starved fall of SW1 is slow, and INV3, INV4 and the NAND see it |",
@@ -149,7 +150,7 @@ def write(kit_name, wiring, command):
                        ("vt_v", "threshold (V)")):
         rows.append([label] + [f"{pairs[c][key]['n']:.3g} / {pairs[c][key]['p']:.3g}" for c in corners])
     rows.append(["M5 current (uA)"] + [f"{pairs[c]['i_m5_ua']:.0f}" for c in corners])
-    rows.append(["keeper M6 current (uA)"] + [f"{pairs[c]['i_m6_ua']:.1f}" for c in corners])
+    rows.append(["keeper current, M6 over M6B (uA)"] + [f"{pairs[c]['i_m6_ua']:.1f}" for c in corners])
     lines += table(["quantity", *corners], rows)
 
     pelgrom = kit["pelgrom"]

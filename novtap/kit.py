@@ -322,13 +322,17 @@ def dc_deck(corner, sizes, command):
     # pull-ups and keepers, with VM1 at VCN = VDD
     drives = [
         ("m5", PFET, cell["m5"], "v(vmtop) / 2"),
-        ("m6", PFET, cell["m6"], f"({vdd} + v(vmtop)) / 2"),
         ("sm2", PFET, spg["m2"], "v(svmtop) / 2"),
     ]
     for name, model, size, voltage in drives:
         body += ammeter(f"a{name}", f"d{name}", voltage)
         body.append(mos(name, model, f"d{name}", "0", "vdd", "vdd", size["w"], size["l"]))
         result(f"i_{name}", f"-i(va{name})")
+    # keeper: switch M6 over the always-on M6B, both gates low
+    body += ammeter("am6", "dm6", f"({vdd} + v(vmtop)) / 2")
+    body.append(mos("m6", PFET, "dm6", "0", "km6", "vdd", cell["m6"]["w"], cell["m6"]["l"]))
+    body.append(mos("m6b", PFET, "km6", "0", "vdd", "vdd", cell["m6b"]["w"], cell["m6b"]["l"]))
+    result("i_m6", "-i(vam6)")
     keep = spg["keep"]
     body += ammeter("akeep", "dkeep", "v(svmtop) / 2")
     body.append(mos("keep", NFET, "dkeep", "vdd", "0", "0", keep["wn"], keep["l"]))

@@ -274,10 +274,13 @@ def net_cap(cell, net, sizes, params, wiring, junctions=True):
     return total
 
 
-def outb_cap(cell, sizes, params, wiring, shares):
-    """fF on OUT_ for its fall or rise, with a share of the channel of each device named in shares."""
+def outb_cap(cell, sizes, params, wiring, shares, nets=()):
+    """fF on OUT_ for its fall or rise, with a share of the channel of each device named in shares
+    and the whole of each net in nets."""
     table = devices(cell, sizes)
     total = net_cap(cell, "OUTB", sizes, params, wiring)
+    for net in nets:
+        total += net_cap(cell, net, sizes, params, wiring)
     for device, terminal in fanout(cell, sizes)["OUTB"]:
         if terminal == "drain":
             total += params["cov_ff_um"][device.kind] * device.width
@@ -288,9 +291,11 @@ def outb_cap(cell, sizes, params, wiring, shares):
 
 
 # Gate shares on OUT_. The ring fires M2, so M2 takes the paper's 2/3 of the fired input and
-# M1 the 1/2 of the idle one. M6 keeps the paper's 1/2 in the fall because our keeper is on
-# until A rises, while M5 is off there and counts with its overlap only.
-FALL_SHARES = {"M2": 2 / 3, "M1": 1 / 2, "M6": 1 / 2}
+# M1 the 1/2 of the idle one. The keeper is on until A rises, so in the fall its switch M6 and
+# the long M6B behind it keep the paper's 1/2 and its inner node K moves with OUT_, while M5 is
+# off there and counts with its overlap only.
+FALL_SHARES = {"M2": 2 / 3, "M1": 1 / 2, "M6": 1 / 2, "M6B": 1 / 2}
+FALL_NETS = ("K",)
 RISE_SHARES = {"M1": 1 / 2, "M2": 1 / 2}
 
 
@@ -357,7 +362,7 @@ def t_phl_out(sizes, params, vcn, wiring):
     channel = params["qch_fc_um2"]["n"] * m2.width * m2.length
 
     # X and N2 rise with OUT_ to about the threshold, so their charge comes from OUT_ and not M4
-    charge = (outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES) * (params["vdd"] - threshold)
+    charge = (outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES, FALL_NETS) * (params["vdd"] - threshold)
               - shared_cap(sizes, params, wiring) * threshold + channel)
     if charge <= 0:
         raise ModelError(f"charge sharing alone takes OUT_ through INV1's threshold at VCN {vcn:g} V")
@@ -372,7 +377,7 @@ def outb_ramp(sizes, params, vcn, wiring):
     The fall is a constant-current discharge, so the slope is the net current over C_total. The
     channel charge of M2 is drawn at the input edge and is not part of the slope.
     """
-    charge = outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES) * params["vdd"]
+    charge = outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES, FALL_NETS) * params["vdd"]
     return _time(charge, discharge_current(params, vcn))
 
 
@@ -527,7 +532,7 @@ def predict(sizes, kit, corner, vcn, wiring):
         return net_cap("pwscdc", net, sizes, params, wiring, junctions=False)
 
     terms = {
-        "c_outb_fall_ff": outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES),
+        "c_outb_fall_ff": outb_cap("pwscdc", sizes, params, wiring, FALL_SHARES, FALL_NETS),
         "c_outb_rise_ff": outb_cap("pwscdc", sizes, params, wiring, RISE_SHARES),
         "c_out_ff": load("OUT"),
         "i_discharge_ua": discharge_current(params, vcn),

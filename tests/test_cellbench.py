@@ -683,3 +683,73 @@ def test_report_figure_without_pulse_in_either_run():
     text = cellbench.report([corner], 500, "make cell-runs", SETTING, cell, hold)
     assert "| 0.750 | stage delay | no pulse | no pulse |  |  |" in text
     assert "| stage delay | no pulse |  |  |  |" in text
+
+
+BEFORE = """source = "the old cell."
+wiring_ff = 40.0
+devices = 40
+area_um2 = 150.0
+[fastest_ps]
+tt = 90.0
+ss_cold = 130.0
+ss_hot = 135.0
+ff_cold = 60.0
+ff_hot = 70.0
+[charge_fc]
+tt = 150.0
+ss_cold = 150.0
+ss_hot = 155.0
+ff_cold = 145.0
+ff_hot = 155.0
+[cpu_s]
+tt = 80.0
+ss_cold = 80.0
+ss_hot = 80.0
+ff_cold = 80.0
+ff_hot = 80.0
+"""
+
+
+def test_before_figures_read(tmp_path):
+    path = tmp_path / "before.toml"
+    path.write_text(BEFORE)
+    before = cellbench.read_before(path)
+    assert before.devices == 40 and before.charge_fc["ss_hot"] == 155.0
+
+
+@pytest.mark.parametrize("text", [BEFORE.replace("ff_hot = 70.0\n", ""), BEFORE.replace("40.0", "forty", 1),
+                                  BEFORE.replace("[cpu_s]", "[cpu_s"), BEFORE.replace('source = "the old cell."\n', "")])
+def test_before_figures_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / "before.toml"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        cellbench.read_before(path)
+
+
+def test_before_figures_absent_fail(tmp_path):
+    with pytest.raises(BenchError, match="cannot read"):
+        cellbench.read_before(tmp_path / "none.toml")
+
+
+def test_before_after_signs_each_change(tmp_path):
+    path = tmp_path / "before.toml"
+    path.write_text(BEFORE)
+    before = cellbench.read_before(path)
+    after = cellbench.Cell(30.0, 29, 160.0, dict(before.fastest_ps, tt=99.0), dict(before.charge_fc, tt=120.0),
+                           before.cpu_s)
+    lines = cellbench.before_after(before, after)
+    assert "| wiring of pwscdc, signoff pex (fF) | 40.0 | 30.0 | -25.0 |" in lines
+    assert "| area of pwscdc, signoff lvs (um2) | 150.0 | 160.0 | +6.7 |" in lines
+    assert "| fastest stage, VCN at the supply, tt (ps) | 90.0 | 99.0 | +10.0 |" in lines
+    assert "| charge per stage event at lock, 1.8 V, tt (fC) | 150.0 | 120.0 | -20.0 |" in lines
+
+
+def test_signoff_figures(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text('{"figures": {"pwscdc.wiring_fF": 36.5, "pwscdc.area_um2": 127.5}}')
+    assert cellbench.signoff_figures(report) == (36.5, 127.5)
+    report.write_text('{"figures": {"pwscdc.area_um2": 127.5}}')
+    with pytest.raises(BenchError, match="no pwscdc wiring"):
+        cellbench.signoff_figures(report)
+    with pytest.raises(BenchError, match="run signoff first"):
+        cellbench.signoff_figures(tmp_path / "none.json")

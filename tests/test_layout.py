@@ -80,3 +80,44 @@ def test_magic_without_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
     with pytest.raises(layout.LayoutError, match="bounding box"):
         layout.build("sky130", tmp_path)
+
+
+def test_rail_net_on_a_far_gate_reaches_its_track():
+    # M6B of the delay cell: a PMOS whose gate is on VSS, so VSS needs a track up from its rail
+    text = (".subckt weak A VDD VSS\n"
+            "XMN A A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+            "XMP A VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1\n.ends weak\n")
+    planned = layout.tile.plan(circuit.parse(text))
+    track, _ = planned.tracks["VSS"]
+    anchors = [c for c in planned.columns if c.net == "VSS" and c.rail and c.track]
+    assert len(anchors) == 1
+    shapes, _ = layout.drawing.draw(planned)
+    vias = [s for s in shapes if s[0] == "via1" and s[1] < anchors[0].x < s[3] and s[2] < track < s[4]]
+    assert len(vias) == 1
+
+
+PAIR = (".subckt pair A Y B VDD VSS\n"
+        "XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+        "XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+        "XMB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends pair\n")
+
+
+def test_given_order_is_kept():
+    cell = circuit.parse(PAIR)
+    for order in ([("MB", None), ("MN", "MP")], [("MN", "MP"), ("MB", None)]):
+        planned = layout.tile.plan(cell, order=order)
+        x = {p.device.name: p.x0 for p in planned.devices}
+        first, second = order[0][0], order[1][0]
+        assert x[first] < x[second]
+        assert x["MN"] == x["MP"]
+
+
+@pytest.mark.parametrize("order, message", [
+    ([("MN", "MP")], "leaves out"),
+    ([("MN", "MP"), ("MB", None), ("MX", None)], "unknown"),
+    ([("MN", "MP"), ("MB", None), ("MB", None)], "doubles"),
+    ([("MP", "MN"), ("MB", None)], "row"),
+])
+def test_bad_order_fails(order, message):
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.tile.plan(circuit.parse(PAIR), order=order)

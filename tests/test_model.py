@@ -31,7 +31,10 @@ def p_gate(width, length=0.15):
 # cell nets by hand; gate loads leave out their driver's junctions
 OUTB = (0.3 * (0.84 + 2.0) + 0.2 * (1.5 + 0.42) + 1.0 * (0.84 + 2.0) + 0.5 * (1.5 + 0.42)
         + n_gate(0.6) + p_gate(3.0) + 5.0)
-FALL = OUTB + 2 / 3 * 10 * 2.0 * 0.15 + 1 / 2 * 10 * 0.84 * 0.15 + 1 / 2 * 8 * 0.42 * 3.0
+# the fall adds the keeper behind its switch: half of M6B's channel and the junctions on K
+KEEPER_NODE = 0.5 * (0.42 + 0.42)
+FALL = (OUTB + 2 / 3 * 10 * 2.0 * 0.15 + 1 / 2 * 10 * 0.84 * 0.15 + 1 / 2 * 8 * 0.42 * 3.0
+        + 1 / 2 * 8 * 0.42 * 3.0 + KEEPER_NODE)
 RISE = OUTB + 1 / 2 * 10 * 0.84 * 0.15 + 1 / 2 * 10 * 2.0 * 0.15
 # X (M1, MEN sources, M4 drain) and N2 (M2 source, MEN drain), junctions only
 SHARE = 1.0 * (0.84 + 2.0 + 3.0) + 1.0 * (2.0 + 2.0)

@@ -27,7 +27,8 @@ def test_discharge_path_order():
     assert cell["M4"][:3] == ("X", "VCN", "Y")
     assert cell["M3"][:3] == ("Y", "SW2", "VSS")
     assert cell["M5"][:3] == ("OUTB", "SW3", "VDD")
-    assert cell["M6"][:3] == ("OUTB", "A", "VDD")
+    assert cell["M6"][:3] == ("OUTB", "A", "K")
+    assert cell["M6B"][:3] == ("K", "VSS", "VDD")
 
 
 def test_sizes_reach_the_netlist():

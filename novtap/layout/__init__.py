@@ -18,14 +18,20 @@ TIMING = {
 }
 
 # Tiles of a delay line abut top to bottom too, so their height does not follow the sizes.
-# 8 um takes 2 um fingers in both rows, which cut the extracted cell from 41 to 29 devices.
-HEIGHT = {"pwscdc": 8000}
+# 6.5 um is the lowest tile that takes 2 um fingers in both rows (29 extracted devices a cell
+# against 41 with 1 um fingers), and it has less wire between the rows than the first 8 um tile.
+HEIGHT = {"pwscdc": 6500}
 
 
-def plan(kit, path=None):
+# Slot orders of (NMOS, PMOS) for cells placed in a fixed order; any other cell is annealed.
+ORDER = {}
+
+
+def plan(kit, path=None, order=None):
     """Planned tiles of every cell, from the design sizes."""
+    order = ORDER if order is None else order
     return {
-        name: tile.plan(cell, FULL_WIDTH.get(name, ()), TIMING.get(name, ()), HEIGHT.get(name))
+        name: tile.plan(cell, FULL_WIDTH.get(name, ()), TIMING.get(name, ()), HEIGHT.get(name), order.get(name))
         for name, cell in circuit.load(kit, path).items()
     }
 

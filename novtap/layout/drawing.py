@@ -66,6 +66,10 @@ def _wiring(tile, add):
         add("mcon", column.x - half, column.mcon, column.x + half, column.mcon + R.CUT)
         if not column.track or column.rail:
             add("m1", column.x - stub, column.span[0], column.x + stub, column.span[1])
+            if column.track:
+                # rail contact that anchors a track of its rail net
+                track = tile.tracks[column.net][0]
+                add("via1", column.x - via, track - via, column.x + via, track + via)
             continue
         track = tile.tracks[column.net][0]
         add("via1", column.x - via, track - via, column.x + via, track + via)

@@ -26,6 +26,7 @@ NEAR = {1: 2.0, 2: 0.5, 3: 0.15}
 ROUTE_TRIES = 12
 ANNEAL_RUNS = 6
 ANNEAL_MOVES = 8000
+FLIP_SWEEPS = 3
 
 
 class LayoutError(RuntimeError):
@@ -520,11 +521,40 @@ def _anneal(slots, weights, full_width, seed):
     return _slots(best[1])
 
 
-def plan(circuit, full_width=(), timing=(), height=None):
+def _ordered(circuit, order, weights, full_width):
+    """Slots in a given order of (NMOS, PMOS) names, flips set by fixed sweeps."""
+    devices = {d.name: d for d in circuit.devices}
+    named = [name for slot in order for name in slot if name]
+    unknown = sorted(set(named) - set(devices))
+    left = sorted(set(devices) - set(named))
+    doubled = sorted({name for name in named if named.count(name) > 1})
+    if unknown or left or doubled:
+        raise LayoutError(f"cell {circuit.name}: order names unknown {unknown}, leaves out {left}, doubles {doubled}")
+    slots = []
+    for n, p in order:
+        for name, kind in ((n, "n"), (p, "p")):
+            if name and devices[name].kind != kind:
+                raise LayoutError(f"cell {circuit.name}: {name} is not in the {'NMOS' if kind == 'n' else 'PMOS'} row")
+        slots.append([Placed(devices[n]) if n else None, Placed(devices[p]) if p else None])
+    cost = _spread(slots, weights, full_width)
+    for _ in range(FLIP_SWEEPS):
+        for placed in (p for slot in slots for p in slot if p):
+            placed.flip = not placed.flip
+            trial = _spread(slots, weights, full_width)
+            if trial < cost:
+                cost = trial
+            else:
+                placed.flip = not placed.flip
+    return slots
+
+
+def plan(circuit, full_width=(), timing=(), height=None, order=None):
     """Tile with the least weighted wiring, from annealed and compact placements.
 
     With a height the tile keeps it whatever the sizes; without, each placement
     takes its smallest routable gap or a little more where that routes cheaper.
+    With an order of (NMOS, PMOS) names the slots keep that order and only the
+    flips are chosen.
     """
     for device in circuit.devices:
         if device.w < R.W_MIN or device.l < R.L_MIN:
@@ -579,6 +609,12 @@ def plan(circuit, full_width=(), timing=(), height=None):
                 found = trial
         return found
 
+    if order is not None:
+        found = settle(_ordered(circuit, order, weights, full_width), False)
+        if found is None:
+            raise LayoutError(f"cell {circuit.name}: the given order does not route")
+        return _tile(circuit, found)
+
     # Annealed placements first, within a little more area than the most
     # compact arrangement; the compact arrangements only if none of them routes.
     seed = len(circuit.devices)
@@ -594,7 +630,11 @@ def plan(circuit, full_width=(), timing=(), height=None):
         if not routed:
             raise LayoutError(f"cell {circuit.name}: no routing within {GAP_STEPS * GAP_STEP / 1000:g} um of extra height")
         best = min(routed, key=lambda found: found[1])
-    _, _, width, frame, slots, columns, tracks = best
+    return _tile(circuit, best)
+
+
+def _tile(circuit, found):
+    _, _, width, frame, slots, columns, tracks = found
     for column in columns:
         track = tracks[column.net][0] if column.track else None
         column.mcon, column.span = _span(column, track, frame.height)

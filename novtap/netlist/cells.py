@@ -60,9 +60,11 @@ def pwscdc(sizes):
     lines.append(_device("M4", s, "m4", NFET, "X", "VCN", "Y"))
     lines.append(_device("M3", s, "m3", NFET, "Y", "SW2", "VSS"))
 
-    # reset pull-up and keeper
+    # reset pull-up, and the keeper: a small switch M6 on A over a long device M6B that is
+    # always on and sets the keeper current, so that A switches only a minimum gate
     lines.append(_device("M5", s, "m5", PFET, "OUTB", "SW3", "VDD"))
-    lines.append(_device("M6", s, "m6", PFET, "OUTB", "A", "VDD"))
+    lines.append(_device("M6", s, "m6", PFET, "OUTB", "A", "K"))
+    lines.append(_device("M6B", s, "m6b", PFET, "K", "VSS", "VDD"))
 
     # VCN decoupling
     lines.append(_device("M7", s, "m7", NFET, "VSS", "VCN", "VSS"))

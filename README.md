@@ -7,11 +7,11 @@ Novtap sizes the timing vernier of a pin-electronics timing generator. From one 
 ```
 make          # netlists and layouts of every cell from design/sky130.toml, into build/
 make test     # unit tests, generated files, signoff run signoff/vernier_sky130.toml, the own cell
-              # checks, the model comparison, then signoff/pending
+              # checks, the charge split, the model comparison, then signoff/pending
 make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
 ```
 
-`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/.
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml, the last `signoff run` and `make cell-charge`).
 
 ## Tools
 
@@ -29,7 +29,7 @@ The sign-off is the `signoff` command installed on the machine. Only a run whose
 
 | Folder | Contents |
 |---|---|
-| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `cli.py` |
+| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `cli.py` |
 | `design/` | sizes per kit |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |

@@ -13,7 +13,8 @@ The paper's cell is 0.35 um at 3.3 V, with M3 and M4 under the inputs' node and 
 | drain junctions of M1, M2, M5 and M6 on OUT_ | (2), (3) | at 0.15 um a drain is as large as the gate it is added to |
 | wiring of every net, from the extracted cell | every load | the paper's C_layout stands for OUT_ alone, and every net of ours carries wiring |
 | stack current in place of I_M4, as a table against M2's gate | (2) | MEN, M2 and M3 are in series with M4, and M2's gate is still rising while OUT_ falls |
-| keeper current taken off the discharge | (2) | M6 is on until A rises |
+| keeper current taken off the discharge | (2) | the switch M6 is on until A rises |
+| the keeper's inner node K and half the channel of M6B in the fall | (2) | behind the switch M6, which is on until A rises, they move with OUT_ |
 | charge of X and N2 | (2), (3) | an input edge joins these nodes, idle at 0 V, to OUT_, and the still-high input joins them again while M5 recharges OUT_ |
 | INV1's switching threshold as the end of the swing | (2), (3) | INV1 is skewed, so OUT rises when OUT_ crosses about 1.0 V and not half the supply |
 | each gate read at its own input ramp | (4), (5) | the starved fall of SW1 is slow, and INV3, INV4 and the NAND see it |
@@ -33,7 +34,7 @@ Measured by `novtap kit sky130` (n and p devices, 1.8 V thin oxide).
 | channel charge at VDD (fC/um2) | 8.58 / 7.92 | 6.65 / 5.15 | 7.27 / 7.45 | 10 / 8.82 | 10.5 / 11.3 |
 | threshold (V) | 0.638 / 0.654 | 0.729 / 0.868 | 0.605 / 0.503 | 0.649 / 0.731 | 0.54 / 0.364 |
 | M5 current (uA) | 249 | 143 | 183 | 316 | 338 |
-| keeper M6 current (uA) | 3.0 | 1.9 | 1.6 | 5.3 | 3.6 |
+| keeper current, M6 over M6B (uA) | 2.8 | 1.8 | 1.5 | 5.0 | 3.4 |
 
 Mismatch from the kit's own mismatch models at tt (60 instances of each of two sizes, seed 1): AVT is 8.44 mV um for the NMOS and 5.65 mV um for the PMOS, as sigma of one device's threshold times the square root of its area. The models draw threshold mismatch only, so the current-factor figures (0.45 and 0.0452 % um) are that same threshold mismatch seen in the current and must not be added to it.
 
@@ -43,23 +44,23 @@ Made by `novtap equations sky130`: the model at the VCN of each corner's lock po
 
 | term | equation | tt | ss_cold | ss_hot | ff_cold | ff_hot | paper, 0.35 um |
 |---|---|---|---|---|---|---|---|
-| VCN at lock (V) |  | 0.991 | 1.168 | 1.043 | 0.938 | 0.816 |  |
-| discharge current, stack less keeper (uA) | (2) | 155.7 | 224.3 | 143.4 | 158.7 | 84.4 | 640 (I_M4) |
-| C_total on OUT_ for the fall (fF) | (2) | 17.9 | 17.9 | 17.9 | 17.8 | 17.8 | about 20 (C_layout alone) |
-| C on OUT_ for the rise, without X and N2 (fF) | (3) | 12.8 | 12.8 | 12.9 | 12.6 | 12.6 | not given |
-| OUT_ ramp seen by INV1 (ps) | (2) | 206.6 | 129.4 | 202.4 | 221.8 | 416.7 | not given |
-| t_PHL,OUT_ (ps) | (2) | 91.3 | 77.8 | 84.2 | 102.2 | 125.1 | 150 |
-| t_d,INV1, OUT rising (ps) | (2) | 65.0 | 78.4 | 72.0 | 54.1 | 31.2 | 150 |
-| stage delay t_d (ps) | (2) | 156.2 | 156.2 | 156.2 | 156.2 | 156.2 | 300 |
-| t_d,INV2, SW1 falling (ps) | (4) | 69.9 | 78.4 | 96.6 | 56.2 | 94.2 | not given |
-| t_d,INV3, A rising (ps) | (4) | 115.4 | 173.9 | 143.8 | 100.6 | 105.6 | not given |
-| t_d,INV4, SW3 falling (ps) | (4) | 64.3 | 102.5 | 96.2 | 42.3 | 50.1 | not given |
-| t_PLH,OUT_ (ps) | (3) | 69.3 | 101.2 | 95.0 | 55.9 | 64.4 | 750 |
-| INV1 falling, OUT (ps) | (4) | 107.9 | 130.4 | 142.7 | 98.2 | 173.5 | not given |
-| t_W,OUT (ps) | (4) | 426.8 | 586.4 | 574.2 | 353.3 | 487.8 | 1350 |
-| t_d,AND, G rising (ps) | (5) | 68.1 | 101.1 | 88.0 | 57.5 | 57.6 | not given |
-| t_PHL,SW2 (ps) | (5) | 27.1 | 45.0 | 43.2 | 17.3 | 19.6 | not given |
-| t_W,SPG (ps) | (8) | 692.3 | 896.7 | 859.0 | 650.5 | 911.6 | not given |
+| VCN at lock (V) |  | 0.999 | 1.184 | 1.060 | 0.944 | 0.820 |  |
+| discharge current, stack less keeper (uA) | (2) | 157.1 | 227.0 | 145.7 | 159.7 | 85.3 | 640 (I_M4) |
+| C_total on OUT_ for the fall (fF) | (2) | 18.1 | 18.1 | 18.1 | 18.0 | 18.0 | about 20 (C_layout alone) |
+| C on OUT_ for the rise, without X and N2 (fF) | (3) | 11.7 | 11.7 | 11.8 | 11.6 | 11.6 | not given |
+| OUT_ ramp seen by INV1 (ps) | (2) | 207.0 | 129.1 | 201.4 | 222.9 | 417.2 | not given |
+| t_PHL,OUT_ (ps) | (2) | 91.3 | 77.9 | 84.3 | 102.2 | 125.1 | 150 |
+| t_d,INV1, OUT rising (ps) | (2) | 65.0 | 78.3 | 72.0 | 54.1 | 31.1 | 150 |
+| stage delay t_d (ps) | (2) | 156.3 | 156.2 | 156.2 | 156.2 | 156.2 | 300 |
+| t_d,INV2, SW1 falling (ps) | (4) | 54.5 | 63.0 | 76.0 | 41.7 | 67.8 | not given |
+| t_d,INV3, A rising (ps) | (4) | 108.0 | 178.5 | 144.2 | 82.3 | 86.5 | not given |
+| t_d,INV4, SW3 falling (ps) | (4) | 87.3 | 146.9 | 139.6 | 54.8 | 61.1 | not given |
+| t_PLH,OUT_ (ps) | (3) | 65.5 | 95.6 | 89.7 | 52.9 | 60.7 | 750 |
+| INV1 falling, OUT (ps) | (4) | 104.2 | 127.2 | 139.3 | 94.2 | 169.4 | not given |
+| t_W,OUT (ps) | (4) | 419.5 | 611.3 | 588.9 | 325.8 | 445.5 | 1350 |
+| t_d,AND, G rising (ps) | (5) | 66.3 | 99.3 | 84.1 | 56.4 | 56.9 | not given |
+| t_PHL,SW2 (ps) | (5) | 29.2 | 50.1 | 46.5 | 18.5 | 21.0 | not given |
+| t_W,SPG (ps) | (8) | 670.3 | 883.7 | 838.3 | 618.0 | 872.2 | not given |
 
 ## Margins of (5) to (9) at the lock point
 
@@ -67,19 +68,19 @@ Made by `novtap equations sky130`. A margin is positive when its constraint is m
 
 | margin (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 84.4 | 130.2 | 108.8 | 68.1 | 78.4 |
-| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 349.9 | 442.0 | 398.2 | 325.1 | 325.8 |
-| (7) retrigger limit less t_W,OUT | 210.3 | 227.7 | 225.4 | 185.6 | 127.8 |
-| (8) t_W,SPG less t_W,OUT | 265.5 | 310.3 | 284.8 | 297.2 | 423.9 |
-| (8) t_PHL,OUT_ less t_d,INV1 | 26.3 | -0.6 | 12.2 | 48.1 | 93.9 |
-| (9) 32 t_d less the recovery of stage 1 | 4526.0 | 4389.1 | 4445.0 | 4575.7 | 4585.0 |
+| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 99.8 | 176.0 | 153.3 | 62.1 | 69.7 |
+| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 384.3 | 511.2 | 451.5 | 345.3 | 355.4 |
+| (7) retrigger limit less t_W,OUT | 200.7 | 220.5 | 211.5 | 176.3 | 106.7 |
+| (8) t_W,SPG less t_W,OUT | 250.8 | 272.4 | 249.4 | 292.2 | 426.6 |
+| (8) t_PHL,OUT_ less t_d,INV1 | 26.3 | -0.4 | 12.3 | 48.1 | 94.0 |
+| (9) 32 t_d less the recovery of stage 1 | 4539.0 | 4392.0 | 4453.7 | 4598.1 | 4608.5 |
 
-The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 128 ps to spare at every corner.
+The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 107 ps to spare at every corner.
 
 ## Thin and negative margins
 
 These margins fall under 20 ps at some corner (worst corner given):
 
-- (8) t_PHL,OUT_ less t_d,INV1: -0.6 ps at ss_cold, negative.
+- (8) t_PHL,OUT_ less t_d,INV1: -0.4 ps at ss_cold, negative.
 
 No row of the specification or of the project's own holds these margins yet, and no bench has shown a failure that follows from them.

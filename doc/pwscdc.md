@@ -4,7 +4,7 @@
 
 ## pwscdc
 
-A rising edge on IN1 or IN2 pulls OUT_ down through M4, whose gate is VCN, so this edge carries the controlled part of the stage delay. INV1 turns the fall of OUT_ into the rising edge of OUT, and INV2 turns that into the fall of SW1. From SW1 two paths race. The gate that drives M3 (a NAND of SW1 and SW3 followed by INV5) pulls SW2 down and turns M3 off, while INV3 and INV4 pull SW3 down and turn M5 on. Both paths are two gates deep, so the gate is sized to win clearly: its NAND has a wide PMOS and INV5 a wide NMOS, and M3 has broken the path through M4 well before M5 starts to pull OUT_ back up (constraint (5) of the reference paper, section II-A). OUT falls, and M3 comes back on only after SW3 has risen and M5 is off again. The cell is then ready for the next edge.
+A rising edge on IN1 or IN2 pulls OUT_ down through M4, whose gate is VCN, so this edge carries the controlled part of the stage delay. INV1 turns the fall of OUT_ into the rising edge of OUT, and INV2 turns that into the fall of SW1. From SW1 two paths race. The gate that drives M3 (a NAND of SW1 and SW3 followed by INV5) pulls SW2 down and turns M3 off, while INV3 and INV4 pull SW3 down and turn M5 on. Both paths are two gates deep, so they are sized for the gate to win clearly: its NAND has a wide PMOS and INV5 a wide NMOS, while INV3's PMOS and INV4's NMOS are minimum, and M3 has broken the path through M4 well before M5 starts to pull OUT_ back up (constraint (5) of the reference paper, section II-A). OUT falls, and M3 comes back on only after SW3 has risen and M5 is off again. The cell is then ready for the next edge.
 
 Every cell is fed through IN2 in the ring and in the replica, through M2 and the enable device MEN in series, so that stage 1 with its RING_EN is matched by every other stage (review finding R3). IN1 is used only by the SPG at stage 1.
 
@@ -19,24 +19,24 @@ Every cell is fed through IN2 in the ring and in the replica, through M2 and the
 
 | Device | Function |
 |---|---|
-| M1, M2 | input pull-downs on OUT_ from IN1 and IN2 |
+| M1, M2 | input pull-downs on OUT_ from IN1 and IN2; M1 is of minimum width, since only stage 1 uses IN1 and its drain loads OUT_ in every stage |
 | MEN | enable device in series with M2, gate EN |
 | M4 | starving device, gate VCN, right under the inputs |
-| M3 | leakage break under M4, gate SW2, 4 um wide for the fast end of the range |
+| M3 | leakage break under M4, gate SW2, 3.5 um wide for the fast end of the range |
 | M5 | reset pull-up of OUT_, gate SW3 |
-| M6 | weak keeper of OUT_, gate A |
+| M6, M6B | keeper of OUT_: a minimum switch M6 with its gate on A, over M6B (0.42/3 um) with its gate at VSS, which is always on and sets the keeper current |
 | M7 | MOS capacitor on VCN |
 | M8 | starving device of the INV2 pull-down, gate VCN |
 | M9 | starving device of the INV1 pull-down, gate VCN |
 | INV1 | output inverter, skewed for a fast rise of OUT |
-| INV2 to INV4 | pulse-width chain, nodes SW1, A and SW3 |
-| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3), with a 1.2 um NAND PMOS and a 2.0 um INV5 NMOS for constraint (5) |
+| INV2 to INV4 | pulse-width chain, nodes SW1, A and SW3; every device at the minimum of 0.42 um but INV2's starved NMOS, so the path from SW1 to M5 is slow and light |
+| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3), with a 1.2 um NAND PMOS and a 1.75 um INV5 NMOS for constraint (5) |
 
 Four choices differ from the cell of the reference paper (section II-A).
 
 - M4 sits directly under M1 and M2 and M3 under M4. With M4 at the bottom, OUT_ shared its charge with both inner nodes as soon as an input rose, and at the fast corners that alone dropped OUT_ through INV1's threshold, so the delay stopped following VCN below about 0.8 V.
 - M2 sits above MEN, so that the node between them is held at the inner node X by MEN and not left to creep up through it between pulses.
-- The keeper M6 holds OUT_ high in an idle cell against leakage (second review, case C1). Its gate is A, not OUT, so that it adds no load to OUT. It is 3 um long, so that it costs little of the M4 current and still restores OUT_ within the 10 ns of the hold bench.
+- The keeper holds OUT_ high in an idle cell against leakage (second review, case C1). It is a minimum switch M6 with its gate on A, not OUT, so that it adds no load to OUT, over a 3 um long M6B whose gate is at VSS. M6B sets the keeper current (2.8 uA at tt, kit figures of `novtap kit sky130`), so that the keeper costs little of the M4 current and still restores OUT_ within the 10 ns of the hold bench. A then switches only the minimum gate of M6. As a single 0.42/3 um device on A, the keeper's gate made A the node that drew the most charge after OUT_ (run report Attempts at the charge of the delay cell on SKY130).
 - M8 and M9 starve the pull-downs of INV2 and INV1 from VCN, so the pulse width follows the stage delay across corners instead of the inverter speed alone.
 
 The pulse width has two floors. It must exceed one stage delay plus the time from the rise of OUT to M5 turning on, so that the input is still high when M5 turns on and M3 is what keeps M5 from fighting M1. At the slow corners it must also reach the 415 ps minimum clock pulse of the kit's D flip-flop (sky130_fd_sc_hd__dfxtp_1, ss_n40C_1v60), which stands for the counter and index flip-flops downstream. The target is two to three stage delays, the smallest pulse above both floors, because the supply budget leaves no room for a wider one (review finding R8).
@@ -47,7 +47,7 @@ Constraint (5) asks for M3 to be fully off before M5 starts to conduct, so that 
 
 The row cell_m3_margin holds the margin at 20 ps or more at every corner. That is about one FO4 inverter delay at tt, and it is meant to cover what the corner runs leave out, such as the local mismatch of the two two-gate paths and corner crossings (a fast process at low supply). Neither of those was simulated. Note that the margin is smallest at the fast corners and at high VCN, where the whole cell is fast.
 
-As first drawn, with a minimum NAND and INV5 driving a 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gave 29 ps at ff_hot and 41 to 112 ps elsewhere in the 6 um tile. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost was about 10 ps of pulse width, because the wider NAND loads SW1 and SW3. In the taller tile with M3 at 4 um (Layout, below) the margin is 26 ps at ff_hot and 39 to 93 ps elsewhere.
+As first drawn, with a minimum NAND and INV5 driving a 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gave 29 ps at ff_hot and 41 to 112 ps elsewhere in the 6 um tile. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost was about 10 ps of pulse width, because the wider NAND loads SW1 and SW3. In the 8 um tile with M3 at 4 um the margin was 26 ps at ff_hot and 39 to 93 ps elsewhere. The lighter cell changed the race again. The single keeper's 3 um gate on A had been slow enough to hold M5 back. With the split keeper alone, the margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130). INV3's PMOS and INV4's NMOS at the minimum width now slow the path to M5, at less charge than the keeper's gate. With M3 at 3.5 um and INV5's NMOS at 1.75 um, the margin is 25.4 ps at ff_hot and 44 to 181 ps elsewhere (`signoff run signoff/vernier_sky130.toml`).
 
 ## spg
 
@@ -64,9 +64,13 @@ The arming logic that lets only the first TRIG edge after a RING_EN rise through
 
 ## Layout
 
-Both cells are painted transistor by transistor, with NMOS on a row above the VSS rail and PMOS on a row under the VDD rail, metal1 rails of 0.48 um over tap strips, and the n-well across the full width. `pwscdc` is a tile of fixed height 8.0 um that abuts in a row. VCN and EN run on full-width metal2 tracks, IN1, IN2 and OUT are metal2 pins, and every shape other than the rails, the well and the full-width tracks stays half a spacing inside the left and right edges. Placement is searched with a fixed seed to keep the wiring on OUT_ and the other timing nets short.
+Both cells are painted transistor by transistor, with NMOS on a row above the VSS rail and PMOS on a row under the VDD rail, metal1 rails of 0.48 um over tap strips, and the n-well across the full width. `pwscdc` is a tile of fixed height 6.5 um that abuts in a row. VCN and EN run on full-width metal2 tracks, IN1, IN2 and OUT are metal2 pins, and every shape other than the rails, the well and the full-width tracks stays half a spacing inside the left and right edges. Every other net has one metal2 track, with metal1 stubs to its contacts. Placement is annealed with a fixed seed to keep the wiring on OUT_ and the other timing nets short, so the same sizes always give the same layout. The gate of M6B is at VSS, so VSS runs on a track of its own from a contact on its rail up to that gate.
 
-Fingers are up to 2 um wide, which the 8 um tile makes room for in both rows. In the first 6 um tile they were 1 um, and the extracted cell had 41 devices for its 26 transistors. Now it has 29, so every long bench pays about 30% less for each cell. The same step took the wiring from 41.3 to 37.8 fF and the area from 151.5 to 158.5 um2 (signoff's pex and lvs figures). The shorter drains and wiring sped up the fast end by 5 to 6% at the slow corners (137.5 to 131.2 ps at ss_cold and 141.4 to 133.8 ps at ss_hot with VCN at the supply, cell bench through `signoff sim`), and widening M3 from 3 to 4 um (two fingers) brought ss_hot under the 132.8 ps that the range needs. M3 was chosen over M4 because it is a switch in series, so it speeds the fast end and leaves the slow end alone: a 4 um M4 instead met the fast end too, but left only 155 ps at ff_hot and VCN 0.75 V, below the 179.7 ps of the slow end. The SPG is drawn the same way and has no fixed height.
+Fingers are up to 2 um wide. 6.5 um is the lowest tile that takes 2 um fingers in both rows, the most that these sizes need. The cell at the start of this step had 1 um fingers in a 6 um tile, and its 24 transistors extracted as 43 devices. The cell now has 25 transistors and extracts as 30 devices, so every long bench pays about 30% less for each cell. The table Before and after in the run report Cell bench on SKY130 gives wiring, devices, area, fastest stage, charge and bench cost of both cells. An 8 um tile came in between. Its stubs across the gap between the rows were longer, and going down from 8 to 6.5 um took 7.5 fC a stage event off the charge at tt and 3.8 ps off the fast end at ss_cold (attempts 5 and 6 of the run report Attempts at the charge of the delay cell on SKY130).
+
+The generator also takes a fixed order of slots in place of the annealing (`ORDER` in novtap/layout/__init__.py), and keeps only the choice of flips for itself. A signal-flow order was tried, from INV2 and INV1 through the discharge stack to INV5, the NAND, INV3 and INV4. It shortened OUT_ and OUT, but it stretched SW1 and SW3 and drew about 8 fC more a stage event than the annealed placement (attempts 14 to 16 of the same report). The annealed placement is kept. It still follows the sizes smoothly: a 5% step of M4 either way moved the stage delay the expected way, by 2.4 to 2.8% near the lock point at tt (run report A 5% step of M4 on SKY130). Only that one step was run.
+
+The SPG is drawn the same way with the same 2 um fingers and has no fixed height. Its keeper is the feedback inverter of its latch, which must drive OUT_ both ways, so the split of the cell's keeper does not apply to it. The SPG fires once per start of the ring, so its charge is not in the per-stage budget.
 
 ## Benches
 
@@ -95,7 +99,7 @@ The project's own rows on these benches, at every corner on the extracted cells:
 
 The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by own checks instead of signoff: cell_pulses by `make cell-check` (`novtap cell-check`), which reads the cell bench's worst cases from the signoff run, and cell_charge by `make cell-charge` (`novtap cell-charge`), which runs the cell bench again at 1.8 V at every corner, as the supply-current row is held at the nominal supply. Each fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and on a listed row that no longer misses, which must then move into the signoff configuration.
 
-The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes M6 from the cell. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt, and OUT_ 10 ns after a stop was 50% (ss_cold) to 93% (ff_hot), under 95% at every corner. At the fast corners the stopped cell then drifted down far enough to fire, so every case counted as fired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
+The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.6% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 
 ## Results
 
@@ -103,18 +107,18 @@ The corner table of the cell bench is in the run report Cell bench on SKY130, ma
 
 | Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.953 | 88.8 | 446.1 | 3.23 | 51.1 | 195 | 99.84 |
-| ss_cold | 1.156 | 128.1 | 579.1 | 3.97 | 93.3 | 402 | 98.46 |
-| ss_hot | 1.073 | 130.7 | 399.9 | 3.90 | 66.2 | 302 | 98.18 |
-| ff_cold | 0.885 | 63.4 | 410.2 | 3.02 | 39.4 | 135 | 99.995 |
-| ff_hot | 0.800 | 70.9 | 183.7 | 3.73 | 26.1 | 121 | 99.92 |
+| tt | 0.954 | 88.3 | 480.5 | 3.42 | 79.1 | 156 | 99.71 |
+| ss_cold | 1.150 | 127.9 | 574.0 | 4.58 | 181.4 | 299 | 97.71 |
+| ss_hot | 1.052 | 129.9 | 406.9 | 4.42 | 124.5 | 218 | 97.47 |
+| ff_cold | 0.892 | 62.8 | 438.8 | 2.93 | 44.4 | 122 | 99.99 |
+| ff_hot | 0.805 | 69.9 | 189.6 | 3.50 | 25.4 | 112 | 99.86 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The slow end has the least room at ff_hot (183.7 against 179.7 ps) and the fast end at ss_hot (130.7 against 132.8 ps). keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (129.9 against 132.8 ps), the slow end at ff_hot (189.6 against 179.7 ps) and constraint (5) at ff_hot (25.4 against 20 ps). keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
 
-- The charge per stage event at lock, with the supply at 1.8 V, is 149.6 (ff_cold) to 159.3 fC (ff_hot), against 105 fC (`make cell-charge`). A ring of 32 of these cells at tt drew 153.0 fC a stage event against the chain's 153.5 fC at the same VCN (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. A lighter cell, with less wiring on OUT_, OUT and the pulse-width chain, is the next step.
+- The charge per stage event at lock, with the supply at 1.8 V, is 125.8 (ff_cold) to 131.3 fC (ss_hot), against 105 fC (`make cell-charge`). It was 150.7 to 159.4 fC for the cell at the start of this step (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 129.8 fC a stage event against the chain's 128.3 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node: OUT_ with X, N2 and Y takes 29.3 fC, OUT 24.2 fC and the five nodes of the pulse-width logic 74.1 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
 - At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
-- The pulse is 3.02 to 3.97 stage delays wide at lock, above the target of two to three, at every corner. The sizer is to take it up.
+- The pulse is 2.93 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before this step. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
 
-The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at the interpolated 0.953 V ran at 145 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
+The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at 0.953 V ran at 145.5 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
 
-The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator searches the placement anew for every set of sizes. In the 6 um tile a change of sizes could move the stage delay at the supply by up to 10% through placement alone. In the 8 um tile a 5% step of M4 either way moved the stage delay smoothly and the expected way, by 2.3 to 2.6% near the lock point at tt (run report A 5% step of M4 on SKY130). Only that one step was run.
+The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator anneals the placement anew for every set of sizes. In the first 6 um tile a change of sizes could move the stage delay at the supply by up to 10% through placement alone. In the 6.5 um tile a 5% step of M4 either way moved the stage delay smoothly and the expected way (Layout, above).
