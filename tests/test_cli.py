@@ -141,12 +141,26 @@ def cell_runs(tmp_path):
     for name, bench, stop in (("ref_cell_tt", "cell", "16n"), ("ref_hold_tt", "hold", "20.2n")):
         (folder / name / "benches").mkdir(parents=True)
         (folder / name / "benches" / f"{bench}.sp").write_text(REFERENCE_DECK.format(stop=stop))
+
+    # before and after: the cell as it was, signoff's figures and the runs at 1.8 V
+    shutil.copy(ROOT / "runs" / "cell_sky130_before.toml", tmp_path / "before.toml")
+    (tmp_path / "report.json").write_text('{"figures": {"pwscdc.wiring_fF": 36.0, "pwscdc.area_um2": 120.0}}')
+    for corner in cellbench.CORNERS:
+        log = (tmp_path / "charge" / corner / "build" / "signoff" / "vernier_sky130.sim.cell" / "spec" / "cell"
+               / f"{corner}_vdd_1.8" / "run.log")
+        log.parent.mkdir(parents=True)
+        log.write_text(cell)
     return folder
+
+
+def report_options(cell_runs):
+    base = cell_runs.parent
+    return ["--before", str(base / "before.toml"), "--signoff", str(base / "report.json"), "--charge", str(base / "charge")]
 
 
 def test_cell_report(cell_runs, capsys):
     out = cell_runs / "report.md"
-    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(out)]) == 0
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(out), *report_options(cell_runs)]) == 0
     assert f"wrote {out}\n" in capsys.readouterr().out
     text = out.read_text()
     assert f"`{cellbench.read_setting(ROOT / 'benches' / 'cell.sp').tran}`" in text
@@ -158,11 +172,22 @@ def test_cell_report(cell_runs, capsys):
     assert "| 2 | 0.85 | 40 | 99.377 | 99.367 | -0.010 |" in text
     assert "| cell | 52 | 404 | 7.8 |" in text
     assert "| hold | 31 | 124 | 4.0 |" in text
+    assert "| wiring of pwscdc, signoff pex (fF) | 41.2 | 36.0 | -12.7 |" in text
+    assert "| area of pwscdc, signoff lvs (um2) | 151.5 | 120.0 | -20.8 |" in text
+
+
+def test_cell_report_without_signoff_figures(cell_runs, capsys):
+    (cell_runs.parent / "report.json").unlink()
+    out = cell_runs / "report.md"
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(out), *report_options(cell_runs)]) == 2
+    assert "run signoff first" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_cell_report_without_reference_run(cell_runs, capsys):
     (cell_runs / "ref_hold_tt.cpu").unlink()
-    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(cell_runs / "report.md")]) == 2
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(cell_runs / "report.md"),
+                     *report_options(cell_runs)]) == 2
     assert "cannot read the CPU time" in capsys.readouterr().err
     assert not (cell_runs / "report.md").exists()
 
