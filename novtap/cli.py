@@ -8,15 +8,17 @@ from pathlib import Path
 
 from . import cellbench, holdbench, kit, views
 from .cellbench import BenchError
-from .design import ROOT, DesignError
+from . import design
+from .design import DesignError, project
 from .kit import KitError
 
 
 def cmd_views(args):
-    for path in views.write_netlists(args.kit, args.build, args.design):
+    build = args.build or project() / "build"
+    for path in views.write_netlists(args.kit, build, args.design):
         print(f"wrote {path}")
     from . import layout
-    layout.build(args.kit, args.build, path=args.design)
+    layout.build(args.kit, build, path=args.design)
 
 
 def cmd_kit(args):
@@ -26,9 +28,9 @@ def cmd_kit(args):
 
 
 def cmd_cell_report(args):
-    benches, runs = ROOT / "benches", Path(args.runs)
+    benches, runs = project() / "benches", Path(args.runs)
     vcns = cellbench.vcn_points(benches / "cell.sp")
-    supplies = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{args.kit}.limits.toml")
+    supplies = cellbench.corner_supplies(project() / "signoff" / f"vernier_{args.kit}.limits.toml")
     corners = cellbench.read_runs(runs, vcns, supplies)
     for corner in corners:
         cellbench.judge(corner)
@@ -53,10 +55,10 @@ def cmd_cell_report(args):
         (hold.cpu, hold_reference.cpu))
 
     # before and after
-    before = cellbench.read_before(args.before or ROOT / "runs" / f"cell_{args.kit}_before.toml")
-    wiring, area = cellbench.signoff_figures(args.signoff or ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
+    before = cellbench.read_before(args.before or project() / "runs" / f"cell_{args.kit}_before.toml")
+    wiring, area = cellbench.signoff_figures(args.signoff or project() / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
     from . import compare
-    charge_runs = Path(args.charge) if args.charge else ROOT / "build" / "charge"
+    charge_runs = Path(args.charge) if args.charge else project() / "build" / "charge"
     logs = {corner.name: charge_runs / corner.name / "build" / "signoff" / f"vernier_{args.kit}.sim.cell" / "spec" / "cell"
             / f"{corner.name}_vdd_{cellbench.NOMINAL_VDD:g}" / "run.log" for corner in corners}
     charged = compare.simulated(logs, vcns, {name: cellbench.NOMINAL_VDD for name in logs})
@@ -67,7 +69,7 @@ def cmd_cell_report(args):
         {corner.name: corner.cpu for corner in corners})
 
     text = cellbench.report(corners, chain * len(vcns), "make cell-runs", setting, cell_check, hold_check, before, after)
-    out = Path(args.out) if args.out else ROOT / "runs" / f"cell_{args.kit}.md"
+    out = Path(args.out) if args.out else project() / "runs" / f"cell_{args.kit}.md"
     out.write_text(text)
     print(f"wrote {out}")
     for corner in corners:
@@ -108,8 +110,8 @@ def against_pending(row, misses, listed, pending):
 
 
 def cmd_cell_check(args):
-    folder = args.runs or ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
-    pending = args.pending or ROOT / "signoff" / "pending"
+    folder = args.runs or project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    pending = args.pending or project() / "signoff" / "pending"
     runs = {corner: cellbench.read_post(folder, corner) for corner in cellbench.CORNERS}
     rows = cellbench.judge_rows(runs)
     listed = listed_misses(pending)
@@ -138,8 +140,8 @@ def cmd_cell_charge(args):
     if args.runs:
         logs = compare.signoff_logs(args.runs, corners)
     else:
-        logs = compare.simulate(args.kit, ROOT / "build" / "charge", corners, vdd=cellbench.NOMINAL_VDD)
-    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+        logs = compare.simulate(args.kit, project() / "build" / "charge", corners, vdd=cellbench.NOMINAL_VDD)
+    vcns = cellbench.vcn_points(project() / "benches" / "cell.sp")
     supplies = {corner: cellbench.NOMINAL_VDD for corner in corners}
     values, worst, misses = cellbench.judge_charge(compare.simulated(logs, vcns, supplies))
 
@@ -147,7 +149,7 @@ def cmd_cell_charge(args):
     print(f"{row}: charge per stage event at lock, {cellbench.NOMINAL_VDD:g} V, at most {cellbench.CHARGE_LIMIT_FC:g} fC")
     for corner, value in values.items():
         print(f"  {corner:8} {value:7.1f} fC{'  miss' if corner in misses else ''}")
-    pending = args.pending or ROOT / "signoff" / "pending"
+    pending = args.pending or project() / "signoff" / "pending"
     fault = against_pending(row, misses, listed_misses(pending, (row,)), pending)
     if fault:
         raise BenchError(f"{fault} (worst {values[worst]:.1f} fC at {worst})")
@@ -164,22 +166,22 @@ def cmd_compare(args):
 
 def cmd_charge_split(args):
     from . import chargesplit
-    runs = Path(args.runs) if args.runs else ROOT / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    runs = Path(args.runs) if args.runs else project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
     folder = runs / args.corner
-    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
+    vcns = cellbench.vcn_points(project() / "benches" / "cell.sp")
     try:
         text = (folder / "run.log").read_text(errors="replace")
     except OSError as err:
         raise BenchError(f"cannot read the cell bench run at {args.corner}: {err.strerror}: {folder / 'run.log'}") from None
-    vdd = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{args.kit}.limits.toml").get(args.corner)
+    vdd = cellbench.corner_supplies(project() / "signoff" / f"vernier_{args.kit}.limits.toml").get(args.corner)
     if vdd is None:
         raise BenchError(f"no corner {args.corner} in the limits of {args.kit}")
     lock = cellbench.at_lock(cellbench.parse_corner(args.corner, text, vcns, vdd, str(folder / "run.log")))
     if lock is None:
         raise BenchError(f"the cell bench at {args.corner} does not bracket the stage delay target")
     vcn = args.vcn if args.vcn is not None else round(lock["vcn"], 3)
-    total, branches, charges = chargesplit.run(folder, vcn, ROOT / "build" / "charge_split" / args.corner)
-    schematic = ROOT / "build" / "spice" / "pwscdc.spice"
+    total, branches, charges = chargesplit.run(folder, vcn, project() / "build" / "charge_split" / args.corner)
+    schematic = project() / "build" / "spice" / "pwscdc.spice"
     try:
         schematic = schematic.read_text()
     except OSError as err:
@@ -191,7 +193,7 @@ def cmd_charge_split(args):
 
 def cmd_equations(args):
     from . import compare, equations
-    out = Path(args.out) if args.out else ROOT / "doc" / f"equations_{args.kit}.md"
+    out = Path(args.out) if args.out else project() / "doc" / f"equations_{args.kit}.md"
     out.write_text(equations.write(args.kit, compare.extract_wiring(args.kit), f"novtap equations {args.kit}"))
     print(f"wrote {out}")
 
@@ -235,17 +237,18 @@ def cmd_post(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="novtap")
+    parser.add_argument("--project", help="project folder with design/ and build/, the working folder by default")
     sub = parser.add_subparsers(dest="command", required=True)
 
     p = sub.add_parser("views", help="schematic netlists and layouts in build/")
     p.add_argument("kit")
-    p.add_argument("--build", default=str(ROOT / "build"))
+    p.add_argument("--build", help="build folder, PROJECT/build by default")
     p.add_argument("--design", help="design file in place of design/KIT.toml")
     p.set_defaults(func=cmd_views)
 
     p = sub.add_parser("kit", help="kit parameters from ngspice runs at every corner, into novtap/kits/KIT.json")
     p.add_argument("kit")
-    p.add_argument("--build", default=str(ROOT / "build"), help="run folders go in BUILD/kit/CORNER")
+    p.add_argument("--build", help="run folders go in BUILD/kit/CORNER, PROJECT/build by default")
     p.add_argument("--design", help="design file in place of design/KIT.toml")
     p.add_argument("--limits", help="limits file in place of signoff/vernier_KIT.limits.toml")
     p.add_argument("--out", help="kit file in place of novtap/kits/KIT.json")
@@ -296,9 +299,14 @@ def main(argv=None):
     p.set_defaults(func=cmd_post)
 
     args = parser.parse_args(argv)
+    design.set_project(args.project)
     try:
+        if args.project and not Path(args.project).is_dir():
+            raise DesignError(f"project folder {args.project} does not exist")
         args.func(args)
     except (DesignError, BenchError, KitError) as err:
         print(f"novtap: {err}", file=sys.stderr)
         return 2
+    finally:
+        design.set_project(None)
     return 0

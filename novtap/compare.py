@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import cellbench, design, model
 from .cellbench import BenchError
-from .design import ROOT
+from .design import project
 
 MISS_PCT = 20.0
 FIGURES = ("stage_delay", "pulse_width")
@@ -64,9 +64,9 @@ def simulate(kit, folder, corners, vdd=None):
         shutil.rmtree(copy, ignore_errors=True)
         copy.mkdir(parents=True)
         for name in PROJECT:
-            shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+            shutil.copytree(project() / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
         for name in ("spice", "gds"):
-            source = ROOT / "build" / name
+            source = project() / "build" / name
             if not source.is_dir():
                 raise BenchError(f"{source} is missing: run `novtap views {kit}` first")
             shutil.copytree(source, copy / "build" / name)
@@ -109,14 +109,14 @@ def simulated(logs, vcns, supplies):
 def extract_wiring(kit):
     command = ["signoff", "extract", f"signoff/vernier_{kit}.toml", "pwscdc", "spg"]
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        done = subprocess.run(command, cwd=project(), capture_output=True, text=True)
     except OSError as err:
         raise BenchError(f"cannot start signoff extract: {err.strerror}") from None
     if done.returncode:
         raise BenchError(f"signoff extract exited with {done.returncode}: {done.stdout.strip()[-300:]}")
     wiring = {}
     for cell in ("pwscdc", "spg"):
-        wiring.update(model.read_wiring(ROOT / "build" / "extracted" / f"{cell}.spice"))
+        wiring.update(model.read_wiring(project() / "build" / "extracted" / f"{cell}.spice"))
     return wiring
 
 
@@ -184,18 +184,18 @@ def run(kit, runs=None, pending=None, folder=None):
     sizes = design.load(kit)
     kit_data = model.load_kit(kit)
     corners = model.corner_names(kit)
-    vcns = cellbench.vcn_points(ROOT / "benches" / "cell.sp")
-    supplies = cellbench.corner_supplies(ROOT / "signoff" / f"vernier_{kit}.limits.toml")
+    vcns = cellbench.vcn_points(project() / "benches" / "cell.sp")
+    supplies = cellbench.corner_supplies(project() / "signoff" / f"vernier_{kit}.limits.toml")
 
     wiring = extract_wiring(kit)
     if runs:
         logs = signoff_logs(runs, corners)
     else:
-        logs = simulate(kit, folder or ROOT / "build" / "compare", corners)
+        logs = simulate(kit, folder or project() / "build" / "compare", corners)
     found = points(sizes, kit_data, simulated(logs, vcns, supplies), wiring)
     print(table(found))
 
-    listed = listed_misses(pending or ROOT / "signoff" / "pending")
+    listed = listed_misses(pending or project() / "signoff" / "pending")
     for point in found:
         if point.miss and point.key in listed:
             print(f"listed miss: {point.key}: {point.figures()}")

@@ -1,10 +1,26 @@
 """Design files: the sizes of every cell of one kit."""
 
+import os
 import tomllib
 from pathlib import Path
 
+# the source tree, where the tests find their cases
 ROOT = Path(__file__).resolve().parent.parent
+# kit figures, which ship with the package
+KIT_DATA = Path(__file__).resolve().parent / "kits"
 KITS = {"sky130"}
+
+_project = None
+
+
+def project():
+    """The project folder: design files, benches and build. --project, NOVTAP_PROJECT or the working folder."""
+    return Path(_project or os.environ.get("NOVTAP_PROJECT") or os.getcwd()).resolve()
+
+
+def set_project(path):
+    global _project
+    _project = path
 
 
 class DesignError(Exception):
@@ -18,7 +34,7 @@ def check_kit(kit):
 
 def design_path(kit):
     check_kit(kit)
-    return ROOT / "design" / f"{kit}.toml"
+    return project() / "design" / f"{kit}.toml"
 
 
 def load(kit, path=None):

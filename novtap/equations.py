@@ -3,7 +3,7 @@
 import math
 
 from . import design, model
-from .design import ROOT
+from .design import project
 
 TARGET_PS = 5000.0 / model.STAGES
 THIN_PS = 20.0

@@ -14,10 +14,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import design as designs
-from .design import ROOT, DesignError
+from .design import KIT_DATA, DesignError, project
 from .netlist.cells import NFET, PFET
 
-KITS = ROOT / "novtap" / "kits"
+KITS = KIT_DATA
 GRID = [round(0.70 + 0.05 * k, 2) for k in range(27)]
 LOADS_FF = (5.0, 15.0)
 RAMPS_PS = (50.0, 200.0, 800.0)
@@ -74,7 +74,7 @@ class Corner:
 
 def limits_path(kit):
     designs.check_kit(kit)
-    return ROOT / "signoff" / f"vernier_{kit}.limits.toml"
+    return project() / "signoff" / f"vernier_{kit}.limits.toml"
 
 
 def read_corners(path):
@@ -669,7 +669,7 @@ def run_mismatch(corner, folder, command):
 
 def shown(path):
     path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+    return str(path.relative_to(project())) if path.is_relative_to(project()) else str(path)
 
 
 def build(kit, build_folder=None, design_file=None, limits_file=None, out=None):
@@ -684,7 +684,7 @@ def build(kit, build_folder=None, design_file=None, limits_file=None, out=None):
     if not typical:
         raise KitError(f"limits file {limits} has no tt corner for the mismatch run")
     header(corners[0])
-    folder = Path(build_folder or ROOT / "build") / "kit"
+    folder = Path(build_folder or project() / "build") / "kit"
     command = f"novtap kit {kit}"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 

@@ -8,12 +8,11 @@ from collections import namedtuple
 from pathlib import Path
 
 from . import design
-from .design import ROOT, DesignError
+from .design import KIT_DATA, DesignError, project
 from .netlist import cells
 
 STAGES = 32
 TAP_LOAD_FF = 2.0
-EXTRACTED = ROOT / "build" / "extracted" / "pwscdc.spice"
 
 Device = namedtuple("Device", "name kind drain gate source width length")
 
@@ -36,11 +35,11 @@ GATE_FITS = ("t0_ps", "ps_per_ff", "slew0_ps", "slew_ps_per_ff")
 
 
 def kit_path(kit_name):
-    return ROOT / "novtap" / "kits" / f"{kit_name}.json"
+    return KIT_DATA / f"{kit_name}.json"
 
 
 def corner_names(kit_name):
-    path = ROOT / "signoff" / f"vernier_{kit_name}.limits.toml"
+    path = project() / "signoff" / f"vernier_{kit_name}.limits.toml"
     try:
         return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
@@ -563,13 +562,13 @@ def predict(sizes, kit, corner, vcn, wiring):
 
 # wiring
 
-def read_wiring(path=EXTRACTED):
+def read_wiring(path=None):
     """fF of wiring on every net of every subcircuit in an extracted netlist.
 
     Every capacitor is counted in full on each net it touches, coupling capacitors too, as if the
     other net were still. Net names are upper-cased, because Magic writes inner nets in lower case.
     """
-    path = Path(path)
+    path = Path(path) if path else project() / "build" / "extracted" / "pwscdc.spice"
     try:
         lines = path.read_text().splitlines()
     except OSError as err:

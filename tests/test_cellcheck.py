@@ -203,8 +203,7 @@ def test_default_places(tmp_path, monkeypatch, capsys):
     write_runs(tmp_path / "build" / "signoff" / "vernier_sky130" / "spec" / "cell")
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "pending").write_text("")
-    monkeypatch.setattr(cli, "ROOT", tmp_path)
-    assert cli.main(["cell-check", "sky130"]) == 0
+    assert cli.main(["--project", str(tmp_path), "cell-check", "sky130"]) == 0
     assert capsys.readouterr().out.splitlines()[-1] == "no listed misses"
 
 

@@ -1,0 +1,76 @@
+"""Timing targets: what the sizer is asked for."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .design import DesignError, check_kit
+
+# field: (type, lowest allowed, highest allowed)
+FIELDS = {
+    "kit": (str, None, None),
+    "vdd": (float, 0.5, 5.0),
+    "stages": (int, 2, 1024),
+    "period_ns": (float, 0.1, 1000.0),
+    "tap_load_ff": (float, 0.0, 1000.0),
+    "supply_ma": (float, 0.0, 1000.0),
+    "range_margin": (float, 0.0, 0.9),
+    "vcn_min": (float, 0.0, 5.0),
+}
+
+
+@dataclass(frozen=True)
+class Target:
+    kit: str
+    vdd: float
+    stages: int
+    period_ns: float
+    tap_load_ff: float
+    supply_ma: float
+    range_margin: float
+    vcn_min: float
+    source: str = ""
+
+    @property
+    def stage_ps(self):
+        return 1000 * self.period_ns / self.stages
+
+    @property
+    def fast_ps(self):
+        """The fast end that the range must reach."""
+        return self.stage_ps * (1 - self.range_margin)
+
+    @property
+    def slow_ps(self):
+        """The slow end that the range must reach."""
+        return self.stage_ps * (1 + self.range_margin)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as err:
+        raise DesignError(f"cannot read target file {path}: {err.strerror}") from None
+    except tomllib.TOMLDecodeError as err:
+        raise DesignError(f"target file {path} is not valid TOML: {err}") from None
+    unknown = sorted(set(data) - set(FIELDS))
+    if unknown:
+        raise DesignError(f"target file {path}: unknown field {unknown[0]}")
+    values = {}
+    for name, (kind, low, high) in FIELDS.items():
+        if name not in data:
+            raise DesignError(f"target file {path}: field {name} is missing")
+        value = data[name]
+        if kind is str:
+            if not isinstance(value, str):
+                raise DesignError(f"target file {path}: field {name} must be a string")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or (kind is int and not isinstance(value, int)):
+            raise DesignError(f"target file {path}: field {name} must be {'an integer' if kind is int else 'a number'}")
+        elif not low <= value <= high:
+            raise DesignError(f"target file {path}: field {name} = {value} is outside {low:g} to {high:g}")
+        values[name] = kind(value)
+    check_kit(values["kit"])
+    if values["vcn_min"] >= values["vdd"]:
+        raise DesignError(f"target file {path}: vcn_min {values['vcn_min']:g} V is not below vdd {values['vdd']:g} V")
+    return Target(**values, source=str(path))

@@ -13,6 +13,10 @@ make kit      # novtap kit sky130: device and gate figures of the kit into novta
 
 `make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml, the last `signoff run` and `make cell-charge`).
 
+## In a folder of your own
+
+Installed with `pip install .`, the tool works in any project folder: `novtap views sky130` reads design/sky130.toml there and writes build/ there. `novtap --project DIR ...` names another folder, and the variable NOVTAP_PROJECT does the same. The kit figures (novtap/kits/sky130.json) ship inside the package. The commands that run the project's benches (`cell-check`, `cell-charge`, `charge-split`, `compare`, `equations`, `cell-report`) also read benches/ and signoff/ of the project folder. The test of this (tests/test_install.py) lays the package out in a folder of its own and runs it from another. pip's own wheel build needs the `wheel` package, which this machine does not have, so `pip install .` itself is not run by the tests.
+
 ## Tools
 
 | Tool | Used for |
