@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 
-.PHONY: all views test unit generated signoff cell-check cell-charge charge-split compare kit pending cell-runs clean
+.PHONY: all views test unit generated size size-check signoff cell-check cell-charge charge-split compare kit pending cell-runs clean
 
 all: views
 
@@ -46,11 +46,21 @@ generated: views
 	$(PYTHON) -m novtap equations $(KIT) --out build/generated/equations_$(KIT).md
 	diff -q doc/equations_$(KIT).md build/generated/equations_$(KIT).md || { echo "doc/equations_$(KIT).md is stale: run novtap equations $(KIT)"; exit 1; }
 
+# sizes of the delay cell from the timing target (three iterations, about 10 CPU-minutes)
+size:
+	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT)
+
+# the committed design file against what the sizer writes today
+size-check:
+	mkdir -p build/generated
+	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml
+	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
+
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit generated signoff cell-check cell-charge charge-split compare pending
+test: views unit generated size-check signoff cell-check cell-charge charge-split compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

@@ -198,7 +198,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - With the 0.42/3 um keeper split into a minimum switch on A over a long device that is always on, A drew about 10 fC less a stage event, and the M3 margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130).
      - degrades the cell
      - The split keeper is kept, and INV3's PMOS and INV4's NMOS at the minimum width slow the path to M5 instead.
-     - Row cell_m3_margin of the project's configuration at every corner (25.4 ps at worst). The split of the charge by node is in the run report Supply charge of the delay cell by node on SKY130.
+     - Row cell_m3_margin of the project's configuration at every corner (23.5 ps at worst). The split of the charge by node is in the run report Supply charge of the delay cell by node on SKY130.
    * - L2
      - A rail net wired to a gate across the rows was left open.
      - The gate of M6B is at VSS. The router gave VSS a track from a contact on its rail to that PMOS gate, but the drawing put no via on the rail contact, and netgen found the gate on a net of its own.
@@ -213,9 +213,9 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Rows keeper_idle, keeper_recovery and keeper_cases, measured at every corner by signoff run.
    * - L4
      - The supply budget does not hold the lines at the charge the cell reaches.
-     - 48 stage events a period at 131.3 fC (ss_hot, at 1.8 V) draw 1.26 mA in the two lines alone, against the plan's 1.3 mA for lines, tap buffers, SPGs and pump together (R16).
+     - 48 stage events a period at 129.6 fC (ss_hot, at 1.8 V) draw 1.24 mA in the two lines alone, against the plan's 1.3 mA for lines, tap buffers, SPGs and pump together (R16).
      - blocks supply_current
-     - None in this step. Sixteen attempts brought the cell from 159.3 to 131.3 fC at worst. The run report Attempts at the charge of the delay cell on SKY130 gives why 105 fC is out of reach with the generator's placement style.
+     - None in this step. Sixteen attempts and the sizer brought the cell from 159.4 to 129.6 fC at worst. The run report Attempts at the charge of the delay cell on SKY130 gives why 105 fC is out of reach with the generator's placement style.
      - cell_charge stands in signoff/pending with its best figure (make cell-charge). The supply_current row is not built yet.
    * - L5
      - The delay model lost the keeper's channel from the fall of OUT_ when the keeper was split.

@@ -11,6 +11,7 @@ from .cellbench import BenchError
 from . import design
 from .design import DesignError, project
 from .kit import KitError
+from .sizer import SizeError
 
 
 def cmd_views(args):
@@ -191,6 +192,30 @@ def cmd_charge_split(args):
                              schematic))
 
 
+def cmd_size(args):
+    from . import sizer, target as targets
+    wanted = targets.load(args.target)
+    design.check_kit(args.kit)
+    if wanted.kit != args.kit:
+        raise sizer.SizeError(f"the target {args.target} is for kit '{wanted.kit}', not '{args.kit}'")
+    if args.iterations < 1:
+        raise sizer.SizeError("--iterations must be at least 1")
+    kit_data = sizer.read_kit(args.kit)
+    sizer.reach(wanted, kit_data)
+    build = project() / "build" / "size"
+    candidates, chosen = sizer.size(wanted, args.kit, kit_data, project(), build, args.iterations)
+    if chosen is None:
+        best = min(candidates, key=lambda c: sum(not v.roomy for v in c.verdicts))
+        missed = "; ".join(v.describe() for v in best.verdicts if not v.roomy)
+        raise sizer.SizeError(f"no candidate met every budget in {len(candidates)} iterations; nearest: {missed}")
+    out = Path(args.out) if args.out else project() / "design" / f"{args.kit}.toml"
+    command = f"novtap size {args.target} --kit {args.kit}"
+    sizer.write_atomic(out, sizer.write_design(chosen.sizes, args.kit, f"the timing target {args.target}", command))
+    print(f"chose iteration {candidates.index(chosen)}: " + "; ".join(v.describe() for v in chosen.verdicts))
+    print(f"ngspice and extraction CPU time {sum(c.measured.cpu_s for c in candidates):.0f} s")
+    print(f"wrote {out}")
+
+
 def cmd_equations(args):
     from . import compare, equations
     out = Path(args.out) if args.out else project() / "doc" / f"equations_{args.kit}.md"
@@ -281,6 +306,13 @@ def main(argv=None):
     p.add_argument("--pending", help="open-items file in place of signoff/pending")
     p.set_defaults(func=cmd_compare)
 
+    p = sub.add_parser("size", help="sizes of the delay cell from a timing target, into design/KIT.toml")
+    p.add_argument("target", help="timing target, for example targets/vernier.toml")
+    p.add_argument("--kit", required=True)
+    p.add_argument("--out", help="design file in place of PROJECT/design/KIT.toml")
+    p.add_argument("--iterations", type=int, default=3, help="candidates drawn and simulated")
+    p.set_defaults(func=cmd_size)
+
     p = sub.add_parser("charge-split", help="supply charge of the extracted delay cell, node by node, at lock")
     p.add_argument("kit")
     p.add_argument("--corner", default="tt")
@@ -304,7 +336,7 @@ def main(argv=None):
         if args.project and not Path(args.project).is_dir():
             raise DesignError(f"project folder {args.project} does not exist")
         args.func(args)
-    except (DesignError, BenchError, KitError) as err:
+    except (DesignError, BenchError, KitError, SizeError) as err:
         print(f"novtap: {err}", file=sys.stderr)
         return 2
     finally:

@@ -37,17 +37,22 @@ def design_path(kit):
     return project() / "design" / f"{kit}.toml"
 
 
+def read_toml(path, what, error=DesignError):
+    """A TOML file as a table, or error naming what it is and why it cannot be read."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise error(f"cannot read {what} {path}: {err.strerror}") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        raise error(f"{what} {path} is not valid TOML: {err}") from None
+
+
 def load(kit, path=None):
     check_kit(kit)
     path = Path(path) if path else design_path(kit)
-    try:
-        text = path.read_text()
-    except OSError as err:
-        raise DesignError(f"cannot read design file {path}: {err.strerror}") from None
-    try:
-        design = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"design file {path} is not valid TOML: {err}") from None
+    design = read_toml(path, "design file")
     if "kit" not in design:
         raise DesignError(f"design file {path} names no kit")
     if design["kit"] != kit:

@@ -1,10 +1,9 @@
 """Timing targets: what the sizer is asked for."""
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .design import DesignError, check_kit
+from .design import DesignError, check_kit, read_toml
 
 # field: (type, lowest allowed, highest allowed)
 FIELDS = {
@@ -48,12 +47,7 @@ class Target:
 
 def load(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except OSError as err:
-        raise DesignError(f"cannot read target file {path}: {err.strerror}") from None
-    except tomllib.TOMLDecodeError as err:
-        raise DesignError(f"target file {path} is not valid TOML: {err}") from None
+    data = read_toml(path, "target file")
     unknown = sorted(set(data) - set(FIELDS))
     if unknown:
         raise DesignError(f"target file {path}: unknown field {unknown[0]}")

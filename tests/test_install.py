@@ -72,3 +72,14 @@ def test_user_folder_without_design_fails(tmp_path):
     done = novtap(["--project", str(tmp_path / "absent"), "views", "sky130"], user, env)
     assert done.returncode == 2
     assert "does not exist" in done.stderr
+
+
+def test_size_in_a_folder_without_benches_fails_and_writes_nothing(tmp_path):
+    env = install(tmp_path)
+    user = tmp_path / "user"
+    user.mkdir()
+    shutil.copy(ROOT / "targets" / "vernier.toml", user / "target.toml")
+    done = novtap(["size", "target.toml", "--kit", "sky130"], user, env)
+    assert done.returncode == 2
+    assert f"needs {user / 'signoff'}" in done.stderr
+    assert not (user / "design").exists()

@@ -1,0 +1,358 @@
+"""The sizer: the devices of the delay cell that set its tuning range and constraint (5), from a timing target.
+
+It sizes three devices against ngspice runs of the cell bench on the cells as drawn:
+  M4, the starving device, as wide as the slow end of the range allows (matching, fast end);
+  M3, the series switch, as narrow as the fast end allows;
+  INV5's NMOS, which turns M3 off, as narrow as constraint (5) allows.
+Every other device keeps the start sizes of the kit (novtap/kits/KIT_start.toml).
+
+Each iteration draws the candidate, runs the cell bench at the corners that bound the budgets
+(the slow process for the fast end, the fast process for the slow end and for (5)) in parallel,
+one ngspice thread each, and moves each device by the measured miss. The count of iterations is
+fixed. The result is the smallest measured candidate that meets every budget with the sizer's room
+added; without one, the sizer names the budget it missed and by how much, and writes nothing.
+"""
+
+import copy
+import math
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cellbench, design as designs
+from .cellbench import BenchError
+from .design import KIT_DATA
+
+ITERATIONS = 3
+
+# room kept at each budget, for what the corner runs leave out (mismatch, layout changes)
+RANGE_GUARD = 0.02
+M3_MARGIN_PS = 20.0          # row cell_m3_margin
+M3_MARGIN_GUARD_PS = 2.0
+SPG_MARGIN_PS = 0.0          # row cell_spg_margin
+
+# sizes the sizer may choose, um
+W_MIN = 0.42
+W_MAX = 12.0
+STEP = 0.05                  # sizes are rounded to this grid
+
+# process of the corners that bound each budget
+FAST_END = "ss"
+SLOW_END = "ff"
+
+# the project's files that a run of the cell bench needs, and the tool's source where the project has it
+PROJECT = ("signoff", "benches")
+SOURCE = "novtap"
+
+
+class SizeError(Exception):
+    pass
+
+
+@dataclass
+class Measured:
+    """Worst cases of the cell bench at each corner of one candidate."""
+    corners: dict                      # corner: figures of post.log
+    cpu_s: float = 0.0
+
+    def worst(self, figure, corners, pick):
+        values = {c: self.corners[c][figure] for c in corners}
+        corner = pick(values, key=values.get)
+        return values[corner], corner
+
+
+@dataclass
+class Candidate:
+    sizes: dict
+    measured: Measured = None
+    verdicts: list = field(default_factory=list)
+
+    @property
+    def w4(self):
+        return self.sizes["pwscdc"]["m4"]["w"]
+
+    @property
+    def w3(self):
+        return self.sizes["pwscdc"]["m3"]["w"]
+
+    @property
+    def wn5(self):
+        return self.sizes["pwscdc"]["inv5"]["wn"]
+
+
+def start_path(kit):
+    designs.check_kit(kit)
+    return KIT_DATA / f"{kit}_start.toml"
+
+
+def load_start(kit, path=None):
+    path = Path(path) if path else start_path(kit)
+    sizes = designs.read_toml(path, "start sizes", SizeError)
+    try:
+        for key, field_ in (("m4", "w"), ("m3", "w"), ("inv5", "wn")):
+            float(sizes["pwscdc"][key][field_])
+        sizes["spg"]
+    except (KeyError, TypeError, ValueError):
+        raise SizeError(f"start sizes {path} lack the sized devices (pwscdc m4, m3, inv5) or the spg") from None
+    if sizes.get("kit") != kit:
+        raise SizeError(f"start sizes {path} are for kit '{sizes.get('kit')}', not '{kit}'")
+    return sizes
+
+
+def corners_of(kit_data, process):
+    found = sorted(name for name, corner in kit_data["corners"].items() if corner["process"] == process)
+    if not found:
+        raise SizeError(f"the kit has no {process} corner")
+    return found
+
+
+# budgets
+
+@dataclass
+class Verdict:
+    budget: str
+    value: float
+    limit: float
+    room: float          # the limit with the sizer's room added
+    corner: str
+    unit: str = "ps"
+
+    @property
+    def most(self):
+        return self.budget == "fast end"
+
+    @property
+    def met(self):
+        return self.value <= self.limit if self.most else self.value >= self.limit
+
+    @property
+    def roomy(self):
+        return self.value <= self.room if self.most else self.value >= self.room
+
+    def describe(self):
+        sense = "at most" if self.most else "at least"
+        text = f"{self.budget}: {self.value:.1f} {self.unit} at {self.corner}, {sense} {self.limit:.1f}"
+        if not self.met:
+            return text + f", missed by {abs(self.value - self.limit):.1f} {self.unit}"
+        if not self.roomy:
+            return text + f", short of the room to {self.room:.1f} by {abs(self.value - self.room):.1f} {self.unit}"
+        return text
+
+
+def judge(measured, target, fast_corners, slow_corners):
+    """Each budget from the worst corner that bounds it."""
+    fast, fast_at = measured.worst("td_fast_ps", fast_corners, max)
+    slow, slow_at = measured.worst("td_slow_ps", slow_corners, min)
+    margin, margin_at = measured.worst("m3_margin_ps", slow_corners, min)
+    spg, spg_at = measured.worst("spg_margin_ps", fast_corners + slow_corners, min)
+    return [
+        Verdict("fast end", fast, target.fast_ps, target.fast_ps * (1 - RANGE_GUARD), fast_at),
+        Verdict("slow end", slow, target.slow_ps, target.slow_ps * (1 + RANGE_GUARD), slow_at),
+        Verdict("constraint (5)", margin, M3_MARGIN_PS, M3_MARGIN_PS + M3_MARGIN_GUARD_PS, margin_at),
+        Verdict("constraint (8)", spg, SPG_MARGIN_PS, SPG_MARGIN_PS, spg_at),
+    ]
+
+
+def snap(width, up):
+    """Width on the grid, rounded the way that keeps the budget's room; the kit minimum as it is."""
+    if width <= W_MIN:
+        return W_MIN
+    steps = min(max(width, W_MIN), W_MAX) / STEP
+    steps = math.ceil(steps - 1e-9) if up else math.floor(steps + 1e-9)
+    return round(min(max(steps * STEP, W_MIN), W_MAX), 6)
+
+
+def next_sizes(candidate, target, fast_corners, slow_corners, previous=None):
+    """Sizes of the next candidate from the misses of this one.
+
+    The slow end at the lowest VCN is M4's current alone, so the stage delay scales as 1/W4. The
+    fast end and the margin of (5) move with M3 and INV5 through more than one path, so they step
+    by the slope between the last two candidates, or by a first slope of the kind without one.
+    """
+    m = candidate.measured
+    sizes = copy.deepcopy(candidate.sizes)
+    cell = sizes["pwscdc"]
+
+    slow, _ = m.worst("td_slow_ps", slow_corners, min)
+    cell["m4"]["w"] = snap(candidate.w4 * slow / (target.slow_ps * (1 + RANGE_GUARD)), up=False)
+
+    fast, _ = m.worst("td_fast_ps", fast_corners, max)
+    want = target.fast_ps * (1 - RANGE_GUARD)
+    slope = _slope(candidate, previous, "td_fast_ps", fast_corners, max, "w3", default=-0.1 * fast / candidate.w3)
+    cell["m3"]["w"] = snap(candidate.w3 + (want - fast) / slope, up=True)
+
+    margin, _ = m.worst("m3_margin_ps", slow_corners, min)
+    want = M3_MARGIN_PS + M3_MARGIN_GUARD_PS
+    slope = _slope(candidate, previous, "m3_margin_ps", slow_corners, min, "wn5", default=10.0 / candidate.wn5)
+    cell["inv5"]["wn"] = snap(candidate.wn5 + (want - margin) / slope, up=True)
+    return sizes
+
+
+def _slope(candidate, previous, figure, corners, pick, size, default):
+    if previous is None or previous.measured is None:
+        return default
+    step = getattr(candidate, size) - getattr(previous, size)
+    change = candidate.measured.worst(figure, corners, pick)[0] - previous.measured.worst(figure, corners, pick)[0]
+    if abs(step) < STEP / 2 or change == 0:
+        return default
+    slope = change / step
+    # other devices moved too, so a slope of the wrong sense is theirs and not this device's
+    return slope if (slope > 0) == (default > 0) else default
+
+
+def area(sizes):
+    cell = sizes["pwscdc"]
+    return cell["m4"]["w"] * cell["m4"]["l"] + cell["m3"]["w"] * cell["m3"]["l"] + cell["inv5"]["wn"] * cell["inv5"]["l"]
+
+
+def choose(candidates):
+    """The smallest candidate that meets every budget with its room, or None."""
+    passing = [c for c in candidates if c.verdicts and all(v.roomy for v in c.verdicts)]
+    if not passing:
+        return None
+    return min(passing, key=lambda c: (c.w3 + c.wn5, -c.w4))
+
+
+# runs
+
+def simulate(sizes, kit, folder, corners, root):
+    """Draw the candidate and run the cell bench at the corners, in parallel, in copies of the project."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    base = folder / "base"
+    for name in PROJECT:
+        if not (root / name).exists():
+            raise SizeError(f"the sizer runs the cell bench through signoff and needs {root / name}")
+    for name in PROJECT + (SOURCE,):
+        if (root / name).exists():
+            shutil.copytree(root / name, base / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (base / "design").mkdir(parents=True)
+    (base / "design" / f"{kit}.toml").write_text(write_design(sizes, kit, "the sizer's candidate", "novtap size"))
+    env = dict(os.environ, NOVTAP_PROJECT=str(base))
+    done = subprocess.run(["python3", "-m", "novtap", "views", kit], cwd=base, env=env, capture_output=True, text=True)
+    if done.returncode:
+        raise SizeError(f"the views of a candidate failed: {done.stderr.strip()[-300:]}")
+
+    runs = {}
+    for corner in corners:
+        copy_ = folder / corner
+        shutil.copytree(base, copy_)
+        log = open(folder / f"{corner}.out", "w")
+        command = ["/usr/bin/time", "-f", "%U %S", "-o", str(folder / f"{corner}.cpu"),
+                   "signoff", "sim", f"signoff/vernier_{kit}.toml", "cell", "--corner", corner]
+        try:
+            runs[corner] = (subprocess.Popen(command, cwd=copy_, stdout=log, stderr=subprocess.STDOUT,
+                                             env=dict(os.environ, NOVTAP_PROJECT=str(copy_))), log)
+        except OSError as err:
+            raise SizeError(f"cannot start signoff sim: {err.strerror}") from None
+    figures, cpu = {}, 0.0
+    for corner, (process, log) in runs.items():
+        process.wait()
+        log.close()
+        run = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell"
+        try:
+            figures[corner] = cellbench.read_post(run, corner)
+        except BenchError as err:
+            raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {folder / f'{corner}.out'}") from None
+        cpu += read_cpu(folder / f"{corner}.cpu")
+    return Measured(figures, cpu)
+
+
+def read_cpu(path):
+    try:
+        return sum(float(word) for word in Path(path).read_text().split()[-2:])
+    except (OSError, ValueError):
+        raise SizeError(f"cannot read the CPU time in {path}") from None
+
+
+# the design file
+
+def _number(value):
+    value = float(value)
+    return f"{value:.1f}" if value.is_integer() else f"{value:g}"
+
+
+def _table(entries):
+    return "{" + ", ".join(f"{key} = {_number(value)}" for key, value in entries.items()) + "}"
+
+
+def write_design(sizes, kit, source, command):
+    lines = [
+        f"# Sizes of the vernier cells on {kit.upper() if kit == 'sky130' else kit} (1.8 V devices), W and L in um.",
+        f"# Generated by `{command}` from {source}; do not edit.",
+        f'kit = "{kit}"',
+        f"vdd = {_number(sizes['vdd'])}",
+    ]
+    for cell in ("pwscdc", "spg"):
+        lines += ["", f"[{cell}]"]
+        lines += [f"{name} = {_table(entries)}" for name, entries in sizes[cell].items()]
+    return "\n".join(lines) + "\n"
+
+
+# the whole run
+
+def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, runner=None, log=print):
+    """Candidates in order, and the chosen one or None."""
+    if target.kit != kit:
+        raise SizeError(f"the target is for kit '{target.kit}', not '{kit}'")
+    sizes = load_start(kit, start)
+    sizes["vdd"] = target.vdd
+    fast_corners = corners_of(kit_data, FAST_END)
+    slow_corners = corners_of(kit_data, SLOW_END)
+    runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root))
+
+    candidates, previous = [], None
+    for k in range(iterations):
+        candidate = Candidate(sizes)
+        candidate.measured = runner(sizes, Path(build) / f"iteration{k}")
+        candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners)
+        candidates.append(candidate)
+        log(f"iteration {k}: M4 {candidate.w4:g} um, M3 {candidate.w3:g} um, INV5 NMOS {candidate.wn5:g} um; "
+            + "; ".join(v.describe() for v in candidate.verdicts))
+        for verdict in candidate.verdicts:
+            if verdict.budget == "fast end" and candidate.w3 >= W_MAX and not verdict.met:
+                raise SizeError(f"target out of reach: {verdict.describe()} with M3 at its largest, {W_MAX:g} um")
+        sizes = next_sizes(candidate, target, fast_corners, slow_corners, previous)
+        previous = candidate
+        if not math.isfinite(sizes["pwscdc"]["m3"]["w"]):
+            raise SizeError("the sizes did not stay finite")
+    return candidates, choose(candidates)
+
+
+def read_kit(kit, path=None):
+    """Corners and gate figures of the kit file; the sizer does not need it to match any design."""
+    import json
+    path = Path(path) if path else KIT_DATA / f"{kit}.json"
+    try:
+        data = json.loads(path.read_text())
+    except OSError as err:
+        raise SizeError(f"cannot read kit file {path}: {err.strerror}") from None
+    except json.JSONDecodeError as err:
+        raise SizeError(f"kit file {path} is not valid JSON: {err}") from None
+    try:
+        if data["kit"] != kit:
+            raise SizeError(f"kit file {path} is for kit '{data['kit']}', not '{kit}'")
+        for name, corner in data["corners"].items():
+            corner["process"], float(corner["gates"]["inv1_rise"]["t0_ps"][0])
+    except (KeyError, TypeError, ValueError, IndexError):
+        raise SizeError(f"kit file {path} lacks the corners, their process or INV1's rise") from None
+    return data
+
+
+def reach(target, kit_data):
+    """The fast end against the fastest INV1 rise of the kit at the fast-end corners, before any run."""
+    for name in corners_of(kit_data, FAST_END):
+        floor = kit_data["corners"][name]["gates"]["inv1_rise"]["t0_ps"][0]
+        if target.fast_ps <= floor:
+            raise SizeError(f"target out of reach: the fast end needs a stage of {target.fast_ps:.1f} ps at {name}, "
+                            f"but INV1's rise alone takes {floor:.1f} ps there (kit figures)")
+
+
+def write_atomic(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".new")
+    temporary.write_text(text)
+    temporary.replace(path)

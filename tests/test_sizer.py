@@ -1,0 +1,179 @@
+import json
+import tomllib
+
+import pytest
+
+from novtap import cli, sizer, target as targets
+from novtap.design import KIT_DATA, ROOT
+from novtap.sizer import Measured, SizeError
+
+TARGET = targets.load(ROOT / "targets" / "vernier.toml")
+FAST = ["ss_cold", "ss_hot"]
+SLOW = ["ff_cold", "ff_hot"]
+KIT = {"kit": "sky130", "corners": {
+    "tt": {"process": "tt", "gates": {"inv1_rise": {"t0_ps": [18.0]}}},
+    "ss_cold": {"process": "ss", "gates": {"inv1_rise": {"t0_ps": [25.0]}}},
+    "ss_hot": {"process": "ss", "gates": {"inv1_rise": {"t0_ps": [24.0]}}},
+    "ff_cold": {"process": "ff", "gates": {"inv1_rise": {"t0_ps": [14.0]}}},
+    "ff_hot": {"process": "ff", "gates": {"inv1_rise": {"t0_ps": [15.0]}}},
+}}
+
+
+def figures(fast=120.0, slow=200.0, margin=30.0, spg=100.0):
+    return {"td_fast_ps": fast, "td_slow_ps": slow, "m3_margin_ps": margin, "spg_margin_ps": spg, "bad_chains": 0}
+
+
+def measured(**by_corner):
+    corners = {c: figures() for c in FAST + SLOW}
+    for corner, values in by_corner.items():
+        corners[corner] = figures(**values)
+    return Measured(corners)
+
+
+def verdicts(m):
+    return {v.budget: v for v in sizer.judge(m, TARGET, FAST, SLOW)}
+
+
+# budgets, a case just past each limit
+
+def test_fast_end_just_past():
+    assert verdicts(measured(ss_hot={"fast": 132.8125}))["fast end"].met
+    assert not verdicts(measured(ss_hot={"fast": 132.82}))["fast end"].met
+
+
+def test_slow_end_just_past():
+    assert verdicts(measured(ff_hot={"slow": 179.6875}))["slow end"].met
+    assert not verdicts(measured(ff_hot={"slow": 179.68}))["slow end"].met
+
+
+def test_margin_5_just_past():
+    assert verdicts(measured(ff_hot={"margin": 20.0}))["constraint (5)"].met
+    assert not verdicts(measured(ff_hot={"margin": 19.99}))["constraint (5)"].met
+
+
+def test_spg_margin_just_past():
+    assert verdicts(measured(ss_cold={"spg": 0.0}))["constraint (8)"].met
+    assert not verdicts(measured(ss_cold={"spg": -0.01}))["constraint (8)"].met
+
+
+# the worst corner, in both orders
+
+def test_worst_corner_either_order():
+    assert verdicts(measured(ss_cold={"fast": 130.0}, ss_hot={"fast": 131.0}))["fast end"].corner == "ss_hot"
+    assert verdicts(measured(ss_cold={"fast": 131.0}, ss_hot={"fast": 130.0}))["fast end"].corner == "ss_cold"
+    assert verdicts(measured(ff_cold={"slow": 190.0}, ff_hot={"slow": 185.0}))["slow end"].corner == "ff_hot"
+    assert verdicts(measured(ff_cold={"slow": 185.0}, ff_hot={"slow": 190.0}))["slow end"].corner == "ff_cold"
+    assert verdicts(measured(ff_cold={"margin": 25.0}, ff_hot={"margin": 22.0}))["constraint (5)"].corner == "ff_hot"
+    assert verdicts(measured(ff_cold={"margin": 22.0}, ff_hot={"margin": 25.0}))["constraint (5)"].corner == "ff_cold"
+
+
+def test_missed_budget_says_by_how_much():
+    v = verdicts(measured(ss_hot={"fast": 140.0}))["fast end"]
+    assert v.describe() == "fast end: 140.0 ps at ss_hot, at most 132.8, missed by 7.2 ps"
+
+
+# a made-up cell: slow end c / W4, fast end a + b / W3, margin 40 * wn5 - 4 * W3
+
+def physics(sizes, folder):
+    cell = sizes["pwscdc"]
+    w4, w3, wn5 = cell["m4"]["w"], cell["m3"]["w"], cell["inv5"]["wn"]
+    corners = {}
+    for c in FAST + SLOW:
+        hot = 1.0 if c.endswith("hot") else 0.98
+        corners[c] = figures(fast=(100.0 + 100.0 / w3) * hot, slow=570.0 / w4 * hot, margin=40.0 * wn5 - 4.0 * w3 - hot,
+                             spg=50.0)
+    return Measured(corners, cpu_s=60.0)
+
+
+def test_size_converges_on_the_made_up_cell(tmp_path):
+    candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics, log=lambda s: None)
+    assert len(candidates) == 4
+    assert chosen is not None and all(v.met for v in chosen.verdicts)
+    # as narrow an M3 as the fast end allows, within a step or two of the grid
+    assert chosen.w3 <= 100.0 / (TARGET.fast_ps * (1 - sizer.RANGE_GUARD) - 100.0) + 3 * sizer.STEP
+
+
+def test_size_without_a_passing_candidate_chooses_none(tmp_path):
+    def stuck(sizes, folder):
+        m = physics(sizes, folder)
+        for c in SLOW:
+            m.corners[c]["m3_margin_ps"] = 5.0
+        return m
+    _, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=stuck, log=lambda s: None)
+    assert chosen is None
+
+
+def test_next_sizes_scale_m4_by_the_slow_end():
+    candidate = sizer.Candidate(sizer.load_start("sky130"),
+                                measured(ff_cold={"slow": 400.0}, ff_hot={"slow": 2 * 179.6875 * 1.02}))
+    following = sizer.next_sizes(candidate, TARGET, FAST, SLOW)
+    assert following["pwscdc"]["m4"]["w"] == pytest.approx(2 * candidate.w4)
+
+
+def test_snap_keeps_the_room():
+    assert sizer.snap(3.12, up=False) == 3.1 and sizer.snap(3.12, up=True) == 3.15
+    assert sizer.snap(3.1, up=True) == 3.1 and sizer.snap(0.1, up=True) == sizer.W_MIN
+    assert sizer.snap(99.0, up=False) == sizer.W_MAX
+
+
+# before any run
+
+def test_out_of_reach_target_fails_before_running(tmp_path):
+    fast = targets.load(ROOT / "targets" / "vernier.toml")
+    text = (ROOT / "targets" / "vernier.toml").read_text().replace("period_ns = 5.0", "period_ns = 0.64")
+    path = tmp_path / "fast.toml"
+    path.write_text(text)
+    with pytest.raises(SizeError, match="out of reach: the fast end needs a stage of 17.0 ps at ss_cold"):
+        sizer.reach(targets.load(path), KIT)
+    sizer.reach(fast, KIT)
+
+
+@pytest.mark.parametrize("read, text, message", [
+    (sizer.read_kit, None, "cannot read kit file"),
+    (sizer.read_kit, "{", "not valid JSON"),
+    (sizer.read_kit, '{"kit": "sky130"}', "lacks the corners"),
+    (sizer.read_kit, '{"kit": "other", "corners": {}}', "not 'sky130'"),
+    (sizer.load_start, None, "cannot read start sizes"),
+    (sizer.load_start, "[pwscdc", "not valid TOML"),
+    (sizer.load_start, 'kit = "sky130"\n[pwscdc]\nm4 = {w = 3.0}\n', "lack the sized devices"),
+])
+def test_bad_kit_or_start_file_fails(tmp_path, read, text, message):
+    path = tmp_path / "input"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SizeError, match=message):
+        read("sky130", path)
+
+
+def test_design_file_round_trip():
+    sizes = sizer.load_start("sky130")
+    text = sizer.write_design(sizes, "sky130", "the timing target targets/vernier.toml", "novtap size x --kit sky130")
+    assert text.splitlines()[1] == "# Generated by `novtap size x --kit sky130` from the timing target targets/vernier.toml; do not edit."
+    back = tomllib.loads(text)
+    assert back["pwscdc"] == sizes["pwscdc"] and back["spg"] == sizes["spg"] and back["kit"] == "sky130"
+
+
+def test_shipped_kit_file_reads():
+    assert set(sizer.read_kit("sky130")["corners"]) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    assert (KIT_DATA / "sky130_start.toml").is_file()
+
+
+# the command: bad input exits non-zero and leaves the design file alone
+
+@pytest.mark.parametrize("edit, args, message", [
+    (None, ["--kit", "nokit"], "unknown kit 'nokit'"),
+    (("period_ns = 5.0", "period_ns = 0.64"), ["--kit", "sky130"], "target out of reach"),
+    (("stages = 32", "stages = many"), ["--kit", "sky130"], "not valid TOML"),
+    (("tap_load_ff = 5.0", ""), ["--kit", "sky130"], "field tap_load_ff is missing"),
+])
+def test_bad_input_leaves_the_design_alone(tmp_path, capsys, edit, args, message):
+    text = (ROOT / "targets" / "vernier.toml").read_text()
+    if edit:
+        text = text.replace(*edit)
+    path = tmp_path / "target.toml"
+    path.write_text(text)
+    out = tmp_path / "design.toml"
+    out.write_text("kept\n")
+    assert cli.main(["size", str(path), *args, "--out", str(out)]) == 2
+    assert message in capsys.readouterr().err
+    assert out.read_text() == "kept\n"

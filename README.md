@@ -1,15 +1,18 @@
 # Novtap
 
-Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130), and sizes the three devices of the cell that set its tuning range and constraint (5) from the timing target (Sizing the delay cell from a timing target). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
 
 ## Set-up
 
 ```
 make          # netlists and layouts of every cell from design/sky130.toml, into build/
-make test     # unit tests, generated files, signoff run signoff/vernier_sky130.toml, the own cell
+make test     # unit tests, generated files, the sizer's design file, signoff run signoff/vernier_sky130.toml, the own cell
               # checks, the charge split, the model comparison, then signoff/pending
 make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
+make size     # novtap size targets/vernier.toml --kit sky130: sizes of the delay cell into design/sky130.toml
 ```
+
+design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target).
 
 `make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml, the last `signoff run` and `make cell-charge`).
 
@@ -33,8 +36,9 @@ The sign-off is the `signoff` command installed on the machine. Only a run whose
 
 | Folder | Contents |
 |---|---|
-| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `cli.py` |
-| `design/` | sizes per kit |
+| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `target`, `sizer`, `cli.py` |
+| `design/` | sizes per kit, written by `novtap size` |
+| `targets/` | timing targets, the sizer's input |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | the sign-off configuration, the locked limits and `pending` |
 | `doc/` | cell descriptions and the design review table |

@@ -44,23 +44,23 @@ Made by `novtap equations sky130`: the model at the VCN of each corner's lock po
 
 | term | equation | tt | ss_cold | ss_hot | ff_cold | ff_hot | paper, 0.35 um |
 |---|---|---|---|---|---|---|---|
-| VCN at lock (V) |  | 0.999 | 1.184 | 1.060 | 0.944 | 0.820 |  |
-| discharge current, stack less keeper (uA) | (2) | 157.1 | 227.0 | 145.7 | 159.7 | 85.3 | 640 (I_M4) |
+| VCN at lock (V) |  | 0.995 | 1.180 | 1.055 | 0.940 | 0.811 |  |
+| discharge current, stack less keeper (uA) | (2) | 156.6 | 226.7 | 145.0 | 159.5 | 83.5 | 640 (I_M4) |
 | C_total on OUT_ for the fall (fF) | (2) | 18.1 | 18.1 | 18.1 | 18.0 | 18.0 | about 20 (C_layout alone) |
 | C on OUT_ for the rise, without X and N2 (fF) | (3) | 11.7 | 11.7 | 11.8 | 11.6 | 11.6 | not given |
-| OUT_ ramp seen by INV1 (ps) | (2) | 207.0 | 129.1 | 201.4 | 222.9 | 417.2 | not given |
-| t_PHL,OUT_ (ps) | (2) | 91.3 | 77.9 | 84.3 | 102.2 | 125.1 | 150 |
-| t_d,INV1, OUT rising (ps) | (2) | 65.0 | 78.3 | 72.0 | 54.1 | 31.1 | 150 |
-| stage delay t_d (ps) | (2) | 156.3 | 156.2 | 156.2 | 156.2 | 156.2 | 300 |
-| t_d,INV2, SW1 falling (ps) | (4) | 54.5 | 63.0 | 76.0 | 41.7 | 67.8 | not given |
-| t_d,INV3, A rising (ps) | (4) | 108.0 | 178.5 | 144.2 | 82.3 | 86.5 | not given |
-| t_d,INV4, SW3 falling (ps) | (4) | 87.3 | 146.9 | 139.6 | 54.8 | 61.1 | not given |
-| t_PLH,OUT_ (ps) | (3) | 65.5 | 95.6 | 89.7 | 52.9 | 60.7 | 750 |
-| INV1 falling, OUT (ps) | (4) | 104.2 | 127.2 | 139.3 | 94.2 | 169.4 | not given |
-| t_W,OUT (ps) | (4) | 419.5 | 611.3 | 588.9 | 325.8 | 445.5 | 1350 |
-| t_d,AND, G rising (ps) | (5) | 66.3 | 99.3 | 84.1 | 56.4 | 56.9 | not given |
-| t_PHL,SW2 (ps) | (5) | 29.2 | 50.1 | 46.5 | 18.5 | 21.0 | not given |
-| t_W,SPG (ps) | (8) | 670.3 | 883.7 | 838.3 | 618.0 | 872.2 | not given |
+| OUT_ ramp seen by INV1 (ps) | (2) | 207.6 | 129.3 | 202.3 | 223.1 | 426.2 | not given |
+| t_PHL,OUT_ (ps) | (2) | 91.2 | 77.8 | 84.2 | 102.1 | 125.4 | 150 |
+| t_d,INV1, OUT rising (ps) | (2) | 65.0 | 78.4 | 72.0 | 54.1 | 30.9 | 150 |
+| stage delay t_d (ps) | (2) | 156.3 | 156.3 | 156.2 | 156.2 | 156.2 | 300 |
+| t_d,INV2, SW1 falling (ps) | (4) | 54.8 | 63.1 | 76.2 | 42.1 | 69.8 | not given |
+| t_d,INV3, A rising (ps) | (4) | 108.2 | 178.6 | 144.3 | 82.6 | 87.9 | not given |
+| t_d,INV4, SW3 falling (ps) | (4) | 87.3 | 146.9 | 139.6 | 54.8 | 61.2 | not given |
+| t_PLH,OUT_ (ps) | (3) | 65.6 | 95.9 | 90.0 | 53.0 | 61.3 | 750 |
+| INV1 falling, OUT (ps) | (4) | 105.7 | 127.5 | 139.7 | 96.2 | 177.6 | not given |
+| t_W,OUT (ps) | (4) | 421.5 | 611.9 | 589.9 | 328.7 | 457.7 | 1350 |
+| t_d,AND, G rising (ps) | (5) | 64.2 | 95.8 | 81.5 | 54.6 | 55.6 | not given |
+| t_PHL,SW2 (ps) | (5) | 32.2 | 53.1 | 50.4 | 21.0 | 24.4 | not given |
+| t_W,SPG (ps) | (8) | 676.1 | 884.7 | 840.9 | 627.7 | 904.9 | not given |
 
 ## Margins of (5) to (9) at the lock point
 
@@ -68,19 +68,19 @@ Made by `novtap equations sky130`. A margin is positive when its constraint is m
 
 | margin (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 99.8 | 176.0 | 153.3 | 62.1 | 69.7 |
-| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 384.3 | 511.2 | 451.5 | 345.3 | 355.4 |
-| (7) retrigger limit less t_W,OUT | 200.7 | 220.5 | 211.5 | 176.3 | 106.7 |
-| (8) t_W,SPG less t_W,OUT | 250.8 | 272.4 | 249.4 | 292.2 | 426.6 |
-| (8) t_PHL,OUT_ less t_d,INV1 | 26.3 | -0.4 | 12.3 | 48.1 | 94.0 |
-| (9) 32 t_d less the recovery of stage 1 | 4539.0 | 4392.0 | 4453.7 | 4598.1 | 4608.5 |
+| (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 99.1 | 176.5 | 152.0 | 61.8 | 69.1 |
+| (6) Delta_t less t_W,OUT: input gone before M3 is on again | 383.1 | 507.9 | 449.2 | 344.9 | 357.2 |
+| (7) retrigger limit less t_W,OUT | 202.6 | 223.4 | 215.1 | 177.2 | 103.8 |
+| (8) t_W,SPG less t_W,OUT | 254.5 | 272.8 | 251.1 | 299.0 | 447.2 |
+| (8) t_PHL,OUT_ less t_d,INV1 | 26.2 | -0.6 | 12.2 | 48.0 | 94.5 |
+| (9) 32 t_d less the recovery of stage 1 | 4540.7 | 4395.1 | 4455.9 | 4599.4 | 4608.1 |
 
-The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 107 ps to spare at every corner.
+The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 104 ps to spare at every corner.
 
 ## Thin and negative margins
 
 These margins fall under 20 ps at some corner (worst corner given):
 
-- (8) t_PHL,OUT_ less t_d,INV1: -0.4 ps at ss_cold, negative.
+- (8) t_PHL,OUT_ less t_d,INV1: -0.6 ps at ss_cold, negative.
 
 No row of the specification or of the project's own holds these margins yet, and no bench has shown a failure that follows from them.

@@ -1,6 +1,6 @@
 # Delay cell and short-pulse generator on SKY130
 
-`pwscdc` is the pulse-width self-controlled delay cell of the vernier, and `spg` turns a clock edge into one pulse for the first cell. Both are drawn on SKY130 1.8 V devices from the sizes in design/sky130.toml, by Magic Tcl that `novtap views sky130` writes into build/. The ring, the replica line and the loop are built from these two cells in later steps.
+`pwscdc` is the pulse-width self-controlled delay cell of the vernier, and `spg` turns a clock edge into one pulse for the first cell. Both are drawn on SKY130 1.8 V devices from the sizes in design/sky130.toml, which `novtap size` writes from the timing target (Sizing the delay cell from a timing target), by Magic Tcl that `novtap views sky130` writes into build/. The ring, the replica line and the loop are built from these two cells in later steps.
 
 ## pwscdc
 
@@ -21,8 +21,8 @@ Every cell is fed through IN2 in the ring and in the replica, through M2 and the
 |---|---|
 | M1, M2 | input pull-downs on OUT_ from IN1 and IN2; M1 is of minimum width, since only stage 1 uses IN1 and its drain loads OUT_ in every stage |
 | MEN | enable device in series with M2, gate EN |
-| M4 | starving device, gate VCN, right under the inputs |
-| M3 | leakage break under M4, gate SW2, 3.5 um wide for the fast end of the range |
+| M4 | starving device, gate VCN, right under the inputs, 3.1 um wide for the slow end of the range (sized by `novtap size`) |
+| M3 | leakage break under M4, gate SW2, 3.3 um wide for the fast end of the range (sized by `novtap size`) |
 | M5 | reset pull-up of OUT_, gate SW3 |
 | M6, M6B | keeper of OUT_: a minimum switch M6 with its gate on A, over M6B (0.42/3 um) with its gate at VSS, which is always on and sets the keeper current |
 | M7 | MOS capacitor on VCN |
@@ -30,7 +30,7 @@ Every cell is fed through IN2 in the ring and in the replica, through M2 and the
 | M9 | starving device of the INV1 pull-down, gate VCN |
 | INV1 | output inverter, skewed for a fast rise of OUT |
 | INV2 to INV4 | pulse-width chain, nodes SW1, A and SW3; every device at the minimum of 0.42 um but INV2's starved NMOS, so the path from SW1 to M5 is slow and light |
-| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3), with a 1.2 um NAND PMOS and a 1.75 um INV5 NMOS for constraint (5) |
+| NAND and INV5 | the gate that drives M3 (SW2 = SW1 and SW3), with a 1.2 um NAND PMOS and a 1.4 um INV5 NMOS for constraint (5) (INV5's NMOS sized by `novtap size`) |
 
 Four choices differ from the cell of the reference paper (section II-A).
 
@@ -47,7 +47,7 @@ Constraint (5) asks for M3 to be fully off before M5 starts to conduct, so that 
 
 The row cell_m3_margin holds the margin at 20 ps or more at every corner. That is about one FO4 inverter delay at tt, and it is meant to cover what the corner runs leave out, such as the local mismatch of the two two-gate paths and corner crossings (a fast process at low supply). Neither of those was simulated. Note that the margin is smallest at the fast corners and at high VCN, where the whole cell is fast.
 
-As first drawn, with a minimum NAND and INV5 driving a 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gave 29 ps at ff_hot and 41 to 112 ps elsewhere in the 6 um tile. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost was about 10 ps of pulse width, because the wider NAND loads SW1 and SW3. In the 8 um tile with M3 at 4 um the margin was 26 ps at ff_hot and 39 to 93 ps elsewhere. The lighter cell changed the race again. The single keeper's 3 um gate on A had been slow enough to hold M5 back. With the split keeper alone, the margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130). INV3's PMOS and INV4's NMOS at the minimum width now slow the path to M5, at less charge than the keeper's gate. With M3 at 3.5 um and INV5's NMOS at 1.75 um, the margin is 25.4 ps at ff_hot and 44 to 181 ps elsewhere (`signoff run signoff/vernier_sky130.toml`).
+As first drawn, with a minimum NAND and INV5 driving a 3 um M3, the margin was negative at every corner, from -49 ps (ff_cold) to -111 ps (ss_hot), and SW3 crossed half the supply about 24 ps before SW2 at tt. Widening the NAND's PMOS to 1.2 um (the edge that raises G when SW1 falls) and INV5's NMOS to 2.0 um (the edge that pulls SW2 down) gave 29 ps at ff_hot and 41 to 112 ps elsewhere in the 6 um tile. Smaller steps were tried on the extracted cell: a 1.0 um PMOS with INV5 at 1.5 to 2.5 um left 15 to 22 ps at ff_hot, partly because the placement moved with the sizes. The cost was about 10 ps of pulse width, because the wider NAND loads SW1 and SW3. In the 8 um tile with M3 at 4 um the margin was 26 ps at ff_hot and 39 to 93 ps elsewhere. The lighter cell changed the race again. The single keeper's 3 um gate on A had been slow enough to hold M5 back. With the split keeper alone, the margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130). INV3's PMOS and INV4's NMOS at the minimum width now slow the path to M5, at less charge than the keeper's gate. With M3 at 3.5 um and INV5's NMOS at 1.75 um it was 25.4 ps at ff_hot. The sizer then took M3 to 3.3 um and INV5's NMOS to 1.4 um, and the margin is 23.5 ps at ff_hot and 43 to 180 ps elsewhere (`signoff run signoff/vernier_sky130.toml`).
 
 ## spg
 
@@ -68,7 +68,7 @@ Both cells are painted transistor by transistor, with NMOS on a row above the VS
 
 Fingers are up to 2 um wide. 6.5 um is the lowest tile that takes 2 um fingers in both rows, the most that these sizes need. The cell at the start of this step had 1 um fingers in a 6 um tile, and its 24 transistors extracted as 43 devices. The cell now has 25 transistors and extracts as 30 devices, so every long bench pays about 30% less for each cell. The table Before and after in the run report Cell bench on SKY130 gives wiring, devices, area, fastest stage, charge and bench cost of both cells. An 8 um tile came in between. Its stubs across the gap between the rows were longer, and going down from 8 to 6.5 um took 7.5 fC a stage event off the charge at tt and 3.8 ps off the fast end at ss_cold (attempts 5 and 6 of the run report Attempts at the charge of the delay cell on SKY130).
 
-The generator also takes a fixed order of slots in place of the annealing (`ORDER` in novtap/layout/__init__.py), and keeps only the choice of flips for itself. A signal-flow order was tried, from INV2 and INV1 through the discharge stack to INV5, the NAND, INV3 and INV4. It shortened OUT_ and OUT, but it stretched SW1 and SW3 and drew about 8 fC more a stage event than the annealed placement (attempts 14 to 16 of the same report). The annealed placement is kept. It still follows the sizes smoothly: a 5% step of M4 either way moved the stage delay the expected way, by 2.4 to 2.8% near the lock point at tt (run report A 5% step of M4 on SKY130). Only that one step was run.
+The generator also takes a fixed order of slots in place of the annealing (`ORDER` in novtap/layout/__init__.py), and keeps only the choice of flips for itself. A signal-flow order was tried, from INV2 and INV1 through the discharge stack to INV5, the NAND, INV3 and INV4. It shortened OUT_ and OUT, but it stretched SW1 and SW3 and drew about 8 fC more a stage event than the annealed placement (attempts 14 to 16 of the same report). The annealed placement is kept. It still follows the sizes smoothly: on the cell before the sizer, a 5% step of M4 either way moved the stage delay the expected way, by 2.4 to 2.8% near the lock point at tt (run report A 5% step of M4 on SKY130). Only that one step was run.
 
 The SPG is drawn the same way with the same 2 um fingers and has no fixed height. Its keeper is the feedback inverter of its latch, which must drive OUT_ both ways, so the split of the cell's keeper does not apply to it. The SPG fires once per start of the ring, so its charge is not in the per-stage budget.
 
@@ -99,7 +99,7 @@ The project's own rows on these benches, at every corner on the extracted cells:
 
 The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by own checks instead of signoff: cell_pulses by `make cell-check` (`novtap cell-check`), which reads the cell bench's worst cases from the signoff run, and cell_charge by `make cell-charge` (`novtap cell-charge`), which runs the cell bench again at 1.8 V at every corner, as the supply-current row is held at the nominal supply. Each fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and on a listed row that no longer misses, which must then move into the signoff configuration.
 
-The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.6% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
+The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.5% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 
 ## Results
 
@@ -107,18 +107,18 @@ The corner table of the cell bench is in the run report Cell bench on SKY130, ma
 
 | Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.954 | 88.3 | 480.5 | 3.42 | 79.1 | 156 | 99.71 |
-| ss_cold | 1.150 | 127.9 | 574.0 | 4.58 | 181.4 | 299 | 97.71 |
-| ss_hot | 1.052 | 129.9 | 406.9 | 4.42 | 124.5 | 218 | 97.47 |
-| ff_cold | 0.892 | 62.8 | 438.8 | 2.93 | 44.4 | 122 | 99.99 |
-| ff_hot | 0.805 | 69.9 | 189.6 | 3.50 | 25.4 | 112 | 99.86 |
+| tt | 0.950 | 88.5 | 464.9 | 3.45 | 77.2 | 156 | 99.71 |
+| ss_cold | 1.147 | 128.1 | 554.9 | 4.58 | 179.6 | 300 | 97.60 |
+| ss_hot | 1.043 | 130.0 | 395.7 | 4.43 | 121.1 | 219 | 97.47 |
+| ff_cold | 0.886 | 62.9 | 424.2 | 2.97 | 43.1 | 122 | 99.99 |
+| ff_hot | 0.800 | 70.0 | 185.6 | 3.58 | 23.5 | 112 | 99.86 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (129.9 against 132.8 ps), the slow end at ff_hot (189.6 against 179.7 ps) and constraint (5) at ff_hot (25.4 against 20 ps). keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (130.0 against 132.8 ps), the slow end at ff_hot (185.6 against 179.7 ps) and constraint (5) at ff_hot (23.5 against 20 ps), each about as much as the sizer keeps. keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
 
-- The charge per stage event at lock, with the supply at 1.8 V, is 125.8 (ff_cold) to 131.3 fC (ss_hot), against 105 fC (`make cell-charge`). It was 150.7 to 159.4 fC for the cell at the start of this step (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 129.8 fC a stage event against the chain's 128.3 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node: OUT_ with X, N2 and Y takes 29.3 fC, OUT 24.2 fC and the five nodes of the pulse-width logic 74.1 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
+- The charge per stage event at lock, with the supply at 1.8 V, is 124.0 (ff_cold) to 129.6 fC (ss_hot), against 105 fC (`make cell-charge`). It was 150.7 to 159.4 fC for the cell at the start of the lighter cell (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 128.2 fC a stage event against the chain's 126.4 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node. OUT_ with X, N2 and Y takes 29.5 fC, OUT 24.2 fC, and the five nodes of the pulse-width logic 72.3 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
 - At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
-- The pulse is 2.93 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before this step. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
+- The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before the lighter cell. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
 
-The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at 0.953 V ran at 145.5 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
+The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at 0.953 V ran at 143.6 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
 
-The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator anneals the placement anew for every set of sizes. In the first 6 um tile a change of sizes could move the stage delay at the supply by up to 10% through placement alone. In the 6.5 um tile a 5% step of M4 either way moved the stage delay smoothly and the expected way (Layout, above).
+The extracted cell is about 50% slower than the schematic. Most of the difference comes from drain junctions and from wiring on OUT_, OUT and the pulse-width chain, so the sizes are chosen on extracted cells. The layout generator anneals the placement anew for every set of sizes. In the first 6 um tile a change of sizes could move the stage delay at the supply by up to 10% through placement alone. In the 6.5 um tile a 5% step of M4 either way moved the stage delay smoothly and the expected way, on the cell before the sizer (Layout, above).

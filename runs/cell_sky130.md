@@ -6,31 +6,31 @@ Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
 | corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | charge (fC) | SPG width (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.750 | 480.5 | 1339 | 2.79 | 558 | 130 | 120 | 2588 |
-| tt | 0.850 | 222.2 | 658 | 2.96 | 319 | 83 | 124 | 1087 |
-| tt | 1.000 | 126.8 | 478 | 3.77 | 254 | 79 | 130 | 716 |
-| tt | 1.200 | 97.9 | 456 | 4.66 | 244 | 79 | 132 | 633 |
-| tt | 1.800 | 88.3 | 449 | 5.08 | 240 | 79 | 133 | 605 |
-| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 5135 (still high) |
-| ss_cold | 0.850 | 574.0 | 1377 | 2.40 | 647 | 196 | 106 | 1931 |
-| ss_cold | 1.000 | 203.9 | 737 | 3.61 | 412 | 181 | 112 | 1123 |
-| ss_cold | 1.200 | 140.3 | 708 | 5.05 | 394 | 182 | 116 | 1029 |
-| ss_cold | 1.620 | 127.9 | 704 | 5.50 | 389 | 182 | 116 | 1003 |
-| ss_hot | 0.750 | 406.9 | 1360 | 3.34 | 609 | 159 | 109 | 2147 |
-| ss_hot | 0.850 | 240.8 | 842 | 3.50 | 430 | 127 | 114 | 1260 |
-| ss_hot | 1.000 | 162.2 | 696 | 4.29 | 382 | 125 | 117 | 977 |
-| ss_hot | 1.200 | 139.2 | 674 | 4.84 | 371 | 125 | 119 | 911 |
-| ss_hot | 1.620 | 129.9 | 663 | 5.11 | 366 | 124 | 119 | 882 |
-| ff_cold | 0.750 | 438.8 | 1125 | 2.56 | 466 | 91 | 135 | 3229 |
-| ff_cold | 0.850 | 179.4 | 500 | 2.79 | 235 | 50 | 136 | 1010 |
-| ff_cold | 1.000 | 96.2 | 346 | 3.59 | 174 | 44 | 144 | 556 |
-| ff_cold | 1.200 | 71.1 | 323 | 4.54 | 165 | 45 | 146 | 467 |
-| ff_cold | 1.980 | 62.8 | 319 | 5.08 | 162 | 44 | 147 | 441 |
-| ff_hot | 0.750 | 189.6 | 673 | 3.55 | 284 | 41 | 146 | 1333 |
-| ff_hot | 0.850 | 128.8 | 443 | 3.44 | 208 | 28 | 146 | 772 |
-| ff_hot | 1.000 | 91.4 | 366 | 4.01 | 182 | 26 | 151 | 557 |
-| ff_hot | 1.200 | 76.8 | 350 | 4.56 | 176 | 25 | 153 | 486 |
-| ff_hot | 1.980 | 69.9 | 342 | 4.90 | 172 | 25 | 153 | 454 |
+| tt | 0.750 | 464.9 | 1343 | 2.89 | 557 | 129 | 118 | 2590 |
+| tt | 0.850 | 217.7 | 661 | 3.03 | 319 | 81 | 123 | 1088 |
+| tt | 1.000 | 125.5 | 479 | 3.81 | 254 | 77 | 128 | 716 |
+| tt | 1.200 | 97.6 | 456 | 4.67 | 244 | 77 | 130 | 633 |
+| tt | 1.800 | 88.5 | 449 | 5.08 | 240 | 77 | 131 | 605 |
+| ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 5146 (still high) |
+| ss_cold | 0.850 | 554.9 | 1382 | 2.49 | 646 | 194 | 105 | 1933 |
+| ss_cold | 1.000 | 201.1 | 738 | 3.67 | 412 | 180 | 111 | 1123 |
+| ss_cold | 1.200 | 140.0 | 708 | 5.06 | 394 | 180 | 114 | 1029 |
+| ss_cold | 1.620 | 128.1 | 703 | 5.49 | 389 | 180 | 115 | 1003 |
+| ss_hot | 0.750 | 395.7 | 1359 | 3.44 | 608 | 156 | 108 | 2148 |
+| ss_hot | 0.850 | 236.8 | 845 | 3.57 | 429 | 124 | 113 | 1261 |
+| ss_hot | 1.000 | 161.0 | 697 | 4.33 | 382 | 122 | 116 | 977 |
+| ss_hot | 1.200 | 138.9 | 674 | 4.85 | 371 | 121 | 117 | 911 |
+| ss_hot | 1.620 | 130.0 | 663 | 5.10 | 366 | 121 | 117 | 882 |
+| ff_cold | 0.750 | 424.2 | 1132 | 2.67 | 466 | 90 | 133 | 3231 |
+| ff_cold | 0.850 | 175.7 | 502 | 2.86 | 235 | 49 | 134 | 1010 |
+| ff_cold | 1.000 | 95.2 | 346 | 3.64 | 174 | 43 | 142 | 556 |
+| ff_cold | 1.200 | 70.8 | 323 | 4.56 | 165 | 43 | 144 | 467 |
+| ff_cold | 1.980 | 62.9 | 319 | 5.07 | 162 | 43 | 145 | 441 |
+| ff_hot | 0.750 | 185.6 | 675 | 3.64 | 284 | 39 | 143 | 1334 |
+| ff_hot | 0.850 | 126.9 | 444 | 3.50 | 208 | 26 | 144 | 772 |
+| ff_hot | 1.000 | 90.7 | 367 | 4.04 | 182 | 24 | 149 | 557 |
+| ff_hot | 1.200 | 76.6 | 350 | 4.58 | 176 | 24 | 150 | 486 |
+| ff_hot | 1.980 | 70.0 | 342 | 4.89 | 172 | 23 | 151 | 454 |
 
 ## At the stage delay target
 
@@ -38,11 +38,11 @@ Interpolated linearly in VCN to 156.25 ps. The floor is a stage delay plus the t
 
 | corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) | result |
 |---|---|---|---|---|---|---|---|
-| tt | 0.954 | 534 | 3.42 | 431 | 1.56 | 128 | miss |
-| ss_cold | 1.150 | 715 | 4.58 | 555 | 1.47 | 115 | miss |
-| ss_hot | 1.052 | 691 | 4.42 | 535 | 1.39 | 118 | miss |
-| ff_cold | 0.892 | 457 | 2.93 | 374 | 1.93 | 138 | pass |
-| ff_hot | 0.805 | 547 | 3.50 | 399 | 1.88 | 146 | miss |
+| tt | 0.950 | 539 | 3.45 | 432 | 1.56 | 126 | miss |
+| ss_cold | 1.147 | 716 | 4.58 | 555 | 1.47 | 113 | miss |
+| ss_hot | 1.043 | 692 | 4.43 | 536 | 1.39 | 116 | miss |
+| ff_cold | 0.886 | 465 | 2.97 | 377 | 1.94 | 136 | pass |
+| ff_hot | 0.800 | 560 | 3.58 | 403 | 1.88 | 144 | miss |
 
 ## Tuning range
 
@@ -50,11 +50,11 @@ The range must reach 132.8 ps and 179.7 ps (the target less and more 15%) at eve
 
 | corner | at the supply (ps) | slowest carried (ps) | misses |
 |---|---|---|---|
-| tt | 88.3 | 480.5 | pulse width at lock is 3.42 stage delays |
-| ss_cold | 127.9 | 574.0 | the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 4.58 stage delays |
-| ss_hot | 129.9 | 406.9 | pulse width at lock is 4.42 stage delays |
-| ff_cold | 62.8 | 438.8 | none |
-| ff_hot | 69.9 | 189.6 | pulse width at lock is 3.50 stage delays |
+| tt | 88.5 | 464.9 | pulse width at lock is 3.45 stage delays |
+| ss_cold | 128.1 | 554.9 | the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 4.58 stage delays |
+| ss_hot | 130.0 | 395.7 | pulse width at lock is 4.43 stage delays |
+| ff_cold | 62.9 | 424.2 | none |
+| ff_hot | 70.0 | 185.6 | pulse width at lock is 3.58 stage delays |
 
 ## Cost
 
@@ -62,11 +62,11 @@ Each corner simulates 16 ns of 710 transistors on one thread with `tran 10p 16n 
 
 | corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |
 |---|---|---|---|
-| tt | 52 | 52 | 4.57 |
-| ss_cold | 59 | 59 | 5.17 |
-| ss_hot | 51 | 51 | 4.46 |
-| ff_cold | 54 | 54 | 4.73 |
-| ff_hot | 52 | 52 | 4.55 |
+| tt | 59 | 58 | 5.10 |
+| ss_cold | 57 | 56 | 4.96 |
+| ss_hot | 54 | 53 | 4.63 |
+| ff_cold | 61 | 60 | 5.29 |
+| ff_hot | 55 | 54 | 4.72 |
 
 ## Step and tolerance
 
@@ -78,27 +78,27 @@ The setting is `tran 10p 16n 0 10p` at the default tolerances, the tt rows above
 
 | VCN (V) | figure | reference (ps) | setting (ps) | difference (ps) | difference (%) |
 |---|---|---|---|---|---|
-| 0.750 | stage delay | 480.5 | 480.5 | -0.0 | -0.00 |
-| 0.750 | width | 1338.6 | 1338.7 | +0.1 | +0.01 |
-| 0.750 | M3 margin | 129.6 | 129.6 | +0.0 | +0.03 |
-| 0.850 | stage delay | 222.3 | 222.2 | -0.1 | -0.03 |
-| 0.850 | width | 657.6 | 658.0 | +0.4 | +0.05 |
-| 0.850 | M3 margin | 83.2 | 83.1 | -0.1 | -0.11 |
-| 1.000 | stage delay | 126.8 | 126.8 | +0.0 | +0.02 |
-| 1.000 | width | 478.0 | 478.4 | +0.4 | +0.09 |
-| 1.000 | M3 margin | 79.0 | 79.1 | +0.1 | +0.08 |
-| 1.200 | stage delay | 97.7 | 97.9 | +0.2 | +0.20 |
-| 1.200 | width | 455.9 | 456.3 | +0.4 | +0.08 |
-| 1.200 | M3 margin | 79.2 | 79.2 | +0.0 | +0.01 |
-| 1.800 | stage delay | 88.0 | 88.3 | +0.3 | +0.34 |
-| 1.800 | width | 448.8 | 449.1 | +0.4 | +0.08 |
-| 1.800 | M3 margin | 79.2 | 79.2 | +0.0 | +0.05 |
+| 0.750 | stage delay | 464.9 | 464.9 | -0.0 | -0.01 |
+| 0.750 | width | 1342.7 | 1342.7 | +0.0 | +0.00 |
+| 0.750 | M3 margin | 128.4 | 128.6 | +0.1 | +0.11 |
+| 0.850 | stage delay | 217.8 | 217.7 | -0.1 | -0.03 |
+| 0.850 | width | 660.3 | 660.7 | +0.4 | +0.07 |
+| 0.850 | M3 margin | 81.5 | 81.4 | -0.1 | -0.12 |
+| 1.000 | stage delay | 125.5 | 125.5 | +0.0 | +0.02 |
+| 1.000 | width | 478.5 | 478.9 | +0.4 | +0.09 |
+| 1.000 | M3 margin | 77.2 | 77.2 | -0.0 | -0.01 |
+| 1.200 | stage delay | 97.4 | 97.6 | +0.2 | +0.22 |
+| 1.200 | width | 455.9 | 456.3 | +0.4 | +0.09 |
+| 1.200 | M3 margin | 77.3 | 77.3 | +0.0 | +0.01 |
+| 1.800 | stage delay | 88.2 | 88.5 | +0.3 | +0.35 |
+| 1.800 | width | 448.5 | 449.0 | +0.5 | +0.10 |
+| 1.800 | M3 margin | 77.3 | 77.2 | -0.0 | -0.04 |
 
 | figure | largest difference (ps) | at VCN (V) | largest difference (%) | at VCN (V) |
 |---|---|---|---|---|
-| stage delay | +0.3 | 1.800 | +0.34 | 1.800 |
-| width | +0.4 | 1.000 | +0.09 | 1.000 |
-| M3 margin | -0.1 | 0.850 | -0.11 | 0.850 |
+| stage delay | +0.3 | 1.800 | +0.35 | 1.800 |
+| width | +0.5 | 1.800 | +0.10 | 1.800 |
+| M3 margin | +0.1 | 0.750 | -0.12 | 0.850 |
 
 ### Hold bench
 
@@ -106,30 +106,30 @@ The setting is `tran 10p 20.2n 0 20p` with `.options rshunt=1e12` and the refere
 
 | case | VCN (V) | stop (ps) | outb_final_pct reference | outb_final_pct setting | difference (points) | out_peak_pct reference | out_peak_pct setting | difference (points) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0.80 | 20 | 99.841 | 99.841 | -0.000 | 0.608 | 0.547 | -0.061 |
-| 2 | 0.80 | 40 | 99.796 | 99.795 | -0.001 | 2.724 | 2.837 | +0.113 |
-| 3 | 0.80 | 60 | 99.764 | 99.763 | -0.001 | 6.925 | 7.103 | +0.178 |
-| 4 | 0.80 | 80 | 99.738 | 99.737 | -0.001 | 13.676 | 13.978 | +0.302 |
-| 5 | 1.00 | 20 | 99.824 | 99.823 | -0.001 | 0.810 | 0.860 | +0.050 |
-| 6 | 1.00 | 40 | 99.715 | 99.713 | -0.002 | 18.531 | 19.394 | +0.863 |
-| 7 | 1.00 | 60 | 99.948 | 99.948 | +0.000 | 73.715 | 74.897 | +1.182 |
-| 8 | 1.00 | 80 | 99.949 | 99.949 | +0.000 | 99.748 | 99.554 | -0.194 |
-| 9 | 1.20 | 20 | 99.816 | 99.814 | -0.002 | 1.100 | 1.186 | +0.086 |
-| 10 | 1.20 | 40 | 99.947 | 99.947 | +0.000 | 62.337 | 63.735 | +1.398 |
-| 11 | 1.20 | 60 | 99.948 | 99.948 | +0.000 | 101.489 | 101.015 | -0.474 |
-| 12 | 1.20 | 80 | 99.949 | 99.949 | +0.000 | 102.923 | 102.697 | -0.226 |
+| 1 | 0.80 | 20 | 99.841 | 99.840 | -0.000 | 0.608 | 0.547 | -0.061 |
+| 2 | 0.80 | 40 | 99.794 | 99.793 | -0.001 | 2.876 | 2.996 | +0.120 |
+| 3 | 0.80 | 60 | 99.761 | 99.761 | -0.001 | 7.443 | 7.639 | +0.196 |
+| 4 | 0.80 | 80 | 99.734 | 99.733 | -0.001 | 15.069 | 15.407 | +0.338 |
+| 5 | 1.00 | 20 | 99.823 | 99.822 | -0.001 | 0.827 | 0.879 | +0.052 |
+| 6 | 1.00 | 40 | 99.712 | 99.710 | -0.002 | 19.840 | 20.745 | +0.905 |
+| 7 | 1.00 | 60 | 99.948 | 99.948 | +0.000 | 76.771 | 77.812 | +1.040 |
+| 8 | 1.00 | 80 | 99.949 | 99.949 | +0.000 | 99.953 | 99.763 | -0.190 |
+| 9 | 1.20 | 20 | 99.816 | 99.814 | -0.002 | 1.111 | 1.199 | +0.087 |
+| 10 | 1.20 | 40 | 99.947 | 99.947 | +0.000 | 63.388 | 64.820 | +1.432 |
+| 11 | 1.20 | 60 | 99.948 | 99.948 | +0.000 | 101.525 | 101.061 | -0.465 |
+| 12 | 1.20 | 80 | 99.949 | 99.949 | +0.000 | 102.935 | 102.709 | -0.226 |
 
 | figure | largest difference (points) | at VCN (V) | stop (ps) |
 |---|---|---|---|
 | outb_final_pct | -0.002 | 1.00 | 40 |
-| out_peak_pct | +1.398 | 1.20 | 40 |
+| out_peak_pct | +1.432 | 1.20 | 40 |
 
 ### CPU time at tt
 
 | bench | setting (s) | reference (s) | reference / setting |
 |---|---|---|---|
-| cell | 52 | 196 | 3.8 |
-| hold | 17 | 89 | 5.4 |
+| cell | 58 | 182 | 3.1 |
+| hold | 16 | 82 | 5.0 |
 
 ## Before and after
 
@@ -140,18 +140,18 @@ Before is the cell as of commit 6ee1fe3 (1 um fingers in a 6 um tile, M3 3 um, a
 | wiring of pwscdc, signoff pex (fF) | 41.2 | 36.7 | -11.1 |
 | extracted devices of pwscdc | 43 | 30 | -30.2 |
 | area of pwscdc, signoff lvs (um2) | 151.5 | 127.5 | -15.9 |
-| fastest stage, VCN at the supply, tt (ps) | 92.9 | 88.3 | -4.9 |
-| fastest stage, VCN at the supply, ss_cold (ps) | 137.5 | 127.9 | -7.0 |
-| fastest stage, VCN at the supply, ss_hot (ps) | 141.4 | 129.9 | -8.2 |
-| fastest stage, VCN at the supply, ff_cold (ps) | 65.6 | 62.8 | -4.2 |
-| fastest stage, VCN at the supply, ff_hot (ps) | 72.0 | 69.9 | -2.9 |
-| charge per stage event at lock, 1.8 V, tt (fC) | 154.2 | 128.3 | -16.8 |
-| charge per stage event at lock, 1.8 V, ss_cold (fC) | 154.2 | 127.3 | -17.4 |
-| charge per stage event at lock, 1.8 V, ss_hot (fC) | 159.4 | 131.3 | -17.6 |
-| charge per stage event at lock, 1.8 V, ff_cold (fC) | 150.7 | 125.8 | -16.5 |
-| charge per stage event at lock, 1.8 V, ff_hot (fC) | 159.1 | 131.1 | -17.6 |
-| CPU time of the cell bench, tt (s) | 86 | 52 | -39.5 |
-| CPU time of the cell bench, ss_cold (s) | 87 | 59 | -32.7 |
-| CPU time of the cell bench, ss_hot (s) | 77 | 51 | -34.5 |
-| CPU time of the cell bench, ff_cold (s) | 86 | 54 | -37.3 |
-| CPU time of the cell bench, ff_hot (s) | 89 | 52 | -41.9 |
+| fastest stage, VCN at the supply, tt (ps) | 92.9 | 88.5 | -4.8 |
+| fastest stage, VCN at the supply, ss_cold (ps) | 137.5 | 128.1 | -6.9 |
+| fastest stage, VCN at the supply, ss_hot (ps) | 141.4 | 130.0 | -8.1 |
+| fastest stage, VCN at the supply, ff_cold (ps) | 65.6 | 62.9 | -4.1 |
+| fastest stage, VCN at the supply, ff_hot (ps) | 72.0 | 70.0 | -2.8 |
+| charge per stage event at lock, 1.8 V, tt (fC) | 154.2 | 126.4 | -18.0 |
+| charge per stage event at lock, 1.8 V, ss_cold (fC) | 154.2 | 125.5 | -18.6 |
+| charge per stage event at lock, 1.8 V, ss_hot (fC) | 159.4 | 129.6 | -18.7 |
+| charge per stage event at lock, 1.8 V, ff_cold (fC) | 150.7 | 124.0 | -17.7 |
+| charge per stage event at lock, 1.8 V, ff_hot (fC) | 159.1 | 129.3 | -18.7 |
+| CPU time of the cell bench, tt (s) | 86 | 58 | -32.4 |
+| CPU time of the cell bench, ss_cold (s) | 87 | 56 | -35.4 |
+| CPU time of the cell bench, ss_hot (s) | 77 | 53 | -32.1 |
+| CPU time of the cell bench, ff_cold (s) | 86 | 60 | -29.7 |
+| CPU time of the cell bench, ff_hot (s) | 89 | 54 | -39.7 |

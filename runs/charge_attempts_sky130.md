@@ -30,13 +30,13 @@ Fast end is the stage delay with VCN at the supply at ss_cold and ss_hot, where 
 | 15 | 14, and M4 2.7 um | 124.0 / 126.8 | 190.3 (ff_hot) | 45.1 | 3.31 to 5.16 | 136.0 / 139.8 | 1 | meets the four rows at more charge than 11 |
 | 16 | 15, M3 3.0 um and INV5's NMOS 1.5 um | 125.6 / 128.4 | 192.1 (ff_hot) | 45.4 | 3.27 to 5.14 | 133.5 / 136.9 | 1 | meets the four rows at more charge than 11 |
 
-Row 11 is the cell in design/sky130.toml. Rows 9 and 13 draw up to 3.4 fC less, but they leave only 1.2 and 1.8 ps at the fast end. That is less than the 2.0 and 4.9 ps by which rows 6 and 7 differ, and those two differ only in INV2's PMOS. Row 11 keeps 2.9 ps. Rows 0 to 5 are in the 8 um tile and the others in the 6.5 um tile. All but rows 14 to 16 use the annealed placement.
+Row 11 is the start of the sizer (novtap/kits/sky130_start.toml). Rows 9 and 13 draw up to 3.4 fC less, but they leave only 1.2 and 1.8 ps at the fast end. That is less than the 2.0 and 4.9 ps by which rows 6 and 7 differ, and those two differ only in INV2's PMOS. Row 11 keeps 2.9 ps. Rows 0 to 5 are in the 8 um tile and the others in the 6.5 um tile. All but rows 14 to 16 use the annealed placement.
 
 The signal-flow order of rows 14 to 16 puts the slots, from left to right, as M8, INV2, M9, INV1, M1 under M5, M2 under M6, MEN under M6B, M4, M3, INV5, NAND A, NAND B, INV3, INV4 and M7. It is given to the layout generator through `ORDER` in novtap/layout/__init__.py. It shortens OUT_ and OUT, so the stage is faster. It stretches SW1 to 6.0 fF of wiring and SW3 to 4.3 fF, against 3.1 and 2.6 fF annealed, and that costs about 8 fC a stage event. The extracted wiring of the whole cell was 37.9 fF in that order and 36.7 fF annealed, with the sizes of row 11 (`signoff run signoff/vernier_sky130.toml --only lvs,pex` on each).
 
 ## Why 105 fC is out of reach in this step
 
-With row 11, the charge split gives 72.0 fF as the cell's equivalent capacitance (129.7 fC at 1.8 V). 105 fC needs 58 fF. The two nodes of the delay path hold 29.7 fF: OUT_ 16.3 fF with X, N2 and Y, and OUT 13.4 fF with the next stage's M2 and the bench's 2 fF tap load. Rows 8 and 10 show that INV1's PMOS and M2 cannot shrink without losing the fast end. That leaves 28 fF for the pulse-width logic, which draws 42.3 fF today. Of that, the extracted wiring is about 17 fF (G 4.4, A 3.7, SW1 3.1, SW3 2.6, SW2 1.9 and NG 1.5 fF). The gates of M3 and M5 add about 5 and 2 fF, and constraint (5) and the fast end fix those two devices. That comes to 24 fF before any other gate or junction. INV2 to INV4 are already at the minimum, so the logic cannot reach 28 fF with this placement style. Two rows of devices with every net on its own metal2 track and metal1 stubs across the gap leave this much wiring. A layout with shared diffusions and nets kept in metal1 inside a row is the lever that is left. So is a pulse-width logic with fewer switching nodes, which the architecture would have to admit first. cell_charge therefore stays in signoff/pending with its best figure, 125.8 to 131.3 fC over the corners (`make cell-charge`, cell of row 11).
+With row 11, the charge split gives 72.0 fF as the cell's equivalent capacitance (129.7 fC at 1.8 V). 105 fC needs 58 fF. The two nodes of the delay path hold 29.7 fF: OUT_ 16.3 fF with X, N2 and Y, and OUT 13.4 fF with the next stage's M2 and the bench's 2 fF tap load. Rows 8 and 10 show that INV1's PMOS and M2 cannot shrink without losing the fast end. That leaves 28 fF for the pulse-width logic, which draws 42.3 fF today. Of that, the extracted wiring is about 17 fF (G 4.4, A 3.7, SW1 3.1, SW3 2.6, SW2 1.9 and NG 1.5 fF). The gates of M3 and M5 add about 5 and 2 fF, and constraint (5) and the fast end fix those two devices. That comes to 24 fF before any other gate or junction. INV2 to INV4 are already at the minimum, so the logic cannot reach 28 fF with this placement style. Two rows of devices with every net on its own metal2 track and metal1 stubs across the gap leave this much wiring. A layout with shared diffusions and nets kept in metal1 inside a row is the lever that is left. So is a pulse-width logic with fewer switching nodes, which the architecture would have to admit first. `novtap size` then started from row 11 and narrowed M3 to 3.3 um and INV5's NMOS to 1.4 um, and widened M4 to 3.1 um (Sizing the delay cell from a timing target). That cell draws 124.0 to 129.6 fC over the corners (`make cell-charge`). cell_charge stays in signoff/pending with that best figure.
 
 ## Cost
 

@@ -1,6 +1,6 @@
 # A 5% step of M4 on SKY130
 
-The layout generator places the cell anew for every set of sizes, so a small change of sizes could move the stage delay through placement as much as through the device. This run steps M4's width by 5% either way from design/sky130.toml (3.0 um, two fingers in the 6.5 um tile), rebuilds the views and runs the cell bench at tt on the extracted cells, with nothing else changed.
+The layout generator places the cell anew for every set of sizes, so a small change of sizes could move the stage delay through placement as much as through the device. This run steps M4's width by 5% either way from the sizes of the lighter cell before the sizer (commit 7275484: M4 3.0 um in two fingers in the 6.5 um tile, M3 3.5 um, INV5's NMOS 1.75 um). It rebuilds the views and runs the cell bench at tt on the extracted cells, with nothing else changed.
 
 | M4 width (um) | 0.75 V (ps) | 0.85 V (ps) | 1.0 V (ps) | 1.2 V (ps) | 1.8 V (ps) |
 |---|---|---|---|---|---|
@@ -21,4 +21,4 @@ python3 -m novtap views sky130
 signoff sim signoff/vernier_sky130.toml cell --corner tt
 ```
 
-gave the stage delays `td_ps_1` to `td_ps_5` of the cell bench. The 3.00 um row is the tt run of `signoff run signoff/vernier_sky130.toml` on the project as committed. Each run took about a minute of CPU.
+gave the stage delays `td_ps_1` to `td_ps_5` of the cell bench. The 3.00 um row is the tt run of `signoff run signoff/vernier_sky130.toml` on the project at that commit. Each run took about a minute of CPU.

@@ -1,0 +1,38 @@
+# The sizer on SKY130
+
+`novtap size targets/vernier.toml --kit sky130` on this machine, with three iterations, wrote design/sky130.toml. Every iteration ran the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot, on the extracted cells of its candidate. The four runs of an iteration shared the 8 cores, one ngspice thread each. The sizes are in um. Each budget is given at its worst corner, with the sizer's room in brackets. The room is 2% under the fast end, 2% over the slow end and 2 ps over constraint (5).
+
+| iteration | M4 | M3 | INV5 NMOS | fast end (ps), at most 132.8 (130.2) | slow end (ps), at least 179.7 (183.3) | constraint (5) (ps), at least 20 (22) | constraint (8) (ps), at least 0 | verdict |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 3.0 | 3.5 | 1.75 | 129.9 (ss_hot) | 189.6 (ff_hot) | 25.4 (ff_hot) | 112.0 (ff_hot) | meets all with room |
+| 1 | 3.1 | 3.45 | 1.2 | 129.5 (ss_hot) | 185.1 (ff_hot) | 20.6 (ff_hot) | 111.8 (ff_hot) | (5) 1.4 ps short of its room |
+| 2 | 3.1 | 3.3 | 1.4 | 130.0 (ss_hot) | 185.6 (ff_hot) | 23.5 (ff_hot) | 112.2 (ff_hot) | meets all with room; chosen |
+
+Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5's NMOS of the candidates that meet every budget with its room, so the sizer chose it. The run took 673 s of CPU (ngspice, extraction and layout of the twelve runs, from `/usr/bin/time` of each `signoff sim`) and 5.0 minutes of wall time. `make size-check` runs the same command in CI and compares its file with design/sky130.toml.
+
+## The chosen sizes at every corner
+
+From `signoff run signoff/vernier_sky130.toml` on the design file that the sizer wrote. These are the project's rows. tt is not one of the sizer's corners.
+
+| corner | fast end (ps) | slow end (ps) | constraint (5) (ps) | constraint (8) (ps) |
+|---|---|---|---|---|
+| tt | 88.5 | 464.9 | 77.2 | 156.2 |
+| ss_cold | 128.1 | 554.9 | 179.6 | 299.8 |
+| ss_hot | 130.0 | 395.7 | 121.1 | 218.7 |
+| ff_cold | 62.9 | 424.2 | 43.1 | 122.4 |
+| ff_hot | 70.0 | 185.6 | 23.5 | 112.2 |
+| limit | at most 132.8 | at least 179.7 | at least 20 | at least 0 |
+
+## Predicted beside simulated
+
+The delay model (`novtap.model.predict`, with `novtap kit sky130` run again at the chosen sizes and the wiring of `signoff extract`) at the points that bound the budgets, beside the cell bench of `signoff run`.
+
+| point | model (ps) | cell bench (ps) | model less bench (%) |
+|---|---|---|---|
+| fast end, ss_cold, VCN at the supply | 134.2 | 128.1 | +4.8 |
+| fast end, ss_hot, VCN at the supply | 123.3 | 130.0 | -5.2 |
+| slow end, ff_hot, VCN 0.75 V | 192.0 | 185.6 | +3.4 |
+| slow end, ff_cold, VCN 0.75 V | 690.5 | 424.2 | +62.8 |
+| constraint (8), ff_hot, VCN at the supply | 116.4 | 112.2 | +3.7 |
+
+At ff_cold and 0.75 V the model misses by 63%, and that point stands in signoff/pending as a `novtap:model_miss:` row. It does not bound the slow end, which ff_hot does. The model reads constraint (5) at half the supply, as the paper does, and gives 60.6 ps at ff_hot against the bench's 23.5 ps, which is measured between the threshold crossings (cell description, section M3 off before M5 on). The two figures are different measures and are not compared. The sizer steps on the bench's figures only. The model is not yet its first guess (Sizing the delay cell from a timing target, section Not done yet).
