@@ -7,7 +7,7 @@ CONFIG := signoff/vernier_$(KIT).toml
 
 .PHONY: all views test unit generated size size-check signoff cell-check cell-charge charge-split compare kit pending cell-runs clean
 
-all: views
+all: size views
 
 views:
 	$(PYTHON) -m novtap views $(KIT)

@@ -5,7 +5,7 @@ Novtap sizes the timing vernier of a pin-electronics timing generator. From one 
 ## Set-up
 
 ```
-make          # netlists and layouts of every cell from design/sky130.toml, into build/
+make          # the sizer (make size), then netlists and layouts of every cell from design/sky130.toml, into build/
 make test     # unit tests, generated files, the sizer's design file, signoff run signoff/vernier_sky130.toml, the own cell
               # checks, the charge split, the model comparison, then signoff/pending
 make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
