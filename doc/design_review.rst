@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell added L1 to L5. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L6. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -223,3 +223,9 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - degrades the model
      - The fall counts the keeper's inner node K and half of M6B's channel, as it counted half of the single keeper's channel before.
      - test_fall_of_outb, a hand calculation of the fall with both terms, and make compare against the cell bench at every corner. The model still reads 23 to 67% slow at the lowest VCN points of tt, ss_cold, ss_hot and ff_cold, and those points stand as novtap:model_miss rows.
+   * - L6
+     - M4 is too small for the ring-to-replica budget.
+     - With M4 at 3.1/0.15 um, its threshold mismatch alone gives 3 sigma of the stage delay over sqrt(16), plus the loop's 0.5%, of 4.2% at tt, 3.7% at ff_cold and 4.0% at ff_hot, against 3% before any layout offset. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, 8% under the estimate.
+     - blocks stage_delay
+     - Not yet made. M4 needs about 4.5 times its area. A longer M4 with the same W/L lost the slow end at ff_hot, so W and L must be sized together against it.
+     - The sizer reports the budget at its four corners (Sizing the delay cell from a timing target, section Ring-to-replica budget). The Monte Carlo is in the run report Stage-delay mismatch of the delay cell on SKY130. The stage_delay row and novtap:tool:sizing stay in signoff/pending.

@@ -205,13 +205,16 @@ def cmd_size(args):
     build = project() / "build" / "size"
     candidates, chosen = sizer.size(wanted, args.kit, kit_data, project(), build, args.iterations)
     if chosen is None:
-        best = min(candidates, key=lambda c: sum(not v.roomy for v in c.verdicts))
-        missed = "; ".join(v.describe() for v in best.verdicts if not v.roomy)
+        best = min(candidates, key=lambda c: sum(v.held and not v.roomy for v in c.verdicts))
+        missed = "; ".join(v.describe() for v in best.verdicts if v.held and not v.roomy)
         raise sizer.SizeError(f"no candidate met every budget in {len(candidates)} iterations; nearest: {missed}")
     out = Path(args.out) if args.out else project() / "design" / f"{args.kit}.toml"
     command = f"novtap size {args.target} --kit {args.kit}"
     sizer.write_atomic(out, sizer.write_design(chosen.sizes, args.kit, f"the timing target {args.target}", command))
     print(f"chose iteration {candidates.index(chosen)}: " + "; ".join(v.describe() for v in chosen.verdicts))
+    for verdict in chosen.verdicts:
+        if not verdict.held and not verdict.met:
+            print(f"budget not held yet and missed: {verdict.describe()}")
     print(f"ngspice and extraction CPU time {sum(c.measured.cpu_s for c in candidates):.0f} s")
     print(f"wrote {out}")
 

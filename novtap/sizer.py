@@ -33,6 +33,15 @@ M3_MARGIN_PS = 20.0          # row cell_m3_margin
 M3_MARGIN_GUARD_PS = 2.0
 SPG_MARGIN_PS = 0.0          # row cell_spg_margin
 
+# ring-to-replica budget (review findings R9, R12): 3 sigma of the stage delay over sqrt(stages / 2),
+# plus the loop's phase error, under 3% of the stage. The layout offset joins it once the line
+# bench measures it, so the aim is 2%, which leaves the rest for that offset and for the devices
+# other than M4, whose threshold mismatch alone is counted. It is reported and not yet held: no
+# device is sized for it, and choose() does not require it.
+MATCH_LIMIT_PCT = 3.0
+MATCH_AIM_PCT = 2.0
+PHASE_PCT = 0.5
+
 # sizes the sizer may choose, um
 W_MIN = 0.42
 W_MAX = 12.0
@@ -118,10 +127,11 @@ class Verdict:
     room: float          # the limit with the sizer's room added
     corner: str
     unit: str = "ps"
+    held: bool = True    # a budget that the sizer sizes for and that its choice requires
 
     @property
     def most(self):
-        return self.budget == "fast end"
+        return self.budget in ("fast end", "ring-to-replica")
 
     @property
     def met(self):
@@ -134,6 +144,8 @@ class Verdict:
     def describe(self):
         sense = "at most" if self.most else "at least"
         text = f"{self.budget}: {self.value:.1f} {self.unit} at {self.corner}, {sense} {self.limit:.1f}"
+        if not self.held:
+            text += " (reported, not held yet)"
         if not self.met:
             return text + f", missed by {abs(self.value - self.limit):.1f} {self.unit}"
         if not self.roomy:
@@ -141,18 +153,40 @@ class Verdict:
         return text
 
 
-def judge(measured, target, fast_corners, slow_corners):
+def sigma_vt_mv(device, pelgrom, kind="n"):
+    """Threshold mismatch of one device from the kit's Pelgrom figure."""
+    return pelgrom[kind]["avt_mv_um"] / math.sqrt(device["w"] * device["l"])
+
+
+def match_pct(slope_ps_v, sizes, pelgrom, target):
+    """Ring-to-replica budget in % of the stage delay, from M4's threshold mismatch at lock.
+
+    VCN is M4's gate, so a threshold step of M4 moves the stage delay as a VCN step does: the
+    slope of the stage delay against VCN at lock times M4's sigma of threshold is its sigma.
+    """
+    sigma = abs(slope_ps_v) * sigma_vt_mv(sizes["pwscdc"]["m4"], pelgrom) / 1000 / target.stage_ps
+    return 100 * 3 * sigma * math.sqrt(2 / target.stages) + PHASE_PCT
+
+
+def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None):
     """Each budget from the worst corner that bounds it."""
     fast, fast_at = measured.worst("td_fast_ps", fast_corners, max)
     slow, slow_at = measured.worst("td_slow_ps", slow_corners, min)
     margin, margin_at = measured.worst("m3_margin_ps", slow_corners, min)
     spg, spg_at = measured.worst("spg_margin_ps", fast_corners + slow_corners, min)
-    return [
+    verdicts = [
         Verdict("fast end", fast, target.fast_ps, target.fast_ps * (1 - RANGE_GUARD), fast_at),
         Verdict("slow end", slow, target.slow_ps, target.slow_ps * (1 + RANGE_GUARD), slow_at),
         Verdict("constraint (5)", margin, M3_MARGIN_PS, M3_MARGIN_PS + M3_MARGIN_GUARD_PS, margin_at),
         Verdict("constraint (8)", spg, SPG_MARGIN_PS, SPG_MARGIN_PS, spg_at),
     ]
+    if pelgrom is not None:
+        match = {c: match_pct(measured.corners[c]["lock_slope_ps_v"], sizes, pelgrom, target)
+                 for c in fast_corners + slow_corners}
+        # a corner without a lock point has no figure, and counts as the worst
+        worst = max(match, key=lambda c: (math.isnan(match[c]), 0.0 if math.isnan(match[c]) else match[c]))
+        verdicts.append(Verdict("ring-to-replica", match[worst], MATCH_LIMIT_PCT, MATCH_AIM_PCT, worst, "%", held=False))
+    return verdicts
 
 
 def snap(width, up):
@@ -202,14 +236,9 @@ def _slope(candidate, previous, figure, corners, pick, size, default):
     return slope if (slope > 0) == (default > 0) else default
 
 
-def area(sizes):
-    cell = sizes["pwscdc"]
-    return cell["m4"]["w"] * cell["m4"]["l"] + cell["m3"]["w"] * cell["m3"]["l"] + cell["inv5"]["wn"] * cell["inv5"]["l"]
-
-
 def choose(candidates):
     """The smallest candidate that meets every budget with its room, or None."""
-    passing = [c for c in candidates if c.verdicts and all(v.roomy for v in c.verdicts)]
+    passing = [c for c in candidates if c.verdicts and all(v.roomy for v in c.verdicts if v.held)]
     if not passing:
         return None
     return min(passing, key=lambda c: (c.w3 + c.wn5, -c.w4))
@@ -217,7 +246,33 @@ def choose(candidates):
 
 # runs
 
-def simulate(sizes, kit, folder, corners, root):
+def worst_cases(points, stage_ps):
+    """The cell bench's worst cases of one run, and the lock point; NaN where there is none."""
+    figures = {
+        "td_fast_ps": cellbench.td_fast(points),
+        "td_slow_ps": cellbench.td_slow(points),
+        "m3_margin_ps": cellbench.m3_margin(points),
+        "spg_margin_ps": cellbench.spg_margin(points),
+        "bad_chains": cellbench.bad_chains(points),
+    }
+    try:
+        figures["lock_vcn_v"], figures["lock_slope_ps_v"] = lock_slope(points, stage_ps)
+    except SizeError:
+        figures["lock_vcn_v"] = figures["lock_slope_ps_v"] = math.nan
+    return figures
+
+
+def lock_slope(points, stage_ps):
+    """VCN at the target stage delay and the slope there, from the two chains that bracket it."""
+    fired = sorted((p for p in points if p.fired and not p.at_supply), key=lambda p: p.vcn)
+    for slow, fast in zip(fired, fired[1:]):
+        if slow.td >= stage_ps >= fast.td and slow.td > fast.td:
+            slope = (slow.td - fast.td) / (fast.vcn - slow.vcn)
+            return slow.vcn + (slow.td - stage_ps) / slope, slope
+    raise SizeError(f"no two chains of the cell bench bracket a stage delay of {stage_ps:g} ps")
+
+
+def simulate(sizes, kit, folder, corners, root, supplies, stage_ps):
     """Draw the candidate and run the cell bench at the corners, in parallel, in copies of the project."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
@@ -253,8 +308,11 @@ def simulate(sizes, kit, folder, corners, root):
         log.close()
         run = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell"
         try:
-            figures[corner] = cellbench.read_post(run, corner)
-        except BenchError as err:
+            text = (run / corner / "run.log").read_text(errors="replace")
+            points = cellbench.parse_corner(corner, text, cellbench.vcn_points(base / "benches" / "cell.sp"),
+                                            supplies[corner], str(run / corner / "run.log")).points
+            figures[corner] = worst_cases(points, stage_ps)
+        except (BenchError, OSError) as err:
             raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {folder / f'{corner}.out'}") from None
         cpu += read_cpu(folder / f"{corner}.cpu")
     return Measured(figures, cpu)
@@ -301,15 +359,18 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
     sizes["vdd"] = target.vdd
     fast_corners = corners_of(kit_data, FAST_END)
     slow_corners = corners_of(kit_data, SLOW_END)
-    runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root))
+    supplies = {name: corner["vdd"] for name, corner in kit_data["corners"].items()}
+    runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root, supplies,
+                                                   target.stage_ps))
 
     candidates, previous = [], None
     for k in range(iterations):
         candidate = Candidate(sizes)
         candidate.measured = runner(sizes, Path(build) / f"iteration{k}")
-        candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners)
+        candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners, sizes, kit_data.get("pelgrom"))
         candidates.append(candidate)
-        log(f"iteration {k}: M4 {candidate.w4:g} um, M3 {candidate.w3:g} um, INV5 NMOS {candidate.wn5:g} um; "
+        log(f"iteration {k}: M4 {candidate.w4:g}/{candidate.sizes['pwscdc']['m4']['l']:g} um, M3 {candidate.w3:g} um, "
+            f"INV5 NMOS {candidate.wn5:g} um; "
             + "; ".join(v.describe() for v in candidate.verdicts))
         for verdict in candidate.verdicts:
             if verdict.budget == "fast end" and candidate.w3 >= W_MAX and not verdict.met:

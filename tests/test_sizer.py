@@ -1,4 +1,5 @@
 import json
+import math
 import tomllib
 
 import pytest
@@ -10,17 +11,18 @@ from novtap.sizer import Measured, SizeError
 TARGET = targets.load(ROOT / "targets" / "vernier.toml")
 FAST = ["ss_cold", "ss_hot"]
 SLOW = ["ff_cold", "ff_hot"]
-KIT = {"kit": "sky130", "corners": {
-    "tt": {"process": "tt", "gates": {"inv1_rise": {"t0_ps": [18.0]}}},
-    "ss_cold": {"process": "ss", "gates": {"inv1_rise": {"t0_ps": [25.0]}}},
-    "ss_hot": {"process": "ss", "gates": {"inv1_rise": {"t0_ps": [24.0]}}},
-    "ff_cold": {"process": "ff", "gates": {"inv1_rise": {"t0_ps": [14.0]}}},
-    "ff_hot": {"process": "ff", "gates": {"inv1_rise": {"t0_ps": [15.0]}}},
+KIT = {"kit": "sky130", "pelgrom": {"n": {"avt_mv_um": 8.4}, "p": {"avt_mv_um": 5.6}}, "corners": {
+    "tt": {"process": "tt", "vdd": 1.8, "gates": {"inv1_rise": {"t0_ps": [18.0]}}},
+    "ss_cold": {"process": "ss", "vdd": 1.62, "gates": {"inv1_rise": {"t0_ps": [25.0]}}},
+    "ss_hot": {"process": "ss", "vdd": 1.62, "gates": {"inv1_rise": {"t0_ps": [24.0]}}},
+    "ff_cold": {"process": "ff", "vdd": 1.98, "gates": {"inv1_rise": {"t0_ps": [14.0]}}},
+    "ff_hot": {"process": "ff", "vdd": 1.98, "gates": {"inv1_rise": {"t0_ps": [15.0]}}},
 }}
 
 
-def figures(fast=120.0, slow=200.0, margin=30.0, spg=100.0):
-    return {"td_fast_ps": fast, "td_slow_ps": slow, "m3_margin_ps": margin, "spg_margin_ps": spg, "bad_chains": 0}
+def figures(fast=120.0, slow=200.0, margin=30.0, spg=100.0, slope=300.0):
+    return {"td_fast_ps": fast, "td_slow_ps": slow, "m3_margin_ps": margin, "spg_margin_ps": spg, "bad_chains": 0,
+            "lock_vcn_v": 1.0, "lock_slope_ps_v": slope}
 
 
 def measured(**by_corner):
@@ -30,8 +32,9 @@ def measured(**by_corner):
     return Measured(corners)
 
 
-def verdicts(m):
-    return {v.budget: v for v in sizer.judge(m, TARGET, FAST, SLOW)}
+def verdicts(m, sizes=None):
+    sizes = sizes or sizer.load_start("sky130")
+    return {v.budget: v for v in sizer.judge(m, TARGET, FAST, SLOW, sizes, KIT["pelgrom"])}
 
 
 # budgets, a case just past each limit
@@ -72,7 +75,7 @@ def test_missed_budget_says_by_how_much():
     assert v.describe() == "fast end: 140.0 ps at ss_hot, at most 132.8, missed by 7.2 ps"
 
 
-# a made-up cell: slow end c / W4, fast end a + b / W3, margin 40 * wn5 - 4 * W3
+# a made-up cell: slow end c / W4, fast end a + b / W3, margin 40 * wn5 - 4 * W3, slope 500 ps/V at lock
 
 def physics(sizes, folder):
     cell = sizes["pwscdc"]
@@ -80,15 +83,18 @@ def physics(sizes, folder):
     corners = {}
     for c in FAST + SLOW:
         hot = 1.0 if c.endswith("hot") else 0.98
-        corners[c] = figures(fast=(100.0 + 100.0 / w3) * hot, slow=570.0 / w4 * hot, margin=40.0 * wn5 - 4.0 * w3 - hot,
-                             spg=50.0)
+        corners[c] = figures(fast=(100.0 + 100.0 / w3) * hot, slow=570.0 / w4 * hot,
+                             margin=40.0 * wn5 - 4.0 * w3 - hot, spg=50.0, slope=500.0 * hot)
     return Measured(corners, cpu_s=60.0)
 
 
 def test_size_converges_on_the_made_up_cell(tmp_path):
     candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics, log=lambda s: None)
     assert len(candidates) == 4
-    assert chosen is not None and all(v.met for v in chosen.verdicts)
+    assert chosen is not None and all(v.roomy for v in chosen.verdicts if v.held)
+    # the matching budget is reported beside the held ones, and sizes nothing yet
+    assert [(v.budget, v.held) for v in chosen.verdicts][-1] == ("ring-to-replica", False)
+    assert chosen.sizes["pwscdc"]["m4"]["l"] == 0.15
     # as narrow an M3 as the fast end allows, within a step or two of the grid
     assert chosen.w3 <= 100.0 / (TARGET.fast_ps * (1 - sizer.RANGE_GUARD) - 100.0) + 3 * sizer.STEP
 
@@ -177,3 +183,47 @@ def test_bad_input_leaves_the_design_alone(tmp_path, capsys, edit, args, message
     assert cli.main(["size", str(path), *args, "--out", str(out)]) == 2
     assert message in capsys.readouterr().err
     assert out.read_text() == "kept\n"
+
+
+# ring-to-replica budget
+
+def test_match_by_hand():
+    # M4 3.0/0.15 um: sigma VT 8.4 / sqrt(0.45) = 12.52 mV; at 500 ps/V that is 6.26 ps, 4.0% of 156.25 ps;
+    # 3 sigma over sqrt(16) is 3.0%, and the phase error's 0.5% makes 3.5%
+    sizes = sizer.load_start("sky130")
+    assert sizer.match_pct(500.0, sizes, KIT["pelgrom"], TARGET) == pytest.approx(3.506, abs=0.002)
+
+
+def test_match_just_past_and_worst_corner():
+    sizes = sizer.load_start("sky130")
+    limit_slope = (3.0 - 0.5) / 100 / 3 / math.sqrt(2 / 32) * 156.25 / (sizer.sigma_vt_mv(sizes["pwscdc"]["m4"], KIT["pelgrom"]) / 1000)
+    assert verdicts(measured(ff_hot={"slope": limit_slope * 0.999}), sizes)["ring-to-replica"].met
+    assert not verdicts(measured(ff_hot={"slope": limit_slope * 1.001}), sizes)["ring-to-replica"].met
+    assert verdicts(measured(ff_cold={"slope": 600.0}, ff_hot={"slope": 500.0}), sizes)["ring-to-replica"].corner == "ff_cold"
+    assert verdicts(measured(ff_cold={"slope": 500.0}, ff_hot={"slope": 600.0}), sizes)["ring-to-replica"].corner == "ff_hot"
+
+
+def test_lock_slope_from_bracketing_chains():
+    from novtap.cellbench import Point
+    points = [Point(0.75, 1, 900.0, td=400.0), Point(0.85, 1, 800.0, td=200.0), Point(1.0, 1, 700.0, td=120.0),
+              Point(1.8, 1, 600.0, td=90.0, at_supply=True)]
+    vcn, slope = sizer.lock_slope(points, 156.25)
+    assert slope == pytest.approx(80.0 / 0.15) and vcn == pytest.approx(0.85 + 43.75 / slope)
+    with pytest.raises(SizeError, match="bracket"):
+        sizer.lock_slope(points, 50.0)
+
+
+def test_worst_cases_without_a_lock_point():
+    from novtap.cellbench import Point
+    points = [Point(0.75, 1, 900.0, td=140.0, width=400.0, m5_on=200.0, m3_margin=30.0),
+              Point(1.8, 1, 600.0, td=60.0, width=300.0, m5_on=150.0, m3_margin=25.0, at_supply=True)]
+    figures = sizer.worst_cases(points, 156.25)
+    assert figures["td_slow_ps"] == 140.0 and figures["td_fast_ps"] == 60.0 and figures["m3_margin_ps"] == 25.0
+    assert math.isnan(figures["lock_slope_ps_v"])
+    assert not verdicts(Measured({c: dict(figures) for c in FAST + SLOW}))["ring-to-replica"].met
+
+
+def test_missed_match_is_reported_not_held():
+    v = verdicts(measured(ff_hot={"slope": 900.0}))["ring-to-replica"]
+    assert not v.held and not v.met
+    assert v.describe().startswith("ring-to-replica: ") and "(reported, not held yet)" in v.describe()

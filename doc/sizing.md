@@ -25,6 +25,22 @@ The sizer sizes three devices of `pwscdc`, each against the budget it sets, on t
 
 Constraint (8), the SPG's pulse wider than the cell's (row cell_spg_margin, at least 0 ps), is checked at all four corners and sizes nothing.
 
+## Ring-to-replica budget
+
+The ring shares the replica's VCN, so a difference between the mean stage delays of the two lines goes whole into the stage delay of the ring. The budget (review findings R9 and R12) is 3 sigma of one stage delay over the square root of 16 (two lines of 32 stages), plus 0.5% for the loop's phase error, plus the layout offset once the line bench measures it, under 3% of the stage. The sizer estimates sigma from M4's threshold mismatch alone. VCN is M4's gate, so a threshold step of M4 moves the stage delay as a VCN step does: the slope of the stage delay against VCN at lock, from the two chains of the cell bench that bracket 156.25 ps, times M4's sigma of threshold from the kit's Pelgrom figure (8.44 mV um for the NMOS, `novtap kit sky130`). At ff_cold a Monte Carlo of the extracted chain, which counts every device, gave a sigma 8% below this estimate (run report Stage-delay mismatch of the delay cell on SKY130).
+
+| corner | VCN at lock (V) | slope at lock (ps/V) | budget with M4 at 3.1/0.15 um (%) |
+|---|---|---|---|
+| tt | 0.950 | 614 | 4.2 |
+| ss_cold | 1.147 | 306 | 2.3 |
+| ss_hot | 1.043 | 110 | 1.2 |
+| ff_cold | 0.886 | 537 | 3.7 |
+| ff_hot | 0.800 | 587 | 4.0 |
+
+The figures come from the cell bench runs of `signoff run signoff/vernier_sky130.toml`, through `novtap.sizer.lock_slope` and `match_pct`. The budget misses at tt, ff_cold and ff_hot, before any layout offset. The sizer prints it for its four corners as reported and not held: it sizes no device for it yet, and its choice does not require it. tt, where it is worst, is not one of the sizer's corners.
+
+Holding it needs M4 about 4.5 times larger in area (sigma goes as one over the square root of W times L), aimed at 2% to leave room for the layout offset and the other devices. A first try scaled W and L of M4 together, from 3.1/0.15 to 8.25/0.4 um, to keep W/L and so the current. At ff_hot the chain at 0.75 V then ran faster than 156.25 ps, so the slow end was lost. That points to a lower threshold of the longer device near the bottom of the VCN range. Its threshold was not measured. M4's length and width must therefore be chosen together against the slow end, with the fast end and constraint (5) following. That is the next step of the sizer. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
+
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
 ## How it runs
@@ -39,7 +55,7 @@ Each budget keeps room for what the corner runs leave out, such as mismatch and 
 - The first candidate is the kit's start sizes, not sizes from the delay model. The model of equations (2) to (9) reads within 5% of ngspice at the three points that bound these budgets on today's cell (ff_hot at 0.75 V, ss_hot and ss_cold at the supply). But its kit figures are measured at the design's own sizes (`novtap kit`), and they do not follow a candidate without a new kit run of 4 to 5 CPU-minutes.
 - The pulse-width chain, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 107 ps to spare at every corner (Equations (2) to (9) on SKY130).
 - The supply-current budget is not a budget of the sizer. The sized cell draws 124.0 to 129.6 fC a stage event at 1.8 V, against the 105 fC that the 1.3 mA needs. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130. The row stands in signoff/pending as novtap:miss:cell_charge.
-- The ring-to-replica budget of 3% (review findings R9 and R12) waits for the line bench and the mismatch runs.
+- The ring-to-replica budget is reported and not held (section Ring-to-replica budget). Its layout offset waits for the line bench.
 - The loop part (pump current, loop capacitor, V_START) comes with the charge pump.
 - The sizer runs the cell bench through `signoff sim`, so it needs the project's signoff configuration and benches. In a folder without them it stops with a message that names the missing file.
 

@@ -2,13 +2,13 @@
 
 `novtap size targets/vernier.toml --kit sky130` on this machine, with three iterations, wrote design/sky130.toml. Every iteration ran the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot, on the extracted cells of its candidate. The four runs of an iteration shared the 8 cores, one ngspice thread each. The sizes are in um. Each budget is given at its worst corner, with the sizer's room in brackets. The room is 2% under the fast end, 2% over the slow end and 2 ps over constraint (5).
 
-| iteration | M4 | M3 | INV5 NMOS | fast end (ps), at most 132.8 (130.2) | slow end (ps), at least 179.7 (183.3) | constraint (5) (ps), at least 20 (22) | constraint (8) (ps), at least 0 | verdict |
-|---|---|---|---|---|---|---|---|---|
-| 0 | 3.0 | 3.5 | 1.75 | 129.9 (ss_hot) | 189.6 (ff_hot) | 25.4 (ff_hot) | 112.0 (ff_hot) | meets all with room |
-| 1 | 3.1 | 3.45 | 1.2 | 129.5 (ss_hot) | 185.1 (ff_hot) | 20.6 (ff_hot) | 111.8 (ff_hot) | (5) 1.4 ps short of its room |
-| 2 | 3.1 | 3.3 | 1.4 | 130.0 (ss_hot) | 185.6 (ff_hot) | 23.5 (ff_hot) | 112.2 (ff_hot) | meets all with room; chosen |
+| iteration | M4 | M3 | INV5 NMOS | fast end (ps), at most 132.8 (130.2) | slow end (ps), at least 179.7 (183.3) | constraint (5) (ps), at least 20 (22) | constraint (8) (ps), at least 0 | ring-to-replica (%), at most 3 (2), reported | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 3.0 | 3.5 | 1.75 | 129.9 (ss_hot) | 189.6 (ff_hot) | 25.4 (ff_hot) | 112.0 (ff_hot) | 4.2 (ff_hot) | meets the held budgets with room |
+| 1 | 3.1 | 3.45 | 1.2 | 129.5 (ss_hot) | 185.1 (ff_hot) | 20.6 (ff_hot) | 111.8 (ff_hot) | 4.0 (ff_hot) | (5) 1.4 ps short of its room |
+| 2 | 3.1 | 3.3 | 1.4 | 130.0 (ss_hot) | 185.6 (ff_hot) | 23.5 (ff_hot) | 112.2 (ff_hot) | 4.0 (ff_hot) | meets the held budgets with room; chosen |
 
-Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5's NMOS of the candidates that meet every budget with its room, so the sizer chose it. The run took 673 s of CPU (ngspice, extraction and layout of the twelve runs, from `/usr/bin/time` of each `signoff sim`) and 5.0 minutes of wall time. `make size-check` runs the same command in CI and compares its file with design/sky130.toml.
+Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5's NMOS of the candidates that meet every held budget with its room, so the sizer chose it. The ring-to-replica budget is reported and not held: it misses at every iteration, and no device is sized for it yet (Sizing the delay cell from a timing target, section Ring-to-replica budget). The run took 662 s of CPU (ngspice and extraction of the twelve runs, from `/usr/bin/time` of each `signoff sim`) and 4.7 minutes of wall time. A first run without the ring-to-replica figure chose the same sizes from the same figures. `make size-check` runs the same command in CI and compares its file with design/sky130.toml.
 
 ## The chosen sizes at every corner
 
