@@ -39,7 +39,16 @@ The ring shares the replica's VCN, so a difference between the mean stage delays
 
 The figures come from the cell bench runs of `signoff run signoff/vernier_sky130.toml`, through `novtap.sizer.lock_slope` and `match_pct`. The budget misses at tt, ff_cold and ff_hot, before any layout offset. The sizer prints it for its four corners as reported and not held: it sizes no device for it yet, and its choice does not require it. tt, where it is worst, is not one of the sizer's corners.
 
-Holding it needs M4 about 4.5 times larger in area (sigma goes as one over the square root of W times L), aimed at 2% to leave room for the layout offset and the other devices. A first try scaled W and L of M4 together, from 3.1/0.15 to 8.25/0.4 um, to keep W/L and so the current. At ff_hot the chain at 0.75 V then ran faster than 156.25 ps, so the slow end was lost. That points to a lower threshold of the longer device near the bottom of the VCN range. Its threshold was not measured. M4's length and width must therefore be chosen together against the slow end, with the fast end and constraint (5) following. That is the next step of the sizer. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
+Holding it needs M4 about 4.5 times larger in area (sigma goes as one over the square root of W times L), aimed at 2% to leave room for the layout offset and the other devices. A first try scaled W and L of M4 together, from 3.1/0.15 to 8.25/0.4 um, to keep W/L and so the current. At ff_hot the chain at 0.75 V then ran faster than 156.25 ps, so the slow end was lost. That points to a lower threshold of the longer device near the bottom of the VCN range. Its threshold was not measured. M4's length and width must therefore be chosen together against the slow end, with the fast end and constraint (5) following. Three more cells were drawn and run with a longer M4, each a copy of the project with the sizes named, through `novtap views sky130` and `signoff sim signoff/vernier_sky130.toml cell` at the five corners:
+
+| M4 (um) | M3, INV5's NMOS (um) | fast end, ss_hot (ps) | slow end, ff_hot (ps) | constraint (5), ff_hot (ps) | ring-to-replica, worst (%) | result |
+|---|---|---|---|---|---|---|
+| 3.1/0.15 (design) | 3.3, 1.4 | 130.0 | 185.6 | 23.5 | 4.2 (tt) | meets the held budgets |
+| 5.1/0.45 | 3.3, 1.4 | 135.8 | 148.8 | 20.6 | not read | misses both ends |
+| 5.1/0.45 | 4.5, 1.75 | 135.6 | 157.1 | 16.3 | not read | misses both ends and (5) |
+| 4.05/0.30 | 3.8, 1.4 | 135.8 | 180.7 | 17.3 | 2.7 (ff_cold) | misses the fast end and (5), and the 0.75 V chain at ff_cold carries no pulse |
+
+The widths at L = 0.3 and 0.45 um were those that give the same current as 3.1/0.15 um at ff_hot, VCN 0.75 V and 0.9 V across the device, from DC sweeps of single kit devices at ff_hot and tt (that deck is not kept in the repository). The same sweeps show why the range shrinks. At that matched current, the longer devices carry 5 to 19% more than the short one at tt and 0.75 V, and with the gate at the supply 20 to 27% less at ff_hot and 12 to 14% less at tt. A longer M4 therefore costs both ends of the range at once, and M3 alone did not win the fast end back. Holding the ring-to-replica budget is the next step of the sizer, and it is a trade of range against matching rather than a size alone. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
 
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
