@@ -227,5 +227,5 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - M4 is too small for the ring-to-replica budget.
      - With M4 at 3.1/0.15 um, its threshold mismatch alone gives 3 sigma of the stage delay over sqrt(16), plus the loop's 0.5%, of 4.2% at tt, 3.7% at ff_cold and 4.0% at ff_hot, against 3% before any layout offset. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, 8% under the estimate.
      - blocks stage_delay
-     - Not yet made. M4 needs about 4.5 times its area. Four cells with a longer M4 each lost one or both ends of the tuning range, because a longer M4 carries relatively more current near the bottom of the VCN range and less at the top, so the fix is a trade of range against matching.
+     - Not yet made. M4 needs about 4.5 times its area. Four cells with a longer M4 and three with M4 as a stack of short devices each lost part of the tuning range or of the margin of (5), so the fix is a trade of range against matching.
      - The sizer reports the budget at its four corners (Sizing the delay cell from a timing target, section Ring-to-replica budget). The Monte Carlo is in the run report Stage-delay mismatch of the delay cell on SKY130. The stage_delay row and novtap:tool:sizing stay in signoff/pending.

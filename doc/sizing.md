@@ -48,7 +48,17 @@ Holding it needs M4 about 4.5 times larger in area (sigma goes as one over the s
 | 5.1/0.45 | 4.5, 1.75 | 135.6 | 157.1 | 16.3 | not read | misses both ends and (5) |
 | 4.05/0.30 | 3.8, 1.4 | 135.8 | 180.7 | 17.3 | 2.7 (ff_cold) | misses the fast end and (5), and the 0.75 V chain at ff_cold carries no pulse |
 
-The widths at L = 0.3 and 0.45 um were those that give the same current as 3.1/0.15 um at ff_hot, VCN 0.75 V and 0.9 V across the device, from DC sweeps of single kit devices at ff_hot and tt (that deck is not kept in the repository). The same sweeps show why the range shrinks. At that matched current, the longer devices carry 5 to 19% more than the short one at tt and 0.75 V, and with the gate at the supply 20 to 27% less at ff_hot and 12 to 14% less at tt. A longer M4 therefore costs both ends of the range at once, and M3 alone did not win the fast end back. Holding the ring-to-replica budget is the next step of the sizer, and it is a trade of range against matching rather than a size alone. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
+The widths at L = 0.3 and 0.45 um were those that give the same current as 3.1/0.15 um at ff_hot, VCN 0.75 V and 0.9 V across the device, from DC sweeps of single kit devices at ff_hot and tt (that deck is not kept in the repository). The same sweeps show why the range shrinks. At that matched current, the longer devices carry 5 to 19% more than the short one at tt and 0.75 V, and with the gate at the supply 20 to 27% less at ff_hot and 12 to 14% less at tt. A longer M4 therefore costs both ends of the range at once, and M3 alone did not win the fast end back.
+
+M4 was also tried as two or three devices of 0.15 um in series, each with the width named, which keeps the short device's threshold and still adds area (the same commands, with the netlist writer patched to draw the stack):
+
+| M4 | fast end, ss_hot (ps) | slow end, ff_hot (ps) | constraint (5), ff_hot (ps) | ring-to-replica, worst (%) | result |
+|---|---|---|---|---|---|
+| two in series, 6.2/0.15 each | 127.4 | 158.8 | 34.9 | 2.1 (tt) | misses the slow end; no pulse at ff_cold and 0.75 V |
+| two in series, 5.35/0.15 each | 132.1 | 181.3 | 18.9 | 2.6 (tt) | meets both ends without their room, misses (5); no pulse at ff_cold and 0.75 V |
+| three in series, 8.0/0.15 each | 123.7 | 130.8 | 41.8 | not read | misses the slow end; no pulse at ff_cold and 0.75 V |
+
+For a stack, the ring-to-replica figure takes the sigma of one device over the square root of the count, which is only an estimate, since the devices of a stack do not weigh equally. The ratio of the slow end at ff_hot to the fast end at ss_hot is what the range needs, at least 179.7 / 132.8 = 1.35. It is 1.43 for the design, 1.37 for two 5.35 um devices in series, and lower for the others. Every way of giving M4 more area has so far cost range. Holding the ring-to-replica budget is the next step of the sizer, and it is a trade of range against matching rather than a size alone. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
 
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
