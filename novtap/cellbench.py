@@ -211,15 +211,20 @@ def charge_at_lock(points):
     return lock["charge"]
 
 
+# worst cases that need no lock point
+RANGE_CASES = {
+    "td_fast_ps": td_fast,
+    "td_slow_ps": td_slow,
+    "m3_margin_ps": m3_margin,
+    "spg_margin_ps": spg_margin,
+    "bad_chains": bad_chains,
+}
+
+
 def worst_cases(points):
-    return {
-        "td_fast_ps": td_fast(points),
-        "td_slow_ps": td_slow(points),
-        "m3_margin_ps": m3_margin(points),
-        "spg_margin_ps": spg_margin(points),
-        "bad_chains": bad_chains(points),
-        "charge_fc": charge_at_lock(points),
-    }
+    figures = {name: figure(points) for name, figure in RANGE_CASES.items()}
+    figures["charge_fc"] = charge_at_lock(points)
+    return figures
 
 
 # The lock does not let signoff/pending hold a failing row of our own
@@ -284,17 +289,19 @@ def or_nan(figure, points):
         return math.nan
 
 
-def at_lock(corner):
-    """Figures at the stage delay target, interpolated linearly in VCN between fired points."""
+def at_lock(corner, target=TARGET_PS):
+    """Figures at the stage delay target, interpolated linearly in VCN between fired points,
+    and the slope of the stage delay against VCN there (ps/V, positive)."""
     fired = [p for p in sorted(corner.points, key=lambda p: p.vcn) if p.fired]
     for slow, fast in zip(fired, fired[1:]):
-        if slow.td >= TARGET_PS >= fast.td and slow.td > fast.td:
-            f = (slow.td - TARGET_PS) / (slow.td - fast.td)
+        if slow.td >= target >= fast.td and slow.td > fast.td:
+            f = (slow.td - target) / (slow.td - fast.td)
             def mix(a, b):
                 return a + f * (b - a)
             return {
                 "vcn": mix(slow.vcn, fast.vcn),
-                "td": TARGET_PS,
+                "slope_ps_v": (slow.td - fast.td) / (fast.vcn - slow.vcn),
+                "td": target,
                 "width": mix(slow.width, fast.width),
                 "m5_on": mix(slow.m5_on, fast.m5_on),
                 "spg_width": mix(slow.spg_width, fast.spg_width),

@@ -60,8 +60,7 @@ def cmd_cell_report(args):
     wiring, area = cellbench.signoff_figures(args.signoff or project() / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
     from . import compare
     charge_runs = Path(args.charge) if args.charge else project() / "build" / "charge"
-    logs = {corner.name: charge_runs / corner.name / "build" / "signoff" / f"vernier_{args.kit}.sim.cell" / "spec" / "cell"
-            / f"{corner.name}_vdd_{cellbench.NOMINAL_VDD:g}" / "run.log" for corner in corners}
+    logs = {corner.name: compare.run_log(charge_runs, args.kit, corner.name, cellbench.NOMINAL_VDD) for corner in corners}
     charged = compare.simulated(logs, vcns, {name: cellbench.NOMINAL_VDD for name in logs})
     after = cellbench.Cell(
         wiring, cellbench.transistors(netlist, "pwscdc"), area,

@@ -1,6 +1,7 @@
 """Predicted stage delay and pulse width against the cell bench, at every corner and VCN point."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -51,31 +52,45 @@ class Point:
 
 # ngspice side
 
-def simulate(kit, folder, corners, vdd=None):
+def run_log(folder, kit, corner, vdd=None):
+    """run.log of one corner that simulate leaves in folder."""
+    where = corner if vdd is None else f"{corner}_vdd_{vdd:g}"
+    return Path(folder) / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / where / "run.log"
+
+
+def simulate(kit, folder, corners, vdd=None, root=None, check=True):
     """The cell bench at every corner through signoff sim, each in its own copy of the project.
 
-    With vdd, every corner runs at that supply in place of its own.
+    With vdd, every corner runs at that supply in place of its own. root is the project copied,
+    the project folder by default; its tool source is copied where it has one. Each run's CPU time
+    is left in folder/CORNER.cpu. With check, a run that exits non-zero (a row it fails) is an error.
     """
-    folder = Path(folder)
+    folder, root = Path(folder), Path(root) if root else project()
     config = f"signoff/vernier_{kit}.toml"
+    for name in PROJECT:
+        if name != "novtap" and not (root / name).exists():
+            raise BenchError(f"the cell bench runs through signoff and needs {root / name}")
+    for name in ("spice", "gds"):
+        if not (root / "build" / name).is_dir():
+            raise BenchError(f"{root / 'build' / name} is missing: run `novtap views {kit}` first")
     runs = {}
     for corner in corners:
         copy = folder / corner
         shutil.rmtree(copy, ignore_errors=True)
         copy.mkdir(parents=True)
         for name in PROJECT:
-            shutil.copytree(project() / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+            if (root / name).exists():
+                shutil.copytree(root / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
         for name in ("spice", "gds"):
-            source = project() / "build" / name
-            if not source.is_dir():
-                raise BenchError(f"{source} is missing: run `novtap views {kit}` first")
-            shutil.copytree(source, copy / "build" / name)
+            shutil.copytree(root / "build" / name, copy / "build" / name)
         log = open(folder / f"{corner}.out", "w")
-        command = ["signoff", "sim", config, "cell", "--corner", corner]
+        command = ["/usr/bin/time", "-f", "%U %S", "-o", str(folder / f"{corner}.cpu"),
+                   "signoff", "sim", config, "cell", "--corner", corner]
         if vdd is not None:
             command += ["--at", f"vdd={vdd:g}"]
         try:
-            runs[corner] = (subprocess.Popen(command, cwd=copy, stdout=log, stderr=subprocess.STDOUT), log)
+            runs[corner] = (subprocess.Popen(command, cwd=copy, stdout=log, stderr=subprocess.STDOUT,
+                                             env=dict(os.environ, NOVTAP_PROJECT=str(copy))), log)
         except OSError as err:
             raise BenchError(f"cannot start signoff sim: {err.strerror}") from None
 
@@ -83,10 +98,9 @@ def simulate(kit, folder, corners, vdd=None):
     for corner, (process, log) in runs.items():
         status = process.wait()
         log.close()
-        if status:
+        if status and check:
             raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status}: see {log.name}")
-        where = corner if vdd is None else f"{corner}_vdd_{vdd:g}"
-        logs[corner] = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / where / "run.log"
+        logs[corner] = run_log(folder, kit, corner, vdd)
     return logs
 
 

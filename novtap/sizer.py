@@ -14,6 +14,7 @@ added; without one, the sizer names the budget it missed and by how much, and wr
 """
 
 import copy
+import json
 import math
 import os
 import shutil
@@ -21,7 +22,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cellbench, design as designs
+from . import cellbench, compare, design as designs
 from .cellbench import BenchError
 from .design import KIT_DATA
 
@@ -63,7 +64,7 @@ class SizeError(Exception):
 @dataclass
 class Measured:
     """Worst cases of the cell bench at each corner of one candidate."""
-    corners: dict                      # corner: figures of post.log
+    corners: dict                      # corner: worst cases of the cell bench and the lock point
     cpu_s: float = 0.0
 
     def worst(self, figure, corners, pick):
@@ -248,32 +249,15 @@ def choose(candidates):
 
 def worst_cases(points, stage_ps):
     """The cell bench's worst cases of one run, and the lock point; NaN where there is none."""
-    figures = {
-        "td_fast_ps": cellbench.td_fast(points),
-        "td_slow_ps": cellbench.td_slow(points),
-        "m3_margin_ps": cellbench.m3_margin(points),
-        "spg_margin_ps": cellbench.spg_margin(points),
-        "bad_chains": cellbench.bad_chains(points),
-    }
-    try:
-        figures["lock_vcn_v"], figures["lock_slope_ps_v"] = lock_slope(points, stage_ps)
-    except SizeError:
-        figures["lock_vcn_v"] = figures["lock_slope_ps_v"] = math.nan
+    figures = {name: figure(points) for name, figure in cellbench.RANGE_CASES.items()}
+    lock = cellbench.at_lock(cellbench.Corner("", points), stage_ps)
+    figures["lock_vcn_v"] = lock["vcn"] if lock else math.nan
+    figures["lock_slope_ps_v"] = lock["slope_ps_v"] if lock else math.nan
     return figures
 
 
-def lock_slope(points, stage_ps):
-    """VCN at the target stage delay and the slope there, from the two chains that bracket it."""
-    fired = sorted((p for p in points if p.fired and not p.at_supply), key=lambda p: p.vcn)
-    for slow, fast in zip(fired, fired[1:]):
-        if slow.td >= stage_ps >= fast.td and slow.td > fast.td:
-            slope = (slow.td - fast.td) / (fast.vcn - slow.vcn)
-            return slow.vcn + (slow.td - stage_ps) / slope, slope
-    raise SizeError(f"no two chains of the cell bench bracket a stage delay of {stage_ps:g} ps")
-
-
 def simulate(sizes, kit, folder, corners, root, supplies, stage_ps):
-    """Draw the candidate and run the cell bench at the corners, in parallel, in copies of the project."""
+    """Draw the candidate in a copy of the project and run the cell bench there at the corners."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     base = folder / "base"
@@ -285,44 +269,23 @@ def simulate(sizes, kit, folder, corners, root, supplies, stage_ps):
             shutil.copytree(root / name, base / name, ignore=shutil.ignore_patterns("__pycache__"))
     (base / "design").mkdir(parents=True)
     (base / "design" / f"{kit}.toml").write_text(write_design(sizes, kit, "the sizer's candidate", "novtap size"))
-    env = dict(os.environ, NOVTAP_PROJECT=str(base))
-    done = subprocess.run(["python3", "-m", "novtap", "views", kit], cwd=base, env=env, capture_output=True, text=True)
+    done = subprocess.run(["python3", "-m", "novtap", "views", kit], cwd=base, capture_output=True, text=True,
+                          env=dict(os.environ, NOVTAP_PROJECT=str(base)))
     if done.returncode:
         raise SizeError(f"the views of a candidate failed: {done.stderr.strip()[-300:]}")
 
-    runs = {}
-    for corner in corners:
-        copy_ = folder / corner
-        shutil.copytree(base, copy_)
-        log = open(folder / f"{corner}.out", "w")
-        command = ["/usr/bin/time", "-f", "%U %S", "-o", str(folder / f"{corner}.cpu"),
-                   "signoff", "sim", f"signoff/vernier_{kit}.toml", "cell", "--corner", corner]
+    # a candidate may fail the project's rows, so the runs' exit status is not a verdict here
+    logs = compare.simulate(kit, folder / "runs", corners, root=base, check=False)
+    vcns = cellbench.vcn_points(base / "benches" / "cell.sp")
+    figures = {}
+    for corner, log in logs.items():
         try:
-            runs[corner] = (subprocess.Popen(command, cwd=copy_, stdout=log, stderr=subprocess.STDOUT,
-                                             env=dict(os.environ, NOVTAP_PROJECT=str(copy_))), log)
-        except OSError as err:
-            raise SizeError(f"cannot start signoff sim: {err.strerror}") from None
-    figures, cpu = {}, 0.0
-    for corner, (process, log) in runs.items():
-        process.wait()
-        log.close()
-        run = folder / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell"
-        try:
-            text = (run / corner / "run.log").read_text(errors="replace")
-            points = cellbench.parse_corner(corner, text, cellbench.vcn_points(base / "benches" / "cell.sp"),
-                                            supplies[corner], str(run / corner / "run.log")).points
+            points = compare.simulated({corner: log}, vcns, supplies)[corner].points
             figures[corner] = worst_cases(points, stage_ps)
-        except (BenchError, OSError) as err:
-            raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {folder / f'{corner}.out'}") from None
-        cpu += read_cpu(folder / f"{corner}.cpu")
+        except BenchError as err:
+            raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {folder / 'runs' / f'{corner}.out'}") from None
+    cpu = sum(cellbench.read_cpu(folder / "runs" / f"{corner}.cpu") for corner in corners)
     return Measured(figures, cpu)
-
-
-def read_cpu(path):
-    try:
-        return sum(float(word) for word in Path(path).read_text().split()[-2:])
-    except (OSError, ValueError):
-        raise SizeError(f"cannot read the CPU time in {path}") from None
 
 
 # the design file
@@ -384,7 +347,6 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
 
 def read_kit(kit, path=None):
     """Corners and gate figures of the kit file; the sizer does not need it to match any design."""
-    import json
     path = Path(path) if path else KIT_DATA / f"{kit}.json"
     try:
         data = json.loads(path.read_text())

@@ -258,6 +258,8 @@ LOCK = {
     "width": 500 - 0.546875 * 120,
     "m5_on": 150 - 0.546875 * 20,
     "spg_width": 800 - 0.546875 * 200,
+    # 80 ps over 0.1 V
+    "slope_ps_v": 800.0,
 }
 
 
@@ -268,6 +270,12 @@ def test_lock_interpolation_by_hand(order):
     lock = cellbench.at_lock(corner)
     for key, value in LOCK.items():
         assert lock[key] == pytest.approx(value, abs=1e-9)
+
+
+def test_lock_at_another_target():
+    # 180 ps lies between (0.85 V, 200 ps) and (0.95 V, 120 ps) too: f = 20 / 80
+    lock = cellbench.at_lock(cellbench.parse_corner("tt", sample(), VCNS, 1.8), target=180.0)
+    assert lock["vcn"] == pytest.approx(0.875) and lock["td"] == 180.0
 
 
 def test_no_lock_is_a_miss():

@@ -203,14 +203,17 @@ def test_match_just_past_and_worst_corner():
     assert verdicts(measured(ff_cold={"slope": 500.0}, ff_hot={"slope": 600.0}), sizes)["ring-to-replica"].corner == "ff_hot"
 
 
-def test_lock_slope_from_bracketing_chains():
+def test_lock_point_and_slope_from_bracketing_chains():
     from novtap.cellbench import Point
-    points = [Point(0.75, 1, 900.0, td=400.0), Point(0.85, 1, 800.0, td=200.0), Point(1.0, 1, 700.0, td=120.0),
-              Point(1.8, 1, 600.0, td=90.0, at_supply=True)]
-    vcn, slope = sizer.lock_slope(points, 156.25)
-    assert slope == pytest.approx(80.0 / 0.15) and vcn == pytest.approx(0.85 + 43.75 / slope)
-    with pytest.raises(SizeError, match="bracket"):
-        sizer.lock_slope(points, 50.0)
+    def point(vcn, td, supply=False):
+        return Point(vcn, 1, 900.0, td=td, width=3 * td, m5_on=100.0, m3_margin=30.0, charge=120.0, at_supply=supply)
+    points = [point(0.75, 400.0), point(0.85, 200.0), point(1.0, 120.0), point(1.8, 90.0, supply=True)]
+    figures = sizer.worst_cases(points, 156.25)
+    slope = 80.0 / 0.15
+    assert figures["lock_slope_ps_v"] == pytest.approx(slope)
+    assert figures["lock_vcn_v"] == pytest.approx(0.85 + 43.75 / slope)
+    # a target that no two chains bracket has no lock point
+    assert math.isnan(sizer.worst_cases(points, 50.0)["lock_slope_ps_v"])
 
 
 def test_worst_cases_without_a_lock_point():

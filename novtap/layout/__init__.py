@@ -18,8 +18,8 @@ TIMING = {
 }
 
 # Tiles of a delay line abut top to bottom too, so their height does not follow the sizes.
-# 6.5 um is the lowest tile that takes 2 um fingers in both rows (29 extracted devices a cell
-# against 41 with 1 um fingers), and it has less wire between the rows than the first 8 um tile.
+# 6.5 um is the lowest tile that takes 2 um fingers in both rows (30 extracted devices a cell
+# against 43 with 1 um fingers), and it has less wire between the rows than the first 8 um tile.
 HEIGHT = {"pwscdc": 6500}
 
 
