@@ -46,21 +46,24 @@ generated: views
 	$(PYTHON) -m novtap equations $(KIT) --out build/generated/equations_$(KIT).md
 	diff -q doc/equations_$(KIT).md build/generated/equations_$(KIT).md || { echo "doc/equations_$(KIT).md is stale: run novtap equations $(KIT)"; exit 1; }
 
-# sizes of the delay cell from the timing target (three iterations, about 10 CPU-minutes)
+# sizes of the delay cell from the timing target (three iterations and the supply runs, about 15 CPU-minutes)
 size:
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT)
 
-# the committed design file against what the sizer writes today
+# the committed design file against what the sizer writes today; a candidate whose extracted cells
+# signoff run simulated is read from that run, and the supply estimate reads the charge runs of
+# make cell-charge, which are of the committed sizes
 size-check:
 	mkdir -p build/generated
-	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml
+	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
+		--charge build/charge --reuse build/signoff/vernier_$(KIT)/spec/cell
 	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
 
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit generated size-check signoff cell-check cell-charge charge-split compare pending
+test: views unit generated signoff cell-charge size-check cell-check charge-split compare pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4

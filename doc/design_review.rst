@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L6. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L8. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +229,15 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - blocks stage_delay
      - Not yet made. M4 needs about 4.5 times its area. Four cells with a longer M4 and three with M4 as a stack of short devices each lost part of the tuning range or of the margin of (5), so the fix is a trade of range against matching.
      - The sizer reports the budget at its four corners (Sizing the delay cell from a timing target, section Ring-to-replica budget). The Monte Carlo is in the run report Stage-delay mismatch of the delay cell on SKY130. The stage_delay row and novtap:tool:sizing stay in signoff/pending.
+   * - L7
+     - The delay model moves M3 the wrong way for the fast end.
+     - From the start sizes as drawn, the model's series stack asked M3 at 4.2 um for the fast end at ss_cold. The cell bench ran that candidate at 132.8 ps at ss_hot, against 126.3 ps with M3 at 3.5 um and everything else the same: a wider M3 made the stage slower at both ends and cut the margin of (5). Run from the model's sizes, the sizer diverged in three iterations.
+     - degrades the sizer
+     - The sizer starts from the kit's start sizes and prints the model's first sizes beside them. Two more runs from the model's M4 and INV5 with the start M3 came within 0.7 and 0.1 ps of the fast end's room without meeting it. A wider M3 slows the stage through the layout: at 4.2 um it takes a third 2 um finger, the tile is placed anew, and the extracted wiring of the delay path grew by 2.6 fF (74.8 to 84.7 fF for the whole cell). The model reads the wiring of the start sizes, so it cannot see that.
+     - Sizing the delay cell from a timing target, section The delay model's first sizes. novtap:tool:sizing stays in signoff/pending.
+   * - L8
+     - The supply budget does not close with the cell as sized.
+     - The sizer's estimate of the whole vernier at 1.8 V is 1.385 mA at ff_cold and 1.436 mA at ff_hot against 1.3 mA, before IBIAS and the VCN copy. The other terms leave the cell 115 fC a stage event, and it draws 124.0 and 129.3 fC there.
+     - blocks supply_current
+     - Not yet made. The estimate is reported and not held. The ring term stands beside a 32-stage ring run, the SPG term beside benches/spg_charge.sp (12% under it), and the tap buffer beside a hand calculation.
+     - Sizing the delay cell from a timing target, section Supply-current budget; tests/test_supply.py. supply_current and novtap:miss:cell_charge stay in signoff/pending.

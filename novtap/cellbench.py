@@ -370,11 +370,18 @@ class Run:
 
 
 def read_cpu(path):
-    """User plus system seconds, as /usr/bin/time -f "%U %S" writes them."""
+    """User plus system seconds, as /usr/bin/time -f "%U %S" writes them.
+
+    After a command that exits non-zero, time writes a line that says so first; a run that fails
+    a row still took its time, so that line is passed over and the figures still read.
+    """
     try:
-        words = Path(path).read_text().split()
+        lines = Path(path).read_text().splitlines()
     except OSError as err:
         raise BenchError(f"cannot read the CPU time {path}: {err.strerror}") from None
+    if lines and re.fullmatch(r"Command exited with non-zero status \d+", lines[0].strip()):
+        lines = lines[1:]
+    words = " ".join(lines).split()
     try:
         user, system = (float(word) for word in words)
     except ValueError:

@@ -202,7 +202,9 @@ def cmd_size(args):
     kit_data = sizer.read_kit(args.kit)
     sizer.reach(wanted, kit_data)
     build = project() / "build" / "size"
-    candidates, chosen = sizer.size(wanted, args.kit, kit_data, project(), build, args.iterations)
+    candidates, chosen = sizer.size(wanted, args.kit, kit_data, project(), build, args.iterations,
+                                    charges=Path(args.charge) if args.charge else None,
+                                    reuse=Path(args.reuse) if args.reuse else None)
     if chosen is None:
         best = min(candidates, key=lambda c: sum(v.held and not v.roomy for v in c.verdicts))
         missed = "; ".join(v.describe() for v in best.verdicts if v.held and not v.roomy)
@@ -214,7 +216,11 @@ def cmd_size(args):
     for verdict in chosen.verdicts:
         if not verdict.held and not verdict.met:
             print(f"budget not held yet and missed: {verdict.describe()}")
-    print(f"ngspice and extraction CPU time {sum(c.measured.cpu_s for c in candidates):.0f} s")
+    found, totals, supply_cpu = chosen.supply
+    from . import supply
+    print(f"supply estimate at {wanted.vdd:g} V, charge per stage event from the cell bench at lock:")
+    print("\n".join(supply.table(found, totals, wanted)))
+    print(f"ngspice and extraction CPU time {sum(c.measured.cpu_s for c in candidates) + supply_cpu:.0f} s")
     print(f"wrote {out}")
 
 
@@ -313,6 +319,10 @@ def main(argv=None):
     p.add_argument("--kit", required=True)
     p.add_argument("--out", help="design file in place of PROJECT/design/KIT.toml")
     p.add_argument("--iterations", type=int, default=3, help="candidates drawn and simulated")
+    p.add_argument("--charge", help="cell bench runs at the nominal supply of the chosen sizes (make cell-charge, "
+                                    "build/charge) to read for the supply estimate in place of running them")
+    p.add_argument("--reuse", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell) to read for "
+                                   "a candidate whose extracted cells they simulated, in place of running it")
     p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("charge-split", help="supply charge of the extracted delay cell, node by node, at lock")

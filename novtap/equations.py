@@ -40,6 +40,7 @@ TERMS = (
 
 MARGINS = (
     ("margin_5", "(5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on"),
+    ("margin_5_threshold", "(5) at the thresholds: SW2 through VT_N before SW3 through VDD - abs(VT_P)"),
     ("margin_6", "(6) Delta_t less t_W,OUT: input gone before M3 is on again"),
     ("margin_7", "(7) retrigger limit less t_W,OUT"),
     ("margin_8_width", "(8) t_W,SPG less t_W,OUT"),
@@ -191,7 +192,10 @@ def write(kit_name, wiring, command):
         "",
         "The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a "
         "stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling "
-        "through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. "
+        "through the supply less the PMOS threshold (row cell_m3_margin). The second row of (5) is that form "
+        "in the model: each gate's ramp moves its crossing off half the supply by the share of the swing "
+        "between half the supply and the threshold, later for SW2 and earlier for SW3. It is the one the sizer "
+        "sizes INV5's NMOS by. "
         f"Constraints (6), (7) and (9) have at least {spare:.0f} ps to spare at every corner.",
     ]
 

@@ -1,6 +1,7 @@
 """Stage delay, pulse width and constraint margins of the delay cell, after equations (2) to (9) of the reference paper."""
 
 import bisect
+import functools
 import json
 import math
 import tomllib
@@ -222,6 +223,21 @@ def _cell_wiring(wiring, cell):
 # loads
 
 def devices(cell, sizes):
+    """Devices of the cell by name, from the netlist writer; a new table for each call."""
+    return dict(_devices(cell, _key(sizes, cell)))
+
+
+def _key(sizes, cell):
+    try:
+        return json.dumps(sizes[cell], sort_keys=True)
+    except KeyError:
+        raise DesignError(f"the sizes have no cell '{cell}'") from None
+
+
+# the sizer's searches ask for the same sizes many times over
+@functools.lru_cache(maxsize=256)
+def _devices(cell, key):
+    sizes = {cell: json.loads(key)}
     found = {}
     for line in cells.CELLS[cell](sizes).splitlines():
         if line.startswith("X"):
@@ -233,7 +249,16 @@ def devices(cell, sizes):
 
 
 def fanout(cell, sizes):
-    """Every net of the cell with the (device, terminal) pairs on it, from the netlist writer."""
+    """Every net of the cell with the (device, terminal) pairs on it, from the netlist writer.
+
+    The table is shared between calls with the same sizes, so callers only read it.
+    """
+    return _fanout(cell, _key(sizes, cell), _key(sizes, "pwscdc"))
+
+
+@functools.lru_cache(maxsize=256)
+def _fanout(cell, key, cell_key):
+    sizes = {cell: json.loads(key), "pwscdc": json.loads(cell_key)}
     table = {}
     for device in devices(cell, sizes).values():
         for terminal in ("drain", "gate", "source"):
@@ -523,6 +548,28 @@ def margins(terms, stages=STAGES):
     return found
 
 
+def margin_5_threshold(sizes, params, vcn, wiring):
+    """Constraint (5) as the cell bench reads it (row cell_m3_margin), in ps.
+
+    From SW2 falling through the NMOS threshold, when M3 is off, to SW3 falling through the supply
+    less the PMOS threshold, when M5 is on. Each gate's delay is at half the supply, so its ramp
+    moves the crossing by the share of the swing between half the supply and the threshold: later
+    for SW2, earlier for SW3.
+    """
+    def load(net):
+        return net_cap("pwscdc", net, sizes, params, wiring, junctions=False)
+
+    vdd = params["vdd"]
+    ramp = slews(sizes, params, vcn, wiring)
+    inv3 = _gate(params, "gates.inv3_rise", load("A"), vcn, ramp["SW1"])[0]
+    inv4, sw3 = _gate(params, "gates.inv4_fall", load("SW3"), vcn, ramp["A"])
+    nand = _gate(params, "gates.nand_rise", load("G"), vcn, ramp["SW1"])[0]
+    inv5, sw2 = _gate(params, "gates.inv5_fall", load("SW2"), vcn, ramp["G"])
+    late = (vdd / 2 - params["vt_v"]["n"]) / vdd * sw2
+    early = (vdd / 2 - params["vt_v"]["p"]) / vdd * sw3
+    return inv3 + inv4 - early - (nand + inv5 + late)
+
+
 def predict(sizes, kit, corner, vcn, wiring):
     """Every term of (2) to (4) in ps, the loads behind them in fF, and the margins of (5) to (9)."""
     params = corner_parameters(kit, corner)
@@ -557,6 +604,7 @@ def predict(sizes, kit, corner, vcn, wiring):
     terms["spg_width"] = sum(spg.values())
 
     terms.update(margins(terms))
+    terms["margin_5_threshold"] = margin_5_threshold(sizes, params, vcn, wiring)
     return terms
 
 

@@ -4,13 +4,16 @@ It sizes three devices against ngspice runs of the cell bench on the cells as dr
   M4, the starving device, as wide as the slow end of the range allows (matching, fast end);
   M3, the series switch, as narrow as the fast end allows;
   INV5's NMOS, which turns M3 off, as narrow as constraint (5) allows.
-Every other device keeps the start sizes of the kit (novtap/kits/KIT_start.toml).
+Every other device keeps the start sizes of the kit (novtap/kits/KIT_start.toml), and the first
+candidate is those sizes. The delay model's first sizes (novtap/seed.py) are printed beside them.
 
 Each iteration draws the candidate, runs the cell bench at the corners that bound the budgets
 (the slow process for the fast end, the fast process for the slow end and for (5)) in parallel,
 one ngspice thread each, and moves each device by the measured miss. The count of iterations is
 fixed. The result is the smallest measured candidate that meets every budget with the sizer's room
 added; without one, the sizer names the budget it missed and by how much, and writes nothing.
+The ring-to-replica and supply budgets are reported for the chosen one and not held: no device is
+sized for them, and the design is written when they miss.
 """
 
 import copy
@@ -22,7 +25,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cellbench, compare, design as designs
+from . import cellbench, compare, design as designs, model, seed, supply
 from .cellbench import BenchError
 from .design import KIT_DATA
 
@@ -51,6 +54,7 @@ STEP = 0.05                  # sizes are rounded to this grid
 # process of the corners that bound each budget
 FAST_END = "ss"
 SLOW_END = "ff"
+SUPPLY_PROCESS = "ff"        # the supply budget is at the fast corners, at the nominal supply
 
 # the project's files that a run of the cell bench needs, and the tool's source where the project has it
 PROJECT = ("signoff", "benches")
@@ -66,6 +70,8 @@ class Measured:
     """Worst cases of the cell bench at each corner of one candidate."""
     corners: dict                      # corner: worst cases of the cell bench and the lock point
     cpu_s: float = 0.0
+    wiring: dict = None                # fF of wiring on every net of the extracted cells
+    read_from: str = ""                # the folder of runs made before that stood in, if any
 
     def worst(self, figure, corners, pick):
         values = {c: self.corners[c][figure] for c in corners}
@@ -78,6 +84,7 @@ class Candidate:
     sizes: dict
     measured: Measured = None
     verdicts: list = field(default_factory=list)
+    supply: tuple = None               # terms and totals of the supply estimate, for the chosen one
 
     @property
     def w4(self):
@@ -129,10 +136,11 @@ class Verdict:
     corner: str
     unit: str = "ps"
     held: bool = True    # a budget that the sizer sizes for and that its choice requires
+    digits: int = 1
 
     @property
     def most(self):
-        return self.budget in ("fast end", "ring-to-replica")
+        return self.budget in ("fast end", "ring-to-replica", "supply current")
 
     @property
     def met(self):
@@ -144,13 +152,14 @@ class Verdict:
 
     def describe(self):
         sense = "at most" if self.most else "at least"
-        text = f"{self.budget}: {self.value:.1f} {self.unit} at {self.corner}, {sense} {self.limit:.1f}"
+        d = self.digits
+        text = f"{self.budget}: {self.value:.{d}f} {self.unit} at {self.corner}, {sense} {self.limit:.{d}f}"
         if not self.held:
             text += " (reported, not held yet)"
         if not self.met:
-            return text + f", missed by {abs(self.value - self.limit):.1f} {self.unit}"
+            return text + f", missed by {abs(self.value - self.limit):.{d}f} {self.unit}"
         if not self.roomy:
-            return text + f", short of the room to {self.room:.1f} by {abs(self.value - self.room):.1f} {self.unit}"
+            return text + f", short of the room to {self.room:.{d}f} by {abs(self.value - self.room):.{d}f} {self.unit}"
         return text
 
 
@@ -188,6 +197,25 @@ def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None
         worst = max(match, key=lambda c: (math.isnan(match[c]), 0.0 if math.isnan(match[c]) else match[c]))
         verdicts.append(Verdict("ring-to-replica", match[worst], MATCH_LIMIT_PCT, MATCH_AIM_PCT, worst, "%", held=False))
     return verdicts
+
+
+def judge_supply(measured, sizes, kit_data, target):
+    """The supply budget at the worst fast corner, from the cell's charge at lock at the nominal supply;
+    with the estimate's terms and totals by corner."""
+    charges = {corner: figures.get("charge_fc", math.nan) for corner, figures in measured.corners.items()}
+    missing = [corner for corner, charge in charges.items() if not charge > 0]
+    if missing or not charges:
+        raise SizeError(f"the cell bench at {target.vdd:g} V gave no charge at lock at {', '.join(missing) or 'any corner'}, "
+                        "so the supply current cannot be estimated")
+    if measured.wiring is None:
+        raise SizeError("the supply estimate needs the wiring of the extracted cells")
+    try:
+        found, totals, worst = supply.estimate(charges, sizes, kit_data, measured.wiring, target)
+    except model.ModelError as err:
+        raise SizeError(f"supply estimate: {err}") from None
+    verdict = Verdict("supply current", totals[worst], target.supply_ma, target.supply_ma, worst, "mA",
+                      held=False, digits=2)
+    return verdict, (found, totals)
 
 
 def snap(width, up):
@@ -253,11 +281,12 @@ def worst_cases(points, stage_ps):
     lock = cellbench.at_lock(cellbench.Corner("", points), stage_ps)
     figures["lock_vcn_v"] = lock["vcn"] if lock else math.nan
     figures["lock_slope_ps_v"] = lock["slope_ps_v"] if lock else math.nan
+    figures["charge_fc"] = lock["charge"] if lock else math.nan
     return figures
 
 
-def simulate(sizes, kit, folder, corners, root, supplies, stage_ps):
-    """Draw the candidate in a copy of the project and run the cell bench there at the corners."""
+def draw(sizes, kit, folder, root):
+    """A copy of the project in folder/base with the candidate's design file and views."""
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     base = folder / "base"
@@ -273,19 +302,115 @@ def simulate(sizes, kit, folder, corners, root, supplies, stage_ps):
                           env=dict(os.environ, NOVTAP_PROJECT=str(base)))
     if done.returncode:
         raise SizeError(f"the views of a candidate failed: {done.stderr.strip()[-300:]}")
+    return base
+
+
+def simulate(sizes, kit, folder, corners, root, supplies, stage_ps, vdd=None, reuse=None):
+    """Draw the candidate in a copy of the project and run the cell bench there at the corners,
+    each at its own supply or all at vdd. With reuse, a folder of cell bench runs laid out as
+    signoff run leaves them, the runs are read from there instead when they are of the same
+    extracted cells."""
+    folder = Path(folder)
+    base = draw(sizes, kit, folder, root)
+    if reuse is not None and vdd is None:
+        found = reused(Path(reuse), extracted_cells(base, kit), base, corners, supplies, stage_ps)
+        if found is not None:
+            return found
 
     # a candidate may fail the project's rows, so the runs' exit status is not a verdict here
-    logs = compare.simulate(kit, folder / "runs", corners, root=base, check=False)
+    logs = compare.simulate(kit, folder / "runs", corners, vdd=vdd, root=base, check=False)
+    if vdd is not None:
+        supplies = {corner: vdd for corner in corners}
+    return measure(logs, base, folder / "runs", corners, supplies, stage_ps)
+
+
+def measure(logs, base, runs, corners, supplies, stage_ps, timed=True):
+    """Worst cases, CPU time and wiring from the cell bench runs of one candidate."""
     vcns = cellbench.vcn_points(base / "benches" / "cell.sp")
     figures = {}
-    for corner, log in logs.items():
+    for corner in corners:
         try:
-            points = compare.simulated({corner: log}, vcns, supplies)[corner].points
+            points = compare.simulated({corner: logs[corner]}, vcns, supplies)[corner].points
             figures[corner] = worst_cases(points, stage_ps)
         except BenchError as err:
-            raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {folder / 'runs' / f'{corner}.out'}") from None
-    cpu = sum(cellbench.read_cpu(folder / "runs" / f"{corner}.cpu") for corner in corners)
-    return Measured(figures, cpu)
+            raise SizeError(f"the cell bench at {corner} gave no figures ({err}): see {runs / f'{corner}.out'}") from None
+    cpu = sum(cellbench.read_cpu(runs / f"{corner}.cpu") for corner in corners) if timed else 0.0
+    # wiring of the cells as this run extracted them
+    extracted = logs[corners[0]].parent / "cells.spice"
+    try:
+        wiring = model.read_wiring(extracted)
+    except model.ModelError as err:
+        raise SizeError(f"no wiring from the candidate's run: {err}") from None
+    return Measured(figures, cpu, wiring)
+
+
+def subckt(text, name):
+    """Lines of one subcircuit of a netlist, or None."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and words[1:2] == [name]:
+            inside = True
+        if inside:
+            lines.append(line.rstrip())
+            if words[:1] == [".ends"]:
+                return lines
+    return None
+
+
+def extracted_cells(base, kit):
+    """The subcircuits of the cells drawn in base, extracted by signoff."""
+    cells = ("pwscdc", "spg")
+    try:
+        done = subprocess.run(["signoff", "extract", f"signoff/vernier_{kit}.toml", *cells], cwd=base,
+                              capture_output=True, text=True, env=dict(os.environ, NOVTAP_PROJECT=str(base)))
+    except OSError as err:
+        raise SizeError(f"cannot start signoff extract: {err.strerror}") from None
+    if done.returncode:
+        raise SizeError(f"signoff extract of a candidate exited with {done.returncode}: {done.stdout.strip()[-300:]}")
+    drawn = {}
+    for cell in cells:
+        try:
+            drawn[cell] = subckt((base / "build" / "extracted" / f"{cell}.spice").read_text(), cell)
+        except OSError as err:
+            raise SizeError(f"cannot read the candidate's extracted {cell}: {err.strerror}") from None
+        if drawn[cell] is None:
+            raise SizeError(f"the candidate's extracted netlist has no subcircuit {cell}")
+    return drawn
+
+
+def reused(runs, drawn, base, corners, supplies, stage_ps):
+    """The candidate's figures from cell bench runs made before, laid out as signoff run leaves
+    them, when every run simulated the candidate's extracted cells (drawn); otherwise None."""
+    for corner in corners:
+        try:
+            ran = (runs / corner / "cells.spice").read_text()
+        except OSError:
+            return None
+        if any(subckt(ran, cell) != lines for cell, lines in drawn.items()):
+            return None
+    found = measure(compare.signoff_logs(runs, corners), base, runs, corners, supplies, stage_ps, timed=False)
+    found.read_from = str(runs)
+    return found
+
+
+def charge_runs(folder, base, kit, corners, vdd, stage_ps):
+    """The chosen candidate's charge from cell bench runs at vdd made before (make cell-charge), which
+    must be of the same netlists as the candidate drawn in base."""
+    folder = Path(folder)
+    for corner in corners:
+        for cell in ("pwscdc", "spg"):
+            ran, drawn = folder / corner / "build" / "spice" / f"{cell}.spice", base / "build" / "spice" / f"{cell}.spice"
+            try:
+                same = ran.read_text() == drawn.read_text()
+            except OSError as err:
+                raise SizeError(f"cannot compare the charge runs with the chosen sizes: {err.strerror}: {err.filename}") from None
+            if not same:
+                raise SizeError(f"the charge run at {corner} in {folder} is of other sizes than the chosen ones ({cell})")
+    logs = {corner: compare.run_log(folder, kit, corner, vdd) for corner in corners}
+    found = measure(logs, base, folder, corners, {corner: vdd for corner in corners}, stage_ps, timed=False)
+    found.read_from = str(folder)
+    return found
 
 
 # the design file
@@ -314,8 +439,31 @@ def write_design(sizes, kit, source, command):
 
 # the whole run
 
-def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, runner=None, log=print):
-    """Candidates in order, and the chosen one or None."""
+def first_sizes(sizes, kit_data, target, fast_corners, slow_corners, wiring, vcns):
+    """The delay model's M4, M3 and INV5 NMOS on the grid, each rounded the way that keeps its room."""
+    try:
+        found, notes = seed.first_sizes(sizes, kit_data, wiring, target, fast_corners, slow_corners,
+                                        target.fast_ps * (1 - RANGE_GUARD), target.slow_ps * (1 + RANGE_GUARD),
+                                        M3_MARGIN_PS + M3_MARGIN_GUARD_PS, vcns, W_MIN, W_MAX, STEP)
+    except (model.ModelError, KeyError, TypeError) as err:
+        raise SizeError(f"the delay model gave no first sizes: {err}") from None
+    cell = found["pwscdc"]
+    cell["m4"]["w"] = snap(cell["m4"]["w"], up=False)
+    cell["m3"]["w"] = snap(cell["m3"]["w"], up=True)
+    cell["inv5"]["wn"] = snap(cell["inv5"]["wn"], up=True)
+    return found, notes
+
+
+def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, runner=None, charge_runner=None,
+         seeder=None, charges=None, reuse=None, log=print):
+    """Candidates in order, and the chosen one or None.
+
+    runner(sizes, folder) measures a candidate at the corners that bound the budgets, seeder(sizes,
+    wiring) gives the delay model's first sizes, which are printed, and charge_runner(sizes, folder,
+    corners) measures the chosen one at the nominal supply for the supply estimate; with charges, a
+    folder of such runs made before stands in for that. With reuse, a candidate whose extracted
+    cells signoff run has simulated already is read from that run.
+    """
     if target.kit != kit:
         raise SizeError(f"the target is for kit '{target.kit}', not '{kit}'")
     sizes = load_start(kit, start)
@@ -324,15 +472,40 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
     slow_corners = corners_of(kit_data, SLOW_END)
     supplies = {name: corner["vdd"] for name, corner in kit_data["corners"].items()}
     runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root, supplies,
-                                                   target.stage_ps))
+                                                   target.stage_ps, reuse=reuse))
+    if charges is not None:
+        def charge_runner(s, folder, corners):
+            k = next(k for k, c in enumerate(candidates) if c.sizes == s)
+            return charge_runs(charges, Path(build) / f"iteration{k}" / "base", kit, corners, target.vdd, target.stage_ps)
+    charge_runner = charge_runner or (lambda s, folder, corners: simulate(s, kit, folder, corners, root, supplies,
+                                                                          target.stage_ps, vdd=target.vdd))
+    if seeder is None:
+        for name in PROJECT:
+            if not (Path(root) / name).exists():
+                raise SizeError(f"the sizer runs the cell bench through signoff and needs {Path(root) / name}")
+        vcns = [math.inf if v is None else v for v in cellbench.vcn_points(Path(root) / "benches" / "cell.sp")]
+
+        def seeder(s, wiring):
+            return first_sizes(s, kit_data, target, fast_corners, slow_corners, wiring, vcns)
 
     candidates, previous = [], None
     for k in range(iterations):
         candidate = Candidate(sizes)
         candidate.measured = runner(sizes, Path(build) / f"iteration{k}")
+        if k == 0:
+            # the model's first sizes, from the start sizes as drawn, are printed beside them; the runs
+            # start from the start sizes, because from the model's the sizer did not converge in three
+            # iterations (Sizing the delay cell from a timing target, section The delay model's first sizes)
+            first, notes = seeder(sizes, candidate.measured.wiring)
+            if notes:
+                log(f"delay model's first sizes: M4 {first['pwscdc']['m4']['w']:g} um for the slow end at "
+                    f"{notes['m4'][1]}, M3 {first['pwscdc']['m3']['w']:g} um for the fast end at {notes['m3'][1]}, "
+                    f"INV5 NMOS {first['pwscdc']['inv5']['wn']:g} um for constraint (5) "
+                    f"({notes['inv5'][0]:.1f} ps at the thresholds in the model); the runs start from the start sizes")
         candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners, sizes, kit_data.get("pelgrom"))
         candidates.append(candidate)
-        log(f"iteration {k}: M4 {candidate.w4:g}/{candidate.sizes['pwscdc']['m4']['l']:g} um, M3 {candidate.w3:g} um, "
+        read = f" (read from {candidate.measured.read_from})" if candidate.measured.read_from else ""
+        log(f"iteration {k}{read}: M4 {candidate.w4:g}/{candidate.sizes['pwscdc']['m4']['l']:g} um, M3 {candidate.w3:g} um, "
             f"INV5 NMOS {candidate.wn5:g} um; "
             + "; ".join(v.describe() for v in candidate.verdicts))
         for verdict in candidate.verdicts:
@@ -342,7 +515,16 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
         previous = candidate
         if not math.isfinite(sizes["pwscdc"]["m3"]["w"]):
             raise SizeError("the sizes did not stay finite")
-    return candidates, choose(candidates)
+
+    chosen = choose(candidates)
+    if chosen is not None:
+        measured = charge_runner(chosen.sizes, Path(build) / "supply", corners_of(kit_data, SUPPLY_PROCESS))
+        verdict, chosen.supply = judge_supply(measured, chosen.sizes, kit_data, target)
+        chosen.supply += (measured.cpu_s,)
+        chosen.verdicts.append(verdict)
+        read = f" (charge read from {measured.read_from})" if measured.read_from else ""
+        log(f"supply{read}: {verdict.describe()}")
+    return candidates, chosen
 
 
 def read_kit(kit, path=None):

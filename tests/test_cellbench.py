@@ -761,3 +761,26 @@ def test_signoff_figures(tmp_path):
         cellbench.signoff_figures(report)
     with pytest.raises(BenchError, match="run signoff first"):
         cellbench.signoff_figures(tmp_path / "none.json")
+
+
+def test_cpu_time_of_a_run(tmp_path):
+    plain = tmp_path / "plain.cpu"
+    plain.write_text("50.42 1.03\n")
+    assert cellbench.read_cpu(plain) == pytest.approx(51.45)
+    # a run that failed a row still took its time
+    failed = tmp_path / "failed.cpu"
+    failed.write_text("Command exited with non-zero status 1\n50.42 1.03\n")
+    assert cellbench.read_cpu(failed) == pytest.approx(51.45)
+
+
+@pytest.mark.parametrize("text", ["", "50.42\n", "Command terminated by signal 9\n50.42 1.03\n", "50.42 -1\n", "a b\n"])
+def test_garbled_cpu_time_fails(tmp_path, text):
+    path = tmp_path / "run.cpu"
+    path.write_text(text)
+    with pytest.raises(BenchError, match="expected 'user system'"):
+        cellbench.read_cpu(path)
+
+
+def test_missing_cpu_time_fails(tmp_path):
+    with pytest.raises(BenchError, match="cannot read the CPU time"):
+        cellbench.read_cpu(tmp_path / "none.cpu")

@@ -121,3 +121,49 @@ def test_given_order_is_kept():
 def test_bad_order_fails(order, message):
     with pytest.raises(layout.LayoutError, match=message):
         layout.tile.plan(circuit.parse(PAIR), order=order)
+
+
+def _reference_spread(slots, weights, full_width):
+    # the placement cost read through Placed's own properties, as the placer first did
+    tile = layout.tile
+    first = tile.R.TAP_INSET + tile.R.DIFF_CUT_END + tile.R.CUT // 2
+    last, width = [None, None], 0
+    for slot in slots:
+        x = first
+        for row, placed in enumerate(slot):
+            if placed and last[row]:
+                x = max(x, last[row].next_start(placed))
+        for row, placed in enumerate(slot):
+            if placed:
+                placed.x0, last[row] = x, placed
+                width = max(width, placed.right)
+    pins = {}
+    for placed in (p for slot in slots for p in slot if p):
+        rail = tile.RAILS[placed.device.kind]
+        for k in range(placed.fingers + 1):
+            if placed.sd_net(k) != rail:
+                pins.setdefault(placed.sd_net(k), []).append(placed.sd(k))
+        if placed.device.gate != rail:
+            pins.setdefault(placed.device.gate, []).append(placed.gate_column)
+    cost = tile.AREA_WEIGHT * width
+    for net, xs in pins.items():
+        if net not in full_width and net not in tile.RAILS.values():
+            cost += weights.get(net, tile.QUIET) * (max(xs) - min(xs))
+    return cost
+
+
+def test_placement_cost_matches_the_devices_own_figures():
+    import random
+    tile = layout.tile
+    cell = circuit.parse(cells.pwscdc(design.load("sky130")))
+    n = [d for d in cell.devices if d.kind == "n"]
+    p = [d for d in cell.devices if d.kind == "p"]
+    rng = random.Random(3)
+    weights = {"OUTB": 3.0, "OUT": 2.0}
+    for _ in range(50):
+        rng.shuffle(n)
+        rng.shuffle(p)
+        state = [[a, rng.random() < 0.5, b, rng.random() < 0.5] for a, b in zip(n + [None] * len(p), p + [None] * len(n))]
+        state = [slot for slot in state if slot[0] or slot[2]]
+        fast = tile._spread(tile._slots(state), weights, ("VCN",))
+        assert fast == _reference_spread(tile._slots(state), weights, ("VCN",))

@@ -325,3 +325,14 @@ def test_garbled_wiring_fails(case):
 def test_missing_wiring_file_fails(tmp_path):
     with pytest.raises(ModelError, match="cannot read extracted netlist"):
         model.read_wiring(tmp_path / "pwscdc.spice")
+
+
+def test_margin_5_threshold_by_hand():
+    kit = copy.deepcopy(KIT)
+    tt = kit["corners"]["tt"]
+    tt["vt_v"] = {"n": 0.3, "p": 0.6}
+    tt["gates"]["inv5_fall"]["slew0_ps"] = [60.0, 60.0, 60.0]
+    t = model.predict(SIZES, kit, "tt", 1.0, WIRING)
+    # SW2 (60 ps ramp) crosses 0.3 V (0.9 - 0.3) / 1.8 * 60 = 20 ps after half the supply, and SW3
+    # (100 ps ramp) crosses 1.2 V (0.9 - 0.6) / 1.8 * 100 ps before it
+    assert t["margin_5_threshold"] == close(t["margin_5"] - 20.0 - 100 / 6)

@@ -18,6 +18,11 @@ KIT = {"kit": "sky130", "pelgrom": {"n": {"avt_mv_um": 8.4}, "p": {"avt_mv_um": 
     "ff_cold": {"process": "ff", "vdd": 1.98, "gates": {"inv1_rise": {"t0_ps": [14.0]}}},
     "ff_hot": {"process": "ff", "vdd": 1.98, "gates": {"inv1_rise": {"t0_ps": [15.0]}}},
 }}
+# capacitance figures of the supply estimate, the same at both fast corners
+for _corner in SLOW:
+    KIT["corners"][_corner].update({"cg_ff_um2": {"n": 8.0, "p": 7.5}, "cov_ff_um": {"n": 0.18, "p": 0.12},
+                                    "cj_ff_um": {"n": 0.27, "p": 0.24}})
+WIRING = {"pwscdc": {}, "spg": {}}
 
 
 def figures(fast=120.0, slow=200.0, margin=30.0, spg=100.0, slope=300.0):
@@ -88,12 +93,29 @@ def physics(sizes, folder):
     return Measured(corners, cpu_s=60.0)
 
 
+def START(sizes, wiring):
+    """A seeder that keeps the start sizes, for the made-up cell."""
+    return sizes, {}
+
+
+def charges(fc):
+    """A charge runner: the cell's charge at lock at the nominal supply, the same at every corner."""
+    def run(sizes, folder, corners):
+        found = {c: figures() for c in corners}
+        for c in corners:
+            found[c]["charge_fc"] = fc
+        return Measured(found, cpu_s=30.0, wiring=WIRING)
+    return run
+
+
 def test_size_converges_on_the_made_up_cell(tmp_path):
-    candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics, log=lambda s: None)
+    candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics,
+                                    charge_runner=charges(100.0), seeder=START, log=lambda s: None)
     assert len(candidates) == 4
     assert chosen is not None and all(v.roomy for v in chosen.verdicts if v.held)
-    # the matching budget is reported beside the held ones, and sizes nothing yet
-    assert [(v.budget, v.held) for v in chosen.verdicts][-1] == ("ring-to-replica", False)
+    # the matching and supply budgets are reported beside the held ones, and size nothing yet
+    assert [(v.budget, v.held) for v in chosen.verdicts][-2:] == [("ring-to-replica", False), ("supply current", False)]
+    assert chosen.supply[1].keys() == set(SLOW)
     assert chosen.sizes["pwscdc"]["m4"]["l"] == 0.15
     # as narrow an M3 as the fast end allows, within a step or two of the grid
     assert chosen.w3 <= 100.0 / (TARGET.fast_ps * (1 - sizer.RANGE_GUARD) - 100.0) + 3 * sizer.STEP
@@ -105,7 +127,8 @@ def test_size_without_a_passing_candidate_chooses_none(tmp_path):
         for c in SLOW:
             m.corners[c]["m3_margin_ps"] = 5.0
         return m
-    _, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=stuck, log=lambda s: None)
+    _, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=stuck,
+                           charge_runner=charges(100.0), seeder=START, log=lambda s: None)
     assert chosen is None
 
 
@@ -230,3 +253,88 @@ def test_missed_match_is_reported_not_held():
     v = verdicts(measured(ff_hot={"slope": 900.0}))["ring-to-replica"]
     assert not v.held and not v.met
     assert v.describe().startswith("ring-to-replica: ") and "(reported, not held yet)" in v.describe()
+
+
+# charge runs of make cell-charge standing in for the sizer's own
+
+CASES = ROOT / "tests" / "cases"
+DECK = "VCN1 VCN1 0 0.75\nVCN2 VCN2 0 0.85\nVCN3 VCN3 0 0.95\nVCN4 VCN4 0 1.05\nVCN5 VCN5 0 {vdd}\n"
+
+
+def charge_folder(tmp_path, ran="X1 a b c d nfet w=1 l=0.15\n", drawn="X1 a b c d nfet w=1 l=0.15\n"):
+    base, runs = tmp_path / "base", tmp_path / "charge"
+    (base / "benches").mkdir(parents=True)
+    (base / "benches" / "cell.sp").write_text(DECK)
+    (base / "build" / "spice").mkdir(parents=True)
+    for cell in ("pwscdc", "spg"):
+        (base / "build" / "spice" / f"{cell}.spice").write_text(drawn)
+    for corner in SLOW:
+        (runs / corner / "build" / "spice").mkdir(parents=True)
+        for cell in ("pwscdc", "spg"):
+            (runs / corner / "build" / "spice" / f"{cell}.spice").write_text(ran)
+        log = sizer.compare.run_log(runs, "sky130", corner, 1.8)
+        log.parent.mkdir(parents=True)
+        log.write_text((CASES / "cell_tt.txt").read_text())
+        (log.parent / "cells.spice").write_text((CASES / "wiring.spice").read_text())
+    return base, runs
+
+
+def test_charge_runs_of_the_same_sizes_read(tmp_path):
+    base, runs = charge_folder(tmp_path)
+    m = sizer.charge_runs(runs, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+    assert set(m.corners) == set(SLOW) and m.cpu_s == 0.0
+    assert all(m.corners[c]["charge_fc"] > 0 for c in SLOW)
+    assert m.wiring["spg"]["OUT"] == pytest.approx(3.0)
+
+
+def test_charge_runs_of_other_sizes_fail(tmp_path):
+    base, runs = charge_folder(tmp_path, ran="X1 a b c d nfet w=2 l=0.15\n")
+    with pytest.raises(SizeError, match="other sizes"):
+        sizer.charge_runs(runs, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+
+
+def test_missing_charge_runs_fail(tmp_path):
+    base, _ = charge_folder(tmp_path)
+    with pytest.raises(SizeError, match="cannot compare"):
+        sizer.charge_runs(tmp_path / "none", base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+
+
+# runs of signoff run standing in for a candidate's own
+
+NETLIST = ".subckt pwscdc IN1 OUT\nX1 a b c d nfet w=1 l=0.15\n.ends pwscdc\n.subckt spg CLK OUT\nX2 a b c d nfet w=1 l=0.15\n.ends spg\n"
+
+
+def signoff_folder(tmp_path, ran=NETLIST, corners=SLOW):
+    base, runs = tmp_path / "base", tmp_path / "cell"
+    (base / "benches").mkdir(parents=True)
+    (base / "benches" / "cell.sp").write_text(DECK)
+    for corner in corners:
+        (runs / corner).mkdir(parents=True)
+        (runs / corner / "run.log").write_text((CASES / "cell_tt.txt").read_text())
+        (runs / corner / "cells.spice").write_text("* header\n" + ran + (CASES / "wiring.spice").read_text())
+    drawn = {cell: sizer.subckt(NETLIST, cell) for cell in ("pwscdc", "spg")}
+    return base, runs, drawn
+
+
+def test_subckt_lines():
+    assert sizer.subckt(NETLIST, "spg") == [".subckt spg CLK OUT", "X2 a b c d nfet w=1 l=0.15", ".ends spg"]
+    assert sizer.subckt(NETLIST, "nokit") is None
+
+
+def test_signoff_runs_of_the_same_cells_read(tmp_path):
+    base, runs, drawn = signoff_folder(tmp_path)
+    m = sizer.reused(runs, drawn, base, SLOW, {c: 1.98 for c in SLOW}, TARGET.stage_ps)
+    assert m is not None and set(m.corners) == set(SLOW) and m.cpu_s == 0.0
+
+
+@pytest.mark.parametrize("ran", [NETLIST.replace("w=1 l=0.15\n.ends spg", "w=2 l=0.15\n.ends spg"),
+                                 NETLIST.replace("X1 a b c d nfet w=1", "X1 a b c d nfet w=1.05")])
+def test_signoff_runs_of_other_cells_are_not_read(tmp_path, ran):
+    assert ran != NETLIST
+    base, runs, drawn = signoff_folder(tmp_path, ran=ran)
+    assert sizer.reused(runs, drawn, base, SLOW, {c: 1.98 for c in SLOW}, TARGET.stage_ps) is None
+
+
+def test_signoff_runs_missing_a_corner_are_not_read(tmp_path):
+    base, runs, drawn = signoff_folder(tmp_path, corners=["ff_cold"])
+    assert sizer.reused(runs, drawn, base, SLOW, {c: 1.98 for c in SLOW}, TARGET.stage_ps) is None

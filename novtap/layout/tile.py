@@ -1,5 +1,6 @@
 """Placement and routing of a cell as one tile: NMOS on the VSS rail, PMOS under VDD."""
 
+import functools
 import math
 import random
 from dataclasses import dataclass
@@ -429,23 +430,49 @@ def _arrangements(devices, seed):
     yield [_orient(s, rng) for s in alone], True
 
 
+@functools.lru_cache(maxsize=None)
+def _shape(device, flip):
+    """What the placer asks of a device in one orientation, for any x0: fingers, pitch, whether
+    its gate contact sits over the rail, and the signal nets on its diffusion columns."""
+    placed = Placed(device, flip=flip)
+    rail = RAILS[device.kind]
+    nets = tuple((k, placed.sd_net(k)) for k in range(placed.fingers + 1) if placed.sd_net(k) != rail)
+    gate = device.gate if device.gate != rail else None
+    return placed.fingers, placed.pitch, placed.over_rail, nets, gate
+
+
 def _place(slots, separate):
+    # Placed.next_start and Placed.right, read from each device's shape
     first = R.TAP_INSET + R.DIFF_CUT_END + R.CUT // 2
+    after_rail = R.CUT + 2 * R.DIFF_CUT_END + R.DIFF_SPACE
+    before_rail = 2 * (R.CUT // 2 + R.PC_POLY_END) + R.POLY_SPACE
+    right_rail = R.CUT // 2 + R.DIFF_CUT_END + R.NWELL_PDIFF
+    right_gate = R.CUT // 2 + R.PC_POLY_END + R.POLY_SPACE // 2
     last = [None, None]
     right = 0
     for slot in slots:
+        shapes = [_shape(placed.device, placed.flip) if placed else None for placed in slot]
         x = first
         for row, placed in enumerate(slot):
             if not placed:
                 continue
             for previous in (last if separate else [last[row]]):
                 if previous:
-                    x = max(x, previous.next_start(placed))
+                    end = previous[0] + previous[1][0] * previous[1][1]
+                    if previous[1][2]:
+                        start = end + after_rail
+                    elif shapes[row][2]:
+                        start = end + R.COLUMN + before_rail
+                    else:
+                        start = end + 2 * R.COLUMN
+                    x = max(x, start)
         for row, placed in enumerate(slot):
             if placed:
                 placed.x0 = x
-                last[row] = placed
-                right = max(right, placed.right)
+                last[row] = (x, shapes[row])
+                fingers, pitch, over_rail = shapes[row][:3]
+                end = x + fingers * pitch
+                right = max(right, end + right_rail if over_rail else end + R.COLUMN + right_gate)
     return right
 
 
@@ -453,14 +480,16 @@ def _spread(slots, weights, full_width):
     """Weighted x span of the signal nets plus width: the placement cost."""
     width = _place(slots, False)
     pins = {}
-    for placed in (p for slot in slots for p in slot if p):
-        rail = RAILS[placed.device.kind]
-        for k in range(placed.fingers + 1):
-            net = placed.sd_net(k)
-            if net != rail:
-                pins.setdefault(net, []).append(placed.sd(k))
-        if placed.device.gate != rail:
-            pins.setdefault(placed.device.gate, []).append(placed.gate_column)
+    for slot in slots:
+        for placed in slot:
+            if not placed:
+                continue
+            fingers, pitch, over_rail, nets, gate = _shape(placed.device, placed.flip)
+            x0 = placed.x0
+            for k, net in nets:
+                pins.setdefault(net, []).append(x0 + k * pitch)
+            if gate is not None:
+                pins.setdefault(gate, []).append(x0 if over_rail else x0 + fingers * pitch + R.COLUMN)
     cost = AREA_WEIGHT * width
     for net, xs in pins.items():
         if net not in full_width and net not in RAILS.values():

@@ -1,0 +1,141 @@
+"""Supply-current estimate of the vernier at the nominal supply, the sizer's supply budget.
+
+The plan's budget is 1.3 mA at the fast corners at 1.8 V (review findings R8, R13, R16), under the
+specification's 1.5 mA of row supply_current. Per reference period the estimate counts:
+
+  ring        every stage fires once a period
+  replica     launched on every second REF edge, so half its stages fire a period on average
+  dummy loads the 30 inner replica taps carry a tap buffer's input; the cell bench loads every
+              output with that input already, so they are inside the cell's charge
+  tap buffers 32 ring taps every period, REF_TAP and REP_TAP32 every second period
+  SPGs        launch and reference SPG each every second period; the ring SPG fires once a ring start
+  gates       launch and reference gate each every second period, each driving its SPG's CLK
+  pump        the pump's least steered current (review finding R16), until the pump is sized
+  IBIAS and the VCN copy come with the charge pump and are not counted yet
+
+The cell's charge is measured on the extracted cells (cell bench at lock), so its short-circuit
+and keeper currents are in it. The tap buffer, the SPG and the gates are C times V from the kit's
+capacitance figures and the extracted wiring: their short-circuit current is not counted, so the
+estimate is a floor until ring_line and replica_line are drawn and measured.
+"""
+
+from dataclasses import dataclass
+
+from . import model
+
+# tap buffer of the plan until ring_line draws it: a minimum-length inverter pair, the first one
+# with the input that the cell bench's 2 fF stands for, the second at twice its width
+TAP_BUFFER = ({"wn": 0.42, "wp": 0.84, "l": 0.15}, {"wn": 0.84, "wp": 1.68, "l": 0.15})
+# launch and reference gate: a minimum NAND into a minimum inverter
+GATE = {"wn": 0.42, "wp": 0.42, "l": 0.15}
+WIRE_FF = 1.0                 # wiring of each net of an undrawn block
+PUMP_UA = 38.0                # least steered current of the pump (review finding R16)
+SPG_INPUTS = ("CLK", "VCN", "VDD", "VSS")
+
+
+class SupplyError(model.ModelError):
+    pass
+
+
+@dataclass
+class Term:
+    name: str
+    events: float            # per reference period
+    charge_fc: float         # per event; 0 for a current
+    current_ua: float = 0.0  # a steady current
+    source: str = ""
+
+    def microamps(self, period_ns):
+        # fC over ns is uA
+        return self.events * self.charge_fc / period_ns + self.current_ua
+
+
+def _inverter_caps(size, params):
+    """Input and output junction capacitance of one inverter, fF."""
+    gate = sum(params["cg_ff_um2"][k] * size["w" + k] * size["l"] + 2 * params["cov_ff_um"][k] * size["w" + k]
+               for k in ("n", "p"))
+    drain = sum(params["cj_ff_um"][k] * size["w" + k] for k in ("n", "p"))
+    return gate, drain
+
+
+def tap_buffer_fc(params, vdd, load_ff):
+    """Charge of one tap buffer event: its inner node and its output with the tap load."""
+    first, second = TAP_BUFFER
+    _, first_drain = _inverter_caps(first, params)
+    second_gate, second_drain = _inverter_caps(second, params)
+    inner = first_drain + second_gate + WIRE_FF
+    output = second_drain + load_ff + WIRE_FF
+    return (inner + output) * vdd
+
+
+def spg_fc(sizes, params, wiring, vdd):
+    """Charge of one SPG fire: every inner net and its output, each once up, at full swing."""
+    nets = model.fanout("spg", sizes)
+    total = sum(model.net_cap("spg", net, sizes, params, wiring) for net in nets if net not in SPG_INPUTS)
+    return total * vdd
+
+
+def gate_fc(sizes, params, wiring, vdd):
+    """Charge of one launch or reference gate passing an edge: the NAND's output and the SPG's CLK."""
+    nand_drain = params["cj_ff_um"]["n"] * GATE["wn"] + 2 * params["cj_ff_um"]["p"] * GATE["wp"]
+    inverter_gate, inverter_drain = _inverter_caps(GATE, params)
+    clk = model.net_cap("spg", "CLK", sizes, params, wiring)
+    return (nand_drain + inverter_gate + WIRE_FF + inverter_drain + clk) * vdd
+
+
+def terms(cell_fc, sizes, params, wiring, target):
+    """Every term of the estimate at one corner, from the cell's measured charge per stage event."""
+    if not cell_fc > 0:
+        raise SupplyError(f"no charge per stage event to count (got {cell_fc})")
+    n, vdd = target.stages, target.vdd
+    return [
+        Term("ring", n, cell_fc, source="cell bench at lock"),
+        Term("replica", n / 2, cell_fc, source="cell bench at lock"),
+        Term("dummy loads", (n - 2) / 2, 0.0, source="inside the cell's charge"),
+        Term("tap buffers", n + 1, tap_buffer_fc(params, vdd, target.tap_load_ff), source="kit capacitance"),
+        Term("SPGs", 1, spg_fc(sizes, params, wiring, vdd), source="kit capacitance, extracted wiring"),
+        Term("gates", 1, gate_fc(sizes, params, wiring, vdd), source="kit capacitance"),
+        Term("pump", 0, 0.0, PUMP_UA, source="review finding R16"),
+    ]
+
+
+def total_ma(found, target):
+    return sum(term.microamps(target.period_ns) for term in found) / 1000
+
+
+CELL_TERMS = ("ring", "replica")
+
+
+def cell_allowance_fc(found, target):
+    """Charge per stage event that the budget leaves the cell once every other term is counted."""
+    others = sum(t.microamps(target.period_ns) for t in found if t.name not in CELL_TERMS)
+    events = sum(t.events for t in found if t.name in CELL_TERMS)
+    return (1000 * target.supply_ma - others) * target.period_ns / events
+
+
+def table(found, totals, target):
+    """Lines of the estimate, a term a row and a corner a column, in uA."""
+    corners = list(found)
+    lines = ["| term | events a period | " + " | ".join(f"{c} (uA)" for c in corners) + " | source |",
+             "|---|---|" + "---|" * len(corners) + "---|"]
+    for k, term in enumerate(found[corners[0]]):
+        values = " | ".join(f"{found[c][k].microamps(target.period_ns):.1f}" for c in corners)
+        events = f"{term.events:g}" if term.charge_fc or term.events else "steady"
+        lines.append(f"| {term.name} | {events} | {values} | {term.source} |")
+    lines.append("| total (mA) |  | " + " | ".join(f"{totals[c]:.3f}" for c in corners) + f" | at most {target.supply_ma:g} |")
+    lines.append("| cell charge that the budget leaves (fC) |  | "
+                 + " | ".join(f"{cell_allowance_fc(found[c], target):.1f}" for c in corners) + " |  |")
+    return lines
+
+
+def estimate(cell_fc_by_corner, sizes, kit, wiring, target):
+    """Terms and total in mA at each corner named; the worst corner and its total."""
+    found = {}
+    for corner, charge in cell_fc_by_corner.items():
+        params = model.corner_parameters(kit, corner)
+        found[corner] = terms(charge, sizes, params, wiring, target)
+    if not found:
+        raise SupplyError("no corner to estimate the supply current at")
+    totals = {corner: total_ma(found[corner], target) for corner in found}
+    worst = max(totals, key=totals.get)
+    return found, totals, worst

@@ -1,0 +1,78 @@
+import math
+
+import pytest
+
+from novtap import sizer, supply, target as targets
+from novtap.design import ROOT
+from novtap.sizer import Measured, SizeError
+
+TARGET = targets.load(ROOT / "targets" / "vernier.toml")
+PARAMS = {"cg_ff_um2": {"n": 8.0, "p": 7.5}, "cov_ff_um": {"n": 0.18, "p": 0.12}, "cj_ff_um": {"n": 0.27, "p": 0.24}}
+KIT = {"kit": "sky130", "corners": {"ff_cold": dict(PARAMS), "ff_hot": dict(PARAMS)}}
+WIRING = {"pwscdc": {}, "spg": {}}
+SIZES = sizer.load_start("sky130")
+
+
+def test_tap_buffer_by_hand():
+    # inner: first drains 0.27*0.42 + 0.24*0.84, second gates 8*0.84*0.15 + 2*0.18*0.84 + 7.5*1.68*0.15
+    # + 2*0.12*1.68, 1 fF wire; output: second drains 0.27*0.84 + 0.24*1.68, 5 fF load, 1 fF wire
+    inner = 0.315 + 3.6036 + 1.0
+    output = 0.63 + 5.0 + 1.0
+    assert supply.tap_buffer_fc(PARAMS, 1.8, 5.0) == pytest.approx((inner + output) * 1.8, rel=1e-9)
+
+
+def test_total_by_hand():
+    found = supply.terms(100.0, SIZES, PARAMS, WIRING, TARGET)
+    by_name = {term.name: term.microamps(TARGET.period_ns) for term in found}
+    # 32 ring events and 16 replica events at 100 fC over 5 ns; 33 tap buffer events; 38 uA of pump
+    assert by_name["ring"] == pytest.approx(640.0)
+    assert by_name["replica"] == pytest.approx(320.0)
+    assert by_name["dummy loads"] == 0.0
+    assert by_name["tap buffers"] == pytest.approx(33 * 20.78748 / 5.0, rel=1e-6)
+    assert by_name["pump"] == pytest.approx(38.0)
+    assert 5.0 < by_name["SPGs"] < 100.0 and 0.0 < by_name["gates"] < by_name["SPGs"]
+    assert supply.total_ma(found, TARGET) == pytest.approx(sum(by_name.values()) / 1000)
+
+
+def test_spg_counts_inner_wiring_and_not_the_supply():
+    bare = supply.spg_fc(SIZES, PARAMS, WIRING, 1.8)
+    wired = supply.spg_fc(SIZES, PARAMS, {"pwscdc": {}, "spg": {"OUT": 2.0, "D1": 1.0, "VDD": 5.0, "VCN": 4.0}}, 1.8)
+    assert wired - bare == pytest.approx(3.0 * 1.8)
+
+
+@pytest.mark.parametrize("order", [("ff_cold", "ff_hot"), ("ff_hot", "ff_cold")])
+def test_worst_corner_either_order(order):
+    charges = dict(zip(order, (110.0, 120.0)))
+    _, totals, worst = supply.estimate(charges, SIZES, KIT, WIRING, TARGET)
+    assert worst == order[1] and totals[order[1]] > totals[order[0]]
+
+
+def run_at(fc):
+    corners = {c: {"charge_fc": fc} for c in ("ff_cold", "ff_hot")}
+    return Measured(corners, wiring=WIRING)
+
+
+def test_budget_just_past():
+    found = supply.terms(100.0, SIZES, PARAMS, WIRING, TARGET)
+    others = supply.total_ma(found, TARGET) - 0.96          # all but the 48 cell events at 100 fC
+    # the cell's charge that puts the total exactly at the budget
+    edge = (TARGET.supply_ma - others) * 1000 * TARGET.period_ns / 48
+    under, _ = sizer.judge_supply(run_at(edge - 0.01), SIZES, KIT, TARGET)
+    over, _ = sizer.judge_supply(run_at(edge + 0.01), SIZES, KIT, TARGET)
+    assert under.met and not over.met
+    assert not over.held and "missed by" in over.describe()
+
+
+@pytest.mark.parametrize("fc", [math.nan, 0.0, -5.0])
+def test_no_charge_fails(fc):
+    with pytest.raises(SizeError, match="no charge at lock"):
+        sizer.judge_supply(run_at(fc), SIZES, KIT, TARGET)
+
+
+def test_missing_corner_or_wiring_fails():
+    with pytest.raises(SizeError, match="no corner"):
+        sizer.judge_supply(Measured({"ff_warm": {"charge_fc": 100.0}}, wiring=WIRING), SIZES, KIT, TARGET)
+    with pytest.raises(SizeError, match="wiring"):
+        sizer.judge_supply(Measured({"ff_hot": {"charge_fc": 100.0}}), SIZES, KIT, TARGET)
+    with pytest.raises(supply.SupplyError, match="no charge"):
+        supply.terms(math.nan, SIZES, PARAMS, WIRING, TARGET)

@@ -12,7 +12,7 @@ make kit      # novtap kit sky130: device and gate figures of the kit into novta
 make size     # novtap size targets/vernier.toml --kit sky130: sizes of the delay cell into design/sky130.toml
 ```
 
-design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target).
+design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target). The sizer also prints the delay model's first sizes and the supply-current estimate of the whole vernier, which it reports and does not hold.
 
 `make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml, the last `signoff run` and `make cell-charge`).
 
@@ -36,7 +36,7 @@ The sign-off is the `signoff` command installed on the machine. Only a run whose
 
 | Folder | Contents |
 |---|---|
-| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `target`, `sizer`, `cli.py` |
+| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `target`, `sizer`, `seed` (the model's first sizes), `supply` (supply-current estimate), `cli.py` |
 | `design/` | sizes per kit, written by `novtap size` |
 | `targets/` | timing targets, the sizer's input |
 | `benches/` | ngspice decks that `signoff` runs |

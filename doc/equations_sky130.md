@@ -69,13 +69,14 @@ Made by `novtap equations sky130`. A margin is positive when its constraint is m
 | margin (ps) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | (5) INV3 + INV4 less AND + SW2 fall: M3 off before M5 on | 99.1 | 176.5 | 152.0 | 61.8 | 69.1 |
+| (5) at the thresholds: SW2 through VT_N before SW3 through VDD - abs(VT_P) | 75.3 | 179.4 | 107.5 | 43.4 | 22.1 |
 | (6) Delta_t less t_W,OUT: input gone before M3 is on again | 383.1 | 507.9 | 449.2 | 344.9 | 357.2 |
 | (7) retrigger limit less t_W,OUT | 202.6 | 223.4 | 215.1 | 177.2 | 103.8 |
 | (8) t_W,SPG less t_W,OUT | 254.5 | 272.8 | 251.1 | 299.0 | 447.2 |
 | (8) t_PHL,OUT_ less t_d,INV1 | 26.2 | -0.6 | 12.2 | 48.0 | 94.5 |
 | (9) 32 t_d less the recovery of stage 1 | 4540.7 | 4395.1 | 4455.9 | 4599.4 | 4608.1 |
 
-The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin), so the bench's figure is the smaller. Constraints (6), (7) and (9) have at least 104 ps to spare at every corner.
+The model reads (5) as the paper does, with every delay at half the supply. The cell bench holds a stricter form of it at every corner, from SW2 falling through the NMOS threshold to SW3 falling through the supply less the PMOS threshold (row cell_m3_margin). The second row of (5) is that form in the model: each gate's ramp moves its crossing off half the supply by the share of the swing between half the supply and the threshold, later for SW2 and earlier for SW3. It is the one the sizer sizes INV5's NMOS by. Constraints (6), (7) and (9) have at least 104 ps to spare at every corner.
 
 ## Thin and negative margins
 

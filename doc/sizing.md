@@ -15,7 +15,7 @@
 
 ## What the sizer sizes
 
-The sizer sizes three devices of `pwscdc`, each against the budget it sets, on the cells as drawn and extracted. Every other device keeps the kit's start sizes (novtap/kits/sky130_start.toml, shipped with the package). The start sizes are those of the lighter cell, chosen from corner runs.
+The sizer sizes three devices of `pwscdc`, each against the budget it sets, on the cells as drawn and extracted. Every other device keeps the kit's start sizes (novtap/kits/sky130_start.toml, shipped with the package). The start sizes are those of the lighter cell, chosen from corner runs, and they are the first candidate. The delay model's first sizes for the three devices are printed beside them (section The delay model's first sizes).
 
 | Device | Budget | Corners that bound it | Step |
 |---|---|---|---|
@@ -62,22 +62,98 @@ For a stack, the ring-to-replica figure takes the sigma of one device over the s
 
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
+## Supply-current budget
+
+The plan's budget is 1.3 mA at the fast corners at 1.8 V, under the 1.5 mA of row supply_current (review findings R8, R13 and R16). After it has chosen, the sizer runs the cell bench on the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V, reads the charge per stage event at lock, and estimates the current of the whole vernier per reference period (novtap/supply.py):
+
+| term | events a period | charge per event | source |
+|---|---|---|---|
+| ring | 32 | cell's charge at lock | cell bench at 1.8 V; its short-circuit and keeper currents are in it |
+| replica | 16 | the same | launched on every second REF edge (Novtap architecture, section Blocks) |
+| dummy loads on the 30 inner replica taps | 15 | none of their own | the cell bench loads every output with 2 fF, which stands for a tap buffer's input, so they are inside the cell's charge |
+| tap buffers | 33 | inner node and output with the 5 fF tap load, C times 1.8 V | 32 ring taps every period, REF_TAP and REP_TAP32 every second; the plan's buffer until ring_line draws it: an inverter of 0.42/0.84 um into one of 0.84/1.68 um, 1 fF of wiring a net |
+| SPGs | 1 | every inner net and the output into stage 1, C times 1.8 V | launch and reference SPG each every second period; the ring SPG fires once a ring start |
+| launch and reference gates | 1 | a minimum NAND and inverter into the SPG's CLK | each every second period |
+| pump | steady 38 uA | | the pump's least steered current (review finding R16), until the pump is sized |
+
+IBIAS and the unity-gain copy of VCN come with the charge pump and are not counted yet. Capacitance figures are the kit's (`novtap kit sky130`), and the SPG's wiring is the extracted one. The tap buffer, SPG and gates are C times V, so their short-circuit current is not counted, and the SPG's starved tails are counted at full swing.
+
+`novtap size targets/vernier.toml --kit sky130` printed this for the design (run report The sizer on SKY130):
+
+| term | ff_cold (uA) | ff_hot (uA) |
+|---|---|---|
+| ring | 793.8 | 827.5 |
+| replica | 396.9 | 413.8 |
+| dummy loads | 0.0 | 0.0 |
+| tap buffers | 137.0 | 137.5 |
+| SPGs | 16.8 | 16.8 |
+| gates | 2.6 | 2.6 |
+| pump | 38.0 | 38.0 |
+| total (mA), at most 1.3 | 1.385 | 1.436 |
+| cell charge per stage event that 1.3 mA leaves (fC) | 115.2 | 115.1 |
+
+The estimate misses by 0.14 mA at ff_hot, before IBIAS and the VCN copy. Everything but the cells is 0.19 mA, so the budget leaves the cell 115 fC a stage event, against the 124.0 and 129.3 fC that it draws at ff_cold and ff_hot. Sixteen recorded attempts at the cell's charge, and the analysis of why about 105 fC is out of reach with this placement style, are in the run report Attempts at the charge of the delay cell on SKY130 (row novtap:miss:cell_charge). The supply budget is therefore reported and not held: no device is sized for it, and the design is written when it misses.
+
+Each term was set beside a second figure:
+
+| term | estimate | second figure | how |
+|---|---|---|---|
+| ring, per stage event | 126.4 fC, cell bench at tt, 1.8 V | 128.17 fC | a ring of 32 extracted cells at tt (run report Supply charge per stage event on SKY130) |
+| SPG, per fire | 84.0 fC at ff_hot | 95.9 fC | benches/spg_charge.sp: the extracted SPG on its own supply fires once into a chain, VCN 0.80 V, `signoff sim signoff/vernier_sky130.toml spg_charge --corner ff_hot --at vdd=1.8`, 6.9 CPU-s; the pulse was 927 ps wide |
+| tap buffer, per event | 20.8 fC | 20.8 fC | by hand from the kit's capacitance figures (tests/test_supply.py) |
+
+The SPG estimate is 12% under its simulation, which is its short-circuit current and the Miller charge of its overlaps. That is 2.4 uA on the total.
+
+## The delay model's first sizes
+
+The model gives a size for each of the three devices from the start sizes as drawn (novtap/seed.py). Its kit figures are measured at the kit's own sizes (`novtap kit`), so a candidate of other sizes is read from them to first order:
+
+| device | budget | how the model moves it |
+|---|---|---|
+| M4 | slow end at ff_cold and ff_hot, VCN 0.75 V, aim 183.3 ps | at the lowest VCN, M4 is in saturation and sets the stack current, so the current scales with W4; the narrower of the two corners |
+| M3 | fast end at ss_cold and ss_hot, VCN at the supply, aim 130.2 ps | MEN, M2, M3 and M4 as four devices of one length in series, the current scaling with 1 / (1/W_EN + 1/W2 + 1/W3 + 1/W4); the wider of the two corners |
+| INV5's NMOS | constraint (5) at the thresholds at ff_cold and ff_hot, least over the bench's VCN points, aim 22 ps | the load part of INV5's fall delay and ramp scales with 1 / W; the narrowest width on the grid that meets the aim, or the width of the largest margin where none does |
+
+Constraint (5) at the thresholds is the model's form of row cell_m3_margin: the crossing of SW2 through the NMOS threshold moves later than half the supply by (VDD/2 - VT_N) / VDD of its ramp, and that of SW3 through VDD - abs(VT_P) earlier by (VDD/2 - abs(VT_P)) / VDD of its ramp (novtap.model.margin_5_threshold, with a hand calculation in tests/test_model.py). Beside the cell bench on the design:
+
+| corner | model at half the supply, at lock (ps) | model at the thresholds, at lock (ps) | cell bench, row cell_m3_margin (ps) |
+|---|---|---|---|
+| tt | 99.1 | 75.3 | 77.2 |
+| ss_cold | 176.5 | 179.4 | 179.6 |
+| ss_hot | 152.0 | 107.5 | 121.1 |
+| ff_cold | 61.8 | 43.4 | 43.1 |
+| ff_hot | 69.1 | 22.1 | 23.5 |
+
+The model's figures are from `novtap equations sky130` (Equations (2) to (9) on SKY130), the bench's from `signoff run signoff/vernier_sky130.toml`, which takes the least over its VCN points; the margin is flat from 1.0 V up. The threshold form is within 2 ps of the bench at four corners and 14 ps under it at ss_hot, where the half-supply form is 31 ps over.
+
+For the design's start sizes the model gives M4 3.25 um (ff_hot), M3 4.2 um (ss_cold) and INV5's NMOS 2.1 um, where its (5) is 15.2 ps at the peak, under the aim. Three runs of the sizer were made from the model's sizes. Each was `novtap size` with the first candidate replaced (a script outside the repository calling `novtap.sizer.size` with its own first sizes), on this machine:
+
+| attempt | first candidate (M4, M3, INV5 NMOS, um) | iterations | last candidate | its figures: fast end, slow end, (5) (ps) | result |
+|---|---|---|---|---|---|
+| 1 | 3.25, 4.2, 2.1: the model's | 3 | 3.1, 6.3, 9.25 | 127.3, 163.8, -1.8 | diverged: no candidate met the budgets |
+| 2 | 3.25, 3.5, 2.1: the model's M4 and INV5, the start M3 | 3 | 3.15, 3.0, 1.6 | 130.9, 184.6, 26.3 | no candidate met the budgets with their room; the last met every limit |
+| 3 | as attempt 2 | 4 | 3.15, 3.15, 1.4 | 130.3, 184.0, 24.0 | no candidate met the budgets with their room; the fast end 0.1 ps short of its room |
+
+The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at the slow end and 18.2 ps in (5), and that of attempt 2, with M3 at 3.5 um in place of 4.2, at 126.3, 171.9 and 29.4 ps. A wider M3 made the stage slower at both ends and cut the margin of (5), where the series stack of the model makes it faster. The layout is why. Fingers are at most 2 um, so M3 at 4.2 um takes a third finger, and the tile is placed anew. Both candidates were drawn and extracted (`novtap views sky130` and `signoff extract signoff/vernier_sky130.toml pwscdc` in a copy of the project each): the wiring of the cell grew from 74.8 to 84.7 fF, and 2.6 fF of that is on the nets of the delay path (OUT_ +0.40, X +0.30, N2 +0.41, Y +0.48 and OUT +1.04 fF), with 2.0 fF more on G and 0.9 fF on SW2. The model reads the wiring of the start sizes as drawn, so it does not see a new placement. Its fast end is also 5% off at ss_cold and ss_hot, in opposite senses (run report The sizer on SKY130), more than the 2% room of the fast end. A copy of the design with INV5's PMOS at 0.84 um in place of 0.42 ran at the same fast and slow ends (130.0 and 185.4 ps) with 3 ps less in (5), which ruled out a weak hold on M3's gate before the wiring was read. The start sizes converge in three iterations and the model's sizes do not, so the sizer starts from the start sizes and prints the model's. A first candidate from the model alone, for a kit without start sizes, stays open under novtap:tool:sizing.
+
 ## How it runs
 
 1. The target is read and checked field by field, and the kit's figures come from the package (novtap/kits/KIT.json). Before any run, the fast end is compared with INV1's rise at the slow corners, the least that one stage can take. A target below that is out of reach, and the sizer stops there. A stage delay of 20 ps on SKY130 asks for a fast end of 17.0 ps, against 25.7 ps of INV1 alone at ss_cold.
-2. Iteration k draws the candidate (`novtap views`), copies the project four times, and runs the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at once, one ngspice thread each. It then reads the worst cases that signoff's post-processing leaves.
+2. Iteration k draws the candidate (`novtap views`), copies the project four times, and runs the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at once, one ngspice thread each. It then reads the worst cases that signoff's post-processing leaves. After the first iteration it prints the delay model's first sizes, from the wiring of that run.
 3. The next candidate is stepped from the misses, as in the table. There are three iterations by default (`--iterations`).
-4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
+4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs from a folder that `make cell-charge` left instead (build/charge), after checking that their netlists are the chosen candidate's. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
 
 ## Not done yet
 
-- The first candidate is the kit's start sizes, not sizes from the delay model. The model of equations (2) to (9) reads within 5% of ngspice at the three points that bound these budgets on today's cell (ff_hot at 0.75 V, ss_hot and ss_cold at the supply). But its kit figures are measured at the design's own sizes (`novtap kit`), and they do not follow a candidate without a new kit run of 4 to 5 CPU-minutes.
-- The pulse-width chain, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 107 ps to spare at every corner (Equations (2) to (9) on SKY130).
-- The supply-current budget is not a budget of the sizer. The sized cell draws 124.0 to 129.6 fC a stage event at 1.8 V, against the 105 fC that the 1.3 mA needs. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130. The row stands in signoff/pending as novtap:miss:cell_charge.
+- The first candidate is the kit's start sizes. The delay model's first sizes are printed, and from them the sizer did not converge in three recorded attempts (section The delay model's first sizes). Every candidate is placed anew, so its wiring can move by 10 fF when a device gains a finger. Keeping one placement across the candidates, and drawing the model's candidate before the model reads it, are the next steps for a first candidate from the model alone.
+- The pulse-width chain but INV5's NMOS, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 104 ps to spare at every corner (Equations (2) to (9) on SKY130). The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three (row novtap:miss:cell_width), and no device is sized to make it the smallest that meets its floors.
+- The supply budget is estimated and missed, 1.436 mA at ff_hot against 1.3 mA, and it is not held (section Supply-current budget). The tap buffer in it is the plan's until ring_line draws one, and IBIAS and the VCN copy are not counted.
 - The ring-to-replica budget is reported and not held (section Ring-to-replica budget). Its layout offset waits for the line bench.
 - The loop part (pump current, loop capacitor, V_START) comes with the charge pump.
 - The sizer runs the cell bench through `signoff sim`, so it needs the project's signoff configuration and benches. In a folder without them it stops with a message that names the missing file.
 
 ## Cost
 
-A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions. That is about 10 CPU-minutes, and about 4 minutes of wall time on 8 cores. The run report The sizer on SKY130 gives the run.
+A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions, and the two supply runs at 1.8 V. `novtap size targets/vernier.toml --kit sky130` took 727 s of CPU and 4.7 minutes of wall time (run report The sizer on SKY130). The placer of the layout generator now reads each device's shape once instead of at every step of its annealing, which gives the same placements (a test holds the cost against the one read through the devices' own figures) and takes a layout from about 37 to about 19 s.
+
+In CI, `make size-check` runs after `signoff run` and `make cell-charge`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs of `make cell-charge` (`--charge`). On this machine that took 513 s of CPU (502 s user, 11 s system), 414 s of it ngspice and extraction, and 207 s of wall time, with the same design file as its result.

@@ -24,3 +24,19 @@ The first command made the ring figures. The second runs the cell bench at 1.8 V
 ## Cost
 
 The ring simulates 26 ns of 982 transistors (32 cells of 30 and the SPG's 22). It took 126.7 s of user time and 1.4 s of system time, 130 s of wall time, beside other runs. This includes the extraction that `signoff sim` runs first.
+
+## SPG charge per fire
+
+The sizer's supply estimate counts the SPG's fire as the capacitance of its inner nets and its output, from the kit's figures and the extracted wiring, times 1.8 V (Sizing the delay cell from a timing target, section Supply-current budget). benches/spg_charge.sp checks that figure. One extracted `spg` on its own supply, VDDS, fires once on a clock edge at 10 ns into stage 1 of a chain of two extracted cells with the 2 fF tap loads, VCN at 0.80 V, the ff_hot lock point of the cell bench. The charge is taken from VDDS from 9.9 to 15.9 ns, less the idle current at 9.8 ns over that time. The runs were at ff_hot with the supply at 1.8 V, on one thread.
+
+| run | SPG width (ps) | charge per fire (fC) | CPU (s) |
+|---|---|---|---|
+| `tran 10p 16n 0 10p`, default tolerances (the deck) | 926.82 | 95.907 | 6.85 |
+| `tran 2p 16n 0 2p`, reltol 1e-4 (a copy of the deck) | 926.77 | 95.855 | 12.17 |
+| estimate, kit capacitance and extracted wiring at ff_hot | | 84.0 | |
+
+The deck's step agrees with the 2 ps run within 0.06%. The estimate is 12% under the simulation: C times V leaves out the SPG's short-circuit current and the Miller charge of its overlaps. Counted once a period, the difference is 2.4 uA of the supply estimate.
+
+```
+/usr/bin/time -f "%U %S" signoff sim signoff/vernier_sky130.toml spg_charge --corner ff_hot --at vdd=1.8 --out build/signoff/spg_charge
+```

@@ -8,7 +8,27 @@
 | 1 | 3.1 | 3.45 | 1.2 | 129.5 (ss_hot) | 185.1 (ff_hot) | 20.6 (ff_hot) | 111.8 (ff_hot) | 4.0 (ff_hot) | (5) 1.4 ps short of its room |
 | 2 | 3.1 | 3.3 | 1.4 | 130.0 (ss_hot) | 185.6 (ff_hot) | 23.5 (ff_hot) | 112.2 (ff_hot) | 4.0 (ff_hot) | meets the held budgets with room; chosen |
 
-Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5's NMOS of the candidates that meet every held budget with its room, so the sizer chose it. The ring-to-replica budget is reported and not held: it misses at every iteration, and no device is sized for it yet (Sizing the delay cell from a timing target, section Ring-to-replica budget). The run took 662 s of CPU (ngspice and extraction of the twelve runs, from `/usr/bin/time` of each `signoff sim`) and 4.7 minutes of wall time. A first run without the ring-to-replica figure chose the same sizes from the same figures. `make size-check` runs the same command in CI and compares its file with design/sky130.toml.
+Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5's NMOS of the candidates that meet every held budget with its room, so the sizer chose it. The ring-to-replica budget is reported and not held: it misses at every iteration, and no device is sized for it yet (Sizing the delay cell from a timing target, section Ring-to-replica budget).
+
+After iteration 0 the sizer printed the delay model's first sizes, from the wiring of that run: M4 3.25 um for the slow end at ff_hot, M3 4.2 um for the fast end at ss_cold, and INV5's NMOS 2.1 um, where the model's constraint (5) at the thresholds peaks at 15.2 ps, under the 22 ps aim. Three runs from those sizes did not converge (Sizing the delay cell from a timing target, section The delay model's first sizes).
+
+Then it ran the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V and printed the supply estimate, in uA:
+
+| term | events a period | ff_cold | ff_hot | source |
+|---|---|---|---|---|
+| ring | 32 | 793.8 | 827.5 | cell bench at lock |
+| replica | 16 | 396.9 | 413.8 | cell bench at lock |
+| dummy loads | 15 | 0.0 | 0.0 | inside the cell's charge |
+| tap buffers | 33 | 137.0 | 137.5 | kit capacitance |
+| SPGs | 1 | 16.8 | 16.8 | kit capacitance, extracted wiring |
+| gates | 1 | 2.6 | 2.6 | kit capacitance |
+| pump | steady | 38.0 | 38.0 | review finding R16 |
+| total (mA), at most 1.3 | | 1.385 | 1.436 | |
+| cell charge that the budget leaves (fC) | | 115.2 | 115.1 | |
+
+The cell drew 124.0 fC (ff_cold) and 129.3 fC (ff_hot) a stage event at lock. The supply budget misses by 0.14 mA at ff_hot, and it is reported and not held.
+
+The run reported 644 s of CPU for ngspice and extraction (the twelve runs and the two supply runs, from `/usr/bin/time` of each `signoff sim`). `/usr/bin/time` of the whole command gave 712 s of user time, 15 s of system time and 282 s (4.7 minutes) of wall time, which adds the four layouts of `novtap views` (about 19 s each) and the model. A first run without the ring-to-replica figure, and one without the supply estimate, chose the same sizes from the same figures. `make size-check` runs the same command in CI with `--reuse` and `--charge`, which read the runs of `signoff run` and `make cell-charge` that are of the same cells instead of running them again, and compares its file with design/sky130.toml. On this machine it wrote the same file in 207 s of wall time and 513 s of CPU, 414 s of it ngspice and extraction.
 
 ## The chosen sizes at every corner
 
@@ -35,4 +55,4 @@ The delay model (`novtap.model.predict`, with `novtap kit sky130` run again at t
 | slow end, ff_cold, VCN 0.75 V | 690.5 | 424.2 | +62.8 |
 | constraint (8), ff_hot, VCN at the supply | 116.4 | 112.2 | +3.7 |
 
-At ff_cold and 0.75 V the model misses by 63%, and that point stands in signoff/pending as a `novtap:model_miss:` row. It does not bound the slow end, which ff_hot does. The model reads constraint (5) at half the supply, as the paper does, and gives 60.6 ps at ff_hot against the bench's 23.5 ps, which is measured between the threshold crossings (cell description, section M3 off before M5 on). The two figures are different measures and are not compared. The sizer steps on the bench's figures only. The model is not yet its first guess (Sizing the delay cell from a timing target, section Not done yet).
+At ff_cold and 0.75 V the model misses by 63%, and that point stands in signoff/pending as a `novtap:model_miss:` row. It does not bound the slow end, which ff_hot does. The model reads constraint (5) at half the supply, as the paper does, and gives 69.1 ps at the ff_hot lock point. Its threshold form, which reads the crossings as the bench does, gives 22.1 ps there against the bench's 23.5 ps (Sizing the delay cell from a timing target, section The delay model's first sizes). The sizer steps on the bench's figures only.
