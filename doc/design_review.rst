@@ -54,7 +54,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - With a 10 ns test cycle and a ring 1% fast, stage 1 fired twice by the third TRIG edge.
      - degrades the product
      - The ring SPG is armed once per RING_EN rise.
-     - Not built yet (ring_line arming and ring bench).
+     - The arming, cell ringarm, fires on the first TRIG edge after arming and on no later one: rows arm_once and arm_ring_spg of the arming bench at every corner, tests/test_ringarm.py at switch level, and the fault spg_rearm against arm_once. The ring bench is not built yet (ring_survival in signoff/pending).
    * - R8
      - The 1.5 mA supply budget was spent before the charge pump.
      - 64 cells, 66 tap buffers and the wider pulse gave 1.48 to 1.63 mA at tt.
@@ -156,19 +156,19 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A faulty arming that fires on every TRIG edge still gives one pulse per cycle.
      - hides a fault
      - Second TRIG edge half a ring period from the returning pulse, and a planted fault that re-arms the SPG on every edge.
-     - Not built yet (ring bench). The rule stands in the ring_survival row of signoff/pending.
+     - The fault spg_rearm is planted and fails arm_once of the arming bench. The ring bench is not built yet, and the rule stands in the ring_survival row of signoff/pending.
    * - C3
      - RING_EN low does not disarm the SPG.
      - An edge that arrives while the ring is stopped fires the armed SPG and a restart leaves two pulses.
      - degrades the product
      - RING_EN low clears the arming asynchronously, also at power-up.
-     - Not built yet (ring_line). The rule stands in the ring_line row of signoff/pending.
+     - ringarm resets its three latches while RING_EN is low: rows arm_disabled, arm_restart, arm_powerup and arm_powerup_edge of the arming bench at every corner, and tests/test_ringarm.py. The ring line itself is not drawn yet (novtap:cell:ring_line in signoff/pending).
    * - C4
      - The ring may need more than one cycle to empty.
      - A pulse still high at IN2 of stage 1 when RING_EN rises again re-enters the ring.
      - degrades the product
      - A minimum RING_EN low time of two reference periods in the port table, and a stop and restart in the ring bench.
-     - Not built yet (ring_line and ring bench). The rule stands in the ring_line and ring_survival rows of signoff/pending.
+     - The port table and the reason are in The ring line and the arming of its SPG on SKY130, section The block. The ring bench is not built yet, and the rule stands in the ring_survival row of signoff/pending.
    * - C5
      - The 3% stage-delay limit is spent by one error while two others are left out.
      - A 2.8% layout offset and a 25 ps phase error give 161.4 ps at lock, above the limit.

@@ -13,6 +13,7 @@ from .design import KIT_DATA, DesignError, project
 from .netlist import cells
 
 STAGES = 32
+KIT_CELLS = ("pwscdc", "spg")     # the cells whose sizes the kit figures are measured at
 TAP_LOAD_FF = 2.0
 
 Device = namedtuple("Device", "name kind drain gate source width length")
@@ -76,7 +77,7 @@ def load_kit(kit_name, path=None, sizes=None):
     # sizes the kit's currents and gate delays were measured at
     if sizes is None:
         sizes = design.load(kit_name)
-    wanted = {cell: sizes.get(cell) for cell in cells.CELLS}
+    wanted = {cell: sizes.get(cell) for cell in KIT_CELLS}
     if kit.get("sizes") != wanted:
         changed = ", ".join(_differences(kit.get("sizes"), wanted))
         raise ModelError(f"kit file {path} was made for other sizes than the design ({changed}); "

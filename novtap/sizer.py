@@ -28,6 +28,7 @@ from pathlib import Path
 from . import cellbench, compare, design as designs, model, seed, supply
 from .cellbench import BenchError
 from .design import KIT_DATA
+from .netlist import cells
 
 ITERATIONS = 3
 
@@ -431,7 +432,7 @@ def write_design(sizes, kit, source, command):
         f'kit = "{kit}"',
         f"vdd = {_number(sizes['vdd'])}",
     ]
-    for cell in ("pwscdc", "spg"):
+    for cell in (name for name in cells.CELLS if name in sizes):
         lines += ["", f"[{cell}]"]
         lines += [f"{name} = {_table(entries)}" for name, entries in sizes[cell].items()]
     return "\n".join(lines) + "\n"

@@ -167,3 +167,13 @@ def test_placement_cost_matches_the_devices_own_figures():
         state = [slot for slot in state if slot[0] or slot[2]]
         fast = tile._spread(tile._slots(state), weights, ("VCN",))
         assert fast == _reference_spread(tile._slots(state), weights, ("VCN",))
+
+
+def test_arming_order_names_every_device_once():
+    names = [d.name for d in circuit.parse(cells.ringarm(design.load("sky130"))).devices]
+    slots = layout.ORDER["ringarm"]
+    placed = [name for slot in slots for name in slot]
+    assert sorted(placed) == sorted(names)
+    # each slot pairs an NMOS with the PMOS on the same input
+    kinds = {d.name: d for d in circuit.parse(cells.ringarm(design.load("sky130"))).devices}
+    assert all(kinds[n].kind == "n" and kinds[p].kind == "p" and kinds[n].gate == kinds[p].gate for n, p in slots)

@@ -23,8 +23,29 @@ TIMING = {
 HEIGHT = {"pwscdc": 6500}
 
 
+def _gate_order(gates):
+    """Slots of gates in signal order, each NMOS with the PMOS of its own input."""
+    slots = []
+    for name, inputs in gates:
+        if inputs == 1:
+            slots.append((f"{name}N", f"{name}P"))
+        else:
+            slots += [(f"{name}N{k}", f"{name}P{k}") for k in range(inputs)]
+    return tuple(slots)
+
+
 # Slot orders of (NMOS, PMOS) for cells placed in a fixed order; any other cell is annealed.
-ORDER = {}
+# The arming of the ring SPG is gate logic of 50 devices: annealed, it took `novtap views` from 25 to
+# 82 s. In signal order each latch sits beside its set term.
+ORDER = {
+    "ringarm": _gate_order([
+        ("IT", 1), ("IE", 1),
+        ("S1", 2), ("L1S", 2), ("L1R", 2),
+        ("S2", 2), ("L2S", 2), ("L2R", 2),
+        ("S3", 2), ("L3S", 2), ("L3R", 2),
+        ("F", 3), ("IF1", 1), ("IF2", 1),
+    ]),
+}
 
 
 def plan(kit, path=None, order=None):

@@ -8,6 +8,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PORTS = {
     "pwscdc": ["IN1", "IN2", "EN", "VCN", "OUT", "VDD", "VSS"],
     "spg": ["CLK", "VCN", "OUT", "VDD", "VSS"],
+    "ringarm": ["TRIG", "RING_EN", "FIRE", "VDD", "VSS"],
 }
 
 
@@ -17,6 +18,13 @@ def _size(sizes, name, *keys):
         return [float(group[key]) for key in keys]
     except (KeyError, TypeError, ValueError):
         raise DesignError(f"size '{name}' needs {', '.join(keys)}") from None
+
+
+def _cell(sizes, name):
+    try:
+        return sizes[name]
+    except (KeyError, TypeError):
+        raise DesignError(f"the design has no [{name}] table") from None
 
 
 def _mos(name, model, drain, gate, source, body, w, l):
@@ -47,7 +55,7 @@ def _device(name, sizes, key, model, drain, gate, source):
 
 
 def pwscdc(sizes):
-    s = sizes["pwscdc"]
+    s = _cell(sizes, "pwscdc")
     lines = [f".subckt pwscdc {' '.join(PORTS['pwscdc'])}"]
 
     # input pull-downs, enable in series with M2
@@ -90,7 +98,7 @@ def pwscdc(sizes):
 
 
 def spg(sizes):
-    s = sizes["spg"]
+    s = _cell(sizes, "spg")
     lines = [f".subckt spg {' '.join(PORTS['spg'])}"]
 
     # edge window: CLK high and CLKD not yet low
@@ -114,4 +122,52 @@ def spg(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"pwscdc": pwscdc, "spg": spg}
+def _nor(name, sizes, key, inputs, y):
+    """NOR of the inputs: NMOS in parallel, PMOS in series from VDD, the first input at VDD."""
+    wn, wp, l = _size(sizes, key, "wn", "wp", "l")
+    lines = [_mos(f"{name}N{k}", NFET, y, a, "VSS", "VSS", wn, l) for k, a in enumerate(inputs)]
+    top = "VDD"
+    for k, a in enumerate(inputs):
+        below = y if k == len(inputs) - 1 else f"{name}P{k}"
+        lines.append(_mos(f"{name}P{k}", PFET, below, a, top, "VDD", wp, l))
+        top = below
+    return lines
+
+
+def _latch(name, sizes, key, s, r, q, qb):
+    """Set-reset latch of two NORs: Q = NOR(R, QB), QB = NOR(S, Q); reset wins."""
+    return _nor(f"{name}R", sizes, key, (r, qb), q) + _nor(f"{name}S", sizes, key, (s, q), qb)
+
+
+def ringarm(sizes):
+    """Arming of the ring SPG (review findings R7, C2, C3).
+
+    FIRE follows TRIG high once: on the first rising TRIG edge after RING_EN has risen with TRIG
+    low, or after TRIG has fallen once with RING_EN high. Three latches, all reset while RING_EN is
+    low, so also at power-up: L1 (ready) sets with RING_EN high and TRIG low, L2 (firing) with
+    TRIG high and L1, L3 (fired) with TRIG low and L2. FIRE = TRIG and L1 and not L3, so no later
+    TRIG edge fires, and every latch input changes while TRIG is low or as RING_EN falls.
+    """
+    s = _cell(sizes, "ringarm")
+    lines = [f".subckt ringarm {' '.join(PORTS['ringarm'])}"]
+    lines += _inverter("IT", s, "inv", "TRIG", "TB")
+    lines += _inverter("IE", s, "inv", "RING_EN", "EB")
+
+    # set terms: S1 = RING_EN and not TRIG, S2 = TRIG and Q1, S3 = not TRIG and Q2
+    lines += _nor("S1", s, "nor", ("EB", "TRIG"), "S1")
+    lines += _nor("S2", s, "nor", ("TB", "Q1B"), "S2")
+    lines += _nor("S3", s, "nor", ("TRIG", "Q2B"), "S3")
+    lines += _latch("L1", s, "nor", "S1", "EB", "Q1", "Q1B")
+    lines += _latch("L2", s, "nor", "S2", "EB", "Q2", "Q2B")
+    lines += _latch("L3", s, "nor", "S3", "EB", "Q3", "Q3B")
+
+    # FIRE = TRIG and Q1 and not Q3, buffered for a sharp edge into the SPG
+    lines += _nor("F", s, "nor3", ("Q3", "TB", "Q1B"), "FA")
+    lines += _inverter("IF1", s, "inv", "FA", "FAB")
+    lines += _inverter("IF2", s, "inv", "FAB", "FIRE")
+
+    lines.append(".ends ringarm")
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"pwscdc": pwscdc, "spg": spg, "ringarm": ringarm}

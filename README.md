@@ -1,6 +1,6 @@
 # Novtap
 
-Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130), and sizes the three devices of the cell that set its tuning range and constraint (5) from the timing target (Sizing the delay cell from a timing target). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130), and sizes the three devices of the cell that set its tuning range and constraint (5) from the timing target (Sizing the delay cell from a timing target). Of the ring line, the arming of its SPG (`ringarm`) is drawn and held by its own bench (The ring line and the arming of its SPG on SKY130). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
 
 ## Set-up
 
