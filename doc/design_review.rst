@@ -237,7 +237,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Sizing the delay cell from a timing target, section The delay model's first sizes. novtap:tool:sizing stays in signoff/pending.
    * - L8
      - The supply budget does not close with the cell as sized.
-     - The sizer's estimate of the whole vernier at 1.8 V is 1.385 mA at ff_cold and 1.436 mA at ff_hot against 1.3 mA, before IBIAS and the VCN copy. The other terms leave the cell 115 fC a stage event, and it draws 124.0 and 129.3 fC there.
+     - The sizer's estimate of the whole vernier at 1.8 V is 1.415 mA at ff_cold and 1.482 mA at ff_hot against 1.3 mA, before IBIAS and the VCN copy. The other terms leave the cell 110 fC a stage event, and it draws 124.0 and 129.3 fC there.
      - blocks supply_current
-     - Not yet made. The estimate is reported and not held. The ring term stands beside a 32-stage ring run, the SPG term beside benches/spg_charge.sp (12% under it), and the tap buffer beside a hand calculation.
+     - Not yet made. The estimate is reported and not held. The ring term stands beside a 32-stage ring run, and the tap buffer and SPG terms come from their own benches on the extracted cells, 25% and 12% above C times V.
      - Sizing the delay cell from a timing target, section Supply-current budget; tests/test_supply.py. supply_current and novtap:miss:cell_charge stay in signoff/pending.

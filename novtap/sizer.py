@@ -20,6 +20,7 @@ import copy
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -200,7 +201,7 @@ def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None
     return verdicts
 
 
-def judge_supply(measured, sizes, kit_data, target):
+def judge_supply(measured, sizes, kit_data, target, benches=None):
     """The supply budget at the worst fast corner, from the cell's charge at lock at the nominal supply;
     with the estimate's terms and totals by corner."""
     charges = {corner: figures.get("charge_fc", math.nan) for corner, figures in measured.corners.items()}
@@ -211,7 +212,7 @@ def judge_supply(measured, sizes, kit_data, target):
     if measured.wiring is None:
         raise SizeError("the supply estimate needs the wiring of the extracted cells")
     try:
-        found, totals, worst = supply.estimate(charges, sizes, kit_data, measured.wiring, target)
+        found, totals, worst = supply.estimate(charges, sizes, kit_data, measured.wiring, target, benches)
     except model.ModelError as err:
         raise SizeError(f"supply estimate: {err}") from None
     verdict = Verdict("supply current", totals[worst], target.supply_ma, target.supply_ma, worst, "mA",
@@ -395,6 +396,54 @@ def reused(runs, drawn, base, corners, supplies, stage_ps):
     return found
 
 
+# benches of the supply estimate that measure one more cell's charge per event
+CHARGE_BENCHES = {"tap_fc": "tap_charge", "spg_fc": "spg_charge"}
+CHARGE_FIGURE = re.compile(r"\bcharge_fc=(\S+?),?(?:\s|$)")
+
+
+def bench_charge(text, source):
+    """charge_fc of a run of one of CHARGE_BENCHES, from what signoff sim printed."""
+    found = CHARGE_FIGURE.findall(text)
+    if len(found) != 1:
+        raise SizeError(f"{source}: expected one charge_fc in the output, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SizeError(f"{source}: charge_fc = {found[0]} is not a number") from None
+    if not 0 < value < math.inf:
+        raise SizeError(f"{source}: charge_fc = {found[0]} is not a charge")
+    return value
+
+
+def bench_charges(base, kit, corners, vdd, folder):
+    """The tap buffer's and the SPG's charge per event at vdd by corner, from their benches run on
+    the candidate drawn in base, all at once; and their CPU time."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    runs = {}
+    for corner in corners:
+        for key, bench in CHARGE_BENCHES.items():
+            name = f"{bench}_{corner}"
+            command = ["/usr/bin/time", "-f", "%U %S", "-o", str(folder / f"{name}.cpu"), "signoff", "sim",
+                       f"signoff/vernier_{kit}.toml", bench, "--corner", corner, "--at", f"vdd={vdd:g}",
+                       "--out", str(folder / name)]
+            try:
+                runs[(corner, key, name)] = subprocess.Popen(command, cwd=base, stdout=subprocess.PIPE,
+                                                             stderr=subprocess.STDOUT, text=True,
+                                                             env=dict(os.environ, NOVTAP_PROJECT=str(base)))
+            except OSError as err:
+                raise SizeError(f"cannot start signoff sim: {err.strerror}") from None
+    found, cpu = {}, 0.0
+    for (corner, key, name), process in runs.items():
+        text, _ = process.communicate()
+        (folder / f"{name}.out").write_text(text)
+        if process.returncode:
+            raise SizeError(f"signoff sim of {name} exited with {process.returncode}: see {folder / f'{name}.out'}")
+        found.setdefault(corner, {})[key] = bench_charge(text, str(folder / f"{name}.out"))
+        cpu += cellbench.read_cpu(folder / f"{name}.cpu")
+    return found, cpu
+
+
 def charge_runs(folder, base, kit, corners, vdd, stage_ps):
     """The chosen candidate's charge from cell bench runs at vdd made before (make cell-charge), which
     must be of the same netlists as the candidate drawn in base."""
@@ -456,14 +505,16 @@ def first_sizes(sizes, kit_data, target, fast_corners, slow_corners, wiring, vcn
 
 
 def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, runner=None, charge_runner=None,
-         seeder=None, charges=None, reuse=None, log=print):
+         seeder=None, charges=None, reuse=None, bench_runner=None, log=print):
     """Candidates in order, and the chosen one or None.
 
     runner(sizes, folder) measures a candidate at the corners that bound the budgets, seeder(sizes,
     wiring) gives the delay model's first sizes, which are printed, and charge_runner(sizes, folder,
     corners) measures the chosen one at the nominal supply for the supply estimate; with charges, a
-    folder of such runs made before stands in for that. With reuse, a candidate whose extracted
-    cells signoff run has simulated already is read from that run.
+    folder of such runs made before stands in for that. bench_runner(base, corners) gives the tap
+    buffer's and the SPG's charge per event by corner, from their benches on the chosen candidate
+    drawn in base. With reuse, a candidate whose extracted cells signoff run has simulated already
+    is read from that run.
     """
     if target.kit != kit:
         raise SizeError(f"the target is for kit '{target.kit}', not '{kit}'")
@@ -480,6 +531,8 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
             return charge_runs(charges, Path(build) / f"iteration{k}" / "base", kit, corners, target.vdd, target.stage_ps)
     charge_runner = charge_runner or (lambda s, folder, corners: simulate(s, kit, folder, corners, root, supplies,
                                                                           target.stage_ps, vdd=target.vdd))
+    bench_runner = bench_runner or (lambda base, corners: bench_charges(base, kit, corners, target.vdd,
+                                                                        Path(build) / "supply_benches"))
     if seeder is None:
         for name in PROJECT:
             if not (Path(root) / name).exists():
@@ -519,9 +572,12 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
 
     chosen = choose(candidates)
     if chosen is not None:
-        measured = charge_runner(chosen.sizes, Path(build) / "supply", corners_of(kit_data, SUPPLY_PROCESS))
-        verdict, chosen.supply = judge_supply(measured, chosen.sizes, kit_data, target)
-        chosen.supply += (measured.cpu_s,)
+        corners = corners_of(kit_data, SUPPLY_PROCESS)
+        measured = charge_runner(chosen.sizes, Path(build) / "supply", corners)
+        base = Path(build) / f"iteration{candidates.index(chosen)}" / "base"
+        benches, bench_cpu = bench_runner(base, corners)
+        verdict, chosen.supply = judge_supply(measured, chosen.sizes, kit_data, target, benches)
+        chosen.supply += (measured.cpu_s + bench_cpu,)
         chosen.verdicts.append(verdict)
         read = f" (charge read from {measured.read_from})" if measured.read_from else ""
         log(f"supply{read}: {verdict.describe()}")

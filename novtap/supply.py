@@ -14,21 +14,18 @@ specification's 1.5 mA of row supply_current. Per reference period the estimate 
   IBIAS and the VCN copy come with the charge pump and are not counted yet
 
 The cell's charge is measured on the extracted cells (cell bench at lock), so its short-circuit
-and keeper currents are in it. The tap buffer, the SPG and the gates are C times V from the kit's
-capacitance figures and the extracted wiring: their short-circuit current is not counted, so the
-estimate is a floor until ring_line and replica_line are drawn and measured.
+and keeper currents are in it. So are the tap buffer's and the SPG's where their benches
+(tap_charge, spg_charge) were run; otherwise, and for the gates, which are not drawn yet, the term
+is C times V from the kit's capacitance figures and the wiring, with no short-circuit current.
 """
 
 from dataclasses import dataclass
 
 from . import model
 
-# tap buffer of the plan until ring_line draws it: a minimum-length inverter pair, the first one
-# with the input that the cell bench's 2 fF stands for, the second at twice its width
-TAP_BUFFER = ({"wn": 0.42, "wp": 0.84, "l": 0.15}, {"wn": 0.84, "wp": 1.68, "l": 0.15})
-# launch and reference gate: a minimum NAND into a minimum inverter
+# launch and reference gate, not drawn yet: a minimum NAND into a minimum inverter
 GATE = {"wn": 0.42, "wp": 0.42, "l": 0.15}
-WIRE_FF = 1.0                 # wiring of each net of an undrawn block
+WIRE_FF = 1.0                 # wiring of each net of a cell without extracted wiring
 PUMP_UA = 38.0                # least steered current of the pump (review finding R16)
 SPG_INPUTS = ("CLK", "VCN", "VDD", "VSS")
 
@@ -58,13 +55,17 @@ def _inverter_caps(size, params):
     return gate, drain
 
 
-def tap_buffer_fc(params, vdd, load_ff):
-    """Charge of one tap buffer event: its inner node and its output with the tap load."""
-    first, second = TAP_BUFFER
+def tap_buffer_fc(sizes, params, wiring, vdd, load_ff):
+    """Charge of one tap buffer event, C times V: its inner node and its output with the tap load."""
+    try:
+        first, second = sizes["tapbuf"]["inv1"], sizes["tapbuf"]["inv2"]
+    except (KeyError, TypeError):
+        raise SupplyError("the design has no tap buffer (tapbuf inv1, inv2)") from None
+    wires = (wiring or {}).get("tapbuf", {})
     _, first_drain = _inverter_caps(first, params)
     second_gate, second_drain = _inverter_caps(second, params)
-    inner = first_drain + second_gate + WIRE_FF
-    output = second_drain + load_ff + WIRE_FF
+    inner = first_drain + second_gate + wires.get("MID", WIRE_FF)
+    output = second_drain + load_ff + wires.get("OUT", WIRE_FF)
     return (inner + output) * vdd
 
 
@@ -83,17 +84,30 @@ def gate_fc(sizes, params, wiring, vdd):
     return (nand_drain + inverter_gate + WIRE_FF + inverter_drain + clk) * vdd
 
 
-def terms(cell_fc, sizes, params, wiring, target):
-    """Every term of the estimate at one corner, from the cell's measured charge per stage event."""
+def _measured(value, name):
+    if value is not None and not value > 0:
+        raise SupplyError(f"no charge of the {name} to count (got {value})")
+    return value
+
+
+def terms(cell_fc, sizes, params, wiring, target, tap_fc=None, spg_fc_=None):
+    """Every term of the estimate at one corner, from the cell's measured charge per stage event, and
+    the tap buffer's and the SPG's per event where their benches measured them."""
     if not cell_fc > 0:
         raise SupplyError(f"no charge per stage event to count (got {cell_fc})")
     n, vdd = target.stages, target.vdd
+    tap_fc, spg_fc_ = _measured(tap_fc, "tap buffer"), _measured(spg_fc_, "SPG")
+    tap = (Term("tap buffers", n + 1, tap_fc, source="tap_charge bench") if tap_fc is not None else
+           Term("tap buffers", n + 1, tap_buffer_fc(sizes, params, wiring, vdd, target.tap_load_ff),
+                source="kit capacitance"))
+    spg = (Term("SPGs", 1, spg_fc_, source="spg_charge bench") if spg_fc_ is not None else
+           Term("SPGs", 1, spg_fc(sizes, params, wiring, vdd), source="kit capacitance, extracted wiring"))
     return [
         Term("ring", n, cell_fc, source="cell bench at lock"),
         Term("replica", n / 2, cell_fc, source="cell bench at lock"),
         Term("dummy loads", (n - 2) / 2, 0.0, source="inside the cell's charge"),
-        Term("tap buffers", n + 1, tap_buffer_fc(params, vdd, target.tap_load_ff), source="kit capacitance"),
-        Term("SPGs", 1, spg_fc(sizes, params, wiring, vdd), source="kit capacitance, extracted wiring"),
+        tap,
+        spg,
         Term("gates", 1, gate_fc(sizes, params, wiring, vdd), source="kit capacitance"),
         Term("pump", 0, 0.0, PUMP_UA, source="review finding R16"),
     ]
@@ -128,12 +142,14 @@ def table(found, totals, target):
     return lines
 
 
-def estimate(cell_fc_by_corner, sizes, kit, wiring, target):
-    """Terms and total in mA at each corner named; the worst corner and its total."""
+def estimate(cell_fc_by_corner, sizes, kit, wiring, target, benches=None):
+    """Terms and total in mA at each corner named; the worst corner and its total. benches holds,
+    by corner, the tap buffer's and the SPG's charge per event where their benches ran."""
     found = {}
     for corner, charge in cell_fc_by_corner.items():
         params = model.corner_parameters(kit, corner)
-        found[corner] = terms(charge, sizes, params, wiring, target)
+        measured = (benches or {}).get(corner, {})
+        found[corner] = terms(charge, sizes, params, wiring, target, measured.get("tap_fc"), measured.get("spg_fc"))
     if not found:
         raise SupplyError("no corner to estimate the supply current at")
     totals = {corner: total_ma(found[corner], target) for corner in found}

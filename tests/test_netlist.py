@@ -1,6 +1,7 @@
 import pytest
 
 from novtap import design
+from novtap.layout import circuit
 from novtap.netlist import cells
 
 
@@ -64,3 +65,16 @@ def test_wrong_kit_file_fails(tmp_path):
     other.write_text('kit = "nokit"\n')
     with pytest.raises(design.DesignError, match="nokit"):
         design.load("sky130", other)
+
+
+def test_tap_buffer():
+    sizes = design.load("sky130")
+    parsed = circuit.parse(cells.tapbuf(sizes))
+    assert list(parsed.ports) == ["IN", "OUT", "VDD", "VSS"]
+    by_name = {d.name: d for d in parsed.devices}
+    assert set(by_name) == {"I1N", "I1P", "I2N", "I2P"}
+    assert by_name["I1N"].gate == "IN" and by_name["I2P"].drain == "OUT" and by_name["I2N"].gate == "MID"
+    # the second inverter twice the first, so the input stays the 2 fF that the cell bench loads a stage with
+    assert by_name["I2N"].w == 2 * by_name["I1N"].w and by_name["I2P"].w == 2 * by_name["I1P"].w
+    with pytest.raises(design.DesignError, match=r"no \[tapbuf\] table"):
+        cells.tapbuf({"pwscdc": sizes["pwscdc"]})

@@ -98,6 +98,11 @@ def START(sizes, wiring):
     return sizes, {}
 
 
+def BENCHES(base, corners):
+    """A bench runner: the tap buffer's and the SPG's charge per event, the same at every corner."""
+    return {c: {"tap_fc": 27.0, "spg_fc": 95.0} for c in corners}, 14.0
+
+
 def charges(fc):
     """A charge runner: the cell's charge at lock at the nominal supply, the same at every corner."""
     def run(sizes, folder, corners):
@@ -110,7 +115,8 @@ def charges(fc):
 
 def test_size_converges_on_the_made_up_cell(tmp_path):
     candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics,
-                                    charge_runner=charges(100.0), seeder=START, log=lambda s: None)
+                                    charge_runner=charges(100.0), seeder=START, bench_runner=BENCHES,
+                                    log=lambda s: None)
     assert len(candidates) == 4
     assert chosen is not None and all(v.roomy for v in chosen.verdicts if v.held)
     # the matching and supply budgets are reported beside the held ones, and size nothing yet
@@ -128,7 +134,7 @@ def test_size_without_a_passing_candidate_chooses_none(tmp_path):
             m.corners[c]["m3_margin_ps"] = 5.0
         return m
     _, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=stuck,
-                           charge_runner=charges(100.0), seeder=START, log=lambda s: None)
+                           charge_runner=charges(100.0), seeder=START, bench_runner=BENCHES, log=lambda s: None)
     assert chosen is None
 
 
@@ -338,3 +344,24 @@ def test_signoff_runs_of_other_cells_are_not_read(tmp_path, ran):
 def test_signoff_runs_missing_a_corner_are_not_read(tmp_path):
     base, runs, drawn = signoff_folder(tmp_path, corners=["ff_cold"])
     assert sizer.reused(runs, drawn, base, SLOW, {c: 1.98 for c in SLOW}, TARGET.stage_ps) is None
+
+
+# charge per event from the tap buffer and SPG benches
+
+@pytest.mark.parametrize("text, value", [
+    ("tap_charge ff_hot vdd=1.8: tap_delay_ps=92.37, tap_width_ps=588.75, charge_fc=27.401\nNot a sign-off.\n", 27.401),
+    ("spg_charge ff_cold vdd=1.8: rise=1e-08, width_ps=926.82, charge_fc=95.907\n", 95.907),
+])
+def test_bench_charge_reads(text, value):
+    assert sizer.bench_charge(text, "run") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tap_charge ff_hot vdd=1.8: tap_delay_ps=92.37\n", "found 0"),
+    ("a: charge_fc=1.0\nb: charge_fc=2.0\n", "found 2"),
+    ("tap_charge ff_hot: charge_fc=abc\n", "not a number"),
+    ("tap_charge ff_hot: charge_fc=-3.1\n", "not a charge"),
+])
+def test_bench_charge_garbled_fails(text, message):
+    with pytest.raises(SizeError, match=message):
+        sizer.bench_charge(text, "run")

@@ -9,6 +9,7 @@ PORTS = {
     "pwscdc": ["IN1", "IN2", "EN", "VCN", "OUT", "VDD", "VSS"],
     "spg": ["CLK", "VCN", "OUT", "VDD", "VSS"],
     "ringarm": ["TRIG", "RING_EN", "FIRE", "VDD", "VSS"],
+    "tapbuf": ["IN", "OUT", "VDD", "VSS"],
 }
 
 
@@ -170,4 +171,15 @@ def ringarm(sizes):
     return "\n".join(lines) + "\n"
 
 
-CELLS = {"pwscdc": pwscdc, "spg": spg, "ringarm": ringarm}
+def tapbuf(sizes):
+    """Tap buffer: a stage output to its tap, an inverter whose input stands for the 2 fF tap load of
+    the cell bench, into one of twice its width that drives the tap's 5 fF."""
+    s = _cell(sizes, "tapbuf")
+    lines = [f".subckt tapbuf {' '.join(PORTS['tapbuf'])}"]
+    lines += _inverter("I1", s, "inv1", "IN", "MID")
+    lines += _inverter("I2", s, "inv2", "MID", "OUT")
+    lines.append(".ends tapbuf")
+    return "\n".join(lines) + "\n"
+
+
+CELLS = {"pwscdc": pwscdc, "spg": spg, "ringarm": ringarm, "tapbuf": tapbuf}

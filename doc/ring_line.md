@@ -1,6 +1,6 @@
 # The ring line and the arming of its SPG on SKY130
 
-The ring is the vernier's endless delay line: one short pulse, injected at stage 1, circulates through 32 delay cells until RING_EN falls, and every stage drives a tap. The block `ring_line` is not drawn yet. Of its parts, the arming of the ring SPG, cell `ringarm`, is drawn, clean in DRC and LVS, and held by its own bench at every corner on the extracted cell. The 32 tiles, the tap buffers and the ring bench stand in signoff/pending under novtap:cell:ring_line and the rows ring_survival and ring_idle.
+The ring is the vernier's endless delay line: one short pulse, injected at stage 1, circulates through 32 delay cells until RING_EN falls, and every stage drives a tap. The block `ring_line` is not drawn yet. Of its parts, the arming of the ring SPG, cell `ringarm`, is drawn, clean in DRC and LVS, and held by its own bench at every corner on the extracted cell, and the tap buffer, cell `tapbuf`, is drawn and clean. The 32 tiles placed as a line, with a tap buffer on every stage, and the ring bench stand in signoff/pending under novtap:cell:ring_line and the rows ring_survival and ring_idle.
 
 ## The block
 
@@ -64,3 +64,22 @@ Every row holds at every corner. At ss_cold the SPG makes one pulse of its own a
 tests/test_ringarm.py reads the same netlist a second way, at switch level, with every device a switch and every net held where nothing drives it: the five cases, a stop during a fire, and the fired latch left out each give the count that they must.
 
 The fault `spg_rearm` (tests/faults/spg_rearm.patch) reads VSS in place of the fired latch in the NOR3 that makes FIRE, so every TRIG edge after arming fires again. At tt the bench then counts four fires in case a, and `signoff run` holds it to failing arm_once.
+
+## Tap buffer: `tapbuf`
+
+| Port | Direction | Function |
+|---|---|---|
+| IN | in | a stage's OUT |
+| OUT | out | TAP[k], into the selector input that 5 fF stands for |
+| VDD, VSS | supply | |
+
+Two inverters: 0.42/0.84 um, whose input is about the 2 fF with which the cell bench loads every stage output, into 0.84/1.68 um (design/sky130.toml, from the kit's start sizes). The layout generator draws it as a tile of 10.4 um2, clean in DRC and LVS in `signoff run`; extracted, its inner node carries 1.21 fF of wiring and its output 0.64 fF.
+
+benches/tap_charge.sp puts one extracted tap buffer on its own supply on the output of stage 1 of a chain fed by the SPG, with 5 fF on the tap and VCN at 0.80 V, the ff_hot lock point of the cell bench. With the supply at 1.8 V (`signoff sim signoff/vernier_sky130.toml tap_charge --corner C --at vdd=1.8`, about 7 CPU-s a run):
+
+| corner | tap delay after OUT (ps) | tap pulse (ps) | charge per event (fC) |
+|---|---|---|---|
+| ff_hot | 92.4 | 588.8 | 27.40 |
+| ff_cold | 100.3 | 843.5 | 24.08 |
+
+The supply estimate counts the tap buffer from this bench (Sizing the delay cell from a timing target, section Supply-current budget). C times V from the kit's capacitance figures and the extracted wiring gives 20.6 fC at ff_hot; the rest, 25% of the charge, is the current that flows through both devices of the first inverter while its input, a stage's OUT, rises at INV1's ramp.

@@ -64,19 +64,19 @@ Each budget keeps room for what the corner runs leave out, such as mismatch and 
 
 ## Supply-current budget
 
-The plan's budget is 1.3 mA at the fast corners at 1.8 V, under the 1.5 mA of row supply_current (review findings R8, R13 and R16). After it has chosen, the sizer runs the cell bench on the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V, reads the charge per stage event at lock, and estimates the current of the whole vernier per reference period (novtap/supply.py):
+The plan's budget is 1.3 mA at the fast corners at 1.8 V, under the 1.5 mA of row supply_current (review findings R8, R13 and R16). After it has chosen, the sizer runs the cell bench on the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V and reads the charge per stage event at lock. It runs the tap buffer's and the SPG's benches there too (benches/tap_charge.sp and benches/spg_charge.sp, about 7 CPU-s each), and estimates the current of the whole vernier per reference period (novtap/supply.py):
 
 | term | events a period | charge per event | source |
 |---|---|---|---|
 | ring | 32 | cell's charge at lock | cell bench at 1.8 V; its short-circuit and keeper currents are in it |
 | replica | 16 | the same | launched on every second REF edge (Novtap architecture, section Blocks) |
 | dummy loads on the 30 inner replica taps | 15 | none of their own | the cell bench loads every output with 2 fF, which stands for a tap buffer's input, so they are inside the cell's charge |
-| tap buffers | 33 | inner node and output with the 5 fF tap load, C times 1.8 V | 32 ring taps every period, REF_TAP and REP_TAP32 every second; the plan's buffer until ring_line draws it: an inverter of 0.42/0.84 um into one of 0.84/1.68 um, 1 fF of wiring a net |
-| SPGs | 1 | every inner net and the output into stage 1, C times 1.8 V | launch and reference SPG each every second period; the ring SPG fires once a ring start |
+| tap buffers | 33 | the tap_charge bench: one extracted `tapbuf` on its own supply on a stage output, with the 5 fF tap load | 32 ring taps every period, REF_TAP and REP_TAP32 every second |
+| SPGs | 1 | the spg_charge bench: one extracted `spg` on its own supply firing into stage 1 | launch and reference SPG each every second period; the ring SPG fires once a ring start |
 | launch and reference gates | 1 | a minimum NAND and inverter into the SPG's CLK | each every second period |
 | pump | steady 38 uA | | the pump's least steered current (review finding R16), until the pump is sized |
 
-IBIAS and the unity-gain copy of VCN come with the charge pump and are not counted yet. Capacitance figures are the kit's (`novtap kit sky130`), and the SPG's wiring is the extracted one. The tap buffer, SPG and gates are C times V, so their short-circuit current is not counted, and the SPG's starved tails are counted at full swing.
+IBIAS and the unity-gain copy of VCN come with the charge pump and are not counted yet. The two benches run with VCN at 0.80 V, the ff_hot lock point, at both corners. The gates, which are not drawn yet, are C times V from the kit's capacitance figures (`novtap kit sky130`), with no short-circuit current. Where a bench has not run, its term falls back to C times V too.
 
 `novtap size targets/vernier.toml --kit sky130` printed this for the design (run report The sizer on SKY130):
 
@@ -85,24 +85,24 @@ IBIAS and the unity-gain copy of VCN come with the charge pump and are not count
 | ring | 793.8 | 827.5 |
 | replica | 396.9 | 413.8 |
 | dummy loads | 0.0 | 0.0 |
-| tap buffers | 137.0 | 137.5 |
-| SPGs | 16.8 | 16.8 |
+| tap buffers | 158.9 | 180.8 |
+| SPGs | 24.8 | 19.2 |
 | gates | 2.6 | 2.6 |
 | pump | 38.0 | 38.0 |
-| total (mA), at most 1.3 | 1.385 | 1.436 |
-| cell charge per stage event that 1.3 mA leaves (fC) | 115.2 | 115.1 |
+| total (mA), at most 1.3 | 1.415 | 1.482 |
+| cell charge per stage event that 1.3 mA leaves (fC) | 112.1 | 110.4 |
 
-The estimate misses by 0.14 mA at ff_hot, before IBIAS and the VCN copy. Everything but the cells is 0.19 mA, so the budget leaves the cell 115 fC a stage event, against the 124.0 and 129.3 fC that it draws at ff_cold and ff_hot. Sixteen recorded attempts at the cell's charge, and the analysis of why about 105 fC is out of reach with this placement style, are in the run report Attempts at the charge of the delay cell on SKY130 (row novtap:miss:cell_charge). The supply budget is therefore reported and not held: no device is sized for it, and the design is written when it misses.
+The estimate misses by 0.18 mA at ff_hot, before IBIAS and the VCN copy. Everything but the cells is 0.24 mA, so the budget leaves the cell 110 fC a stage event, against the 124.0 and 129.3 fC that it draws at ff_cold and ff_hot. Sixteen recorded attempts at the cell's charge, and the analysis of why about 105 fC is out of reach with this placement style, are in the run report Attempts at the charge of the delay cell on SKY130 (row novtap:miss:cell_charge). The supply budget is therefore reported and not held: no device is sized for it, and the design is written when it misses.
 
 Each term was set beside a second figure:
 
 | term | estimate | second figure | how |
 |---|---|---|---|
 | ring, per stage event | 126.4 fC, cell bench at tt, 1.8 V | 128.17 fC | a ring of 32 extracted cells at tt (run report Supply charge per stage event on SKY130) |
-| SPG, per fire | 84.0 fC at ff_hot | 95.9 fC | benches/spg_charge.sp: the extracted SPG on its own supply fires once into a chain, VCN 0.80 V, `signoff sim signoff/vernier_sky130.toml spg_charge --corner ff_hot --at vdd=1.8`, 6.9 CPU-s; the pulse was 927 ps wide |
-| tap buffer, per event | 20.8 fC | 20.8 fC | by hand from the kit's capacitance figures (tests/test_supply.py) |
+| SPG, per fire | 95.9 fC at ff_hot, spg_charge bench | 84.0 fC | C times V of its nets from the kit's capacitance and the extracted wiring; the bench against a 2 ps run of itself in the same run report |
+| tap buffer, per event | 27.4 fC at ff_hot, tap_charge bench | 20.6 fC | C times V of its two nets with the 5 fF load and their extracted wiring, from the kit's figures (`novtap.supply.tap_buffer_fc`, checked by hand in tests/test_supply.py) |
 
-The SPG estimate is 12% under its simulation, which is its short-circuit current and the Miller charge of its overlaps. That is 2.4 uA on the total.
+C times V is 12% under the SPG's bench and 25% under the tap buffer's. The difference is the current through both devices of a gate while its input ramps, which is largest in the tap buffer, whose input is a stage's OUT rising at INV1's ramp.
 
 ## The delay model's first sizes
 
@@ -147,13 +147,13 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 
 - The first candidate is the kit's start sizes. The delay model's first sizes are printed, and from them the sizer did not converge in three recorded attempts (section The delay model's first sizes). Every candidate is placed anew, so its wiring can move by 10 fF when a device gains a finger. Keeping one placement across the candidates, and drawing the model's candidate before the model reads it, are the next steps for a first candidate from the model alone.
 - The pulse-width chain but INV5's NMOS, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 104 ps to spare at every corner (Equations (2) to (9) on SKY130). The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three (row novtap:miss:cell_width), and no device is sized to make it the smallest that meets its floors.
-- The supply budget is estimated and missed, 1.436 mA at ff_hot against 1.3 mA, and it is not held (section Supply-current budget). The tap buffer in it is the plan's until ring_line draws one, and IBIAS and the VCN copy are not counted.
+- The supply budget is estimated and missed, 1.482 mA at ff_hot against 1.3 mA, and it is not held (section Supply-current budget). IBIAS and the VCN copy are not counted, and the launch and reference gates are C times V until they are drawn.
 - The ring-to-replica budget is reported and not held (section Ring-to-replica budget). Its layout offset waits for the line bench.
 - The loop part (pump current, loop capacitor, V_START) comes with the charge pump.
 - The sizer runs the cell bench through `signoff sim`, so it needs the project's signoff configuration and benches. In a folder without them it stops with a message that names the missing file.
 
 ## Cost
 
-A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions, and the two supply runs at 1.8 V. `novtap size targets/vernier.toml --kit sky130` took 727 s of CPU and 4.7 minutes of wall time (run report The sizer on SKY130). The placer of the layout generator now reads each device's shape once instead of at every step of its annealing, which gives the same placements (a test holds the cost against the one read through the devices' own figures) and takes a layout from about 37 to about 19 s.
+A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions, the two supply runs at 1.8 V and the four runs of the tap buffer's and the SPG's benches. `novtap size targets/vernier.toml --kit sky130` took 862 s of CPU and 6.0 minutes of wall time (run report The sizer on SKY130). The placer of the layout generator now reads each device's shape once instead of at every step of its annealing, which gives the same placements (a test holds the cost against the one read through the devices' own figures) and takes a layout from about 37 to about 19 s.
 
 In CI, `make size-check` runs after `signoff run` and `make cell-charge`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs of `make cell-charge` (`--charge`). On this machine that took 513 s of CPU (502 s user, 11 s system), 414 s of it ngspice and extraction, and 207 s of wall time, with the same design file as its result.

@@ -27,7 +27,7 @@ The ring simulates 26 ns of 982 transistors (32 cells of 30 and the SPG's 22). I
 
 ## SPG charge per fire
 
-The sizer's supply estimate counts the SPG's fire as the capacitance of its inner nets and its output, from the kit's figures and the extracted wiring, times 1.8 V (Sizing the delay cell from a timing target, section Supply-current budget). benches/spg_charge.sp checks that figure. One extracted `spg` on its own supply, VDDS, fires once on a clock edge at 10 ns into stage 1 of a chain of two extracted cells with the 2 fF tap loads, VCN at 0.80 V, the ff_hot lock point of the cell bench. The charge is taken from VDDS from 9.9 to 15.9 ns, less the idle current at 9.8 ns over that time. The runs were at ff_hot with the supply at 1.8 V, on one thread.
+The sizer's supply estimate counts the SPG's fire from benches/spg_charge.sp at ff_cold and ff_hot (Sizing the delay cell from a timing target, section Supply-current budget), and sets it beside the capacitance of the SPG's inner nets and output, from the kit's figures and the extracted wiring, times 1.8 V. One extracted `spg` on its own supply, VDDS, fires once on a clock edge at 10 ns into stage 1 of a chain of two extracted cells with the 2 fF tap loads, VCN at 0.80 V, the ff_hot lock point of the cell bench. The charge is taken from VDDS from 9.9 to 15.9 ns, less the idle current at 9.8 ns over that time. The runs were at ff_hot with the supply at 1.8 V, on one thread.
 
 | run | SPG width (ps) | charge per fire (fC) | CPU (s) |
 |---|---|---|---|
@@ -35,8 +35,24 @@ The sizer's supply estimate counts the SPG's fire as the capacitance of its inne
 | `tran 2p 16n 0 2p`, reltol 1e-4 (a copy of the deck) | 926.77 | 95.855 | 12.17 |
 | estimate, kit capacitance and extracted wiring at ff_hot | | 84.0 | |
 
-The deck's step agrees with the 2 ps run within 0.06%. The estimate is 12% under the simulation: C times V leaves out the SPG's short-circuit current and the Miller charge of its overlaps. Counted once a period, the difference is 2.4 uA of the supply estimate.
+The deck's step agrees with the 2 ps run within 0.06%. C times V is 12% under the simulation: it leaves out the SPG's short-circuit current and the Miller charge of its overlaps.
 
 ```
 /usr/bin/time -f "%U %S" signoff sim signoff/vernier_sky130.toml spg_charge --corner ff_hot --at vdd=1.8 --out build/signoff/spg_charge
+```
+
+## Tap buffer charge per event
+
+benches/tap_charge.sp puts one extracted `tapbuf` on its own supply, VDDT, on the output of stage 1 of a chain fed by the extracted SPG, with 5 fF on the tap and VCN at 0.80 V (The ring line and the arming of its SPG on SKY130, section Tap buffer). The charge is taken from VDDT from 9.9 to 15.9 ns, less the idle current at 9.8 ns over that time. At ff_hot with the supply at 1.8 V, on one thread:
+
+| run | tap delay after OUT (ps) | tap pulse (ps) | charge per event (fC) | CPU (s) |
+|---|---|---|---|---|
+| `tran 10p 16n 0 10p`, default tolerances (the deck) | 92.37 | 588.75 | 27.401 | 7.0 |
+| `tran 2p 16n 0 2p`, reltol 1e-4 (a copy of the deck) | 92.02 | 588.59 | 27.335 | 15.1 |
+| C times V, kit capacitance and extracted wiring | | | 20.6 | |
+
+The deck's charge agrees with the 2 ps run within 0.25% and its delay within 0.4 ps. C times V is 25% under the simulation.
+
+```
+/usr/bin/time -f "%U %S" signoff sim signoff/vernier_sky130.toml tap_charge --corner ff_hot --at vdd=1.8 --out build/signoff/tap_charge
 ```

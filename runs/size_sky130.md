@@ -12,23 +12,23 @@ Iteration 0 is the kit's start sizes. Iteration 2 has the narrowest M3 and INV5'
 
 After iteration 0 the sizer printed the delay model's first sizes, from the wiring of that run: M4 3.25 um for the slow end at ff_hot, M3 4.2 um for the fast end at ss_cold, and INV5's NMOS 2.1 um, where the model's constraint (5) at the thresholds peaks at 15.2 ps, under the 22 ps aim. Three runs from those sizes did not converge (Sizing the delay cell from a timing target, section The delay model's first sizes).
 
-Then it ran the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V and printed the supply estimate, in uA:
+Then it ran the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V, and the tap buffer's and the SPG's benches there, and printed the supply estimate, in uA:
 
 | term | events a period | ff_cold | ff_hot | source |
 |---|---|---|---|---|
 | ring | 32 | 793.8 | 827.5 | cell bench at lock |
 | replica | 16 | 396.9 | 413.8 | cell bench at lock |
 | dummy loads | 15 | 0.0 | 0.0 | inside the cell's charge |
-| tap buffers | 33 | 137.0 | 137.5 | kit capacitance |
-| SPGs | 1 | 16.8 | 16.8 | kit capacitance, extracted wiring |
+| tap buffers | 33 | 158.9 | 180.8 | tap_charge bench |
+| SPGs | 1 | 24.8 | 19.2 | spg_charge bench |
 | gates | 1 | 2.6 | 2.6 | kit capacitance |
 | pump | steady | 38.0 | 38.0 | review finding R16 |
-| total (mA), at most 1.3 | | 1.385 | 1.436 | |
-| cell charge that the budget leaves (fC) | | 115.2 | 115.1 | |
+| total (mA), at most 1.3 | | 1.415 | 1.482 | |
+| cell charge that the budget leaves (fC) | | 112.1 | 110.4 | |
 
-The cell drew 124.0 fC (ff_cold) and 129.3 fC (ff_hot) a stage event at lock. The supply budget misses by 0.14 mA at ff_hot, and it is reported and not held.
+The cell drew 124.0 fC (ff_cold) and 129.3 fC (ff_hot) a stage event at lock. The supply budget misses by 0.18 mA at ff_hot, and it is reported and not held.
 
-The run reported 644 s of CPU for ngspice and extraction (the twelve runs and the two supply runs, from `/usr/bin/time` of each `signoff sim`). `/usr/bin/time` of the whole command gave 712 s of user time, 15 s of system time and 282 s (4.7 minutes) of wall time, which adds the four layouts of `novtap views` (about 19 s each) and the model. A first run without the ring-to-replica figure, and one without the supply estimate, chose the same sizes from the same figures. `make size-check` runs the same command in CI with `--reuse` and `--charge`, which read the runs of `signoff run` and `make cell-charge` that are of the same cells instead of running them again, and compares its file with design/sky130.toml. On this machine it wrote the same file in 207 s of wall time and 513 s of CPU, 414 s of it ngspice and extraction.
+The run reported 733 s of CPU for ngspice and extraction (the twelve runs, the two supply runs and the four bench runs, from `/usr/bin/time` of each `signoff sim`). `/usr/bin/time` of the whole command gave 843 s of user time, 19 s of system time and 358 s (6.0 minutes) of wall time, which adds the four layouts of `novtap views` (about 25 s each) and the model. Runs without the ring-to-replica figure and without the supply estimate chose the same sizes from the same figures. `make size-check` runs the same command in CI with `--reuse` and `--charge`, which read the runs of `signoff run` and `make cell-charge` that are of the same cells instead of running them again, and compares its file with design/sky130.toml. In the CI run of the commit before the tap buffer (clean clone, `.ci/run`), it read iteration 2 from `signoff run` and the supply runs from `make cell-charge`, and reported 343 s of CPU for ngspice and extraction.
 
 ## The chosen sizes at every corner
 
