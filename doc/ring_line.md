@@ -16,6 +16,10 @@ RING_EN drives EN, the series device MEN, of stage 1, and EN of every other stag
 
 RING_EN must stay low for two reference periods between runs (second-review case C4). When it falls, MEN of stage 1 stops IN2, so the pulse in flight dies when it next reaches stage 1, but until then it runs on through the other stages, for up to one ring period. With VCN at lock that is one reference period within 3% (row stage_delay). Were RING_EN to rise again before the pulse has reached stage 1, the old pulse would enter the ring again, and the next TRIG edge would add a second one. The second period covers the pulse's own width at stage 1 (at most 4.6 stage delays at lock, row novtap:miss:cell_width) and the 3% of the lock with room to spare. The arming itself clears at once (below), so it adds nothing to this time.
 
+## A ring of the extracted cells
+
+Before the block is drawn, benches/ring_cells.sp builds the ring in the deck from the extracted cells, joined by ideal wires, with the arming, the ring SPG and a tap buffer on every stage (run report A ring of extracted cells on SKY130). At each corner's lock point of the cell bench, one pulse circulated from one TRIG edge, the second TRIG edge 12.5 ns later injected nothing, and over 24 periods the width at tap 1 stayed within 2% of the first pass. At ss_cold, ff_cold and ff_hot a pulse made at power-up runs once through the ring while RING_EN is low; with RING_EN rising 1.5 ns after the supply it was caught and circulated at ff_cold, so the minimum low time holds from power-up too. The ring ran 6% fast at tt, ss_cold and ff_cold at those lock points, and 142 ns of it took about 8 CPU-minutes a corner. The study has no rows: the rows ring_survival and ring_idle wait for the drawn block.
+
 ## Arming: `ringarm`
 
 | Port | Direction | Function |
