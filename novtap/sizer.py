@@ -381,17 +381,25 @@ def extracted_cells(base, kit):
     return drawn
 
 
+def same_cells(logs, drawn):
+    """Whether every run simulated the extracted cells drawn (signoff leaves them beside run.log)."""
+    for log in logs.values():
+        try:
+            ran = (log.parent / "cells.spice").read_text()
+        except OSError:
+            return False
+        if any(subckt(ran, cell) != lines for cell, lines in drawn.items()):
+            return False
+    return True
+
+
 def reused(runs, drawn, base, corners, supplies, stage_ps):
     """The candidate's figures from cell bench runs made before, laid out as signoff run leaves
     them, when every run simulated the candidate's extracted cells (drawn); otherwise None."""
-    for corner in corners:
-        try:
-            ran = (runs / corner / "cells.spice").read_text()
-        except OSError:
-            return None
-        if any(subckt(ran, cell) != lines for cell, lines in drawn.items()):
-            return None
-    found = measure(compare.signoff_logs(runs, corners), base, runs, corners, supplies, stage_ps, timed=False)
+    logs = compare.signoff_logs(runs, corners)
+    if not same_cells(logs, drawn):
+        return None
+    found = measure(logs, base, runs, corners, supplies, stage_ps, timed=False)
     found.read_from = str(runs)
     return found
 
@@ -444,20 +452,13 @@ def bench_charges(base, kit, corners, vdd, folder):
     return found, cpu
 
 
-def charge_runs(folder, base, kit, corners, vdd, stage_ps):
+def charge_runs(folder, drawn, base, kit, corners, vdd, stage_ps):
     """The chosen candidate's charge from cell bench runs at vdd made before (make cell-charge), which
-    must be of the same netlists as the candidate drawn in base."""
+    must have simulated its extracted cells (drawn)."""
     folder = Path(folder)
-    for corner in corners:
-        for cell in ("pwscdc", "spg"):
-            ran, drawn = folder / corner / "build" / "spice" / f"{cell}.spice", base / "build" / "spice" / f"{cell}.spice"
-            try:
-                same = ran.read_text() == drawn.read_text()
-            except OSError as err:
-                raise SizeError(f"cannot compare the charge runs with the chosen sizes: {err.strerror}: {err.filename}") from None
-            if not same:
-                raise SizeError(f"the charge run at {corner} in {folder} is of other sizes than the chosen ones ({cell})")
     logs = {corner: compare.run_log(folder, kit, corner, vdd) for corner in corners}
+    if not same_cells(logs, drawn):
+        raise SizeError(f"the charge runs in {folder} are missing or of other cells than the chosen ones")
     found = measure(logs, base, folder, corners, {corner: vdd for corner in corners}, stage_ps, timed=False)
     found.read_from = str(folder)
     return found
@@ -525,10 +526,6 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
     supplies = {name: corner["vdd"] for name, corner in kit_data["corners"].items()}
     runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root, supplies,
                                                    target.stage_ps, reuse=reuse))
-    if charges is not None:
-        def charge_runner(s, folder, corners):
-            k = next(k for k, c in enumerate(candidates) if c.sizes == s)
-            return charge_runs(charges, Path(build) / f"iteration{k}" / "base", kit, corners, target.vdd, target.stage_ps)
     charge_runner = charge_runner or (lambda s, folder, corners: simulate(s, kit, folder, corners, root, supplies,
                                                                           target.stage_ps, vdd=target.vdd))
     bench_runner = bench_runner or (lambda base, corners: bench_charges(base, kit, corners, target.vdd,
@@ -573,8 +570,11 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
     chosen = choose(candidates)
     if chosen is not None:
         corners = corners_of(kit_data, SUPPLY_PROCESS)
-        measured = charge_runner(chosen.sizes, Path(build) / "supply", corners)
         base = Path(build) / f"iteration{candidates.index(chosen)}" / "base"
+        if charges is not None:
+            measured = charge_runs(charges, extracted_cells(base, kit), base, kit, corners, target.vdd, target.stage_ps)
+        else:
+            measured = charge_runner(chosen.sizes, Path(build) / "supply", corners)
         benches, bench_cpu = bench_runner(base, corners)
         verdict, chosen.supply = judge_supply(measured, chosen.sizes, kit_data, target, benches)
         chosen.supply += (measured.cpu_s + bench_cpu,)

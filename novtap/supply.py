@@ -55,7 +55,7 @@ def _inverter_caps(size, params):
     return gate, drain
 
 
-def tap_buffer_fc(sizes, params, wiring, vdd, load_ff):
+def tap_buffer_cv_fc(sizes, params, wiring, vdd, load_ff):
     """Charge of one tap buffer event, C times V: its inner node and its output with the tap load."""
     try:
         first, second = sizes["tapbuf"]["inv1"], sizes["tapbuf"]["inv2"]
@@ -69,14 +69,14 @@ def tap_buffer_fc(sizes, params, wiring, vdd, load_ff):
     return (inner + output) * vdd
 
 
-def spg_fc(sizes, params, wiring, vdd):
+def spg_cv_fc(sizes, params, wiring, vdd):
     """Charge of one SPG fire: every inner net and its output, each once up, at full swing."""
     nets = model.fanout("spg", sizes)
     total = sum(model.net_cap("spg", net, sizes, params, wiring) for net in nets if net not in SPG_INPUTS)
     return total * vdd
 
 
-def gate_fc(sizes, params, wiring, vdd):
+def gate_cv_fc(sizes, params, wiring, vdd):
     """Charge of one launch or reference gate passing an edge: the NAND's output and the SPG's CLK."""
     nand_drain = params["cj_ff_um"]["n"] * GATE["wn"] + 2 * params["cj_ff_um"]["p"] * GATE["wp"]
     inverter_gate, inverter_drain = _inverter_caps(GATE, params)
@@ -90,25 +90,25 @@ def _measured(value, name):
     return value
 
 
-def terms(cell_fc, sizes, params, wiring, target, tap_fc=None, spg_fc_=None):
+def terms(cell_fc, sizes, params, wiring, target, tap_fc=None, spg_fc=None):
     """Every term of the estimate at one corner, from the cell's measured charge per stage event, and
     the tap buffer's and the SPG's per event where their benches measured them."""
     if not cell_fc > 0:
         raise SupplyError(f"no charge per stage event to count (got {cell_fc})")
     n, vdd = target.stages, target.vdd
-    tap_fc, spg_fc_ = _measured(tap_fc, "tap buffer"), _measured(spg_fc_, "SPG")
+    tap_fc, spg_fc = _measured(tap_fc, "tap buffer"), _measured(spg_fc, "SPG")
     tap = (Term("tap buffers", n + 1, tap_fc, source="tap_charge bench") if tap_fc is not None else
-           Term("tap buffers", n + 1, tap_buffer_fc(sizes, params, wiring, vdd, target.tap_load_ff),
+           Term("tap buffers", n + 1, tap_buffer_cv_fc(sizes, params, wiring, vdd, target.tap_load_ff),
                 source="kit capacitance"))
-    spg = (Term("SPGs", 1, spg_fc_, source="spg_charge bench") if spg_fc_ is not None else
-           Term("SPGs", 1, spg_fc(sizes, params, wiring, vdd), source="kit capacitance, extracted wiring"))
+    spg = (Term("SPGs", 1, spg_fc, source="spg_charge bench") if spg_fc is not None else
+           Term("SPGs", 1, spg_cv_fc(sizes, params, wiring, vdd), source="kit capacitance, extracted wiring"))
     return [
         Term("ring", n, cell_fc, source="cell bench at lock"),
         Term("replica", n / 2, cell_fc, source="cell bench at lock"),
         Term("dummy loads", (n - 2) / 2, 0.0, source="inside the cell's charge"),
         tap,
         spg,
-        Term("gates", 1, gate_fc(sizes, params, wiring, vdd), source="kit capacitance"),
+        Term("gates", 1, gate_cv_fc(sizes, params, wiring, vdd), source="kit capacitance"),
         Term("pump", 0, 0.0, PUMP_UA, source="review finding R16"),
     ]
 

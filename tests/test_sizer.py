@@ -267,42 +267,36 @@ CASES = ROOT / "tests" / "cases"
 DECK = "VCN1 VCN1 0 0.75\nVCN2 VCN2 0 0.85\nVCN3 VCN3 0 0.95\nVCN4 VCN4 0 1.05\nVCN5 VCN5 0 {vdd}\n"
 
 
-def charge_folder(tmp_path, ran="X1 a b c d nfet w=1 l=0.15\n", drawn="X1 a b c d nfet w=1 l=0.15\n"):
+def charge_folder(tmp_path, ran=None):
     base, runs = tmp_path / "base", tmp_path / "charge"
     (base / "benches").mkdir(parents=True)
     (base / "benches" / "cell.sp").write_text(DECK)
-    (base / "build" / "spice").mkdir(parents=True)
-    for cell in ("pwscdc", "spg"):
-        (base / "build" / "spice" / f"{cell}.spice").write_text(drawn)
     for corner in SLOW:
-        (runs / corner / "build" / "spice").mkdir(parents=True)
-        for cell in ("pwscdc", "spg"):
-            (runs / corner / "build" / "spice" / f"{cell}.spice").write_text(ran)
         log = sizer.compare.run_log(runs, "sky130", corner, 1.8)
         log.parent.mkdir(parents=True)
         log.write_text((CASES / "cell_tt.txt").read_text())
-        (log.parent / "cells.spice").write_text((CASES / "wiring.spice").read_text())
-    return base, runs
+        (log.parent / "cells.spice").write_text((ran or NETLIST) + (CASES / "wiring.spice").read_text())
+    return base, runs, {cell: sizer.subckt(NETLIST, cell) for cell in ("pwscdc", "spg")}
 
 
-def test_charge_runs_of_the_same_sizes_read(tmp_path):
-    base, runs = charge_folder(tmp_path)
-    m = sizer.charge_runs(runs, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+def test_charge_runs_of_the_same_cells_read(tmp_path):
+    base, runs, drawn = charge_folder(tmp_path)
+    m = sizer.charge_runs(runs, drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
     assert set(m.corners) == set(SLOW) and m.cpu_s == 0.0
     assert all(m.corners[c]["charge_fc"] > 0 for c in SLOW)
     assert m.wiring["spg"]["OUT"] == pytest.approx(3.0)
 
 
-def test_charge_runs_of_other_sizes_fail(tmp_path):
-    base, runs = charge_folder(tmp_path, ran="X1 a b c d nfet w=2 l=0.15\n")
-    with pytest.raises(SizeError, match="other sizes"):
-        sizer.charge_runs(runs, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+def test_charge_runs_of_other_cells_fail(tmp_path):
+    base, runs, drawn = charge_folder(tmp_path, ran=NETLIST.replace("X1 a b c d nfet w=1", "X1 a b c d nfet w=2"))
+    with pytest.raises(SizeError, match="other cells"):
+        sizer.charge_runs(runs, drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
 
 
 def test_missing_charge_runs_fail(tmp_path):
-    base, _ = charge_folder(tmp_path)
-    with pytest.raises(SizeError, match="cannot compare"):
-        sizer.charge_runs(tmp_path / "none", base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+    base, _, drawn = charge_folder(tmp_path)
+    with pytest.raises(SizeError, match="missing"):
+        sizer.charge_runs(tmp_path / "none", drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
 
 
 # runs of signoff run standing in for a candidate's own

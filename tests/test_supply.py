@@ -18,14 +18,14 @@ def test_tap_buffer_by_hand():
     # + 2*0.12*1.68, 1 fF wire; output: second drains 0.27*0.84 + 0.24*1.68, 5 fF load, 1 fF wire
     inner = 0.315 + 3.6036 + 1.0
     output = 0.63 + 5.0 + 1.0
-    assert supply.tap_buffer_fc(SIZES, PARAMS, WIRING, 1.8, 5.0) == pytest.approx((inner + output) * 1.8, rel=1e-9)
+    assert supply.tap_buffer_cv_fc(SIZES, PARAMS, WIRING, 1.8, 5.0) == pytest.approx((inner + output) * 1.8, rel=1e-9)
     # extracted wiring of the tap buffer in place of 1 fF a net
     wired = {"tapbuf": {"MID": 1.2, "OUT": 0.6}}
-    assert supply.tap_buffer_fc(SIZES, PARAMS, wired, 1.8, 5.0) == pytest.approx((inner + output - 0.2) * 1.8)
+    assert supply.tap_buffer_cv_fc(SIZES, PARAMS, wired, 1.8, 5.0) == pytest.approx((inner + output - 0.2) * 1.8)
 
 
 def test_measured_charges_stand_in_for_c_times_v():
-    found = {t.name: t for t in supply.terms(100.0, SIZES, PARAMS, WIRING, TARGET, tap_fc=27.4, spg_fc_=95.9)}
+    found = {t.name: t for t in supply.terms(100.0, SIZES, PARAMS, WIRING, TARGET, tap_fc=27.4, spg_fc=95.9)}
     assert found["tap buffers"].charge_fc == 27.4 and found["tap buffers"].source == "tap_charge bench"
     assert found["SPGs"].charge_fc == 95.9 and found["SPGs"].source == "spg_charge bench"
     for bad in (0.0, -1.0, math.nan):
@@ -53,8 +53,8 @@ def test_total_by_hand():
 
 
 def test_spg_counts_inner_wiring_and_not_the_supply():
-    bare = supply.spg_fc(SIZES, PARAMS, WIRING, 1.8)
-    wired = supply.spg_fc(SIZES, PARAMS, {"pwscdc": {}, "spg": {"OUT": 2.0, "D1": 1.0, "VDD": 5.0, "VCN": 4.0}}, 1.8)
+    bare = supply.spg_cv_fc(SIZES, PARAMS, WIRING, 1.8)
+    wired = supply.spg_cv_fc(SIZES, PARAMS, {"pwscdc": {}, "spg": {"OUT": 2.0, "D1": 1.0, "VDD": 5.0, "VCN": 4.0}}, 1.8)
     assert wired - bare == pytest.approx(3.0 * 1.8)
 
 

@@ -34,6 +34,24 @@ class LayoutError(RuntimeError):
     pass
 
 
+def _next_start(end, over_rail, following_over_rail):
+    """Smallest first column after a device whose last diffusion column is at end."""
+    if over_rail:
+        return end + R.CUT + 2 * R.DIFF_CUT_END + R.DIFF_SPACE
+    gate_column = end + R.COLUMN
+    if following_over_rail:
+        pad = R.CUT // 2 + R.PC_POLY_END
+        return gate_column + 2 * pad + R.POLY_SPACE
+    return gate_column + R.COLUMN
+
+
+def _right(end, over_rail):
+    """Right edge of a device whose last diffusion column is at end."""
+    if over_rail:
+        return end + R.CUT // 2 + R.DIFF_CUT_END + R.NWELL_PDIFF
+    return end + R.COLUMN + R.CUT // 2 + R.PC_POLY_END + R.POLY_SPACE // 2
+
+
 @dataclass
 class Placed:
     device: object
@@ -71,18 +89,11 @@ class Placed:
 
     def next_start(self, following):
         """Smallest first column of the device that follows in the same row."""
-        if self.over_rail:
-            return self.sd(self.fingers) + R.CUT + 2 * R.DIFF_CUT_END + R.DIFF_SPACE
-        if following.over_rail:
-            pad = R.CUT // 2 + R.PC_POLY_END
-            return self.gate_column + 2 * pad + R.POLY_SPACE
-        return self.gate_column + R.COLUMN
+        return _next_start(self.sd(self.fingers), self.over_rail, following.over_rail)
 
     @property
     def right(self):
-        if self.over_rail:
-            return self.sd(self.fingers) + R.CUT // 2 + R.DIFF_CUT_END + R.NWELL_PDIFF
-        return self.gate_column + R.CUT // 2 + R.PC_POLY_END + R.POLY_SPACE // 2
+        return _right(self.sd(self.fingers), self.over_rail)
 
     def sd_net(self, k):
         first, second = self.device.source, self.device.drain
@@ -442,13 +453,9 @@ def _shape(device, flip):
 
 
 def _place(slots, separate):
-    # Placed.next_start and Placed.right, read from each device's shape
+    # Placed.next_start and Placed.right, with each device's shape read once
     first = R.TAP_INSET + R.DIFF_CUT_END + R.CUT // 2
-    after_rail = R.CUT + 2 * R.DIFF_CUT_END + R.DIFF_SPACE
-    before_rail = 2 * (R.CUT // 2 + R.PC_POLY_END) + R.POLY_SPACE
-    right_rail = R.CUT // 2 + R.DIFF_CUT_END + R.NWELL_PDIFF
-    right_gate = R.CUT // 2 + R.PC_POLY_END + R.POLY_SPACE // 2
-    last = [None, None]
+    last = [None, None]          # (last diffusion column, over the rail) of the last device in each row
     right = 0
     for slot in slots:
         shapes = [_shape(placed.device, placed.flip) if placed else None for placed in slot]
@@ -458,21 +465,13 @@ def _place(slots, separate):
                 continue
             for previous in (last if separate else [last[row]]):
                 if previous:
-                    end = previous[0] + previous[1][0] * previous[1][1]
-                    if previous[1][2]:
-                        start = end + after_rail
-                    elif shapes[row][2]:
-                        start = end + R.COLUMN + before_rail
-                    else:
-                        start = end + 2 * R.COLUMN
-                    x = max(x, start)
+                    x = max(x, _next_start(*previous, shapes[row][2]))
         for row, placed in enumerate(slot):
             if placed:
                 placed.x0 = x
-                last[row] = (x, shapes[row])
                 fingers, pitch, over_rail = shapes[row][:3]
-                end = x + fingers * pitch
-                right = max(right, end + right_rail if over_rail else end + R.COLUMN + right_gate)
+                last[row] = (x + fingers * pitch, over_rail)
+                right = max(right, _right(*last[row]))
     return right
 
 
