@@ -2,68 +2,80 @@
 
 KIT ?= sky130
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
+TEST_WORKERS ?= 4
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
+CELL_RUNS := build/signoff/vernier_$(KIT)/spec/cell
 
-.PHONY: all views test unit generated size size-check signoff cell-check cell-charge charge-split compare kit pending cell-runs clean
+.PHONY: all views test checks unit generated kit-built equations-built size size-check signoff cell-charge \
+	charge-split compare kit pending cell-runs clean
 
-all: size views
+# the sizer writes the design that the views are drawn from
+all:
+	$(MAKE) size
+	$(MAKE) views
 
 views:
 	$(PYTHON) -m novtap views $(KIT)
 
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) --dist worksteal
 
-signoff: views
+# kit figures and the equations study, which signoff run compares with the committed files ([[rebuilt]])
+generated: kit-built equations-built
+
+kit-built: views
+	mkdir -p build/generated
+	$(PYTHON) -m novtap kit $(KIT) --out build/generated/$(KIT).json
+
+equations-built: views
+	mkdir -p build/generated
+	$(PYTHON) -m novtap equations $(KIT) --out build/generated/equations_$(KIT).md
+
+signoff: views generated
 	signoff run $(CONFIG)
-
-cell-check:
-	$(PYTHON) -m novtap cell-check $(KIT)
-
-# charge per stage event at the nominal supply: the cell bench again at 1.8 V at every corner
-cell-charge: views
-	$(PYTHON) -m novtap cell-charge $(KIT)
-
-# model against the cell bench runs that signoff run just made
-compare:
-	$(PYTHON) -m novtap compare $(KIT) --runs build/signoff/vernier_$(KIT)/spec/cell
 
 kit:
 	$(PYTHON) -m novtap kit $(KIT)
 
-# supply charge of the delay cell by node, from the tt run of the cell bench that signoff run just made
-charge-split:
+# charge per stage event at the nominal supply, from the runs of row cell_charge
+cell-charge:
+	$(PYTHON) -m novtap cell-charge $(KIT) --runs $(CELL_RUNS)
+
+# model against the cell bench runs that signoff run just made
+compare: signoff
+	$(PYTHON) -m novtap compare $(KIT) --runs $(CELL_RUNS)
+
+# Supply charge of the delay cell by node from the tt run of signoff run. It reads that run, so
+# it is compared here after signoff and not by [[rebuilt]].
+charge-split: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap charge-split $(KIT) > build/generated/charge_split_$(KIT).md
 	diff -q runs/charge_split_$(KIT).md build/generated/charge_split_$(KIT).md || { echo "runs/charge_split_$(KIT).md is stale: run novtap charge-split $(KIT) > runs/charge_split_$(KIT).md"; exit 1; }
-
-# the committed kit figures and study against what their generators write today
-generated: views
-	mkdir -p build/generated
-	$(PYTHON) -m novtap kit $(KIT) --out build/generated/$(KIT).json
-	diff -q novtap/kits/$(KIT).json build/generated/$(KIT).json || { echo "novtap/kits/$(KIT).json is stale: run make kit"; exit 1; }
-	$(PYTHON) -m novtap equations $(KIT) --out build/generated/equations_$(KIT).md
-	diff -q doc/equations_$(KIT).md build/generated/equations_$(KIT).md || { echo "doc/equations_$(KIT).md is stale: run novtap equations $(KIT)"; exit 1; }
 
 # sizes of the delay cell from the timing target (three iterations and the supply runs, about 15 CPU-minutes)
 size:
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT)
 
-# the committed design file against what the sizer writes today; a candidate whose extracted cells
-# signoff run simulated is read from that run, and the supply estimate reads the charge runs of
-# make cell-charge, which are of the committed sizes
-size-check:
+# The design file against what the sizer writes today. The sizer reads candidates and the supply
+# runs from signoff run, so it is compared here after signoff and not by [[rebuilt]].
+size-check: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
-		--charge build/charge --reuse build/signoff/vernier_$(KIT)/spec/cell
+		--charge $(CELL_RUNS) --reuse $(CELL_RUNS)
 	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
 
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-test: views unit generated signoff cell-charge size-check cell-check charge-split compare pending
+# unit tests beside signoff's simulations, then the steps that read its runs
+checks: unit signoff size-check charge-split compare
+
+test:
+	$(MAKE) -j$(JOBS) --output-sync=target checks
+	@$(MAKE) --no-print-directory pending
 
 # 2 ps reference that the benches' own steps were chosen against
 REFERENCE_OPTIONS := .options reltol=1e-4
@@ -79,7 +91,8 @@ define sim-run
   echo "$$? $$start $$(date +%s.%N)" > ../$(1).time )
 endef
 
-# cell bench at every corner on the extracted cells, hold bench at tt, both against the reference
+# cell bench at every corner on the extracted cells, hold bench at tt, both against the reference;
+# the before-and-after table reads the last signoff run
 cell-runs: views
 	mkdir -p build/cell
 	for run in $(CORNERS) ref_cell_tt hold_tt ref_hold_tt; do \

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), and for the enable folded into the M3 gate (R20 to R22). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L8. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), for the enable folded into the M3 gate (R20 to R22), and once more after the sizer and the ring study (R23 to R28). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L8. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A ring of 32 extracted cells with 5 fF on each output drew 0.92 mA at tt (149 fC a stage event), so the two lines alone would draw about 1.8 mA against the 1.5 mA row.
      - blocks supply_current
      - The sizer counts every buffer, dummy load and the pump's steered current from the charge per stage event of extracted cells, and the switched charge is cut while M4 stays large. The half-rate replica was the fallback and got its own review (R15 to R19).
-     - In part. The cell bench measures the charge per stage event of the extracted cell, and the project's row cell_charge holds it at 105 fC with the supply at 1.8 V at every corner (make cell-charge). It misses today at 150 to 159 fC and stands as novtap:miss:cell_charge in signoff/pending. A ring of 32 cells at tt agreed with the chain within 0.3% (run report Supply charge per stage event on SKY130). The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
+     - In part. The cell bench measures the charge per stage event of the extracted cell, and the project's row cell_charge holds it at 105 fC with the supply at 1.8 V at every corner in signoff run. It misses today at 124.0 to 129.6 fC and stands as vernier_sky130:spec:cell_charge in signoff/pending. A ring of 32 cells at tt agreed with the chain within 0.3% (run report Supply charge per stage event on SKY130). The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
    * - R14
      - No fixed window of loop gain suits the measured delay slope.
      - K_D at lock runs from about 4 ns/V at ss_hot to 20 ns/V at ff_cold, a spread of five to nine times against the five times the window allows, so alpha cannot stay within 0.1 to 0.5 at every corner.
@@ -108,7 +108,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 48 stage events at 115 fC, the tap buffers and the pump's least steered current make 1.30 mA before the SPGs, gates, IBIAS, the VCN copy and short-circuit current. At the 125 fC that keeps the tuning range it is 1.40 mA.
      - blocks supply_current at the fast corners
      - The sizer counts every term, and the cell must come to about 105 fC at the fast corners with its range kept, mainly through a tighter layout.
-     - In part, as R13: the row cell_charge (105 fC at 1.8 V, every corner) stands as novtap:miss:cell_charge. The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
+     - In part, as R13: the row cell_charge (105 fC at 1.8 V, every corner) stands as vernier_sky130:spec:cell_charge. The sizer and the power bench are not built yet and are pending under vernier_sky130:spec:supply_current and novtap:tool:sizing.
    * - R17
      - The loop rule and the bench lengths still assumed one comparison every period.
      - With alpha below 1 at ff_cold, ss_hot needs 39 comparisons (390 ns) to come within 50 ps and about 62 to settle, so a dll run costs about 26 CPU minutes and CI grows to about 460. The long start from VDD needs over 700 ns.
@@ -145,6 +145,42 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - degrades cell_m3_margin
      - Change not taken, and MEN stays in the cell (cell description). The gate is sized for (5) as it stands (S1).
      - Row cell_m3_margin of the project's configuration (cell bench, every corner).
+   * - R23
+     - M4 cannot grow for matching without giving up tuning range.
+     - With M4 at 3.1/0.15 um, the mismatch term alone (3 sigma of a stage over sqrt(16)) is 3.2 to 3.7% of the stage at tt, ff_cold and ff_hot, before the phase error and the layout offset are added. Seven recorded cells with a longer M4 or with M4 as a stack each lost part of the range. A longer M4 carries more current at the lowest VCN of 0.75 V, most likely through its lower threshold, and so loses the slow end.
+     - blocks stage_delay on a share of parts
+     - The lowest VCN becomes the charge pump's own figure, held by a row of the pump (its DN source keeps its current down to a few hundred millivolts), and the cell bench's lowest VCN point follows it. The sizer chooses M4's width and length together for the 3% sum.
+     - Not built yet (charge pump, and M4 sized for matching). The sizer reports the budget at its four corners, and the seven cells are recorded in Sizing the delay cell from a timing target, section Ring-to-replica budget. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, with the estimate 8% above it (run report Stage-delay mismatch of the delay cell on SKY130). The pump's VCN range, the M4 trade and the 30-run Monte Carlo are pending under the rows novtap:cell:charge_pump, novtap:tool:sizing, novtap:study:monte_carlo and vernier_sky130:spec:stage_delay of signoff/pending.
+   * - R24
+     - The supply budget missed at half rate, and a launch rate chosen from the budget ran away.
+     - The sizer's estimate is 1.482 mA at ff_hot at 1.8 V before IBIAS, the VCN copy and a larger M4, whose channel and drain charge adds 43 to 91 uA, so the half-rate vernier passes the 1.5 mA limit. At a quarter rate the estimate is 1.26 mA, but the larger M4 takes it past 1.3 mA. A divider set from the budget then jumps to 8, and a cp_up_half run grows to about 750 ns.
+     - blocks supply_current
+     - The replica stays at half rate. The current is won in the blocks: a tap buffer sized for its 5 fF load, less charge in the cell, and M4's charge counted as M4 grows for matching. The sizer holds 1.3 mA with every term.
+     - In part. The estimate counts the half-rate replica and every term but IBIAS and the VCN copy, and gives 1.482 mA at ff_hot against the 1.3 mA budget, reported and not held (Sizing the delay cell from a timing target, section Supply-current budget; tests/test_supply.py). The tap buffer still has its start sizes (The ring line and the arming of its SPG on SKY130, section Tap buffer). Holding 1.3 mA with every term is pending under novtap:tool:sizing, the cell's charge under vernier_sky130:spec:cell_charge, and the power bench under vernier_sky130:spec:supply_current of signoff/pending.
+   * - R25
+     - At a quarter rate the loop benches did not fit CI.
+     - At alpha 0.5 from a 250 ps start, the stop rule (2 ps over the last 20 periods) ends at comparison 12, which is 240 ns at a quarter rate, and cp_up_half takes 19 comparisons, 365 ns. The dll and fault rows alone came to 463 CPU minutes, 58 minutes on eight cores, before any other bench.
+     - blocks CI
+     - Half rate, with the dll runs budgeted from the stop rule (12 comparisons, about 130 ns, and about 190 ns for cp_up_half), the KLU solver, and the serial steps of make test run beside signoff's simulations.
+     - In part. make test runs the unit tests, the kit figures and the equations study beside each other and signoff run after them, one job a core, and each closing note gives the CI wall time and CPU time. The dll bench and cp_up_half are not built yet, and no bench uses the KLU solver yet. It is pending under the rows vernier_sky130:spec:lock_time, vernier_sky130:spec:phase_error and novtap:fault:cp_up_half of signoff/pending.
+   * - R26
+     - Every replica burst lifts VCN, and the line bench could not see it.
+     - While M3 is off, part of M4's channel charge moves onto VCN, so VCN rises by 1.9 to 3.6 mV during a burst, 0.6 to 1.4% of a stage, and more with a larger M4. The replica locks with the lift in it, the ring sees it on one pass in two, and the controller of line held VCN stiff.
+     - hides a fault in stage_delay
+     - The controller of the line and power benches acts as a pump into a bench capacitor of the loop capacitor's value and leaves VCN floating between launches. The ring is timed on a pass during a burst and on one outside it, the worse is kept, and the lift is a figure of line. M7 is sized to keep the lift within its share.
+     - Not built yet (line and power benches, M7 in the sizer). It is pending under the rows vernier_sky130:spec:stage_delay, vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+   * - R27
+     - The dll bench carried only the replica's half of C_VCN.
+     - The gates of the ring's M4 and M7, about 0.45 pF today and 0.88 pF with a larger M4, were left out. A pump sized for alpha 0.5 then ran at 0.71 to 0.80 in the bench and locked in 9 comparisons, where the part needs 12.
+     - hides a fault in lock_time and phase_error
+     - The dll deck carries the ring's capacitance on VCN at the lock voltage as a bench capacitor, taken from an AC run of the extracted ring_line at each corner.
+     - Not built yet (ring_line, dll bench and the sizer's stepped lock). It is pending under the rows vernier_sky130:spec:lock_time, vernier_sky130:spec:phase_error, novtap:cell:ring_line and novtap:tool:sizing of signoff/pending.
+   * - R28
+     - The port table still had REF_TAP firing every period.
+     - Built that way, the REF_TAP edge of launch edge 0 comes 2 to 4.75 ns ahead of REP_TAP32 while the start-up gate is closed, so every start trips the long-start guard, as in R15.
+     - blocks lock_time
+     - REF_TAP fires one period after each launch, so once every second period.
+     - Not built yet (loop schematic and dll bench). The supply estimate already counts REF_TAP every second period (Sizing the delay cell from a timing target, section Supply-current budget). It is pending under the rows vernier_sky130:spec:lock_time, novtap:schematic:dll and novtap:cell:charge_pump of signoff/pending.
    * - C1
      - Nothing held OUT\_ high in an idle delay cell.
      - Leakage or a stop mid-edge leaves OUT\_ part way down, and the next TRIG starts early or the cell fires by itself.
@@ -191,8 +227,8 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - No row gated the cell bench.
      - Signoff listed the cell bench as not run because no row used it. The tuning range, the widths and the SPG figures were read only by make cell-runs, and the novtap:miss rows stood for figures that no check read.
      - hides a fault
-     - Rows of the project's own on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses), and an own check for the rows that miss, because signoff's lock admits no pending row for a row that the project adds.
-     - Rows cell_range_fast, cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. cell_pulses misses today and is held by make cell-check against its novtap:miss row in signoff/pending. Figures in the run report Cell bench on SKY130.
+     - Rows of the project's own on the cell bench at every corner (cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and cell_pulses), and at first an own check for the rows that missed, because signoff's lock then admitted no pending row for a row that the project adds. The lock now admits such rows, so every own row is judged by signoff run and the own check is gone.
+     - Rows cell_range_fast, cell_range_slow, cell_m3_margin and cell_spg_margin of the project's configuration, measured by signoff run at every corner. So are cell_pulses, cell_charge and the width rows (cell_width, cell_width_floor, cell_flop_width); cell_pulses, cell_charge and cell_width miss today and stand in signoff/pending with their figures. Figures in the run report Cell bench on SKY130.
    * - L1
      - The keeper's long gate on A held the margin of constraint (5) and a large share of the charge.
      - With the 0.42/3 um keeper split into a minimum switch on A over a long device that is always on, A drew about 10 fC less a stage event, and the M3 margin fell to -17.9 to -2.6 ps at the five corners (attempt 3 of the run report Attempts at the charge of the delay cell on SKY130).
@@ -216,7 +252,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - 48 stage events a period at 129.6 fC (ss_hot, at 1.8 V) draw 1.24 mA in the two lines alone, against the plan's 1.3 mA for lines, tap buffers, SPGs and pump together (R16).
      - blocks supply_current
      - None in this step. Sixteen attempts and the sizer brought the cell from 159.4 to 129.6 fC at worst. The run report Attempts at the charge of the delay cell on SKY130 gives why 105 fC is out of reach with the generator's placement style.
-     - cell_charge stands in signoff/pending with its best figure (make cell-charge). The supply_current row is not built yet.
+     - cell_charge stands in signoff/pending with its best figure. The supply_current row is not built yet.
    * - L5
      - The delay model lost the keeper's channel from the fall of OUT_ when the keeper was split.
      - Only devices with a drain on OUT_ counted, so the 3 um channel of M6B, now behind the switch M6, dropped out. The model then read 21 to 34% fast at ss_hot and ff_hot, where it had been within 20%.
@@ -240,4 +276,4 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - The sizer's estimate of the whole vernier at 1.8 V is 1.415 mA at ff_cold and 1.482 mA at ff_hot against 1.3 mA, before IBIAS and the VCN copy. The other terms leave the cell 110 fC a stage event, and it draws 124.0 and 129.3 fC there.
      - blocks supply_current
      - Not yet made. The estimate is reported and not held. The ring term stands beside a 32-stage ring run, and the tap buffer and SPG terms come from their own benches on the extracted cells, 25% and 12% above C times V.
-     - Sizing the delay cell from a timing target, section Supply-current budget; tests/test_supply.py. supply_current and novtap:miss:cell_charge stay in signoff/pending.
+     - Sizing the delay cell from a timing target, section Supply-current budget; tests/test_supply.py. supply_current and cell_charge stay in signoff/pending.

@@ -3,19 +3,13 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 PERIOD_PS = 5000.0
 STAGES = 32
 TARGET_PS = PERIOD_PS / STAGES
-RANGE_MARGIN = 0.15
-WIDTH_STAGES = (2.0, 3.0)
 SIM_NS = 16.0
-
-# min_pulse_width of CLK high, sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60 (fastest slew)
-FLOP_PULSE_PS = 414.8
-SLOW_CORNERS = ("ss_cold", "ss_hot")
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -64,14 +58,15 @@ class Corner:
     points: list
     seconds: float = math.nan
     cpu: float = math.nan
-    misses: list = field(default_factory=list)
 
 
 def read_deck(deck):
     try:
-        return Path(deck).read_text()
+        return Path(deck).read_text(encoding="utf-8")
     except OSError as err:
         raise BenchError(f"cannot read the deck {deck}: {err.strerror}") from None
+    except UnicodeDecodeError as err:
+        raise BenchError(f"the deck {deck} is not UTF-8 text ({err.reason} at byte {err.start})") from None
 
 
 def vcn_points(deck):
@@ -203,12 +198,16 @@ def bad_chains(points):
     return sum(1 for p in points if p.bad)
 
 
-def charge_at_lock(points):
-    """Charge per stage event in fC, interpolated to the stage delay target."""
+def lock_point(points):
     lock = at_lock(Corner("", points))
     if lock is None:
-        raise BenchError("no pair of chains brackets the stage delay target, so there is no charge at lock")
-    return lock["charge"]
+        raise BenchError("no pair of chains brackets the stage delay target, so there is no lock point")
+    return lock
+
+
+def charge_at_lock(points):
+    """Charge per stage event in fC, interpolated to the stage delay target."""
+    return lock_point(points)["charge"]
 
 
 # worst cases that need no lock point
@@ -221,65 +220,25 @@ RANGE_CASES = {
 }
 
 
+def lock_cases(points):
+    """Charge and pulse width at the stage delay target. The width floor is the pulse width less a
+    stage delay and the time from OUT rising to M5 turning on, positive when the input is still
+    high as M5 turns on."""
+    lock = lock_point(points)
+    return {
+        "charge_fc": lock["charge"],
+        "lock_width_ps": lock["width"],
+        "lock_width_stages": lock["width"] / TARGET_PS,
+        "width_floor_ps": lock["width"] - TARGET_PS - lock["m5_on"],
+    }
+
+
 def worst_cases(points):
-    figures = {name: figure(points) for name, figure in RANGE_CASES.items()}
-    figures["charge_fc"] = charge_at_lock(points)
-    return figures
+    return {name: figure(points) for name, figure in RANGE_CASES.items()} | lock_cases(points)
 
 
-# The lock does not let signoff/pending hold a failing row of our own
-# configuration, so these rows are judged here and a miss is listed as
-# novtap:miss:ROW instead.
-
-POST_FIGURES = ("td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains")
-OWN_ROWS = {
-    "cell_pulses": ("bad_chains", 0),
-}
-
-
-# Charge per stage event at the lock point, at the nominal supply at every corner, as the
-# supply-current row is held. Its limit comes from the supply budget of the plan (Ring and
-# replica, and review finding R16): 48 stage events a period within 1.3 mA with the buffers,
-# SPGs and pump.
-CHARGE_ROW = "cell_charge"
-CHARGE_LIMIT_FC = 105.0
+# the supply at which the charge per stage event is held (row cell_charge)
 NOMINAL_VDD = 1.8
-
-
-def judge_charge(corners):
-    """Charge at lock of every corner: values, worst corner and the corners over the limit."""
-    values = {name: charge_at_lock(corner.points) for name, corner in corners.items()}
-    worst = max(values, key=values.get)
-    misses = [name for name, value in values.items() if not value <= CHARGE_LIMIT_FC]
-    return values, worst, misses
-
-
-def read_post(folder, corner):
-    """Figures of post.log in the corner's run folder."""
-    run = Path(folder) / corner
-    if not run.is_dir():
-        raise BenchError(f"no {corner} run: {run} is missing")
-    log = run / "post.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError as err:
-        raise BenchError(f"cannot read {log}: {err.strerror}") from None
-    figures = read_figures(text, str(log), re.compile("|".join(POST_FIGURES)))
-    for name in POST_FIGURES:
-        if name not in figures:
-            raise BenchError(f"{log}: {name} missing")
-    return figures
-
-
-def judge_rows(runs):
-    """Each own row against its ceiling: values by corner, worst corner and corners that miss."""
-    result = []
-    for row, (figure, most) in OWN_ROWS.items():
-        values = {corner: figures[figure] for corner, figures in runs.items()}
-        worst = max(values, key=values.get)
-        misses = [corner for corner, value in values.items() if not value <= most]
-        result.append((row, figure, most, values, worst, misses))
-    return result
 
 
 def or_nan(figure, points):
@@ -310,49 +269,9 @@ def at_lock(corner, target=TARGET_PS):
     return None
 
 
-def judge(corner):
-    misses = []
-    fast_limit = TARGET_PS * (1 - RANGE_MARGIN)
-    slow_limit = TARGET_PS * (1 + RANGE_MARGIN)
-    try:
-        fastest = td_fast(corner.points)
-        if not fastest <= fast_limit:
-            misses.append(f"stage delay at the supply {fastest:.1f} ps is above {fast_limit:.1f} ps")
-    except BenchError as err:
-        misses.append(str(err))
-    try:
-        slowest = td_slow(corner.points)
-        if not slowest >= slow_limit:
-            misses.append(f"slowest stage delay carried {slowest:.1f} ps is below {slow_limit:.1f} ps")
-    except BenchError as err:
-        misses.append(str(err))
-    for p in corner.points:
-        if p.spg_stuck:
-            misses.append(f"the SPG pulse did not end within the run at VCN {p.vcn:.3f} V")
-        if p.out_stuck:
-            misses.append(f"the cell pulse did not end within the run at VCN {p.vcn:.3f} V")
-        if p.extra:
-            misses.append(f"a second pulse left the chain at VCN {p.vcn:.3f} V")
-        if p.fired and not p.spg_width > p.width:
-            misses.append(f"SPG pulse {p.spg_width:.0f} ps is not wider than the cell's {p.width:.0f} ps at VCN {p.vcn:.3f} V")
-    lock = at_lock(corner)
-    if lock is None:
-        misses.append("no VCN point pair brackets the target stage delay")
-    else:
-        ratio = lock["width"] / TARGET_PS
-        if not WIDTH_STAGES[0] <= ratio <= WIDTH_STAGES[1]:
-            misses.append(f"pulse width at lock is {ratio:.2f} stage delays")
-        if not lock["width"] > TARGET_PS + lock["m5_on"]:
-            misses.append(f"pulse width at lock {lock['width']:.0f} ps does not exceed a stage delay plus M5 turn-on ({TARGET_PS + lock['m5_on']:.0f} ps)")
-        if corner.name in SLOW_CORNERS and not lock["width"] >= FLOP_PULSE_PS:
-            misses.append(f"pulse width at lock {lock['width']:.0f} ps is below the flip-flop's {FLOP_PULSE_PS:.0f} ps")
-    corner.misses = misses
-    return misses
-
-
 def corner_supplies(limits):
     try:
-        spec = tomllib.loads(Path(limits).read_text())
+        spec = tomllib.loads(Path(limits).read_text(encoding="utf-8"))
         return {corner["name"]: float(corner["vdd"]) for corner in spec["corner"]}
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as err:
         raise BenchError(f"cannot read the corners of {limits}: {err}") from None
@@ -649,34 +568,32 @@ def report(corners, devices, command, setting, cell_check, hold_check, before=No
         "",
         f"Interpolated linearly in VCN to {TARGET_PS} ps. The floor is a stage delay plus the time from the rise of OUT to M5 turning on.",
         "",
-        "| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) | result |",
-        "|---|---|---|---|---|---|---|---|",
+        "| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in corners:
         lock = at_lock(corner)
-        verdict = "pass" if not corner.misses else "miss"
         if lock is None:
-            lines.append(f"| {corner.name} | none | | | | | | {verdict} |")
+            lines.append(f"| {corner.name} | none | | | | | |")
             continue
         lines.append(
             f"| {corner.name} | {lock['vcn']:.3f} | {lock['width']:.0f} | {lock['width'] / TARGET_PS:.2f} | "
-            f"{TARGET_PS + lock['m5_on']:.0f} | {lock['spg_width'] / lock['width']:.2f} | {lock['charge']:.0f} | {verdict} |"
+            f"{TARGET_PS + lock['m5_on']:.0f} | {lock['spg_width'] / lock['width']:.2f} | {lock['charge']:.0f} |"
         )
     lines += [
         "",
         "## Tuning range",
         "",
-        f"The range must reach {TARGET_PS * (1 - RANGE_MARGIN):.1f} ps and {TARGET_PS * (1 + RANGE_MARGIN):.1f} ps "
-        "(the target less and more 15%) at every corner. The fast end is the chain with VCN at the supply, "
-        "the slow end the slowest chain that still carries the pulse.",
+        "The fast end is the chain with VCN at the supply, the slow end the slowest chain that still carries the pulse "
+        "(rows cell_range_fast and cell_range_slow).",
         "",
-        "| corner | at the supply (ps) | slowest carried (ps) | misses |",
-        "|---|---|---|---|",
+        "| corner | at the supply (ps) | slowest carried (ps) |",
+        "|---|---|---|",
     ]
     for corner in corners:
         fastest = or_nan(td_fast, corner.points)
         slowest = or_nan(td_slow, corner.points)
-        lines.append(f"| {corner.name} | {fmt(fastest, 1)} | {fmt(slowest, 1)} | {'; '.join(corner.misses) or 'none'} |")
+        lines.append(f"| {corner.name} | {fmt(fastest, 1)} | {fmt(slowest, 1)} |")
     lines += [
         "",
         "## Cost",
@@ -731,7 +648,7 @@ def report(corners, devices, command, setting, cell_check, hold_check, before=No
             "",
             f"Before is {before.source} After is the cell of design/sky130.toml as this report was made: "
             "the fastest stage and the CPU time from the corner runs above, the charge from the cell bench "
-            "with the supply at 1.8 V at every corner (`make cell-charge`), and wiring and area from the last "
+            "with the supply at 1.8 V at every corner (the runs of row cell_charge), and wiring and area from the same "
             "`signoff run`. CPU times depend on how many runs shared the machine.",
             "",
             *before_after(before, after),
@@ -760,9 +677,11 @@ class Cell:
 
 def read_before(path, corners=CORNERS):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
     except OSError as err:
         raise BenchError(f"cannot read {path}: {err.strerror}") from None
+    except UnicodeDecodeError as err:
+        raise BenchError(f"{path} is not UTF-8 text ({err.reason} at byte {err.start})") from None
     except tomllib.TOMLDecodeError as err:
         raise BenchError(f"{path} is not valid TOML: {err}") from None
     try:

@@ -1,11 +1,4 @@
-"""Supply charge of the extracted delay cell, node by node.
-
-Every PMOS of `pwscdc` that draws from VDD gets a branch of its own, a 0 V source
-from VDD, so the charge through that branch is what the supply gives the node
-the device pulls up, its short-circuit share included. The chain is the cell
-bench's: the SPG and four cells at one VCN, 2 fF on every output, and the
-charge per stage event is taken from the third cell over the same window.
-"""
+"""Supply charge of the extracted delay cell, node by node."""
 
 import re
 import subprocess
@@ -36,7 +29,10 @@ class Branch:
 
 
 def split(netlist):
-    """The netlist with a supply branch for each PMOS of the cell on VDD, and the branches."""
+    """The netlist with a supply branch for each PMOS of the cell on VDD, and the branches.
+
+    A branch is a 0 V source from VDD, so it carries what the supply gives the node that its
+    device pulls up, short-circuit share included."""
     lines = netlist.splitlines()
     starts = [k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {SUBCKT} ")]
     if len(starts) != 1:
@@ -70,7 +66,8 @@ def split(netlist):
 
 
 def chain(vcn, branches):
-    """Deck body: the SPG and four cells at VCN, and the charge of every branch of cell 3."""
+    """Deck body: the cell bench's chain (the SPG and four cells at VCN, 2 fF on every output), and
+    the charge of every branch of cell 3 over the bench's own window."""
     body = [
         ".include cells_split.spice",
         "VDD VDD 0 PWL(0 0 0.5n {vdd})",

@@ -33,8 +33,6 @@ def cmd_cell_report(args):
     vcns = cellbench.vcn_points(benches / "cell.sp")
     supplies = cellbench.corner_supplies(project() / "signoff" / f"vernier_{args.kit}.limits.toml")
     corners = cellbench.read_runs(runs, vcns, supplies)
-    for corner in corners:
-        cellbench.judge(corner)
     netlist = runs / f"{corners[0].name}.cells.spice"
     chain = cellbench.transistors(netlist, "spg") + 4 * cellbench.transistors(netlist, "pwscdc")
 
@@ -59,8 +57,8 @@ def cmd_cell_report(args):
     before = cellbench.read_before(args.before or project() / "runs" / f"cell_{args.kit}_before.toml")
     wiring, area = cellbench.signoff_figures(args.signoff or project() / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
     from . import compare
-    charge_runs = Path(args.charge) if args.charge else project() / "build" / "charge"
-    logs = {corner.name: compare.run_log(charge_runs, args.kit, corner.name, cellbench.NOMINAL_VDD) for corner in corners}
+    charge_runs = Path(args.charge) if args.charge else project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    logs = compare.signoff_logs(charge_runs, [corner.name for corner in corners], cellbench.NOMINAL_VDD)
     charged = compare.simulated(logs, vcns, {name: cellbench.NOMINAL_VDD for name in logs})
     after = cellbench.Cell(
         wiring, cellbench.transistors(netlist, "pwscdc"), area,
@@ -72,87 +70,20 @@ def cmd_cell_report(args):
     out = Path(args.out) if args.out else project() / "runs" / f"cell_{args.kit}.md"
     out.write_text(text)
     print(f"wrote {out}")
-    for corner in corners:
-        for miss in corner.misses:
-            print(f"miss: {corner.name}: {miss}")
-
-
-def listed_misses(pending, rows=None):
-    """Own rows listed as novtap:miss:ROW in the open items."""
-    rows = cellbench.OWN_ROWS if rows is None else rows
-    try:
-        text = Path(pending).read_text()
-    except OSError as err:
-        raise BenchError(f"cannot read the open items {pending}: {err.strerror}") from None
-    listed = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        kind, _, row = words[0].rpartition(":")
-        if kind != "novtap:miss" or row not in rows:
-            continue
-        if len(words) < 4:
-            raise BenchError(f"{pending}:{number}: {words[0]} needs its reason, in three words or more")
-        listed.add(row)
-    return listed
-
-
-def against_pending(row, misses, listed, pending):
-    """The fault of an own row against its novtap:miss row, or None."""
-    if misses and row not in listed:
-        return f"{row} misses at {', '.join(misses)} but {pending} has no novtap:miss:{row} row"
-    if not misses and row in listed:
-        return f"{row} is met at every corner: drop novtap:miss:{row} from {pending}"
-    if misses:
-        print(f"listed miss: {row} at {', '.join(misses)}")
-    return None
-
-
-def cmd_cell_check(args):
-    folder = args.runs or project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
-    pending = args.pending or project() / "signoff" / "pending"
-    runs = {corner: cellbench.read_post(folder, corner) for corner in cellbench.CORNERS}
-    rows = cellbench.judge_rows(runs)
-    listed = listed_misses(pending)
-
-    # table
-    table = [["row", "figure", "limit", *cellbench.CORNERS, "worst", "result"]]
-    for row, figure, most, values, worst, misses in rows:
-        table.append([row, figure, f"<= {most:.10g}", *(f"{values[c]:g}" for c in cellbench.CORNERS),
-                      worst, "miss" if misses else "met"])
-    widths = [max(len(line[k]) for line in table) for k in range(len(table[0]))]
-    for line in table:
-        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
-
-    # against the open items
-    faults = [against_pending(row, misses, listed, pending) for row, _, _, _, _, misses in rows]
-    faults = [fault for fault in faults if fault]
-    if faults:
-        raise BenchError("; ".join(faults))
-    if not listed:
-        print("no listed misses")
 
 
 def cmd_cell_charge(args):
     from . import compare
     corners = cellbench.CORNERS
     if args.runs:
-        logs = compare.signoff_logs(args.runs, corners)
+        logs = compare.signoff_logs(args.runs, corners, cellbench.NOMINAL_VDD)
     else:
         logs = compare.simulate(args.kit, project() / "build" / "charge", corners, vdd=cellbench.NOMINAL_VDD)
     vcns = cellbench.vcn_points(project() / "benches" / "cell.sp")
     supplies = {corner: cellbench.NOMINAL_VDD for corner in corners}
-    values, worst, misses = cellbench.judge_charge(compare.simulated(logs, vcns, supplies))
-
-    row = cellbench.CHARGE_ROW
-    print(f"{row}: charge per stage event at lock, {cellbench.NOMINAL_VDD:g} V, at most {cellbench.CHARGE_LIMIT_FC:g} fC")
-    for corner, value in values.items():
-        print(f"  {corner:8} {value:7.1f} fC{'  miss' if corner in misses else ''}")
-    pending = args.pending or project() / "signoff" / "pending"
-    fault = against_pending(row, misses, listed_misses(pending, (row,)), pending)
-    if fault:
-        raise BenchError(f"{fault} (worst {values[worst]:.1f} fC at {worst})")
+    print(f"charge per stage event at lock, supply at {cellbench.NOMINAL_VDD:g} V")
+    for corner, run in compare.simulated(logs, vcns, supplies).items():
+        print(f"  {corner:8} {cellbench.charge_at_lock(run.points):7.1f} fC")
 
 
 def cmd_compare(args):
@@ -293,19 +224,14 @@ def main(argv=None):
     p.add_argument("--out", help="report file, runs/cell_KIT.md by default")
     p.add_argument("--before", help="figures of the cell before, runs/cell_KIT_before.toml by default")
     p.add_argument("--signoff", help="signoff's report.json, build/signoff/vernier_KIT/report.json by default")
-    p.add_argument("--charge", help="cell bench runs at 1.8 V of make cell-charge, build/charge by default")
+    p.add_argument("--charge", help="cell bench runs of signoff run, whose runs at 1.8 V are read, "
+                                    "build/signoff/vernier_KIT/spec/cell by default")
     p.set_defaults(func=cmd_cell_report)
-
-    p = sub.add_parser("cell-check", help="own cell rows at every corner against novtap:miss rows")
-    p.add_argument("kit")
-    p.add_argument("--runs", help="folder of the corner runs, build/signoff/vernier_KIT/spec/cell by default")
-    p.add_argument("--pending", help="open items, signoff/pending by default")
-    p.set_defaults(func=cmd_cell_check)
 
     p = sub.add_parser("cell-charge", help="charge per stage event at lock, at the nominal supply at every corner")
     p.add_argument("kit")
-    p.add_argument("--runs", help="cell bench runs at the nominal supply (CORNER/run.log); without it they are simulated")
-    p.add_argument("--pending", help="open-items file in place of signoff/pending")
+    p.add_argument("--runs", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell), whose runs at "
+                                  "the nominal supply are read; without it the bench is simulated")
     p.set_defaults(func=cmd_cell_charge)
 
     p = sub.add_parser("compare", help="predicted stage delay and pulse width against the cell bench")
@@ -319,8 +245,9 @@ def main(argv=None):
     p.add_argument("--kit", required=True)
     p.add_argument("--out", help="design file in place of PROJECT/design/KIT.toml")
     p.add_argument("--iterations", type=int, default=3, help="candidates drawn and simulated")
-    p.add_argument("--charge", help="cell bench runs at the nominal supply of the chosen sizes (make cell-charge, "
-                                    "build/charge) to read for the supply estimate in place of running them")
+    p.add_argument("--charge", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell), whose runs "
+                                    "at the nominal supply of the chosen sizes are read for the supply estimate in "
+                                    "place of running them")
     p.add_argument("--reuse", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell) to read for "
                                    "a candidate whose extracted cells they simulated, in place of running it")
     p.set_defaults(func=cmd_size)

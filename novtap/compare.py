@@ -104,9 +104,10 @@ def simulate(kit, folder, corners, vdd=None, root=None, check=True):
     return logs
 
 
-def signoff_logs(folder, corners):
-    """run.log of every corner in a folder laid out as signoff run leaves it."""
-    return {corner: Path(folder) / corner / "run.log" for corner in corners}
+def signoff_logs(folder, corners, vdd=None):
+    """run.log of every corner in a folder laid out as signoff run leaves it; with vdd, of the runs
+    that a row held at that supply made."""
+    return {corner: Path(folder) / (corner if vdd is None else f"{corner}_vdd_{vdd:g}") / "run.log" for corner in corners}
 
 
 def simulated(logs, vcns, supplies):
@@ -162,9 +163,11 @@ def points(sizes, kit, corners, wiring):
 
 def listed_misses(pending):
     try:
-        lines = Path(pending).read_text().splitlines()
+        lines = Path(pending).read_text(encoding="utf-8").splitlines()
     except OSError as err:
         raise BenchError(f"cannot read {pending}: {err.strerror}") from None
+    except UnicodeDecodeError as err:
+        raise BenchError(design.not_utf8("open-items file", pending, err)) from None
     listed = {}
     for line in lines:
         match = ROW.match(line)

@@ -37,12 +37,19 @@ def design_path(kit):
     return project() / "design" / f"{kit}.toml"
 
 
+def not_utf8(what, path, err):
+    """The message for a file that does not decode as UTF-8, as TOML and JSON files must."""
+    return f"{what} {path} is not UTF-8 text ({err.reason} at byte {err.start})"
+
+
 def read_toml(path, what, error=DesignError):
     """A TOML file as a table, or error naming what it is and why it cannot be read."""
     try:
-        text = Path(path).read_text()
+        text = Path(path).read_text(encoding="utf-8")
     except OSError as err:
         raise error(f"cannot read {what} {path}: {err.strerror}") from None
+    except UnicodeDecodeError as err:
+        raise error(not_utf8(what, path, err)) from None
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:

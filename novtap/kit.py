@@ -8,7 +8,6 @@ import resource
 import shutil
 import statistics
 import subprocess
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,14 +77,7 @@ def limits_path(kit):
 
 
 def read_corners(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as err:
-        raise KitError(f"cannot read limits file {path}: {err.strerror}") from None
-    try:
-        tables = tomllib.loads(text).get("corner", [])
-    except tomllib.TOMLDecodeError as err:
-        raise KitError(f"limits file {path} is not valid TOML: {err}") from None
+    tables = designs.read_toml(path, "limits file", KitError).get("corner", [])
     if not tables:
         raise KitError(f"limits file {path} has no [[corner]] tables")
     corners = []

@@ -43,8 +43,8 @@ def kit_path(kit_name):
 def corner_names(kit_name):
     path = project() / "signoff" / f"vernier_{kit_name}.limits.toml"
     try:
-        return [corner["name"] for corner in tomllib.loads(path.read_text())["corner"]]
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
+        return [corner["name"] for corner in tomllib.loads(path.read_text(encoding="utf-8"))["corner"]]
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
         raise ModelError(f"cannot read the corners of {path}: {err}") from None
 
 
@@ -53,9 +53,11 @@ def load_kit(kit_name, path=None, sizes=None):
     design.check_kit(kit_name)
     path = Path(path) if path else kit_path(kit_name)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as err:
         raise ModelError(f"cannot read kit file {path}: {err.strerror} (`novtap kit {kit_name}` writes it)") from None
+    except UnicodeDecodeError as err:
+        raise ModelError(design.not_utf8("kit file", path, err)) from None
     try:
         kit = json.loads(text)
     except json.JSONDecodeError as err:

@@ -1,14 +1,4 @@
-"""First sizes of the sizer from the delay model (equations (2) to (5) of the reference paper).
-
-The kit's figures are measured at the kit's own sizes (`novtap kit`). A candidate of other sizes is
-read from them to first order:
-  M4, at the lowest VCN, is in saturation and sets the stack current alone, so the current scales
-  with W4; the slow end at the fast process fixes W4.
-  With VCN at the supply, MEN, M2, M3 and M4 are four devices of one length in series, so the stack
-  current scales with 1 / (1/W_EN + 1/W2 + 1/W3 + 1/W4); the fast end at the slow process fixes W3.
-  INV5's NMOS pulls SW2 down: the part of its delay and ramp that grows with the load scales with
-  1 / W; constraint (5) as the cell bench reads it, at the thresholds, fixes it.
-"""
+"""First sizes of the sizer from the delay model, equations (2) to (5)."""
 
 import copy
 
@@ -23,11 +13,13 @@ class SeedError(model.ModelError):
 
 
 def _scaled_stack(params, scale):
+    """The kit's figures, measured at its own sizes, with the stack current scaled to first order."""
     stack = dict(params["i_stack_gate"], ua=[[i * scale for i in row] for row in params["i_stack_gate"]["ua"]])
     return dict(params, i_stack_ua=[i * scale for i in params["i_stack_ua"]], i_stack_gate=stack)
 
 
 def _scaled_inv5(params, scale):
+    """The kit's figures with the load part of INV5's fall delay and ramp scaled as 1 / W."""
     fit = dict(params["gates"]["inv5_fall"])
     fit["ps_per_ff"] = [k / scale for k in fit["ps_per_ff"]]
     fit["slew_ps_per_ff"] = [k / scale for k in fit["slew_ps_per_ff"]]
@@ -49,6 +41,7 @@ def _solve(f, lo, hi, want, rising):
 
 
 def conductance(cell):
+    """MEN, M2, M3 and M4 in series as devices of one length, with VCN at the supply."""
     return 1 / sum(1 / cell[name]["w"] for name in ("men", "m2", "m3", "m4"))
 
 
@@ -77,7 +70,7 @@ def first_sizes(start, kit, wiring, target, fast_corners, slow_corners, fast_aim
     cell = sizes["pwscdc"]
     notes = {}
 
-    # M4: slow end at the fast process, lowest VCN
+    # M4: slow end at the fast process, lowest VCN, where M4 alone sets the stack current
     widths = {}
     for corner in slow_corners:
         params = model.corner_parameters(kit, corner)

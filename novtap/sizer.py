@@ -1,20 +1,4 @@
-"""The sizer: the devices of the delay cell that set its tuning range and constraint (5), from a timing target.
-
-It sizes three devices against ngspice runs of the cell bench on the cells as drawn:
-  M4, the starving device, as wide as the slow end of the range allows (matching, fast end);
-  M3, the series switch, as narrow as the fast end allows;
-  INV5's NMOS, which turns M3 off, as narrow as constraint (5) allows.
-Every other device keeps the start sizes of the kit (novtap/kits/KIT_start.toml), and the first
-candidate is those sizes. The delay model's first sizes (novtap/seed.py) are printed beside them.
-
-Each iteration draws the candidate, runs the cell bench at the corners that bound the budgets
-(the slow process for the fast end, the fast process for the slow end and for (5)) in parallel,
-one ngspice thread each, and moves each device by the measured miss. The count of iterations is
-fixed. The result is the smallest measured candidate that meets every budget with the sizer's room
-added; without one, the sizer names the budget it missed and by how much, and writes nothing.
-The ring-to-replica and supply budgets are reported for the chosen one and not held: no device is
-sized for them, and the design is written when they miss.
-"""
+"""The sizer: M4, M3 and INV5's NMOS of the delay cell from a timing target."""
 
 import copy
 import json
@@ -39,11 +23,9 @@ M3_MARGIN_PS = 20.0          # row cell_m3_margin
 M3_MARGIN_GUARD_PS = 2.0
 SPG_MARGIN_PS = 0.0          # row cell_spg_margin
 
-# ring-to-replica budget (review findings R9, R12): 3 sigma of the stage delay over sqrt(stages / 2),
-# plus the loop's phase error, under 3% of the stage. The layout offset joins it once the line
-# bench measures it, so the aim is 2%, which leaves the rest for that offset and for the devices
-# other than M4, whose threshold mismatch alone is counted. It is reported and not yet held: no
-# device is sized for it, and choose() does not require it.
+# ring-to-replica budget: 3 sigma of the stage delay over sqrt(stages / 2), plus the loop's phase
+# error, under 3% of the stage. We aim at 2% to leave room for the layout offset and for the
+# devices other than M4. It is reported only, and choose() does not require it.
 MATCH_LIMIT_PCT = 3.0
 MATCH_AIM_PCT = 2.0
 PHASE_PCT = 0.5
@@ -452,11 +434,11 @@ def bench_charges(base, kit, corners, vdd, folder):
     return found, cpu
 
 
-def charge_runs(folder, drawn, base, kit, corners, vdd, stage_ps):
-    """The chosen candidate's charge from cell bench runs at vdd made before (make cell-charge), which
-    must have simulated its extracted cells (drawn)."""
+def charge_runs(folder, drawn, base, corners, vdd, stage_ps):
+    """The chosen candidate's charge from the cell bench runs at vdd of a signoff run (row cell_charge),
+    which must have simulated its extracted cells (drawn)."""
     folder = Path(folder)
-    logs = {corner: compare.run_log(folder, kit, corner, vdd) for corner in corners}
+    logs = compare.signoff_logs(folder, corners, vdd)
     if not same_cells(logs, drawn):
         raise SizeError(f"the charge runs in {folder} are missing or of other cells than the chosen ones")
     found = measure(logs, base, folder, corners, {corner: vdd for corner in corners}, stage_ps, timed=False)
@@ -572,7 +554,7 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
         corners = corners_of(kit_data, SUPPLY_PROCESS)
         base = Path(build) / f"iteration{candidates.index(chosen)}" / "base"
         if charges is not None:
-            measured = charge_runs(charges, extracted_cells(base, kit), base, kit, corners, target.vdd, target.stage_ps)
+            measured = charge_runs(charges, extracted_cells(base, kit), base, corners, target.vdd, target.stage_ps)
         else:
             measured = charge_runner(chosen.sizes, Path(build) / "supply", corners)
         benches, bench_cpu = bench_runner(base, corners)
@@ -588,9 +570,11 @@ def read_kit(kit, path=None):
     """Corners and gate figures of the kit file; the sizer does not need it to match any design."""
     path = Path(path) if path else KIT_DATA / f"{kit}.json"
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(path.read_text(encoding="utf-8"))
     except OSError as err:
         raise SizeError(f"cannot read kit file {path}: {err.strerror}") from None
+    except UnicodeDecodeError as err:
+        raise SizeError(designs.not_utf8("kit file", path, err)) from None
     except json.JSONDecodeError as err:
         raise SizeError(f"kit file {path} is not valid JSON: {err}") from None
     try:

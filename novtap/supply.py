@@ -1,23 +1,4 @@
-"""Supply-current estimate of the vernier at the nominal supply, the sizer's supply budget.
-
-The plan's budget is 1.3 mA at the fast corners at 1.8 V (review findings R8, R13, R16), under the
-specification's 1.5 mA of row supply_current. Per reference period the estimate counts:
-
-  ring        every stage fires once a period
-  replica     launched on every second REF edge, so half its stages fire a period on average
-  dummy loads the 30 inner replica taps carry a tap buffer's input; the cell bench loads every
-              output with that input already, so they are inside the cell's charge
-  tap buffers 32 ring taps every period, REF_TAP and REP_TAP32 every second period
-  SPGs        launch and reference SPG each every second period; the ring SPG fires once a ring start
-  gates       launch and reference gate each every second period, each driving its SPG's CLK
-  pump        the pump's least steered current (review finding R16), until the pump is sized
-  IBIAS and the VCN copy come with the charge pump and are not counted yet
-
-The cell's charge is measured on the extracted cells (cell bench at lock), so its short-circuit
-and keeper currents are in it. So are the tap buffer's and the SPG's where their benches
-(tap_charge, spg_charge) were run; otherwise, and for the gates, which are not drawn yet, the term
-is C times V from the kit's capacitance figures and the wiring, with no short-circuit current.
-"""
+"""Supply-current estimate of the whole vernier, for the sizer."""
 
 from dataclasses import dataclass
 
@@ -26,7 +7,7 @@ from . import model
 # launch and reference gate, not drawn yet: a minimum NAND into a minimum inverter
 GATE = {"wn": 0.42, "wp": 0.42, "l": 0.15}
 WIRE_FF = 1.0                 # wiring of each net of a cell without extracted wiring
-PUMP_UA = 38.0                # least steered current of the pump (review finding R16)
+PUMP_UA = 38.0                # least steered current of the pump, until the pump is sized
 SPG_INPUTS = ("CLK", "VCN", "VDD", "VSS")
 
 
@@ -92,11 +73,14 @@ def _measured(value, name):
 
 def terms(cell_fc, sizes, params, wiring, target, tap_fc=None, spg_fc=None):
     """Every term of the estimate at one corner, from the cell's measured charge per stage event, and
-    the tap buffer's and the SPG's per event where their benches measured them."""
+    the tap buffer's and the SPG's per event where their benches measured them. IBIAS and the VCN
+    copy come with the charge pump and are not counted yet."""
     if not cell_fc > 0:
         raise SupplyError(f"no charge per stage event to count (got {cell_fc})")
     n, vdd = target.stages, target.vdd
     tap_fc, spg_fc = _measured(tap_fc, "tap buffer"), _measured(spg_fc, "SPG")
+
+    # the replica, REF_TAP, REP_TAP32 and the launch and reference SPGs and gates fire every second period
     tap = (Term("tap buffers", n + 1, tap_fc, source="tap_charge bench") if tap_fc is not None else
            Term("tap buffers", n + 1, tap_buffer_cv_fc(sizes, params, wiring, vdd, target.tap_load_ff),
                 source="kit capacitance"))
@@ -109,7 +93,7 @@ def terms(cell_fc, sizes, params, wiring, target, tap_fc=None, spg_fc=None):
         tap,
         spg,
         Term("gates", 1, gate_cv_fc(sizes, params, wiring, vdd), source="kit capacitance"),
-        Term("pump", 0, 0.0, PUMP_UA, source="review finding R16"),
+        Term("pump", 0, 0.0, PUMP_UA, source="least steered current in the plan's supply budget"),
     ]
 
 

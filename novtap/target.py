@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .design import DesignError, check_kit, read_toml
 
-# field: (type, lowest allowed, highest allowed)
+# field: (type, lowest allowed, highest allowed), both ends allowed
 FIELDS = {
     "kit": (str, None, None),
     "vdd": (float, 0.5, 5.0),
@@ -15,6 +15,12 @@ FIELDS = {
     "supply_ma": (float, 0.0, 1000.0),
     "range_margin": (float, 0.0, 0.9),
     "vcn_min": (float, 0.0, 5.0),
+}
+
+# fields whose lowest value is refused, and why
+ABOVE_LOWEST = {
+    "supply_ma": "a budget of no current cannot be met",
+    "range_margin": "a margin of zero leaves no tuning range, and the loop could not lock over the corners",
 }
 
 
@@ -63,6 +69,9 @@ def load(path):
             raise DesignError(f"target file {path}: field {name} must be {'an integer' if kind is int else 'a number'}")
         elif not low <= value <= high:
             raise DesignError(f"target file {path}: field {name} = {value} is outside {low:g} to {high:g}")
+        elif name in ABOVE_LOWEST and value == low:
+            raise DesignError(f"target file {path}: field {name} = {value} must be above {low:g}, "
+                              f"because {ABOVE_LOWEST[name]}")
         values[name] = kind(value)
     check_kit(values["kit"])
     if values["vcn_min"] >= values["vdd"]:

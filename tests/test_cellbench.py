@@ -181,6 +181,13 @@ def test_missing_deck_fails(tmp_path):
         cellbench.vcn_points(tmp_path / "absent.sp")
 
 
+def test_deck_in_utf16_fails(tmp_path):
+    path = tmp_path / "cell.sp"
+    path.write_bytes(b"\xff\xfe" + "* cell bench\nVCN1 VCN1 0 0.75\n".encode("utf-16-le"))
+    with pytest.raises(BenchError, match="is not UTF-8"):
+        cellbench.vcn_points(path)
+
+
 # worst cases
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -247,6 +254,10 @@ def test_worst_cases_of_the_case_log():
         "bad_chains": 1,
         # lock between 1.0 V (239.0 ps, 155 fC) and 1.2 V (152.8 ps, 159 fC), f = 82.75 / 86.2
         "charge_fc": pytest.approx(155 + 82.75 / 86.2 * 4, abs=1e-9),
+        # 681 and 650 ps wide, M5 on after 385 and 347 ps
+        "lock_width_ps": pytest.approx(681 - 82.75 / 86.2 * 31, abs=1e-9),
+        "lock_width_stages": pytest.approx((681 - 82.75 / 86.2 * 31) / 156.25, abs=1e-9),
+        "width_floor_ps": pytest.approx(681 - 82.75 / 86.2 * 31 - 156.25 - (385 - 82.75 / 86.2 * 38), abs=1e-9),
     }
 
 
@@ -278,102 +289,65 @@ def test_lock_at_another_target():
     assert lock["vcn"] == pytest.approx(0.875) and lock["td"] == 180.0
 
 
-def test_no_lock_is_a_miss():
-    corner = Corner("tt", [point(0.75, 150.0), point(1.8, 120.0, supply=True)])
-    assert any("brackets" in m for m in cellbench.judge(corner))
-
-
-# tuning range
-
-def test_good_corner_passes():
-    assert cellbench.judge(good()) == []
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_fast_end_just_past_limit(order):
-    corner = good()
-    corner.points[2].td = 132.82
-    corner.points = corner.points[::order]
-    assert any("stage delay at the supply 132.8 ps is above 132.8 ps" in m for m in cellbench.judge(corner))
-    corner.points[::order][2].td = 132.81
-    assert cellbench.judge(corner) == []
+@pytest.mark.parametrize("points, vcn, slope", [
+    ([point(0.85, 200.0), point(0.95, 156.25)], 0.95, 437.5),
+    ([point(0.85, 156.25), point(0.95, 120.0)], 0.85, 362.5),
+])
+def test_chain_exactly_at_the_target_locks(points, vcn, slope):
+    lock = cellbench.at_lock(Corner("tt", points))
+    assert lock["vcn"] == pytest.approx(vcn) and lock["slope_ps_v"] == pytest.approx(slope)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slow_end_just_past_limit(order):
-    corner = good()
-    corner.points[0].td = 179.68
-    corner.points = corner.points[::order]
-    assert any("slowest stage delay carried" in m for m in cellbench.judge(corner))
-    corner.points[::order][0].td = 179.69
-    assert cellbench.judge(corner) == []
+def test_chain_without_a_pulse_inside_the_bracket_is_passed_over(order):
+    # between (0.8 V, 200 ps) and (1.0 V, 120 ps): f = 43.75 / 80, 400 ps/V
+    corner = Corner("tt", [point(0.8, 200.0), dead(0.9, 900.0), point(1.0, 120.0)][::order])
+    lock = cellbench.at_lock(corner)
+    assert lock["vcn"] == pytest.approx(0.8 + 0.2 * 43.75 / 80) and lock["slope_ps_v"] == pytest.approx(400.0)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_dropped_pulse_does_not_count_as_slow(order):
-    corner = good()
-    corner.points[0] = dead(0.75, 900.0)
-    corner.points = corner.points[::order]
-    assert any("slowest stage delay carried 150.0 ps" in m for m in cellbench.judge(corner))
+def test_no_lock_point_fails():
+    points = [point(0.75, 150.0), point(1.8, 120.0, supply=True)]
+    with pytest.raises(BenchError, match="no lock point"):
+        cellbench.worst_cases(points)
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_dropped_pulse_does_not_count_as_fast(order):
-    corner = good()
-    corner.points[2] = dead(1.8, 90.0, supply=True)
-    corner.points = corner.points[::order]
-    assert "the chain at the supply carried no pulse" in cellbench.judge(corner)
-
-
-def test_second_pulse_is_a_miss():
-    corner = good()
-    corner.points[1] = point(0.95, 150.0, pulses=2)
-    assert any("second pulse" in m for m in cellbench.judge(corner))
-
-
-@pytest.mark.parametrize("flag, pulse", [("spg_stuck_4", "the SPG pulse"), ("out_stuck_4", "the cell pulse")])
-def test_pulse_still_high_is_a_miss(flag, pulse):
-    text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = 1.000000e+00")
-    corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
-    stuck = [m for m in cellbench.judge(corner) if "did not end" in m]
-    assert stuck == [f"{pulse} did not end within the run at VCN 1.050 V"]
-
-
-# pulse width
+# figures at the stage delay target, which rows cell_width, cell_width_floor and cell_flop_width hold
 
 def lock_corner(width, spg=None, m5_on=100.0, name="tt"):
     return Corner(name, [point(0.75, 200.0, width, spg, m5_on), point(0.95, 150.0, width, spg, m5_on),
                          point(1.8, 120.0, width, spg, m5_on, supply=True)])
 
 
-def test_width_just_above_three_stages():
-    assert any("stage delays" in m for m in cellbench.judge(lock_corner(468.85)))
-    assert cellbench.judge(lock_corner(468.65)) == []
+@pytest.mark.parametrize("order", [1, -1])
+def test_width_figures_at_lock_by_hand(order):
+    # lock between (0.75 V, 200 ps, 500 ps wide, M5 on 120 ps) and (0.95 V, 150 ps, 400 ps, 100 ps): f = 43.75 / 50
+    f = 43.75 / 50
+    points = [point(0.75, 200.0, 500.0, m5_on=120.0), point(0.95, 150.0, 400.0, m5_on=100.0),
+              point(1.8, 120.0, supply=True)][::order]
+    figures = cellbench.lock_cases(points)
+    assert figures["lock_width_ps"] == pytest.approx(500 - 100 * f)
+    assert figures["lock_width_stages"] == pytest.approx((500 - 100 * f) / 156.25)
+    assert figures["width_floor_ps"] == pytest.approx(500 - 100 * f - 156.25 - (120 - 20 * f))
 
 
-def test_width_just_below_two_stages():
-    assert any("stage delays" in m for m in cellbench.judge(lock_corner(312.4, m5_on=50.0)))
-    assert cellbench.judge(lock_corner(312.6, m5_on=50.0)) == []
+def test_width_in_stage_delays_is_over_the_target_stage():
+    # 468.75 ps is three stage delays of 156.25 ps
+    assert cellbench.lock_cases(lock_corner(468.75).points)["lock_width_stages"] == pytest.approx(3.0)
+    assert cellbench.lock_cases(lock_corner(312.5).points)["lock_width_stages"] == pytest.approx(2.0)
 
 
-def test_width_floor_of_stage_delay_and_m5():
-    # floor 156.25 + 243.75 = 400 ps
-    assert any("M5" in m for m in cellbench.judge(lock_corner(400.0, m5_on=243.75)))
-    assert cellbench.judge(lock_corner(400.0, m5_on=243.65)) == []
+@pytest.mark.parametrize("m5_on, floor", [(243.75, 0.0), (243.85, -0.1), (243.65, 0.1)])
+def test_width_floor_of_stage_delay_and_m5(m5_on, floor):
+    # 400 ps less 156.25 ps and the M5 turn-on
+    assert cellbench.lock_cases(lock_corner(400.0, m5_on=m5_on).points)["width_floor_ps"] == pytest.approx(floor)
 
 
-def test_flop_floor_at_slow_corner_only():
-    # dfxtp_1 minimum CLK high pulse of 414.8 ps
-    for name in ("ss_cold", "ss_hot"):
-        assert any("flip-flop" in m for m in cellbench.judge(lock_corner(414.7, name=name)))
-        assert cellbench.judge(lock_corner(414.9, name=name)) == []
-    for name in ("tt", "ff_cold", "ff_hot"):
-        assert cellbench.judge(lock_corner(380.0, name=name)) == []
-
-
-def test_spg_must_be_wider_than_cell():
-    assert any("SPG" in m for m in cellbench.judge(lock_corner(400.0, spg=400.0)))
-    assert cellbench.judge(lock_corner(400.0, spg=400.1)) == []
+def test_post_figures_of_one_run():
+    figures = cellbench.worst_cases(lock_corner(400.0, spg=420.0).points)
+    assert set(figures) == {"td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains", "charge_fc",
+                            "lock_width_ps", "lock_width_stages", "width_floor_ps"}
+    assert figures["spg_margin_ps"] == pytest.approx(20.0) and figures["lock_width_ps"] == pytest.approx(400.0)
 
 
 # runs and cost
@@ -451,6 +425,13 @@ def test_garbled_specification_fails(tmp_path):
     limits = tmp_path / "garbled.limits.toml"
     limits.write_text("[[corner]]\nname = 'tt'\n")
     with pytest.raises(BenchError, match="cannot read the corners"):
+        cellbench.corner_supplies(limits)
+
+
+def test_specification_in_utf16_fails(tmp_path):
+    limits = tmp_path / "utf16.limits.toml"
+    limits.write_bytes(b"\xff\xfe" + "[[corner]]\nname = 'tt'\nvdd = 1.8\n".encode("utf-16-le"))
+    with pytest.raises(BenchError, match="cannot read the corners of .*utf16.limits.toml: 'utf-8' codec"):
         cellbench.corner_supplies(limits)
 
 
@@ -617,17 +598,17 @@ def checks():
 
 def report(corners, setting=SETTING):
     for corner in corners:
-        cellbench.judge(corner)
         corner.seconds, corner.cpu = 100.0, 80.0
     return cellbench.report(corners, 500, "make cell-runs", setting, *checks())
 
 
-def test_report_names_command_and_misses():
+def test_report_names_command_and_gives_no_verdict():
     corner = good()
     corner.points[2].td = 140.0
     text = report([corner])
     assert "`make cell-runs`" in text
-    assert "stage delay at the supply 140.0 ps" in text
+    assert "| tt | 140.0 | 200.0 |" in text
+    assert "miss" not in text and "pass" not in text
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -635,13 +616,13 @@ def test_report_tuning_range_ends(order):
     corner = good()
     corner.points = [dead(0.6, 950.0)] + corner.points
     corner.points = corner.points[::order]
-    assert "| tt | 120.0 | 200.0 | none |" in report([corner])
+    assert "| tt | 120.0 | 200.0 |" in report([corner])
 
 
 def test_report_tuning_range_without_supply_pulse():
     corner = good()
     corner.points[2] = dead(1.8, 90.0, supply=True)
-    assert "| tt | no pulse | 200.0 | the chain at the supply carried no pulse |" in report([corner])
+    assert "| tt | no pulse | 200.0 |" in report([corner])
 
 
 def test_report_point_rows():
@@ -686,9 +667,7 @@ def test_report_figure_without_pulse_in_either_run():
         corner.points = [dead(p.vcn, 900.0, supply=p.at_supply) for p in corner.points]
     cell, hold = checks()
     cell.differences = cellbench.compare_points(reference, setting)
-    corner = good()
-    cellbench.judge(corner)
-    text = cellbench.report([corner], 500, "make cell-runs", SETTING, cell, hold)
+    text = cellbench.report([good()], 500, "make cell-runs", SETTING, cell, hold)
     assert "| 0.750 | stage delay | no pulse | no pulse |  |  |" in text
     assert "| stage delay | no pulse |  |  |  |" in text
 
@@ -737,6 +716,14 @@ def test_before_figures_missing_or_garbled_fail(tmp_path, text):
 def test_before_figures_absent_fail(tmp_path):
     with pytest.raises(BenchError, match="cannot read"):
         cellbench.read_before(tmp_path / "none.toml")
+
+
+def test_before_figures_in_utf16_fail(tmp_path):
+    path = tmp_path / "before.toml"
+    path.write_bytes(b"\xff\xfe" + BEFORE.encode("utf-16-le"))
+    with pytest.raises(BenchError) as caught:
+        cellbench.read_before(path)
+    assert str(caught.value) == f"{path} is not UTF-8 text (invalid start byte at byte 0)"
 
 
 def test_before_after_signs_each_change(tmp_path):

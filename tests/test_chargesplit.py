@@ -71,6 +71,13 @@ def branches():
     return [cs.Branch("X0", "sw1", "a"), cs.Branch("X1", "outb", "OUT"), cs.Branch("X3", "outb", "OUT")]
 
 
+def test_chain_counts_the_supply_over_four_events():
+    # over 9.9 to 16 ns VDDC feeds all four cells, a branch only cell 3
+    body = cs.chain(0.95, branches())
+    assert "let total_fc = (idle * 6.1e-9 - supply) / 4 * 1e15" in body
+    assert "let fc_x3 = (i_x3 * 6.1e-9 - q_x3) * 1e15" in body
+
+
 def test_read_turns_branch_currents_into_charge_drawn():
     text = "total_fc = 3.0e+01\nfc_x0 = -1.0e+01\nfc_x1 = -1.2e+01\nfc_x3 = -8\n"
     total, charges = cs.read(text, branches())

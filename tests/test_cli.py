@@ -50,6 +50,9 @@ def test_post_cell(run, capsys):
         "spg_margin_ps = 155\n"
         "bad_chains = 1\n"
         "charge_fc = 158.84\n"
+        "lock_width_ps = 651.241\n"
+        "lock_width_stages = 4.16794\n"
+        "width_floor_ps = 146.47\n"
     ), "")
 
 
@@ -146,8 +149,7 @@ def cell_runs(tmp_path):
     shutil.copy(ROOT / "runs" / "cell_sky130_before.toml", tmp_path / "before.toml")
     (tmp_path / "report.json").write_text('{"figures": {"pwscdc.wiring_fF": 36.0, "pwscdc.area_um2": 120.0}}')
     for corner in cellbench.CORNERS:
-        log = (tmp_path / "charge" / corner / "build" / "signoff" / "vernier_sky130.sim.cell" / "spec" / "cell"
-               / f"{corner}_vdd_1.8" / "run.log")
+        log = tmp_path / "charge" / f"{corner}_vdd_1.8" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text(cell)
     return folder
@@ -192,6 +194,15 @@ def test_cell_report_without_reference_run(cell_runs, capsys):
     assert not (cell_runs / "report.md").exists()
 
 
+def test_cell_report_before_figures_in_utf16(cell_runs, capsys):
+    before = cell_runs.parent / "before.toml"
+    before.write_bytes(b"\xff\xfe" + before.read_text().encode("utf-16-le"))
+    assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(cell_runs / "report.md"),
+                     *report_options(cell_runs)]) == 2
+    assert capsys.readouterr().err == f"novtap: {before} is not UTF-8 text (invalid start byte at byte 0)\n"
+    assert not (cell_runs / "report.md").exists()
+
+
 # views
 
 def test_views_design_option(tmp_path, monkeypatch, capsys):
@@ -209,6 +220,14 @@ def test_views_design_option(tmp_path, monkeypatch, capsys):
 def test_views_unknown_kit(tmp_path, capsys):
     assert cli.main(["views", "nokit", "--build", str(tmp_path)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_views_design_file_in_utf16(tmp_path, capsys):
+    design = tmp_path / "trial.toml"
+    design.write_bytes(b"\xff\xfe" + (ROOT / "design" / "sky130.toml").read_text().encode("utf-16-le"))
+    assert cli.main(["views", "sky130", "--build", str(tmp_path), "--design", str(design)]) == 2
+    assert capsys.readouterr().err == f"novtap: design file {design} is not UTF-8 text (invalid start byte at byte 0)\n"
+    assert not (tmp_path / "spice").exists()
 
 
 # model comparison
@@ -231,3 +250,39 @@ def test_compare_passes_when_nothing_fails(monkeypatch, capsys):
 def test_compare_of_an_unknown_kit_fails(capsys):
     assert cli.main(["compare", "nokit", "--runs", "anywhere"]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_compare_with_limits_file_in_utf16_fails(tmp_path, capsys):
+    limits = tmp_path / "signoff" / "vernier_sky130.limits.toml"
+    limits.parent.mkdir()
+    limits.write_bytes(b"\xff\xfe" + (ROOT / "signoff" / "vernier_sky130.limits.toml").read_text().encode("utf-16-le"))
+    (tmp_path / "design").mkdir()
+    shutil.copy(ROOT / "design" / "sky130.toml", tmp_path / "design")
+    assert cli.main(["--project", str(tmp_path), "compare", "sky130", "--runs", "anywhere"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"novtap: cannot read the corners of {limits}: 'utf-8' codec") and err.count("\n") == 1
+
+
+# charge per stage event at the nominal supply, from the runs of row cell_charge
+
+def charge_runs(folder):
+    for corner in cellbench.CORNERS:
+        (folder / f"{corner}_vdd_1.8").mkdir(parents=True)
+        (folder / f"{corner}_vdd_1.8" / "run.log").write_text((CASES / "cell_tt.txt").read_text())
+    return folder
+
+
+def test_cell_charge_reads_the_runs_at_the_nominal_supply(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cellbench, "vcn_points", lambda deck: [0.75, 0.85, 0.95, 1.05, None])
+    assert cli.main(["cell-charge", "sky130", "--runs", str(charge_runs(tmp_path / "cell"))]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    # 150 - 0.546875 * 20 fC at lock in the case, and no verdict
+    assert lines[1:] == [f"  {corner:8}   139.1 fC" for corner in cellbench.CORNERS]
+
+
+def test_cell_charge_without_a_run_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(cellbench, "vcn_points", lambda deck: [0.75, 0.85, 0.95, 1.05, None])
+    folder = charge_runs(tmp_path / "cell")
+    (folder / "ff_hot_vdd_1.8" / "run.log").unlink()
+    assert cli.main(["cell-charge", "sky130", "--runs", str(folder)]) == 2
+    assert "ff_hot" in capsys.readouterr().err

@@ -26,6 +26,12 @@ def test_just_inside_twenty_percent(predicted):
     assert not point(predicted, 100.0).miss
 
 
+@pytest.mark.parametrize("predicted", [120.0, 80.0])
+def test_exactly_twenty_percent_is_within(predicted):
+    assert abs(point(predicted, 100.0).error_pct) == 20.0
+    assert not point(predicted, 100.0).miss
+
+
 def test_error_against_ngspice_by_hand():
     # (150 - 120) / 120
     assert point(150.0, 120.0).error_pct == pytest.approx(25.0)
@@ -74,6 +80,13 @@ def test_pending_rows_read_without_the_wildcard(tmp_path):
         "novtap:miss:cell_width  other\n"
     )
     assert list(compare.listed_misses(pending)) == ["tt:stage_delay:0.750"]
+
+
+def test_pending_in_utf16_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_bytes(b"\xff\xfe" + "novtap:model_miss:*  rows".encode("utf-16-le"))
+    with pytest.raises(BenchError, match=f"{pending} is not UTF-8"):
+        compare.listed_misses(pending)
 
 
 def test_missing_pending_fails(tmp_path):

@@ -311,6 +311,17 @@ def test_missing_design(tmp_path, capsys):
     assert "cannot read design file" in err
 
 
+@pytest.mark.parametrize("option, what, source", [("--limits", "limits file", LIMITS),
+                                                  ("--design", "design file", ROOT / "design" / "sky130.toml")])
+def test_limits_or_design_in_utf16(tmp_path, capsys, option, what, source):
+    path = tmp_path / "input.toml"
+    path.write_bytes(b"\xff\xfe" + source.read_text().encode("utf-16-le"))
+    err = failure(["kit", "sky130", option, str(path), "--build", str(tmp_path), "--out", str(tmp_path / "k.json")],
+                  capsys)
+    assert err == f"novtap: {what} {path} is not UTF-8 text (invalid start byte at byte 0)\n"
+    assert not (tmp_path / "k.json").exists()
+
+
 def test_missing_pdk(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nopdk"))
     err = failure(["kit", "sky130", "--build", str(tmp_path), "--out", str(tmp_path / "k.json")], capsys)

@@ -278,6 +278,23 @@ def test_garbled_kit_file_fails(tmp_path):
         model.load_kit("sky130", path)
 
 
+def test_kit_file_in_utf16_fails(tmp_path):
+    path = tmp_path / "kit.json"
+    path.write_bytes(b"\xff\xfe" + FIXTURE.read_text().encode("utf-16-le"))
+    with pytest.raises(ModelError) as caught:
+        model.load_kit("sky130", path, sizes=SIZES)
+    assert str(caught.value) == f"kit file {path} is not UTF-8 text (invalid start byte at byte 0)"
+
+
+def test_limits_file_in_utf16_fails(tmp_path, monkeypatch):
+    limits = tmp_path / "signoff" / "vernier_sky130.limits.toml"
+    limits.parent.mkdir()
+    limits.write_bytes(b"\xff\xfe" + "[[corner]]\nname = 'tt'\n".encode("utf-16-le"))
+    monkeypatch.setenv("NOVTAP_PROJECT", str(tmp_path))
+    with pytest.raises(ModelError, match="cannot read the corners of .*vernier_sky130.limits.toml: 'utf-8' codec"):
+        model.corner_names("sky130")
+
+
 def test_kit_file_for_another_kit_fails(tmp_path):
     path = write_kit(tmp_path, lambda data: data.update(kit="nokit"))
     with pytest.raises(ModelError, match="for kit 'nokit', not 'sky130'"):
@@ -336,3 +353,14 @@ def test_margin_5_threshold_by_hand():
     # SW2 (60 ps ramp) crosses 0.3 V (0.9 - 0.3) / 1.8 * 60 = 20 ps after half the supply, and SW3
     # (100 ps ramp) crosses 1.2 V (0.9 - 0.6) / 1.8 * 100 ps before it
     assert t["margin_5_threshold"] == close(t["margin_5"] - 20.0 - 100 / 6)
+
+
+def test_margin_5_threshold_reads_the_nand_at_sw1s_ramp():
+    params = copy.deepcopy(TT)
+    nand = params["gates"]["nand_rise"]
+    nand["t0_ps"] = [30.0, 60.0, 180.0]
+    nand["slew0_ps"] = [250.0, 250.0, 250.0]
+    # the NAND takes 40 ps at SW1's 100 ps ramp (70 ps at G's own 250 ps); SW2 and SW3, both 100 ps
+    # ramps, cross their thresholds (0.9 - 0.5) / 1.8 * 100 ps after and before half the supply
+    expected = (30 + 2 * A) + (20 + 1.5 * SW3) - (40 + 2 * G) - (15 + 1 * SW2) - 2 * 0.4 / 1.8 * 100
+    assert model.margin_5_threshold(SIZES, params, 1.0, WIRING) == close(expected)

@@ -138,6 +138,18 @@ def test_size_without_a_passing_candidate_chooses_none(tmp_path):
     assert chosen is None
 
 
+def passing(w4, w3, wn5):
+    sizes = {"pwscdc": {"m4": {"w": w4}, "m3": {"w": w3}, "inv5": {"wn": wn5}}}
+    return sizer.Candidate(sizes, verdicts=[sizer.Verdict("slow end", 190.0, 179.6875, 183.28125, "ff_hot")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choose_takes_the_wider_m4_between_equal_switches(order):
+    # M3 and INV5 NMOS add up to 5.25 um in both
+    narrow, wide = passing(3.0, 3.5, 1.75), passing(3.2, 3.0, 2.25)
+    assert sizer.choose([narrow, wide][::order]) is wide
+
+
 def test_next_sizes_scale_m4_by_the_slow_end():
     candidate = sizer.Candidate(sizer.load_start("sky130"),
                                 measured(ff_cold={"slow": 400.0}, ff_hot={"slow": 2 * 179.6875 * 1.02}))
@@ -178,6 +190,15 @@ def test_bad_kit_or_start_file_fails(tmp_path, read, text, message):
         path.write_text(text)
     with pytest.raises(SizeError, match=message):
         read("sky130", path)
+
+
+@pytest.mark.parametrize("read, what", [(sizer.read_kit, "kit file"), (sizer.load_start, "start sizes")])
+def test_kit_or_start_file_in_utf16_fails(tmp_path, read, what):
+    path = tmp_path / "input"
+    path.write_bytes(b"\xff\xfe" + 'kit = "sky130"\n'.encode("utf-16-le"))
+    with pytest.raises(SizeError) as caught:
+        read("sky130", path)
+    assert str(caught.value) == f"{what} {path} is not UTF-8 text (invalid start byte at byte 0)"
 
 
 def test_design_file_round_trip():
@@ -255,13 +276,20 @@ def test_worst_cases_without_a_lock_point():
     assert not verdicts(Measured({c: dict(figures) for c in FAST + SLOW}))["ring-to-replica"].met
 
 
+@pytest.mark.parametrize("corner", ["ss_cold", "ff_hot"])
+def test_corner_without_a_lock_point_is_the_worst_first_or_last(corner):
+    # ss_hot at 600 ps/V would be the worst of the corners that lock, 4.1%
+    v = verdicts(measured(ss_hot={"slope": 600.0}, **{corner: {"slope": math.nan}}))["ring-to-replica"]
+    assert v.corner == corner and math.isnan(v.value) and not v.met
+
+
 def test_missed_match_is_reported_not_held():
     v = verdicts(measured(ff_hot={"slope": 900.0}))["ring-to-replica"]
     assert not v.held and not v.met
     assert v.describe().startswith("ring-to-replica: ") and "(reported, not held yet)" in v.describe()
 
 
-# charge runs of make cell-charge standing in for the sizer's own
+# charge runs of signoff run at the nominal supply standing in for the sizer's own
 
 CASES = ROOT / "tests" / "cases"
 DECK = "VCN1 VCN1 0 0.75\nVCN2 VCN2 0 0.85\nVCN3 VCN3 0 0.95\nVCN4 VCN4 0 1.05\nVCN5 VCN5 0 {vdd}\n"
@@ -272,7 +300,7 @@ def charge_folder(tmp_path, ran=None):
     (base / "benches").mkdir(parents=True)
     (base / "benches" / "cell.sp").write_text(DECK)
     for corner in SLOW:
-        log = sizer.compare.run_log(runs, "sky130", corner, 1.8)
+        log = runs / f"{corner}_vdd_1.8" / "run.log"
         log.parent.mkdir(parents=True)
         log.write_text((CASES / "cell_tt.txt").read_text())
         (log.parent / "cells.spice").write_text((ran or NETLIST) + (CASES / "wiring.spice").read_text())
@@ -281,7 +309,7 @@ def charge_folder(tmp_path, ran=None):
 
 def test_charge_runs_of_the_same_cells_read(tmp_path):
     base, runs, drawn = charge_folder(tmp_path)
-    m = sizer.charge_runs(runs, drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+    m = sizer.charge_runs(runs, drawn, base, SLOW, 1.8, TARGET.stage_ps)
     assert set(m.corners) == set(SLOW) and m.cpu_s == 0.0
     assert all(m.corners[c]["charge_fc"] > 0 for c in SLOW)
     assert m.wiring["spg"]["OUT"] == pytest.approx(3.0)
@@ -290,13 +318,13 @@ def test_charge_runs_of_the_same_cells_read(tmp_path):
 def test_charge_runs_of_other_cells_fail(tmp_path):
     base, runs, drawn = charge_folder(tmp_path, ran=NETLIST.replace("X1 a b c d nfet w=1", "X1 a b c d nfet w=2"))
     with pytest.raises(SizeError, match="other cells"):
-        sizer.charge_runs(runs, drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+        sizer.charge_runs(runs, drawn, base, SLOW, 1.8, TARGET.stage_ps)
 
 
 def test_missing_charge_runs_fail(tmp_path):
     base, _, drawn = charge_folder(tmp_path)
     with pytest.raises(SizeError, match="missing"):
-        sizer.charge_runs(tmp_path / "none", drawn, base, "sky130", SLOW, 1.8, TARGET.stage_ps)
+        sizer.charge_runs(tmp_path / "none", drawn, base, SLOW, 1.8, TARGET.stage_ps)
 
 
 # runs of signoff run standing in for a candidate's own
@@ -355,6 +383,7 @@ def test_bench_charge_reads(text, value):
     ("a: charge_fc=1.0\nb: charge_fc=2.0\n", "found 2"),
     ("tap_charge ff_hot: charge_fc=abc\n", "not a number"),
     ("tap_charge ff_hot: charge_fc=-3.1\n", "not a charge"),
+    ("tap_charge ff_hot: charge_fc=inf\n", "not a charge"),
 ])
 def test_bench_charge_garbled_fails(text, message):
     with pytest.raises(SizeError, match=message):

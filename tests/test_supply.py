@@ -11,6 +11,8 @@ PARAMS = {"cg_ff_um2": {"n": 8.0, "p": 7.5}, "cov_ff_um": {"n": 0.18, "p": 0.12}
 KIT = {"kit": "sky130", "corners": {"ff_cold": dict(PARAMS), "ff_hot": dict(PARAMS)}}
 WIRING = {"pwscdc": {}, "spg": {}}
 SIZES = sizer.load_start("sky130")
+# no device capacitance, so C times V is the wiring's alone
+BARE = {key: {"n": 0.0, "p": 0.0} for key in PARAMS}
 
 
 def test_tap_buffer_by_hand():
@@ -52,6 +54,18 @@ def test_total_by_hand():
     assert supply.total_ma(found, TARGET) == pytest.approx(sum(by_name.values()) / 1000)
 
 
+def test_spg_and_gates_fire_once_a_period_by_hand():
+    # the SPG's D1 and OUTB carry 3 fF, and the gates their own 1 fF wire and the SPG's 0.5 fF CLK
+    wiring = {"pwscdc": {}, "spg": {"CLK": 0.5, "D1": 1.0, "OUTB": 2.0}}
+    found = {t.name: t.microamps(5.0) for t in supply.terms(100.0, SIZES, BARE, wiring, TARGET)}
+    assert found["SPGs"] == pytest.approx(3.0 * 1.8 / 5.0)
+    assert found["gates"] == pytest.approx(1.5 * 1.8 / 5.0)
+
+    # a measured SPG fire of 95.9 fC
+    found = {t.name: t.microamps(5.0) for t in supply.terms(100.0, SIZES, BARE, wiring, TARGET, spg_fc=95.9)}
+    assert found["SPGs"] == pytest.approx(95.9 / 5.0)
+
+
 def test_spg_counts_inner_wiring_and_not_the_supply():
     bare = supply.spg_cv_fc(SIZES, PARAMS, WIRING, 1.8)
     wired = supply.spg_cv_fc(SIZES, PARAMS, {"pwscdc": {}, "spg": {"OUT": 2.0, "D1": 1.0, "VDD": 5.0, "VCN": 4.0}}, 1.8)
@@ -79,6 +93,13 @@ def test_budget_just_past():
     over, _ = sizer.judge_supply(run_at(edge + 0.01), SIZES, KIT, TARGET)
     assert under.met and not over.met
     assert not over.held and "missed by" in over.describe()
+
+
+def test_cell_allowance_by_hand():
+    # tap buffers 33 * 27 fC, the SPGs 95 fC and the gates' 1 fF wire at 1.8 V, each in 5 ns, and the
+    # pump's 38 uA come to 235.56 uA; the other 1064.44 uA over 5 ns is left to 48 cell events
+    found = supply.terms(100.0, SIZES, BARE, WIRING, TARGET, tap_fc=27.0, spg_fc=95.0)
+    assert supply.cell_allowance_fc(found, TARGET) == pytest.approx(1064.44 * 5 / 48)
 
 
 @pytest.mark.parametrize("fc", [math.nan, 0.0, -5.0])

@@ -141,7 +141,7 @@ def _latch(name, sizes, key, s, r, q, qb):
 
 
 def ringarm(sizes):
-    """Arming of the ring SPG (review findings R7, C2, C3).
+    """Arming of the ring SPG.
 
     FIRE follows TRIG high once: on the first rising TRIG edge after RING_EN has risen with TRIG
     low, or after TRIG has fallen once with RING_EN high. Three latches, all reset while RING_EN is

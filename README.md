@@ -6,25 +6,27 @@ Novtap sizes the timing vernier of a pin-electronics timing generator. From one 
 
 ```
 make          # the sizer (make size), then netlists and layouts of every cell from design/sky130.toml, into build/
-make test     # unit tests, generated files, the sizer's design file, signoff run signoff/vernier_sky130.toml, the own cell
-              # checks, the charge split, the model comparison, then signoff/pending
+make test     # unit tests, the views, the generated files, signoff run signoff/vernier_sky130.toml, the sizer's
+              # design file, the charge split, the model comparison, then signoff/pending
 make kit      # novtap kit sky130: device and gate figures of the kit into novtap/kits/sky130.json
 make size     # novtap size targets/vernier.toml --kit sky130: sizes of the delay cell into design/sky130.toml
 ```
 
 design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target). The sizer also prints the delay model's first sizes and the supply-current estimate of the whole vernier, which it reports and does not hold.
 
-`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-check` and `make cell-charge` hold the rows of the cell bench that miss today against their `novtap:miss:` rows in signoff/pending (cell description, section Benches). The second runs the cell bench again at 1.8 V at every corner for the charge per stage event. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml, the last `signoff run` and `make cell-charge`).
+`make test` runs its steps side by side (`make -j`, one job a core): the unit tests on four workers (pytest-xdist) beside the views, the kit figures and the equations study, then `signoff run`, and after it the steps that read its runs. Every row of the cell, hold and arming benches is a row of signoff/vernier_sky130.toml and is judged by `signoff run` alone. A row that misses stands in signoff/pending with its best figure. The kit figures (novtap/kits/sky130.json) and the equations study (doc/equations_sky130.md) are rebuilt into build/generated/ and compared with the committed files by `signoff run` (`[[rebuilt]]`).
+
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-charge` (`novtap cell-charge sky130`) prints the charge per stage event at lock at every corner from the runs of row cell_charge, which `signoff run` makes with the supply at 1.8 V; the sizer's supply estimate reads the same runs. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml and the last `signoff run`).
 
 ## In a folder of your own
 
-Installed with `pip install .`, the tool works in any project folder: `novtap views sky130` reads design/sky130.toml there and writes build/ there. `novtap --project DIR ...` names another folder, and the variable NOVTAP_PROJECT does the same. The kit figures (novtap/kits/sky130.json) ship inside the package. The commands that run the project's benches (`cell-check`, `cell-charge`, `charge-split`, `compare`, `equations`, `cell-report`) also read benches/ and signoff/ of the project folder. The test of this (tests/test_install.py) lays the package out in a folder of its own and runs it from another. pip's own wheel build needs the `wheel` package, which this machine does not have, so `pip install .` itself is not run by the tests.
+Installed with `pip install .`, the tool works in any project folder: `novtap views sky130` reads design/sky130.toml there and writes build/ there. `novtap --project DIR ...` names another folder, and the variable NOVTAP_PROJECT does the same. The kit figures (novtap/kits/sky130.json) ship inside the package. The commands that run or read the project's benches (`cell-charge`, `charge-split`, `compare`, `equations`, `cell-report`) also read benches/ and signoff/ of the project folder. The test of this (tests/test_install.py) lays the package out in a folder of its own and runs it from another. pip's own wheel build needs the `wheel` package, which this machine does not have, so `pip install .` itself is not run by the tests.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 and pytest | the package `novtap` and its tests |
+| Python 3.11, pytest and pytest-xdist | the package `novtap` and its tests |
 | ngspice 45 | every bench |
 | Magic 8.3 | layouts, drawn from Tcl that `novtap views` writes |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |

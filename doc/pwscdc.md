@@ -94,10 +94,13 @@ The project's own rows on these benches, at every corner on the extracted cells:
 | keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point, least over the cases | at least 95% of the supply |
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
 | keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
-| cell_charge | `cell.charge_fc` at lock, charge per stage event with the supply at 1.8 V | at most 105 fC |
 | cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
+| cell_charge | `cell.charge_fc` at lock, charge per stage event, with the supply at 1.8 V at every corner | at most 105 fC |
+| cell_width | `cell.lock_width_stages`, pulse width at lock in stage delays of 156.25 ps | 2 to 3 |
+| cell_width_floor | `cell.width_floor_ps`, pulse width at lock less a stage delay and the time from OUT rising to M5 turning on | at least 0 ps |
+| cell_flop_width | `cell.lock_width_ps`, pulse width at lock, at ss_cold and ss_hot only | at least 414.8 ps |
 
-The last two rows miss today. Signoff's lock admits no pending row for a row that the project adds, so they are held by own checks instead of signoff: cell_pulses by `make cell-check` (`novtap cell-check`), which reads the cell bench's worst cases from the signoff run, and cell_charge by `make cell-charge` (`novtap cell-charge`), which runs the cell bench again at 1.8 V at every corner, as the supply-current row is held at the nominal supply. Each fails on a miss that is not listed in signoff/pending as `novtap:miss:ROW`, and on a listed row that no longer misses, which must then move into the signoff configuration.
+Figures at lock are interpolated linearly in VCN between the two chains whose stage delays bracket 156.25 ps. cell_charge is held with the supply at 1.8 V, as the supply-current row is, so `signoff run` runs the cell bench once more at every corner for it. The floor of cell_flop_width is the minimum clock pulse of the counter and index flip-flops downstream (sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60), so the row is held at the slow corners. A row that misses stands in signoff/pending as `vernier_sky130:spec:ROW` with its best figure.
 
 The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.5% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 
@@ -113,11 +116,13 @@ The corner table of the cell bench is in the run report Cell bench on SKY130, ma
 | ff_cold | 0.886 | 62.9 | 424.2 | 2.97 | 43.1 | 122 | 99.99 |
 | ff_hot | 0.800 | 70.0 | 185.6 | 3.58 | 23.5 | 112 | 99.86 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (130.0 against 132.8 ps), the slow end at ff_hot (185.6 against 179.7 ps) and constraint (5) at ff_hot (23.5 against 20 ps), each about as much as the sizer keeps. keeper_idle is 99.997% at worst (ff_hot). Three figures miss and stand in signoff/pending as `novtap:miss:` rows:
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (130.0 against 132.8 ps), the slow end at ff_hot (185.6 against 179.7 ps) and constraint (5) at ff_hot (23.5 against 20 ps), each about as much as the sizer keeps. keeper_idle is 99.997% at worst (ff_hot). cell_width_floor holds with 88.3 ps at the least (ff_cold), and cell_flop_width with 691.8 ps at the least (ss_hot). Three rows miss and stand in signoff/pending with their figures:
 
-- The charge per stage event at lock, with the supply at 1.8 V, is 124.0 (ff_cold) to 129.6 fC (ss_hot), against 105 fC (`make cell-charge`). It was 150.7 to 159.4 fC for the cell at the start of the lighter cell (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 128.2 fC a stage event against the chain's 126.4 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node. OUT_ with X, N2 and Y takes 29.5 fC, OUT 24.2 fC, and the five nodes of the pulse-width logic 72.3 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
-- At ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
-- The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before the lighter cell. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
+- cell_charge: the charge per stage event at lock, with the supply at 1.8 V, is 124.0 (ff_cold) to 129.6 fC (ss_hot), against 105 fC. It was 150.7 to 159.4 fC for the cell at the start of the lighter cell (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 128.2 fC a stage event against the chain's 126.4 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node. OUT_ with X, N2 and Y takes 29.5 fC, OUT 24.2 fC, and the five nodes of the pulse-width logic 72.3 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
+- cell_pulses: at ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
+- cell_width: the pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before the lighter cell. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
+
+We split the charge by node with `make charge-split`, on the tt run of the cell bench. Every PMOS of the cell that draws from VDD gets a 0 V source of its own, so each branch carries what the supply gives the node that the device pulls up, with its short-circuit share. The chain is the cell bench's (the SPG and four cells at the lock VCN, 2 fF on every output), and the branches of cell 3 are read over the window in which the bench reads its charge. They must add up to the cell's supply charge within 2%, or the command fails.
 
 The VCN at lock is interpolated linearly between chains 0.15 to 0.2 V apart, and the delay curve bends between them, so it reads high: at tt the ring at 0.953 V ran at 143.6 ps a stage, not 156 ps. Figures at lock (width, charge) carry that approximation.
 

@@ -14,7 +14,7 @@ The ring is the vernier's endless delay line: one short pulse, injected at stage
 
 RING_EN drives EN, the series device MEN, of stage 1, and EN of every other stage is tied high, so every stage is fed the same way (review finding R3). The ring SPG, driven by `ringarm`, fires IN1 of stage 1, and stage 32 returns to IN2 of stage 1.
 
-RING_EN must stay low for two reference periods between runs (second-review case C4). When it falls, MEN of stage 1 stops IN2, so the pulse in flight dies when it next reaches stage 1, but until then it runs on through the other stages, for up to one ring period. With VCN at lock that is one reference period within 3% (row stage_delay). Were RING_EN to rise again before the pulse has reached stage 1, the old pulse would enter the ring again, and the next TRIG edge would add a second one. The second period covers the pulse's own width at stage 1 (at most 4.6 stage delays at lock, row novtap:miss:cell_width) and the 3% of the lock with room to spare. The arming itself clears at once (below), so it adds nothing to this time.
+RING_EN must stay low for two reference periods between runs (second-review case C4). When it falls, MEN of stage 1 stops IN2, so the pulse in flight dies when it next reaches stage 1, but until then it runs on through the other stages, for up to one ring period. With VCN at lock that is one reference period within 3% (row stage_delay). Were RING_EN to rise again before the pulse has reached stage 1, the old pulse would enter the ring again, and the next TRIG edge would add a second one. The second period covers the pulse's own width at stage 1 (at most 4.6 stage delays at lock, row cell_width) and the 3% of the lock with room to spare. The arming itself clears at once (below), so it adds nothing to this time.
 
 ## A ring of the extracted cells
 

@@ -92,7 +92,7 @@ IBIAS and the unity-gain copy of VCN come with the charge pump and are not count
 | total (mA), at most 1.3 | 1.415 | 1.482 |
 | cell charge per stage event that 1.3 mA leaves (fC) | 112.1 | 110.4 |
 
-The estimate misses by 0.18 mA at ff_hot, before IBIAS and the VCN copy. Everything but the cells is 0.24 mA, so the budget leaves the cell 110 fC a stage event, against the 124.0 and 129.3 fC that it draws at ff_cold and ff_hot. Sixteen recorded attempts at the cell's charge, and the analysis of why about 105 fC is out of reach with this placement style, are in the run report Attempts at the charge of the delay cell on SKY130 (row novtap:miss:cell_charge). The supply budget is therefore reported and not held: no device is sized for it, and the design is written when it misses.
+The estimate misses by 0.18 mA at ff_hot, before IBIAS and the VCN copy. Everything but the cells is 0.24 mA, so the budget leaves the cell 110 fC a stage event, against the 124.0 and 129.3 fC that it draws at ff_cold and ff_hot. Sixteen recorded attempts at the cell's charge, and the analysis of why about 105 fC is out of reach with this placement style, are in the run report Attempts at the charge of the delay cell on SKY130 (row cell_charge). The supply budget is therefore reported and not held: no device is sized for it, and the design is written when it misses.
 
 Each term was set beside a second figure:
 
@@ -141,12 +141,12 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 1. The target is read and checked field by field, and the kit's figures come from the package (novtap/kits/KIT.json). Before any run, the fast end is compared with INV1's rise at the slow corners, the least that one stage can take. A target below that is out of reach, and the sizer stops there. A stage delay of 20 ps on SKY130 asks for a fast end of 17.0 ps, against 25.7 ps of INV1 alone at ss_cold.
 2. Iteration k draws the candidate (`novtap views`), copies the project four times, and runs the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at once, one ngspice thread each. It then reads the worst cases that signoff's post-processing leaves. After the first iteration it prints the delay model's first sizes, from the wiring of that run.
 3. The next candidate is stepped from the misses, as in the table. There are three iterations by default (`--iterations`).
-4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs from a folder that `make cell-charge` left instead (build/charge), after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
+4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs instead from the cell bench runs at 1.8 V that a `signoff run` left in FOLDER for row cell_charge, after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
 
 ## Not done yet
 
 - The first candidate is the kit's start sizes. The delay model's first sizes are printed, and from them the sizer did not converge in three recorded attempts (section The delay model's first sizes). Every candidate is placed anew, so its wiring can move by 10 fF when a device gains a finger. Keeping one placement across the candidates, and drawing the model's candidate before the model reads it, are the next steps for a first candidate from the model alone.
-- The pulse-width chain but INV5's NMOS, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 104 ps to spare at every corner (Equations (2) to (9) on SKY130). The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three (row novtap:miss:cell_width), and no device is sized to make it the smallest that meets its floors.
+- The pulse-width chain but INV5's NMOS, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 104 ps to spare at every corner (Equations (2) to (9) on SKY130). The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three (row cell_width), and no device is sized to make it the smallest that meets its floors.
 - The supply budget is estimated and missed, 1.482 mA at ff_hot against 1.3 mA, and it is not held (section Supply-current budget). IBIAS and the VCN copy are not counted, and the launch and reference gates are C times V until they are drawn.
 - The ring-to-replica budget is reported and not held (section Ring-to-replica budget). Its layout offset waits for the line bench.
 - The loop part (pump current, loop capacitor, V_START) comes with the charge pump.
@@ -156,4 +156,4 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 
 A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions, the two supply runs at 1.8 V and the four runs of the tap buffer's and the SPG's benches. `novtap size targets/vernier.toml --kit sky130` took 862 s of CPU and 6.0 minutes of wall time (run report The sizer on SKY130). The placer of the layout generator now reads each device's shape once instead of at every step of its annealing, which gives the same placements (a test holds the cost against the one read through the devices' own figures) and takes a layout from about 37 to about 19 s.
 
-In CI, `make size-check` runs after `signoff run` and `make cell-charge`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs of `make cell-charge` (`--charge`). On this machine that took 513 s of CPU (502 s user, 11 s system), 414 s of it ngspice and extraction, and 207 s of wall time, with the same design file as its result.
+In CI, `make size-check` runs after `signoff run`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs at 1.8 V that `signoff run` made for row cell_charge (`--charge`). In the CI run before that row was added, when the supply runs came from a separate `make cell-charge`, it took 513 s of CPU (502 s user, 11 s system), 414 s of it ngspice and extraction, and 207 s of wall time, with the same design file as its result.

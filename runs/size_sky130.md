@@ -22,7 +22,7 @@ Then it ran the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V, and
 | tap buffers | 33 | 158.9 | 180.8 | tap_charge bench |
 | SPGs | 1 | 24.8 | 19.2 | spg_charge bench |
 | gates | 1 | 2.6 | 2.6 | kit capacitance |
-| pump | steady | 38.0 | 38.0 | review finding R16 |
+| pump | steady | 38.0 | 38.0 | least steered current in the plan's supply budget |
 | total (mA), at most 1.3 | | 1.415 | 1.482 | |
 | cell charge that the budget leaves (fC) | | 112.1 | 110.4 | |
 
