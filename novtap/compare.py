@@ -58,12 +58,14 @@ def run_log(folder, kit, corner, vdd=None):
     return Path(folder) / corner / "build" / "signoff" / f"vernier_{kit}.sim.cell" / "spec" / "cell" / where / "run.log"
 
 
-def simulate(kit, folder, corners, vdd=None, root=None, check=True):
+def simulate(kit, folder, corners, vdd=None, root=None):
     """The cell bench at every corner through signoff sim, each in its own copy of the project.
 
     With vdd, every corner runs at that supply in place of its own. root is the project copied,
     the project folder by default; its tool source is copied where it has one. Each run's CPU time
-    is left in folder/CORNER.cpu. With check, a run that exits non-zero (a row it fails) is an error.
+    is left in folder/CORNER.cpu. signoff sim exits non-zero when a run fails one of the project's
+    rows, which is signoff run's verdict and not ours, so only a run that left no log is an error
+    here; a log without its figures fails where it is read.
     """
     folder, root = Path(folder), Path(root) if root else project()
     config = f"signoff/vernier_{kit}.toml"
@@ -98,9 +100,10 @@ def simulate(kit, folder, corners, vdd=None, root=None, check=True):
     for corner, (process, log) in runs.items():
         status = process.wait()
         log.close()
-        if status and check:
-            raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status}: see {log.name}")
         logs[corner] = run_log(folder, kit, corner, vdd)
+        if not logs[corner].is_file():
+            raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status} and left no run.log: "
+                             f"see {log.name}")
     return logs
 
 

@@ -301,8 +301,7 @@ def simulate(sizes, kit, folder, corners, root, supplies, stage_ps, vdd=None, re
         if found is not None:
             return found
 
-    # a candidate may fail the project's rows, so the runs' exit status is not a verdict here
-    logs = compare.simulate(kit, folder / "runs", corners, vdd=vdd, root=base, check=False)
+    logs = compare.simulate(kit, folder / "runs", corners, vdd=vdd, root=base)
     if vdd is not None:
         supplies = {corner: vdd for corner in corners}
     return measure(logs, base, folder / "runs", corners, supplies, stage_ps)

@@ -1,4 +1,5 @@
 import math
+import os
 
 import pytest
 
@@ -115,3 +116,41 @@ def test_run_reads_simulated_points(tmp_path):
     (tmp_path / "tt" / "run.log").write_text((CASES / "cell_tt.txt").read_text())
     corners = compare.simulated(compare.signoff_logs(tmp_path, ["tt"]), [0.75, 0.85, 0.95, 1.05, None], {"tt": 1.8})
     assert [p.td for p in corners["tt"].points][2] == 120.0
+
+
+# runs through signoff sim, with a stand-in for signoff on the path
+
+STAND_IN = """#!/bin/sh
+# signoff sim stand-in: writes the case log where signoff sim leaves it, then exits with $STATUS
+[ "$WRITE" = 1 ] && mkdir -p build/signoff/vernier_sky130.sim.cell/spec/cell/$5 && \\
+  cp "$CASE" build/signoff/vernier_sky130.sim.cell/spec/cell/$5/run.log
+exit $STATUS
+"""
+
+
+def stand_in(tmp_path, monkeypatch, status, write):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "signoff").write_text(STAND_IN)
+    (tools / "signoff").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("STATUS", str(status))
+    monkeypatch.setenv("WRITE", "1" if write else "0")
+    monkeypatch.setenv("CASE", str(CASES / "cell_tt.txt"))
+    root = tmp_path / "project"
+    for name in ("signoff", "benches", "design", "build/spice", "build/gds"):
+        (root / name).mkdir(parents=True)
+    return root
+
+
+def test_run_that_fails_a_row_is_still_read(tmp_path, monkeypatch):
+    # signoff sim exits 1 when the run fails a row of the project
+    root = stand_in(tmp_path, monkeypatch, 1, write=True)
+    logs = compare.simulate("sky130", tmp_path / "runs", ["tt"], root=root)
+    assert logs["tt"].read_text() == (CASES / "cell_tt.txt").read_text()
+
+
+def test_run_that_left_no_log_fails(tmp_path, monkeypatch):
+    root = stand_in(tmp_path, monkeypatch, 2, write=False)
+    with pytest.raises(BenchError, match="at tt exited with 2 and left no run.log"):
+        compare.simulate("sky130", tmp_path / "runs", ["tt"], root=root)
