@@ -7,6 +7,7 @@ TEST_WORKERS ?= 4
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 CELL_RUNS := build/signoff/vernier_$(KIT)/spec/cell
+CHARGE_RUNS := build/signoff/vernier_$(KIT)/spec/cell_charge
 
 .PHONY: all views test checks unit generated kit-built equations-built size size-check signoff cell-charge \
 	charge-split compare kit pending cell-runs clean
@@ -41,7 +42,7 @@ kit:
 
 # charge per stage event at the nominal supply, from the runs of row cell_charge
 cell-charge:
-	$(PYTHON) -m novtap cell-charge $(KIT) --runs $(CELL_RUNS)
+	$(PYTHON) -m novtap cell-charge $(KIT) --runs $(CHARGE_RUNS)
 
 # model against the cell bench runs that signoff run just made
 compare: signoff
@@ -63,7 +64,7 @@ size:
 size-check: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
-		--charge $(CELL_RUNS) --reuse $(CELL_RUNS)
+		--charge $(CHARGE_RUNS) --reuse $(CELL_RUNS)
 	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
 
 pending:

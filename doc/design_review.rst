@@ -254,8 +254,8 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - None in this step. Sixteen attempts and the sizer brought the cell from 159.4 to 129.6 fC at worst. The run report Attempts at the charge of the delay cell on SKY130 gives why 105 fC is out of reach with the generator's placement style.
      - cell_charge stands in signoff/pending with its best figure. The supply_current row is not built yet.
    * - L5
-     - The delay model lost the keeper's channel from the fall of OUT_ when the keeper was split.
-     - Only devices with a drain on OUT_ counted, so the 3 um channel of M6B, now behind the switch M6, dropped out. The model then read 21 to 34% fast at ss_hot and ff_hot, where it had been within 20%.
+     - The delay model lost the keeper's channel from the fall of OUT\_ when the keeper was split.
+     - Only devices with a drain on OUT\_ counted, so the 3 um channel of M6B, now behind the switch M6, dropped out. The model then read 21 to 34% fast at ss_hot and ff_hot, where it had been within 20%.
      - degrades the model
      - The fall counts the keeper's inner node K and half of M6B's channel, as it counted half of the single keeper's channel before.
      - test_fall_of_outb, a hand calculation of the fall with both terms, and make compare against the cell bench at every corner. The model still reads 23 to 67% slow at the lowest VCN points of tt, ss_cold, ss_hot and ff_cold, and those points stand as novtap:model_miss rows.

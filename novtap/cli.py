@@ -57,7 +57,7 @@ def cmd_cell_report(args):
     before = cellbench.read_before(args.before or project() / "runs" / f"cell_{args.kit}_before.toml")
     wiring, area = cellbench.signoff_figures(args.signoff or project() / "build" / "signoff" / f"vernier_{args.kit}" / "report.json")
     from . import compare
-    charge_runs = Path(args.charge) if args.charge else project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell"
+    charge_runs = Path(args.charge) if args.charge else project() / "build" / "signoff" / f"vernier_{args.kit}" / "spec" / "cell_charge"
     logs = compare.signoff_logs(charge_runs, [corner.name for corner in corners], cellbench.NOMINAL_VDD)
     charged = compare.simulated(logs, vcns, {name: cellbench.NOMINAL_VDD for name in logs})
     after = cellbench.Cell(
@@ -224,14 +224,14 @@ def main(argv=None):
     p.add_argument("--out", help="report file, runs/cell_KIT.md by default")
     p.add_argument("--before", help="figures of the cell before, runs/cell_KIT_before.toml by default")
     p.add_argument("--signoff", help="signoff's report.json, build/signoff/vernier_KIT/report.json by default")
-    p.add_argument("--charge", help="cell bench runs of signoff run, whose runs at 1.8 V are read, "
-                                    "build/signoff/vernier_KIT/spec/cell by default")
+    p.add_argument("--charge", help="runs of bench cell_charge of signoff run, at 1.8 V, "
+                                    "build/signoff/vernier_KIT/spec/cell_charge by default")
     p.set_defaults(func=cmd_cell_report)
 
     p = sub.add_parser("cell-charge", help="charge per stage event at lock, at the nominal supply at every corner")
     p.add_argument("kit")
-    p.add_argument("--runs", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell), whose runs at "
-                                  "the nominal supply are read; without it the bench is simulated")
+    p.add_argument("--runs", help="runs of bench cell_charge of signoff run at the nominal supply "
+                                  "(build/signoff/vernier_KIT/spec/cell_charge); without it the bench is simulated")
     p.set_defaults(func=cmd_cell_charge)
 
     p = sub.add_parser("compare", help="predicted stage delay and pulse width against the cell bench")
@@ -245,9 +245,9 @@ def main(argv=None):
     p.add_argument("--kit", required=True)
     p.add_argument("--out", help="design file in place of PROJECT/design/KIT.toml")
     p.add_argument("--iterations", type=int, default=3, help="candidates drawn and simulated")
-    p.add_argument("--charge", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell), whose runs "
-                                    "at the nominal supply of the chosen sizes are read for the supply estimate in "
-                                    "place of running them")
+    p.add_argument("--charge", help="runs of bench cell_charge of signoff run at the nominal supply "
+                                    "(build/signoff/vernier_KIT/spec/cell_charge), read for the supply estimate of the "
+                                    "chosen sizes in place of running them")
     p.add_argument("--reuse", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell) to read for "
                                    "a candidate whose extracted cells they simulated, in place of running it")
     p.set_defaults(func=cmd_size)

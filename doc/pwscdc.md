@@ -95,12 +95,12 @@ The project's own rows on these benches, at every corner on the extracted cells:
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
 | keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
 | cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
-| cell_charge | `cell.charge_fc` at lock, charge per stage event, with the supply at 1.8 V at every corner | at most 105 fC |
+| cell_charge | `cell_charge.charge_fc` at lock, charge per stage event, with the supply at 1.8 V at every corner | at most 105 fC |
 | cell_width | `cell.lock_width_stages`, pulse width at lock in stage delays of 156.25 ps | 2 to 3 |
 | cell_width_floor | `cell.width_floor_ps`, pulse width at lock less a stage delay and the time from OUT rising to M5 turning on | at least 0 ps |
 | cell_flop_width | `cell.lock_width_ps`, pulse width at lock, at ss_cold and ss_hot only | at least 414.8 ps |
 
-Figures at lock are interpolated linearly in VCN between the two chains whose stage delays bracket 156.25 ps. cell_charge is held with the supply at 1.8 V, as the supply-current row is, so `signoff run` runs the cell bench once more at every corner for it. The floor of cell_flop_width is the minimum clock pulse of the counter and index flip-flops downstream (sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60), so the row is held at the slow corners. A row that misses stands in signoff/pending as `vernier_sky130:spec:ROW` with its best figure.
+Figures at lock are interpolated linearly in VCN between the two chains whose stage delays bracket 156.25 ps. cell_charge is held with the supply at 1.8 V, as the supply-current row is, so `signoff run` runs the cell bench once more at every corner for it, as a bench of its own (`cell_charge`, the same deck). A `signoff sim` of the bench `cell` at a corner therefore runs that corner alone. The floor of cell_flop_width is the minimum clock pulse of the counter and index flip-flops downstream (sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60), so the row is held at the slow corners. A row that misses stands in signoff/pending as `vernier_sky130:spec:ROW` with its best figure.
 
 The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.5% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 

@@ -141,7 +141,7 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 1. The target is read and checked field by field, and the kit's figures come from the package (novtap/kits/KIT.json). Before any run, the fast end is compared with INV1's rise at the slow corners, the least that one stage can take. A target below that is out of reach, and the sizer stops there. A stage delay of 20 ps on SKY130 asks for a fast end of 17.0 ps, against 25.7 ps of INV1 alone at ss_cold.
 2. Iteration k draws the candidate (`novtap views`), copies the project four times, and runs the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at once, one ngspice thread each. It then reads the worst cases that signoff's post-processing leaves. After the first iteration it prints the delay model's first sizes, from the wiring of that run.
 3. The next candidate is stepped from the misses, as in the table. There are three iterations by default (`--iterations`).
-4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs instead from the cell bench runs at 1.8 V that a `signoff run` left in FOLDER for row cell_charge, after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
+4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs instead from the runs at 1.8 V of the bench cell_charge (the cell bench again, for row cell_charge) that a `signoff run` left in FOLDER, after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
 
 ## Not done yet
 
