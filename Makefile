@@ -83,13 +83,15 @@ REFERENCE_OPTIONS := .options reltol=1e-4
 CELL_REFERENCE := tran 2p 16n 0 2p
 HOLD_REFERENCE := tran 2p 20.2n 0 2p
 
-# name, bench, corner: signoff sim in build/cell/NAME, logs and times beside it
+# Name, bench, corner: signoff sim in build/cell/NAME, logs and times beside it. A run that misses
+# a row exits 1 and is still read, so the logs are copied whatever the status.
 define sim-run
 ( cd build/cell/$(1) && start=$$(date +%s.%N) && \
-  /usr/bin/time -f "%U %S" -o ../$(1).cpu signoff sim $(CONFIG) $(2) --corner $(3) > ../$(1).out 2>&1 && \
-  cp build/signoff/vernier_$(KIT).sim.$(2)/spec/$(2)/$(3)/run.log ../$(1).txt && \
+  /usr/bin/time -f "%U %S" -o ../$(1).cpu signoff sim $(CONFIG) $(2) --corner $(3) > ../$(1).out 2>&1; \
+  status=$$?; \
+  cp build/signoff/vernier_$(KIT).sim.$(2)/spec/$(2)/$(3)/run.log ../$(1).txt; \
   cp build/signoff/vernier_$(KIT).sim.$(2)/spec/$(2)/$(3)/cells.spice ../$(1).cells.spice; \
-  echo "$$? $$start $$(date +%s.%N)" > ../$(1).time )
+  echo "$$status $$start $$(date +%s.%N)" > ../$(1).time )
 endef
 
 # cell bench at every corner on the extracted cells, hold bench at tt, both against the reference;

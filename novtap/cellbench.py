@@ -279,6 +279,10 @@ def corner_supplies(limits):
 
 # runs of make cell-runs
 
+# signoff sim exits 1 when a run misses a row of the project. That is signoff run's verdict, and
+# the run is still read; any other non-zero status is a run that failed.
+READ_STATUSES = (0, 1)
+
 @dataclass
 class Run:
     name: str
@@ -322,7 +326,7 @@ def read_run(folder, name):
         seconds = float(end) - float(start)
     except ValueError:
         raise BenchError(f"{timing}: expected 'status start end' with times in seconds") from None
-    if status != "0":
+    if status not in (str(s) for s in READ_STATUSES):
         raise BenchError(f"{out}: signoff sim exited with {status}")
     try:
         text = out.read_text(errors="replace")

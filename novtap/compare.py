@@ -63,9 +63,8 @@ def simulate(kit, folder, corners, vdd=None, root=None):
 
     With vdd, every corner runs at that supply in place of its own. root is the project copied,
     the project folder by default; its tool source is copied where it has one. Each run's CPU time
-    is left in folder/CORNER.cpu. signoff sim exits non-zero when a run fails one of the project's
-    rows, which is signoff run's verdict and not ours, so only a run that left no log is an error
-    here; a log without its figures fails where it is read.
+    is left in folder/CORNER.cpu. A run that missed a row of the project is still read (see
+    cellbench.READ_STATUSES); a log without its figures fails where it is read.
     """
     folder, root = Path(folder), Path(root) if root else project()
     config = f"signoff/vernier_{kit}.toml"
@@ -101,9 +100,9 @@ def simulate(kit, folder, corners, vdd=None, root=None):
         status = process.wait()
         log.close()
         logs[corner] = run_log(folder, kit, corner, vdd)
-        if not logs[corner].is_file():
-            raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status} and left no run.log: "
-                             f"see {log.name}")
+        if status not in cellbench.READ_STATUSES or not logs[corner].is_file():
+            raise BenchError(f"signoff sim of the cell bench at {corner} exited with {status}"
+                             f"{'' if logs[corner].is_file() else ' and left no run.log'}: see {log.name}")
     return logs
 
 

@@ -404,9 +404,15 @@ def test_missing_run_fails(tmp_path):
 
 
 def test_failed_run_fails(tmp_path):
-    write_run(tmp_path, "tt", sample(), "1 100.0 160.5\n")
-    with pytest.raises(BenchError, match="exited with 1"):
+    write_run(tmp_path, "tt", sample(), "2 100.0 160.5\n")
+    with pytest.raises(BenchError, match="exited with 2"):
         cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])
+
+
+def test_run_that_missed_a_row_is_read(tmp_path):
+    # signoff sim exits 1 when a row misses, and the run is still a measurement
+    write_run(tmp_path, "tt", sample(), "1 100.0 160.5\n")
+    assert len(cellbench.read_runs(tmp_path, VCNS, SUPPLIES, corners=["tt"])[0].points) == len(VCNS)
 
 
 @pytest.mark.parametrize("timing", ["0 100.0\n", "0 100.0 160.5 7\n", "0 start 160.5\n", "0 100.0 1.6e2x\n"])

@@ -150,6 +150,12 @@ def test_run_that_fails_a_row_is_still_read(tmp_path, monkeypatch):
     assert logs["tt"].read_text() == (CASES / "cell_tt.txt").read_text()
 
 
+def test_run_that_failed_with_a_log_fails(tmp_path, monkeypatch):
+    root = stand_in(tmp_path, monkeypatch, 2, write=True)
+    with pytest.raises(BenchError, match="at tt exited with 2: see"):
+        compare.simulate("sky130", tmp_path / "runs", ["tt"], root=root)
+
+
 def test_run_that_left_no_log_fails(tmp_path, monkeypatch):
     root = stand_in(tmp_path, monkeypatch, 2, write=False)
     with pytest.raises(BenchError, match="at tt exited with 2 and left no run.log"):

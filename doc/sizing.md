@@ -156,4 +156,4 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 
 A run of three iterations is twelve runs of the cell bench, each at 50 to 60 CPU-s, plus three layouts and their extractions, the two supply runs at 1.8 V and the four runs of the tap buffer's and the SPG's benches. `novtap size targets/vernier.toml --kit sky130` took 862 s of CPU and 6.0 minutes of wall time (run report The sizer on SKY130). The placer of the layout generator now reads each device's shape once instead of at every step of its annealing, which gives the same placements (a test holds the cost against the one read through the devices' own figures) and takes a layout from about 37 to about 19 s.
 
-In CI, `make size-check` runs after `signoff run`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs at 1.8 V that `signoff run` made for row cell_charge (`--charge`). In the CI run before that row was added, when the supply runs came from a separate `make cell-charge`, it took 513 s of CPU (502 s user, 11 s system), 414 s of it ngspice and extraction, and 207 s of wall time, with the same design file as its result.
+In CI, `make size-check` runs after `signoff run`. A candidate whose extracted cells are those that `signoff run` simulated (`--reuse`), which is the chosen one when the design file is current, is read from those runs, and the supply estimate reads the runs at 1.8 V of the bench cell_charge that `signoff run` made for row cell_charge (`--charge`). In the CI run of commit 35751e5 on a clean clone (`bash .ci/run`), it simulated iterations 0 and 1, read iteration 2 and the supply runs from `signoff run`, and reported 459 s of CPU for ngspice and extraction, with the same design file as its result.
