@@ -36,25 +36,25 @@ Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
 Interpolated linearly in VCN to 156.25 ps. The floor is a stage delay plus the time from the rise of OUT to M5 turning on.
 
-| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) | result |
-|---|---|---|---|---|---|---|---|
-| tt | 0.950 | 539 | 3.45 | 432 | 1.56 | 126 | miss |
-| ss_cold | 1.147 | 716 | 4.58 | 555 | 1.47 | 113 | miss |
-| ss_hot | 1.043 | 692 | 4.43 | 536 | 1.39 | 116 | miss |
-| ff_cold | 0.886 | 465 | 2.97 | 377 | 1.94 | 136 | pass |
-| ff_hot | 0.800 | 560 | 3.58 | 403 | 1.88 | 144 | miss |
+| corner | VCN (V) | width (ps) | width / stage delay | floor (ps) | SPG width / width | charge (fC) |
+|---|---|---|---|---|---|---|
+| tt | 0.950 | 539 | 3.45 | 432 | 1.56 | 126 |
+| ss_cold | 1.147 | 716 | 4.58 | 555 | 1.47 | 113 |
+| ss_hot | 1.043 | 692 | 4.43 | 536 | 1.39 | 116 |
+| ff_cold | 0.886 | 465 | 2.97 | 377 | 1.94 | 136 |
+| ff_hot | 0.800 | 560 | 3.58 | 403 | 1.88 | 144 |
 
 ## Tuning range
 
-The range must reach 132.8 ps and 179.7 ps (the target less and more 15%) at every corner. The fast end is the chain with VCN at the supply, the slow end the slowest chain that still carries the pulse.
+The fast end is the chain with VCN at the supply, the slow end the slowest chain that still carries the pulse (rows cell_range_fast and cell_range_slow).
 
-| corner | at the supply (ps) | slowest carried (ps) | misses |
-|---|---|---|---|
-| tt | 88.5 | 464.9 | pulse width at lock is 3.45 stage delays |
-| ss_cold | 128.1 | 554.9 | the SPG pulse did not end within the run at VCN 0.750 V; pulse width at lock is 4.58 stage delays |
-| ss_hot | 130.0 | 395.7 | pulse width at lock is 4.43 stage delays |
-| ff_cold | 62.9 | 424.2 | none |
-| ff_hot | 70.0 | 185.6 | pulse width at lock is 3.58 stage delays |
+| corner | at the supply (ps) | slowest carried (ps) |
+|---|---|---|
+| tt | 88.5 | 464.9 |
+| ss_cold | 128.1 | 554.9 |
+| ss_hot | 130.0 | 395.7 |
+| ff_cold | 62.9 | 424.2 |
+| ff_hot | 70.0 | 185.6 |
 
 ## Cost
 
@@ -62,11 +62,11 @@ Each corner simulates 16 ns of 710 transistors on one thread with `tran 10p 16n 
 
 | corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |
 |---|---|---|---|
-| tt | 59 | 58 | 5.10 |
-| ss_cold | 57 | 56 | 4.96 |
-| ss_hot | 54 | 53 | 4.63 |
-| ff_cold | 61 | 60 | 5.29 |
-| ff_hot | 55 | 54 | 4.72 |
+| tt | 46 | 46 | 4.05 |
+| ss_cold | 43 | 43 | 3.78 |
+| ss_hot | 51 | 51 | 4.47 |
+| ff_cold | 48 | 48 | 4.24 |
+| ff_hot | 45 | 44 | 3.92 |
 
 ## Step and tolerance
 
@@ -128,12 +128,12 @@ The setting is `tran 10p 20.2n 0 20p` with `.options rshunt=1e12` and the refere
 
 | bench | setting (s) | reference (s) | reference / setting |
 |---|---|---|---|
-| cell | 58 | 182 | 3.1 |
-| hold | 16 | 82 | 5.0 |
+| cell | 46 | 154 | 3.4 |
+| hold | 13 | 68 | 5.2 |
 
 ## Before and after
 
-Before is the cell as of commit 6ee1fe3 (1 um fingers in a 6 um tile, M3 3 um, a 0.42/3 um keeper), run with today's cell bench. After is the cell of design/sky130.toml as this report was made: the fastest stage and the CPU time from the corner runs above, the charge from the cell bench with the supply at 1.8 V at every corner (`make cell-charge`), and wiring and area from the last `signoff run`. CPU times depend on how many runs shared the machine.
+Before is the cell as of commit 6ee1fe3 (1 um fingers in a 6 um tile, M3 3 um, a 0.42/3 um keeper), run with today's cell bench. After is the cell of design/sky130.toml as this report was made: the fastest stage and the CPU time from the corner runs above, the charge from the cell bench with the supply at 1.8 V at every corner (the runs of row cell_charge), and wiring and area from the same `signoff run`. CPU times depend on how many runs shared the machine.
 
 | figure | before | after | change (%) |
 |---|---|---|---|
@@ -150,8 +150,8 @@ Before is the cell as of commit 6ee1fe3 (1 um fingers in a 6 um tile, M3 3 um, a
 | charge per stage event at lock, 1.8 V, ss_hot (fC) | 159.4 | 129.6 | -18.7 |
 | charge per stage event at lock, 1.8 V, ff_cold (fC) | 150.7 | 124.0 | -17.7 |
 | charge per stage event at lock, 1.8 V, ff_hot (fC) | 159.1 | 129.3 | -18.7 |
-| CPU time of the cell bench, tt (s) | 86 | 58 | -32.4 |
-| CPU time of the cell bench, ss_cold (s) | 87 | 56 | -35.4 |
-| CPU time of the cell bench, ss_hot (s) | 77 | 53 | -32.1 |
-| CPU time of the cell bench, ff_cold (s) | 86 | 60 | -29.7 |
-| CPU time of the cell bench, ff_hot (s) | 89 | 54 | -39.7 |
+| CPU time of the cell bench, tt (s) | 86 | 46 | -46.4 |
+| CPU time of the cell bench, ss_cold (s) | 87 | 43 | -50.7 |
+| CPU time of the cell bench, ss_hot (s) | 77 | 51 | -34.3 |
+| CPU time of the cell bench, ff_cold (s) | 86 | 48 | -43.8 |
+| CPU time of the cell bench, ff_hot (s) | 89 | 44 | -49.9 |

@@ -56,3 +56,18 @@ The deck's charge agrees with the 2 ps run within 0.25% and its delay within 0.4
 ```
 /usr/bin/time -f "%U %S" signoff sim signoff/vernier_sky130.toml tap_charge --corner ff_hot --at vdd=1.8 --out build/signoff/tap_charge
 ```
+
+## Cell bench at 1.8 V for row cell_charge
+
+Row cell_charge holds the cell bench's charge at lock with the supply at 1.8 V at every corner. `signoff run` runs it as the bench `cell_charge`, which is benches/cell.sp under its own name, so that a `signoff sim` of the bench `cell` at a corner runs that corner alone. It replaces the five runs of the former `make cell-charge`. At tt the corner's own supply is 1.8 V, so the tt run is the same run as the cell bench's at tt, whose step was set against a 2 ps run of itself (run report Cell bench on SKY130, section Step and tolerance). Two corners were timed side by side on an otherwise idle machine, each on one thread, extraction included:
+
+| corner | charge per stage event at lock (fC) | user (s) | system (s) | wall (s) |
+|---|---|---|---|---|
+| tt | 126.434 | 40.93 | 1.04 | 41.73 |
+| ff_hot | 129.298 | 42.48 | 1.18 | 43.54 |
+
+Both runs exit 1, because the row misses at 105 fC.
+
+```
+/usr/bin/time -f "%U %S %e" signoff sim signoff/vernier_sky130.toml cell_charge --corner tt --out /tmp/cc_tt
+```
