@@ -48,8 +48,7 @@ cell-charge:
 compare: signoff
 	$(PYTHON) -m novtap compare $(KIT) --runs $(CELL_RUNS)
 
-# Supply charge of the delay cell by node from the tt run of signoff run. It reads that run, so
-# it is compared here after signoff and not by [[rebuilt]].
+# charge split by node; it reads the tt run of signoff run, so it follows signoff and is no [[rebuilt]] entry
 charge-split: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap charge-split $(KIT) > build/generated/charge_split_$(KIT).md
@@ -59,8 +58,7 @@ charge-split: signoff
 size:
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT)
 
-# The design file against what the sizer writes today. The sizer reads candidates and the supply
-# runs from signoff run, so it is compared here after signoff and not by [[rebuilt]].
+# design file; the sizer reads candidates and supply runs of signoff run, so it follows signoff and is no [[rebuilt]] entry
 size-check: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
