@@ -2,9 +2,10 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .design import not_utf8, read_toml
 
 PERIOD_PS = 5000.0
 STAGES = 32
@@ -66,7 +67,7 @@ def read_deck(deck):
     except OSError as err:
         raise BenchError(f"cannot read the deck {deck}: {err.strerror}") from None
     except UnicodeDecodeError as err:
-        raise BenchError(f"the deck {deck} is not UTF-8 text ({err.reason} at byte {err.start})") from None
+        raise BenchError(not_utf8("deck", deck, err)) from None
 
 
 def vcn_points(deck):
@@ -270,10 +271,10 @@ def at_lock(corner, target=TARGET_PS):
 
 
 def corner_supplies(limits):
+    spec = read_toml(limits, "limits file", BenchError)
     try:
-        spec = tomllib.loads(Path(limits).read_text(encoding="utf-8"))
         return {corner["name"]: float(corner["vdd"]) for corner in spec["corner"]}
-    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as err:
+    except (KeyError, TypeError, ValueError) as err:
         raise BenchError(f"cannot read the corners of {limits}: {err}") from None
 
 
@@ -282,6 +283,7 @@ def corner_supplies(limits):
 # signoff sim exits 1 when a run misses a row of the project. That is signoff run's verdict, and
 # the run is still read; any other non-zero status is a run that failed.
 READ_STATUSES = (0, 1)
+
 
 @dataclass
 class Run:
@@ -680,14 +682,7 @@ class Cell:
 
 
 def read_before(path, corners=CORNERS):
-    try:
-        data = tomllib.loads(Path(path).read_text(encoding="utf-8"))
-    except OSError as err:
-        raise BenchError(f"cannot read {path}: {err.strerror}") from None
-    except UnicodeDecodeError as err:
-        raise BenchError(f"{path} is not UTF-8 text ({err.reason} at byte {err.start})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise BenchError(f"{path} is not valid TOML: {err}") from None
+    data = read_toml(path, "before figures", BenchError)
     try:
         figures = {name: float(data[name]) for name in BEFORE_FIGURES}
         tables = {name: {corner: float(data[name][corner]) for corner in corners} for name in BEFORE_TABLES}

@@ -4,7 +4,6 @@ import bisect
 import functools
 import json
 import math
-import tomllib
 from collections import namedtuple
 from pathlib import Path
 
@@ -42,9 +41,10 @@ def kit_path(kit_name):
 
 def corner_names(kit_name):
     path = project() / "signoff" / f"vernier_{kit_name}.limits.toml"
+    spec = design.read_toml(path, "limits file", ModelError)
     try:
-        return [corner["name"] for corner in tomllib.loads(path.read_text(encoding="utf-8"))["corner"]]
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as err:
+        return [corner["name"] for corner in spec["corner"]]
+    except (KeyError, TypeError) as err:
         raise ModelError(f"cannot read the corners of {path}: {err}") from None
 
 

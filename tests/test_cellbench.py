@@ -437,8 +437,9 @@ def test_garbled_specification_fails(tmp_path):
 def test_specification_in_utf16_fails(tmp_path):
     limits = tmp_path / "utf16.limits.toml"
     limits.write_bytes(b"\xff\xfe" + "[[corner]]\nname = 'tt'\nvdd = 1.8\n".encode("utf-16-le"))
-    with pytest.raises(BenchError, match="cannot read the corners of .*utf16.limits.toml: 'utf-8' codec"):
+    with pytest.raises(BenchError) as caught:
         cellbench.corner_supplies(limits)
+    assert str(caught.value) == f"limits file {limits} is not UTF-8 text (invalid start byte at byte 0)"
 
 
 def test_cost_by_hand():
@@ -729,7 +730,7 @@ def test_before_figures_in_utf16_fail(tmp_path):
     path.write_bytes(b"\xff\xfe" + BEFORE.encode("utf-16-le"))
     with pytest.raises(BenchError) as caught:
         cellbench.read_before(path)
-    assert str(caught.value) == f"{path} is not UTF-8 text (invalid start byte at byte 0)"
+    assert str(caught.value) == f"before figures {path} is not UTF-8 text (invalid start byte at byte 0)"
 
 
 def test_before_after_signs_each_change(tmp_path):

@@ -199,7 +199,7 @@ def test_cell_report_before_figures_in_utf16(cell_runs, capsys):
     before.write_bytes(b"\xff\xfe" + before.read_text().encode("utf-16-le"))
     assert cli.main(["cell-report", "sky130", str(cell_runs), "--out", str(cell_runs / "report.md"),
                      *report_options(cell_runs)]) == 2
-    assert capsys.readouterr().err == f"novtap: {before} is not UTF-8 text (invalid start byte at byte 0)\n"
+    assert capsys.readouterr().err == f"novtap: before figures {before} is not UTF-8 text (invalid start byte at byte 0)\n"
     assert not (cell_runs / "report.md").exists()
 
 
@@ -260,7 +260,7 @@ def test_compare_with_limits_file_in_utf16_fails(tmp_path, capsys):
     shutil.copy(ROOT / "design" / "sky130.toml", tmp_path / "design")
     assert cli.main(["--project", str(tmp_path), "compare", "sky130", "--runs", "anywhere"]) == 2
     err = capsys.readouterr().err
-    assert err.startswith(f"novtap: cannot read the corners of {limits}: 'utf-8' codec") and err.count("\n") == 1
+    assert err == f"novtap: limits file {limits} is not UTF-8 text (invalid start byte at byte 0)\n"
 
 
 # charge per stage event at the nominal supply, from the runs of row cell_charge

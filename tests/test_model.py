@@ -291,8 +291,9 @@ def test_limits_file_in_utf16_fails(tmp_path, monkeypatch):
     limits.parent.mkdir()
     limits.write_bytes(b"\xff\xfe" + "[[corner]]\nname = 'tt'\n".encode("utf-16-le"))
     monkeypatch.setenv("NOVTAP_PROJECT", str(tmp_path))
-    with pytest.raises(ModelError, match="cannot read the corners of .*vernier_sky130.limits.toml: 'utf-8' codec"):
+    with pytest.raises(ModelError) as caught:
         model.corner_names("sky130")
+    assert str(caught.value) == f"limits file {limits} is not UTF-8 text (invalid start byte at byte 0)"
 
 
 def test_kit_file_for_another_kit_fails(tmp_path):
