@@ -12,7 +12,7 @@ def write_netlists(kit, build, path=None):
     folder = Path(build) / "spice"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, writer in cells.CELLS.items():
+    for name, writer in {**cells.CELLS, **cells.BLOCKS}.items():
         netlist = folder / f"{name}.spice"
         netlist.write_text(f"* {name}: written by novtap views from {source}\n" + writer(sizes))
         written.append(netlist)

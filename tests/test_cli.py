@@ -214,7 +214,7 @@ def test_views_design_option(tmp_path, monkeypatch, capsys):
     assert built == [("sky130", str(tmp_path), str(design))]
     header = (tmp_path / "spice" / "pwscdc.spice").read_text().splitlines()[0]
     assert header == f"* pwscdc: written by novtap views from {design}"
-    assert capsys.readouterr().out.count("wrote ") == len(cells.CELLS)
+    assert capsys.readouterr().out.count("wrote ") == len(cells.CELLS) + len(cells.BLOCKS)
 
 
 def test_views_unknown_kit(tmp_path, capsys):

@@ -10,7 +10,7 @@ from novtap.netlist import cells
 def test_build_writes_gds_per_cell(tmp_path):
     written = layout.build("sky130", tmp_path)
 
-    assert set(written) == set(cells.CELLS)
+    assert set(written) == set(cells.CELLS) | set(cells.BLOCKS)
     for name, gds in written.items():
         assert gds == (tmp_path / "gds" / f"{name}.gds").resolve()
         assert gds.stat().st_size > 0

@@ -15,9 +15,10 @@ def trial(tmp_path, text):
 
 def test_one_netlist_per_cell(tmp_path):
     written = views.write_netlists("sky130", tmp_path)
-    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in cells.CELLS)
+    every = {**cells.CELLS, **cells.BLOCKS}
+    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in every)
     sizes = design.load("sky130")
-    for name, writer in cells.CELLS.items():
+    for name, writer in every.items():
         header, body = (tmp_path / "spice" / f"{name}.spice").read_text().split("\n", 1)
         assert header == f"* {name}: written by novtap views from design/sky130.toml"
         assert body == writer(sizes)

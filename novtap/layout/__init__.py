@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import circuit, drawing, magic, tile
+from . import block, circuit, drawing, magic, tile
 from .circuit import CircuitError
 from .magic import MagicError
 from .tile import LayoutError
@@ -92,6 +92,26 @@ def build(kit, build_dir, path=None):
             raise LayoutError(str(err)) from None
         (scripts / f"{name}.json").write_text(json.dumps(_summary(planned), indent=2) + "\n")
         written[name] = gds
+
+    # the ring line places the cells just drawn, whose .mag files are beside its script
+    ring = block.plan(tiles)
+    gds = (gds_dir / f"{ring.name}.gds").resolve()
+    script = scripts / f"{ring.name}.tcl"
+    instances = [(p.cell.name, p.orient, p.x, p.y) for p in ring.placed]
+    script.write_text(magic.script(ring.name, ring.shapes, ring.labels, gds, (ring.width, ring.height), instances))
+    (scripts / f"{ring.name}.mag").unlink(missing_ok=True)
+    try:
+        magic.run(script, gds)
+    except MagicError as err:
+        raise LayoutError(str(err)) from None
+    summary = {
+        "cell": ring.name,
+        "width_um": ring.width / 1000,
+        "height_um": ring.height / 1000,
+        "ports": {name: {"layer": layer, "um": [v / 1000 for v in rect]} for name, _, layer, *rect in ring.labels},
+    }
+    (scripts / f"{ring.name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+    written[ring.name] = gds
     return written
 
 

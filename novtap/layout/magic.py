@@ -8,8 +8,8 @@ TIMEOUT = 300
 
 # paint order: contacts last, so that no plain layer painted after them cuts them
 LAYERS = (
-    "nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "li", "m1", "m2",
-    "psc", "nsc", "ndc", "pdc", "pc", "mcon", "via1",
+    "nwell", "psd", "nsd", "ndiff", "pdiff", "poly", "li", "m1", "m2", "m3", "m4",
+    "psc", "nsc", "ndc", "pdc", "pc", "mcon", "via1", "via2", "via3",
 )
 
 
@@ -25,11 +25,16 @@ def _box(x0, y0, x1, y1):
     return f"box values {_um(x0)} {_um(y0)} {_um(x1)} {_um(y1)}"
 
 
-def script(cell, shapes, labels, gds, size):
+def script(cell, shapes, labels, gds, size, instances=()):
+    """Magic script of a cell; instances are (subcell, orientation, x, y) with the lower left
+    corner of the placed subcell at x, y."""
     unknown = sorted({shape[0] for shape in shapes} - set(LAYERS))
     if unknown:
         raise MagicError(f"cell {cell}: no Magic layer named {', '.join(unknown)}")
     lines = ["drc off", f"load {cell} -silent"]
+    for subcell, orient, x, y in instances:
+        lines.append(_box(x, y, x, y))
+        lines.append(f"getcell {subcell} {orient}")
     for layer, *rect in shapes:
         lines.append(_box(*rect))
         lines.append(f"paint {layer}")

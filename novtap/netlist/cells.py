@@ -10,6 +10,7 @@ PORTS = {
     "spg": ["CLK", "VCN", "OUT", "VDD", "VSS"],
     "ringarm": ["TRIG", "RING_EN", "FIRE", "VDD", "VSS"],
     "tapbuf": ["IN", "OUT", "VDD", "VSS"],
+    "ring_line": ["TRIG", "RING_EN", "VCN"] + [f"TAP{k}" for k in range(1, 33)] + ["VDD", "VSS"],
 }
 
 
@@ -182,4 +183,20 @@ def tapbuf(sizes):
     return "\n".join(lines) + "\n"
 
 
+def ring_line(sizes):
+    """The ring: 32 delay cells, stage 32 back into IN2 of stage 1, the SPG fired by the arming
+    into IN1 of stage 1, and a tap buffer on every stage. RING_EN drives EN of stage 1 alone."""
+    lines = [f".subckt ring_line {' '.join(PORTS['ring_line'])}"]
+    lines.append("XA TRIG RING_EN FIRE VDD VSS ringarm")
+    lines.append("XS FIRE VCN P0 VDD VSS spg")
+    lines.append("X1 P0 O32 RING_EN VCN O1 VDD VSS pwscdc")
+    lines += [f"X{k} VSS O{k - 1} VDD VCN O{k} VDD VSS pwscdc" for k in range(2, 33)]
+    lines += [f"XT{k} O{k} TAP{k} VDD VSS tapbuf" for k in range(1, 33)]
+    lines.append(".ends ring_line")
+    return "\n".join(lines) + "\n"
+
+
 CELLS = {"pwscdc": pwscdc, "spg": spg, "ringarm": ringarm, "tapbuf": tapbuf}
+
+# blocks of the cells above, drawn by placing their tiles
+BLOCKS = {"ring_line": ring_line}
