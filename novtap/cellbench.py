@@ -278,6 +278,19 @@ def corner_supplies(limits):
         raise BenchError(f"cannot read the corners of {limits}: {err}") from None
 
 
+def one_figure(found, name, source, error, noun):
+    """The one finite, positive value a run printed for a figure, or error naming what is wrong."""
+    if len(found) != 1:
+        raise error(f"{source}: expected one {name} in the output, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise error(f"{source}: {name} = {found[0]} is not a number") from None
+    if not 0 < value < math.inf:
+        raise error(f"{source}: {name} = {found[0]} is not a {noun}")
+    return value
+
+
 # runs of make cell-runs
 
 # signoff sim exits 1 when a run misses a row of the project. That is signoff run's verdict, and

@@ -199,6 +199,21 @@ def cmd_post(args):
         print(f"{name} = {value:.6g}")
 
 
+def cmd_ring_lock(args):
+    from . import ringlock
+    found, missed, text = ringlock.run(args.kit, args.runs or project() / "build" / "ringlock", args.corner)
+    for corner in found:
+        for vcn, period in corner.points:
+            print(f"{corner.name}: VCN {vcn:.4f} V, period {period:.1f} ps")
+    out = Path(args.out) if args.out else project() / ringlock.TABLE
+    out.write_text(text)
+    print(f"wrote {out}")
+    if missed:
+        names = ", ".join(corner.name for corner in missed)
+        raise BenchError(f"the ring period is not within {ringlock.TOLERANCE_PCT:g}% after "
+                         f"{ringlock.RUNS} runs at {names}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="novtap")
     parser.add_argument("--project", help="project folder with design/ and build/, the working folder by default")
@@ -263,6 +278,15 @@ def main(argv=None):
     p.add_argument("kit")
     p.add_argument("--out", help="study file in place of doc/equations_KIT.md")
     p.set_defaults(func=cmd_equations)
+
+    p = sub.add_parser("ring-lock", help="VCN at which the drawn ring runs at the period, every corner, "
+                                        "into the ring bench's lock table")
+    p.add_argument("kit")
+    p.add_argument("--corner", action="append", help="search this corner only (repeatable); the others keep "
+                                                     "no entry in the table written")
+    p.add_argument("--runs", help="run folders, PROJECT/build/ringlock by default")
+    p.add_argument("--out", help="table in place of benches/ring_lock.inc")
+    p.set_defaults(func=cmd_ring_lock)
 
     p = sub.add_parser("post", help="worst-case figures of one signoff run, from $SIGNOFF_DIR/run.log")
     p.add_argument("bench", choices=["cell", "hold"])

@@ -392,16 +392,7 @@ CHARGE_FIGURE = re.compile(r"\bcharge_fc=(\S+?),?(?:\s|$)")
 
 def bench_charge(text, source):
     """charge_fc of a run of one of CHARGE_BENCHES, from what signoff sim printed."""
-    found = CHARGE_FIGURE.findall(text)
-    if len(found) != 1:
-        raise SizeError(f"{source}: expected one charge_fc in the output, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise SizeError(f"{source}: charge_fc = {found[0]} is not a number") from None
-    if not 0 < value < math.inf:
-        raise SizeError(f"{source}: charge_fc = {found[0]} is not a charge")
-    return value
+    return cellbench.one_figure(CHARGE_FIGURE.findall(text), "charge_fc", source, SizeError, "charge")
 
 
 def bench_charges(base, kit, corners, vdd, folder):
