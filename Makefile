@@ -10,7 +10,7 @@ CELL_RUNS := build/signoff/vernier_$(KIT)/spec/cell
 CHARGE_RUNS := build/signoff/vernier_$(KIT)/spec/cell_charge
 
 .PHONY: all views test checks unit generated kit-built equations-built size size-check signoff cell-charge \
-	charge-split compare kit pending cell-runs clean
+	charge-split compare kit pending cell-runs ring-lock ring-check clean
 
 # the sizer writes the design that the views are drawn from
 all:
@@ -64,6 +64,32 @@ size-check: signoff
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
 		--charge $(CHARGE_RUNS) --reuse $(CELL_RUNS)
 	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
+
+# lock table of the ring bench, benches/ring_lock.inc, searched on the drawn ring (about 25 CPU-minutes)
+ring-lock: views
+	$(PYTHON) -m novtap ring-lock $(KIT)
+
+# the ring bench at tt over its first eight cycles: at its own step, at twice it, and against
+# the 2 ps reference; each prints its width change and period over those cycles
+RING_REFERENCE := tran 2p $$\&run_end 0 2p
+RING_LOOSE := tran 10p $$\&run_end 0 60p
+ring-check: views
+	mkdir -p build/ring
+	for run in own loose reference; do \
+	  rm -rf build/ring/$$run build/ring/$$run.* && mkdir -p build/ring/$$run/build && \
+	  cp -r novtap signoff benches design build/ring/$$run/ && \
+	  cp -r build/spice build/gds build/ring/$$run/build/ && \
+	  sed -i 's/^let wanted = .*/let wanted = 8/' build/ring/$$run/benches/ring.sp || exit 1; \
+	done
+	sed -i 's/^tran .*/$(RING_LOOSE)/' build/ring/loose/benches/ring.sp
+	sed -i -e 's/^tran .*/$(RING_REFERENCE)/' -e '/^\.control/i $(REFERENCE_OPTIONS)' build/ring/reference/benches/ring.sp
+	for run in own loose reference; do \
+	  ( cd build/ring/$$run && /usr/bin/time -f "%U %S" -o ../$$run.cpu signoff sim $(CONFIG) ring --corner tt > ../$$run.out 2>&1; \
+	    cp build/signoff/vernier_$(KIT).sim.ring/spec/ring/tt/run.log ../$$run.txt ) & \
+	done; \
+	wait
+	grep -H "first eight cycles" build/ring/*.txt
+	grep -H "" build/ring/*.cpu
 
 pending:
 	@echo "--- signoff/pending"

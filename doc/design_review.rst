@@ -30,7 +30,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A 38 ps gate at tt gave 0.23 LSB on the 32 to 1 interval.
      - blocks dnl and dnl_corners
      - The return path is a plain wire and RING_EN drives an NMOS in series with M2 in every cell.
-     - The series device MEN is in pwscdc (cell description) and is passed by LVS. Every cell of the cell bench is fed through IN2 and MEN, as a ring stage is. The dnl rows are not built yet.
+     - The series device MEN is in pwscdc (cell description) and is passed by LVS. Every cell of the cell bench is fed through IN2 and MEN, as a ring stage is. In the drawn ring_line the return from stage 32 to IN2 of stage 1 is a plain wire of 19.3 um of metal3 and metal4, against 19.0 um between two stages of a row. The dnl rows are not built yet.
    * - R4
      - Low loop gain and a start from VDD made lock slow.
      - K_D near zero at VDD and alpha 0.03 left settling inside the phase error.
@@ -48,13 +48,13 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Counting from the second pass of 64 gave at most 63, and fixed windows lost a ring 3% off period.
      - blocks ring_survival
      - 66 periods, passes 2 to 65 counted, windows of one measured ring period.
-     - Not built yet (ring bench).
+     - The ring bench (benches/ring.sp) counts passes 2 to 65 at tap 1 in windows of the period measured from the first two passes, and stops at the first bad cycle. tests/test_ringbench.py runs its counting in ngspice on made-up taps: a steady ring, rings 3% fast and slow (64 each), a missing pass, a second pulse, widths 14 and 16% off in both directions, and the largest change picked in both orders. Row ring_survival holds 64 at every corner in `signoff run` (The ring line and the arming of its SPG on SKY130, section Ring bench).
    * - R7
      - A second TRIG edge injected a second pulse into a running ring.
      - With a 10 ns test cycle and a ring 1% fast, stage 1 fired twice by the third TRIG edge.
      - degrades the product
      - The ring SPG is armed once per RING_EN rise.
-     - The arming, cell ringarm, fires on the first TRIG edge after arming and on no later one: rows arm_once and arm_ring_spg of the arming bench at every corner, tests/test_ringarm.py at switch level, and the fault spg_rearm against arm_once. The ring bench is not built yet (ring_survival in signoff/pending).
+     - The arming, cell ringarm, fires on the first TRIG edge after arming and on no later one: rows arm_once and arm_ring_spg of the arming bench at every corner, tests/test_ringarm.py at switch level, and the fault spg_rearm_arm against arm_once. The ring bench sends a second TRIG edge 12.5 ns after the first, and the fault spg_rearm, the same patch, fails its row ring_survival with two good cycles at tt and ss_cold.
    * - R8
      - The 1.5 mA supply budget was spent before the charge pump.
      - 64 cells, 66 tap buffers and the wider pulse gave 1.48 to 1.63 mA at tt.
@@ -174,7 +174,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - The gates of the ring's M4 and M7, about 0.45 pF today and 0.88 pF with a larger M4, were left out. A pump sized for alpha 0.5 then ran at 0.71 to 0.80 in the bench and locked in 9 comparisons, where the part needs 12.
      - hides a fault in lock_time and phase_error
      - The dll deck carries the ring's capacitance on VCN at the lock voltage as a bench capacitor, taken from an AC run of the extracted ring_line at each corner.
-     - Not built yet (ring_line, dll bench and the sizer's stepped lock). It is pending under the rows vernier_sky130:spec:lock_time, vernier_sky130:spec:phase_error, novtap:cell:ring_line and novtap:tool:sizing of signoff/pending.
+     - Not built yet (dll bench and the sizer's stepped lock). ring_line is drawn, but its AC run is not made. It is pending under the rows vernier_sky130:spec:lock_time, vernier_sky130:spec:phase_error and novtap:tool:sizing of signoff/pending.
    * - R28
      - The port table still had REF_TAP firing every period.
      - Built that way, the REF_TAP edge of launch edge 0 comes 2 to 4.75 ns ahead of REP_TAP32 while the start-up gate is closed, so every start trips the long-start guard, as in R15.
@@ -186,25 +186,25 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Leakage or a stop mid-edge leaves OUT\_ part way down, and the next TRIG starts early or the cell fires by itself.
      - degrades ring_survival and ring_idle
      - A weak keeper M6 on OUT\_ in every cell, gated by node A so that it does not load OUT.
-     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the fault entries no_keeper_idle and no_keeper_recovery. Both plant the patch that removes M6, and each must fail its own row. The ring-level stop is not built yet.
+     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the fault entries no_keeper_idle and no_keeper_recovery. Both plant the patch that removes M6, and each must fail its own row. At ring level the restart bench lets RING_EN fall with stage 1's OUT\_ halfway down on the returning pulse, and row ring_restart holds that exactly one pulse circulates after the restart, at every corner.
    * - C2
      - The second TRIG edge of the ring bench lands on the returning pulse.
      - A faulty arming that fires on every TRIG edge still gives one pulse per cycle.
      - hides a fault
      - Second TRIG edge half a ring period from the returning pulse, and a planted fault that re-arms the SPG on every edge.
-     - The fault spg_rearm is planted and fails arm_once of the arming bench. The ring bench is not built yet, and the rule stands in the ring_survival row of signoff/pending.
+     - The ring bench's second TRIG edge comes 12.5 ns after the first, half a ring period from the returning pulse at lock. The fault spg_rearm, planted in the arming, then leaves two good cycles and fails ring_survival, and spg_rearm_arm fails arm_once of the arming bench.
    * - C3
      - RING_EN low does not disarm the SPG.
      - An edge that arrives while the ring is stopped fires the armed SPG and a restart leaves two pulses.
      - degrades the product
      - RING_EN low clears the arming asynchronously, also at power-up.
-     - ringarm resets its three latches while RING_EN is low: rows arm_disabled, arm_restart, arm_powerup and arm_powerup_edge of the arming bench at every corner, and tests/test_ringarm.py. The ring line itself is not drawn yet (novtap:cell:ring_line in signoff/pending).
+     - ringarm resets its three latches while RING_EN is low: rows arm_disabled, arm_restart, arm_powerup and arm_powerup_edge of the arming bench at every corner, and tests/test_ringarm.py. In the drawn ring, the restart bench sends one TRIG edge after each of four restarts, and row ring_restart holds one pulse after each, at every corner.
    * - C4
      - The ring may need more than one cycle to empty.
      - A pulse still high at IN2 of stage 1 when RING_EN rises again re-enters the ring.
      - degrades the product
      - A minimum RING_EN low time of two reference periods in the port table, and a stop and restart in the ring bench.
-     - The port table and the reason are in The ring line and the arming of its SPG on SKY130, section The block. The ring bench is not built yet, and the rule stands in the ring_survival row of signoff/pending.
+     - The port table and the reason are in The ring line and the arming of its SPG on SKY130, section The block. The restart bench holds RING_EN low for exactly two reference periods at four pulse positions, and row ring_restart finds no pulse left in the last part of the low time and one pulse after each restart, at every corner. The ring bench raises RING_EN two periods after the supply, since a pulse made at power-up runs once through the ring at three corners.
    * - C5
      - The 3% stage-delay limit is spent by one error while two others are left out.
      - A 2.8% layout offset and a 25 ps phase error give 161.4 ps at lock, above the limit.

@@ -1,6 +1,6 @@
 # Novtap
 
-Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130), and sizes the three devices of the cell that set its tuning range and constraint (5) from the timing target (Sizing the delay cell from a timing target). Of the ring line, the arming of its SPG (`ringarm`) is drawn and held by its own bench (The ring line and the arming of its SPG on SKY130). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The ring, the replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
+Novtap sizes the timing vernier of a pin-electronics timing generator. From one timing target it writes device sizes, SPICE netlists, Magic layouts and ngspice testbenches for a cyclic delay line of 32 pulse-width self-controlled delay cells (PWSCDC), after Wang, Lin and Tsao, locked to a 5.0 ns reference by a charge-pump DLL so that each stage is 156.25 ps. Release 1 targets SKY130 1.8 V devices and release 2 SG13G2 1.2 V devices, from the same inputs. Today the tool draws and characterises the delay cell `pwscdc` and the short-pulse generator `spg` on SKY130, as told in the cell description (Delay cell and short-pulse generator on SKY130), and sizes the three devices of the cell that set its tuning range and constraint (5) from the timing target (Sizing the delay cell from a timing target). The ring line `ring_line`, 32 delay cells with the ring SPG, its arming `ringarm` and a tap buffer on every stage, is drawn by the tool as a block and held by the ring and restart benches at every corner (The ring line and the arming of its SPG on SKY130). Its delay model puts equations (2) to (9) of the paper into code with device figures measured on the kit's own models, and is checked against the cell bench at every corner (Equations (2) to (9) on SKY130). The replica line, the charge pump and the loop come next, and signoff/pending lists everything not built or not met yet.
 
 ## Set-up
 
@@ -14,9 +14,9 @@ make size     # novtap size targets/vernier.toml --kit sky130: sizes of the dela
 
 design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target). The sizer also prints the delay model's first sizes and the supply-current estimate of the whole vernier, which it reports and does not hold.
 
-`make test` runs its steps side by side (`make -j`, one job a core): the unit tests on four workers (pytest-xdist) beside the views, the kit figures and the equations study, then `signoff run`, and after it the steps that read its runs. Every row of the cell, hold and arming benches is a row of signoff/vernier_sky130.toml and is judged by `signoff run` alone. A row that misses stands in signoff/pending with its best figure. The kit figures (novtap/kits/sky130.json) and the equations study (doc/equations_sky130.md) are rebuilt into build/generated/ and compared with the committed files by `signoff run` (`[[rebuilt]]`).
+`make test` runs its steps side by side (`make -j`, one job a core): the unit tests on four workers (pytest-xdist) beside the views, the kit figures and the equations study, then `signoff run`, and after it the steps that read its runs. Every row of the cell, hold, arming, ring and restart benches is a row of signoff/vernier_sky130.toml and is judged by `signoff run` alone. A row that misses stands in signoff/pending with its best figure. The kit figures (novtap/kits/sky130.json) and the equations study (doc/equations_sky130.md) are rebuilt into build/generated/ and compared with the committed files by `signoff run` (`[[rebuilt]]`).
 
-`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-charge` (`novtap cell-charge sky130`) prints the charge per stage event at lock at every corner from the runs of row cell_charge, which `signoff run` makes with the supply at 1.8 V; the sizer's supply estimate reads the same runs. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml and the last `signoff run`).
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-charge` (`novtap cell-charge sky130`) prints the charge per stage event at lock at every corner from the runs of row cell_charge, which `signoff run` makes with the supply at 1.8 V; the sizer's supply estimate reads the same runs. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make ring-lock` (`novtap ring-lock sky130`) searches, on the drawn ring, the VCN at which it runs at 5.0 ns at each corner and writes the ring bench's lock table benches/ring_lock.inc. `make ring-check` runs the ring bench at tt over its first eight cycles at its own step, at twice that step and against a 2 ps reference. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml and the last `signoff run`).
 
 ## In a folder of your own
 
@@ -38,7 +38,7 @@ The sign-off is the `signoff` command installed on the machine. Only a run whose
 
 | Folder | Contents |
 |---|---|
-| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout`, `cellbench`, `holdbench`, `chargesplit`, `target`, `sizer`, `seed` (the model's first sizes), `supply` (supply-current estimate), `cli.py` |
+| `novtap/` | the tool: `kit` (kit figures), `model` (equations (2) to (9)), `compare`, `equations`, `netlist`, `layout` (cells as tiles, the ring line as a block), `ringlock` (the ring bench's lock table), `cellbench`, `holdbench`, `chargesplit`, `target`, `sizer`, `seed` (the model's first sizes), `supply` (supply-current estimate), `cli.py` |
 | `design/` | sizes per kit, written by `novtap size` |
 | `targets/` | timing targets, the sizer's input |
 | `benches/` | ngspice decks that `signoff` runs |

@@ -1,24 +1,114 @@
 # The ring line and the arming of its SPG on SKY130
 
-The ring is the vernier's endless delay line: one short pulse, injected at stage 1, circulates through 32 delay cells until RING_EN falls, and every stage drives a tap. The block `ring_line` is not drawn yet. Of its parts, the arming of the ring SPG, cell `ringarm`, is drawn, clean in DRC and LVS, and held by its own bench at every corner on the extracted cell, and the tap buffer, cell `tapbuf`, is drawn and clean. The 32 tiles placed as a line, with a tap buffer on every stage, and the ring bench stand in signoff/pending under novtap:cell:ring_line and the rows ring_survival and ring_idle.
+The ring is the vernier's endless delay line: one short pulse, injected at stage 1, circulates through 32 delay cells until RING_EN falls, and every stage drives a tap. The block `ring_line` holds the 32 `pwscdc` tiles, the ring SPG with its arming `ringarm`, and a `tapbuf` on every stage. The tool draws it from design/sky130.toml with the cells (`novtap views sky130`), so a change of the cell's sizes redraws the ring from the same source.
 
 ## The block
 
 | Port | Direction | Function |
 |---|---|---|
-| TRIG | in | test-cycle clock; its first rising edge after arming fires the ring SPG |
+| TRIG | in | test-cycle clock; its first rising edge after arming, at least 1 ns after RING_EN rises, fires the ring SPG |
 | RING_EN | in | a rising edge arms the SPG; high lets the pulse circulate; low stops the ring and clears the arming; low for at least two reference periods between runs |
 | VCN | in | delay control voltage, shared with the replica line |
 | TAP[1:32] | out | buffered stage outputs, each loaded with 5 fF in every bench |
 | VDD, VSS | supply | |
 
-RING_EN drives EN, the series device MEN, of stage 1, and EN of every other stage is tied high, so every stage is fed the same way (review finding R3). The ring SPG, driven by `ringarm`, fires IN1 of stage 1, and stage 32 returns to IN2 of stage 1.
+RING_EN drives EN, the series device MEN, of stage 1, and EN of every other stage is tied high, so every stage is fed the same way (review finding R3). The ring SPG, driven by `ringarm`, fires IN1 of stage 1, and stage 32 returns to IN2 of stage 1. IN1 of stages 2 to 32 is tied to VSS.
 
-RING_EN must stay low for two reference periods between runs (second-review case C4). When it falls, MEN of stage 1 stops IN2, so the pulse in flight dies when it next reaches stage 1, but until then it runs on through the other stages, for up to one ring period. With VCN at lock that is one reference period within 3% (row stage_delay). Were RING_EN to rise again before the pulse has reached stage 1, the old pulse would enter the ring again, and the next TRIG edge would add a second one. The second period covers the pulse's own width at stage 1 (at most 4.6 stage delays at lock, row cell_width) and the 3% of the lock with room to spare. The arming itself clears at once (below), so it adds nothing to this time.
+RING_EN must stay low for two reference periods between runs (second-review case C4). When it falls, MEN of stage 1 stops IN2, so the pulse in flight dies when it next reaches stage 1, but until then it runs on through the other stages, for up to one ring period. With VCN at lock that is one reference period within 3% (row stage_delay). Were RING_EN to rise again before the pulse has reached stage 1, the old pulse would enter the ring again, and the next TRIG edge would add a second one. The second period covers the pulse's own width at stage 1 (at most 4.6 stage delays at lock, row cell_width) and the 3% of the lock with room to spare. The arming itself clears at once (below), so it adds nothing to this time. The same holds from power-up, because at three corners the cells make a pulse of their own as the supply comes up (section Ring bench).
+
+## Layout
+
+The block is 364.56 by 23.03 um (8,396 um2). Stages 1 to 16 form the lower row from left to right and stages 17 to 32 the upper row from right to left, so stage 32 sits above stage 1 and stage 17 above stage 16. The lower row's tiles are mirrored left to right, so that each OUT faces IN2 of the next stage, and the upper row is the lower one turned half a circle, sharing the VDD rail and the nwell with it. In its own frame every stage is then wired alike. A row of tap buffers hangs under the lower row and over the upper one, each buffer under its stage's OUT, sharing the row's VSS rail. The arming sits in the tap-buffer row at the left end, with the SPG above it, beside stage 1.
+
+Every two tiles are 1 um apart. The gap lets EN of stage 1 stop at its own tile while every stage keeps the same neighbours, and it carries VCN across in metal2, EN too except after stage 1, the rails in metal1 and the nwell.
+
+| Net | Wiring |
+|---|---|
+| OUT of stage k to IN2 of stage k+1 and its tap buffer | metal3 down to the tap buffer's input and up to the chain level, metal4 to the next stage, metal3 down to IN2: 4.8, 13.6 and 0.5 um for every stage in a row |
+| OUT of stages 16 and 32 (the turns) | metal3 into the other row, 13.8 um, metal4 5.0 um and metal3 0.5 um |
+| TAP[k] | metal3 from the tap buffer's output to the bottom edge (taps 1 to 16) or the top edge (17 to 32) |
+| IN1 of stages 2 to 32 | metal3 down to the VSS rail of the tile |
+| FIRE | metal3 straight up from the arming into CLK of the SPG |
+| SPG output | metal4 into IN1 of stage 1 |
+| RING_EN | metal4 from the left edge to the arming and to EN of stage 1 |
+| VCN | metal4 from the left edge to the SPG and, in the gap after stage 1, metal3 to both rows' VCN |
+| EN of stages 2 to 32 | metal2 along each row to the VDD strap at the right end |
+| VDD, VSS | metal2 straps at the right end with a via on every rail of their net |
+
+The block holds only the cells' transistors and their wiring. It is clean in DRC and in netgen LVS in `signoff run signoff/vernier_sky130.toml` (999 devices after parallel fingers are merged, 37 ports), and its extraction gives 1,160 devices and 4,961 capacitors.
+
+## Lock table
+
+The ring bench runs each corner at the VCN where the drawn ring runs at the reference period. `novtap ring-lock sky130` (make ring-lock) searches it on the extracted block with benches/ring_period.sp, which injects one pulse and reads the period from the second to the fourth pass at tap 1: a first run at the table's value, a step of 20 mV, then the secant, until the period is within 0.2% of 5.0 ns or six runs have been made. It writes benches/ring_lock.inc, in which a B source picks the corner's value by supply and temperature, since a .param cannot read the temperature. A corner missing from the table gives 0 V, and the ring then carries nothing.
+
+| corner | VCN (V) | period (ps) | runs |
+|---|---|---|---|
+| tt | 0.9516 | 4998.2 | 3 |
+| ss_cold | 1.1670 | 5002.0 | 2 |
+| ss_hot | 1.1363 | 5001.4 | 5 |
+| ff_cold | 0.8865 | 4997.7 | 3 |
+| ff_hot | 0.8177 | 4997.3 | 3 |
+
+The search started from the linear lock points of the cell bench, at which the drawn ring ran 0.2% (ff_cold) to 7.5% (ss_hot) slow, where the ring of extracted cells with ideal wires had run up to 6.6% fast. Its 16 runs took 1,469 CPU-s in all, about 92 s a run, five corners side by side in 441 s. The ring bench prints the period it measures, and row ring_period holds it within 3% of 5.0 ns, so a table left stale by a change of the cells fails there.
+
+## Ring bench
+
+benches/ring.sp runs the extracted `ring_line` at every corner, with 5 fF on every tap and VCN from the lock table.
+
+| time | stimulus | figure |
+|---|---|---|
+| 0 to 0.5 ns | the supply ramps with RING_EN low | |
+| to 12 ns | RING_EN low for the minimum low time from power-up | `powerup_pulses`: tap pulses while RING_EN is low, printed only |
+| 12 to 32 ns | RING_EN high, no TRIG edge for four periods | `idle_pulses`: every pulse at any tap (row ring_idle, none) |
+| 32 ns | TRIG rises and injects the pulse | `first_width_ps`: width of the first pass at tap 1 |
+| 44.5 ns | TRIG rises again, half a ring period from the returning pulse, and must inject nothing (C2) | |
+| on | one window a cycle | `good_cycles` (row ring_survival, at least 64), `width_change_pct`, `period_ps` (row ring_period, 4850 to 5150 ps) |
+
+The period P is read from the first two passes at tap 1, and the window of cycle c is one period long, centred on r1 + (c - 1) P, so a ring 3% off period keeps its passes inside the windows for 64 cycles (R6). A cycle is good when exactly one pulse rises and falls at tap 1 in its window and its width at half the supply is within 15% of the first pass's. The count starts at the second pass and ends at the first bad cycle, and the deck stops simulating there too: it runs the transient three periods at a time (`stop when` and `resume`) and judges each window as its data comes in, so a broken ring costs little. `width_change_pct` is the largest change of a counted width against the first pass, and `period_ps` the mean over the counted cycles. A transient that gives up short of its stop leaves `good_cycles` unprinted, so the row is not measured rather than short.
+
+The first pass is partly set by the SPG. Its pulse (about 700 ps at tt) is still high on IN1 when stage 1 tries to end its own pulse, so the first width is set by the SPG at stage 1 and by the ring from the second pass on. The row's definition, against the first cycle, is kept, so the change includes that step.
+
+`signoff sim signoff/vernier_sky130.toml ring --corner C`, one thread each, all five side by side on the drawn block:
+
+| corner | VCN (V) | pulses while RING_EN low | idle pulses | first width (ps) | good cycles | width change (%) | period (ps) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9516 | 32 | 0 | 581.8 | 64 | 0.28 | 4998.0 | 856 |
+| ss_cold | 1.1670 | 0 | 0 | 776.9 | 64 | 1.52 | 5002.0 | 805 |
+| ss_hot | 1.1363 | 0 | 0 | 714.0 | 64 | 2.38 | 5001.2 | 789 |
+| ff_cold | 0.8865 | 32 | 0 | 524.9 | 64 | 1.43 | 4997.7 | 937 |
+| ff_hot | 0.8177 | 32 | 0 | 570.0 | 64 | 0.93 | 4997.3 | 835 |
+
+At tt, ff_cold and ff_hot a pulse made as the supply comes up runs once through the ring while RING_EN is low and dies at stage 1, which is why RING_EN waits the minimum low time from power-up.
+
+## Restart bench
+
+benches/restart.sp starts the ring with one TRIG edge at 13 ns and reads the first two passes at tap 1 and the fall of stage 1's OUT\_ through half the supply while its IN2 is high. It then rewrites the RING_EN and TRIG sources (`alter` of their PWL) for four restarts in the same transient. RING_EN falls first in the middle of stage 1's discharge on the next return of the pulse (C1), and then a quarter, a half and three quarters of a period after the discharge that follows each restart. Each time it stays low for 10 ns, two reference periods between the midpoints of its edges, and one TRIG edge follows 1 ns after it rises. A restart is good when no tap pulses in the last 2.5 ns of the low time, every tap rises exactly once in the period after the injection, 32 rises in all, and tap 1 passes once in the period after that. Row ring_restart holds all four at every corner.
+
+| corner | OUT\_ at the first stop (% of supply) | IN2 of stage 1 at the first stop (%) | tap pulses after each fall | good restarts | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 50.6 | 91.5 | 32, 25, 17, 9 | 4 | 211 |
+| ss_cold | 61.7 | 86.9 | 1, 25, 17, 9 | 4 | 194 |
+| ss_hot | 63.6 | 88.8 | 1, 25, 17, 9 | 4 | 192 |
+| ff_cold | 48.2 | 93.3 | 1, 25, 17, 9 | 4 | 211 |
+| ff_hot | 47.7 | 95.7 | 32, 25, 16, 9 | 4 | 198 |
+
+The first stop is on the boundary between stage 1 firing and not. At tt and ff_hot stage 1 still fires and the pulse runs once more round the ring (32 tap pulses) before it dies at stage 1; at the other corners OUT\_ is left part way down and the keeper brings it back. Either way the restart is clean.
+
+The arming needs time after RING_EN rises. A TRIG edge within about 0.6 ns of RING_EN's rise gave a runt FIRE of 0.79 V at ss_cold (0.69 V at tt within 0.3 ns), in a sweep of eight `ringarm` cells outside the benches, so the restart bench waits 1 ns, and TRIG must not rise within 1 ns after RING_EN.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| `no_leakage_switch` | M3's gate fingers are not drawn, so diffusion runs through its channel and Y is tied to VSS | ring_survival: at ss_cold the width at tap 1 grows from 839 to 1389 and 1913 ps over the first three passes, so no cycle is good |
+| `spg_rearm` | the NOR3 that makes FIRE reads VSS in place of the fired latch | ring_survival: the second TRIG edge injects a second pulse, two good cycles at tt and ss_cold |
+| `spg_rearm_arm` | the same patch | arm_once of the arming bench: four fires |
+
+Without M3 the ring still runs at tt, ss_hot, ff_cold and ff_hot for 64 cycles, but 8.6 to 10.8% fast and with the width change up to 14.2% (ss_hot), so the fault costs four full ring runs each time it is planted.
 
 ## A ring of the extracted cells
 
-Before the block is drawn, benches/ring_cells.sp builds the ring in the deck from the extracted cells, joined by ideal wires, with the arming, the ring SPG and a tap buffer on every stage (run report A ring of extracted cells on SKY130). At each corner's lock point of the cell bench, one pulse circulated from one TRIG edge, the second TRIG edge 12.5 ns later injected nothing, and over 24 periods the width at tap 1 stayed within 2% of the first pass. At ss_cold, ff_cold and ff_hot a pulse made at power-up runs once through the ring while RING_EN is low; with RING_EN rising 1.5 ns after the supply it was caught and circulated at ff_cold, so the minimum low time holds from power-up too. The ring ran 6% fast at tt, ss_cold and ff_cold at those lock points, and 142 ns of it took about 8 CPU-minutes a corner. The study has no rows: the rows ring_survival and ring_idle wait for the drawn block.
+Before the block was drawn, benches/ring_cells.sp built the ring in the deck from the extracted cells, joined by ideal wires (run report A ring of extracted cells on SKY130). It found the power-up pulse and the need for a VCN search, and it ran 6% fast at the cell bench's linear lock points. At the same VCN the drawn ring ran 7.3 to 8.4% slower than that ring of ideal wires, which is what its wiring adds to the period.
 
 ## Arming: `ringarm`
 
