@@ -69,26 +69,34 @@ size-check: signoff
 ring-lock: views
 	$(PYTHON) -m novtap ring-lock $(KIT)
 
-# the ring bench at tt over its first eight cycles: at its own step, at twice it, and against
-# the 2 ps reference; each prints its width change and period over those cycles
+# The ring bench at tt over its first eight cycles at its own step, at twice it and against the
+# 2 ps reference at reltol 1e-4, and the restart bench at its own step against the reference,
+# whose run needs more than the bench's time limit. Each prints its counts; the ring runs their width change and
+# period over the eight cycles.
 RING_REFERENCE := tran 2p $$\&run_end 0 2p
 RING_LOOSE := tran 10p $$\&run_end 0 60p
+RESTART_REFERENCE := tran 2p 130n 0 2p
+RING_RUNS := ring_own ring_loose ring_reference restart_own restart_reference
 ring-check: views
 	mkdir -p build/ring
-	for run in own loose reference; do \
+	for run in $(RING_RUNS); do \
 	  rm -rf build/ring/$$run build/ring/$$run.* && mkdir -p build/ring/$$run/build && \
 	  cp -r novtap signoff benches design build/ring/$$run/ && \
 	  cp -r build/spice build/gds build/ring/$$run/build/ && \
 	  sed -i 's/^let wanted = .*/let wanted = 8/' build/ring/$$run/benches/ring.sp || exit 1; \
 	done
-	sed -i 's/^tran .*/$(RING_LOOSE)/' build/ring/loose/benches/ring.sp
-	sed -i -e 's/^tran .*/$(RING_REFERENCE)/' -e '/^\.control/i $(REFERENCE_OPTIONS)' build/ring/reference/benches/ring.sp
-	for run in own loose reference; do \
-	  ( cd build/ring/$$run && /usr/bin/time -f "%U %S" -o ../$$run.cpu signoff sim $(CONFIG) ring --corner tt > ../$$run.out 2>&1; \
-	    cp build/signoff/vernier_$(KIT).sim.ring/spec/ring/tt/run.log ../$$run.txt ) & \
+	sed -i 's/^tran .*/$(RING_LOOSE)/' build/ring/ring_loose/benches/ring.sp
+	sed -i -e 's/^tran .*/$(RING_REFERENCE)/' -e 's/^\.options reltol=.*/$(REFERENCE_OPTIONS)/' build/ring/ring_reference/benches/ring.sp
+	sed -i -e 's/^tran .*/$(RESTART_REFERENCE)/' -e 's/^\.options reltol=.*/$(REFERENCE_OPTIONS)/' build/ring/restart_reference/benches/restart.sp
+	sed -i '/^name = "restart"/,/^minutes/ s/^minutes = .*/minutes = 60/' build/ring/restart_reference/signoff/vernier_$(KIT).toml
+	for run in $(RING_RUNS); do \
+	  bench=$${run%%_*}; \
+	  ( cd build/ring/$$run && /usr/bin/time -f "%U %S" -o ../$$run.cpu signoff sim $(CONFIG) $$bench --corner tt > ../$$run.out 2>&1; \
+	    cp build/signoff/vernier_$(KIT).sim.$$bench/spec/$$bench/tt/run.log ../$$run.txt ) & \
 	done; \
 	wait
-	grep -H "first eight cycles" build/ring/*.txt
+	grep -H "first eight cycles" build/ring/ring_*.txt
+	grep -H "^good_restarts\|^low_pulses\|^rises_\|^taps_once\|^passes_" build/ring/restart_*.txt
 	grep -H "" build/ring/*.cpu
 
 pending:

@@ -45,6 +45,10 @@ CT30 TAP30 0 5f
 CT31 TAP31 0 5f
 CT32 TAP32 0 5f
 
+* Newton tolerance: the step is held by its cap, and looser than the default it gave the same
+* figures as the default for a third less CPU (run report Ring and restart benches on SKY130)
+.options reltol=5e-3
+
 .control
 set num_threads=1
 option klu
@@ -52,7 +56,7 @@ save half vcn xr.x1.outb xr.o32 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap
 
 * first two passes at tap 1, and stage 1's discharge on the pulse's first return
 stop when time > 20.5n
-tran 10p 130n 0 20p
+tran 10p 130n 0 40p
 let broken = time[length(time) - 1] lt 20.5n
 let level = v(half)[0]
 let high = 2 * level

@@ -46,6 +46,10 @@ CT30 TAP30 0 5f
 CT31 TAP31 0 5f
 CT32 TAP32 0 5f
 
+* Newton tolerance: the step is held by its cap, and looser than the default it gave the same
+* figures as the default for a third less CPU (run report Ring and restart benches on SKY130)
+.options reltol=5e-3
+
 .control
 set num_threads=1
 option klu

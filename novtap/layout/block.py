@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from ..netlist.cells import PORTS
 from . import rules as R
 from .drawing import draw
 from .tile import LayoutError
@@ -31,8 +32,6 @@ SPG_OUT = 5600
 # metal4 level of RING_EN over the tap buffers, from the bottom of the block
 ENABLE_LEVEL = 3000
 
-# the lower tap buffers hang under their stage, so a point of the frame below the tile is at y < 0
-PORTS = ["TRIG", "RING_EN", "VCN"] + [f"TAP{k}" for k in range(1, STAGES + 1)] + ["VDD", "VSS"]
 
 
 @dataclass
@@ -320,7 +319,7 @@ def plan(tiles, name="ring_line"):
         ("VDD", "m2", (vdd_strap, 0, vdd_strap + STRAP, height)),
         ("VSS", "m2", (vss_strap, band, vss_strap + STRAP, height - band)),
     ]
-    if [port for port, _, _ in ports] != PORTS:
+    if [port for port, _, _ in ports] != PORTS[name]:
         raise LayoutError(f"{name}: ports drawn out of order")
     for index, (port, layer, rect) in enumerate(ports, start=1):
         block.labels.append((port, index, layer, *rect))
