@@ -186,7 +186,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - Leakage or a stop mid-edge leaves OUT\_ part way down, and the next TRIG starts early or the cell fires by itself.
      - degrades ring_survival and ring_idle
      - A weak keeper M6 on OUT\_ in every cell, gated by node A so that it does not load OUT.
-     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the fault entries no_keeper_idle and no_keeper_recovery. Both plant the patch that removes M6, and each must fail its own row. At ring level the restart bench lets RING_EN fall with stage 1's OUT\_ halfway down on the returning pulse, and row ring_restart holds that exactly one pulse circulates after the restart, at every corner.
+     - Rows keeper_idle and keeper_recovery of the project's configuration (hold bench), and the fault entries no_keeper_idle and no_keeper_recovery. Both plant the patch that removes M6, and each must fail its own row. At ring level the restart bench lets RING_EN fall while stage 1's OUT\_ is on its way down on the returning pulse (47 to 80% of the supply at the five corners), and row ring_restart holds that exactly one pulse circulates after the restart, at every corner.
    * - C2
      - The second TRIG edge of the ring bench lands on the returning pulse.
      - A faulty arming that fires on every TRIG edge still gives one pulse per cycle.
@@ -204,7 +204,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - A pulse still high at IN2 of stage 1 when RING_EN rises again re-enters the ring.
      - degrades the product
      - A minimum RING_EN low time of two reference periods in the port table, and a stop and restart in the ring bench.
-     - The port table and the reason are in The ring line and the arming of its SPG on SKY130, section The block. The restart bench holds RING_EN low for exactly two reference periods at four pulse positions, and row ring_restart finds no pulse left in the last part of the low time and one pulse after each restart, at every corner. The ring bench raises RING_EN two periods after the supply, since a pulse made at power-up runs once through the ring at three corners.
+     - The port table and the reason are in The ring line and the arming of its SPG on SKY130, section The block. The restart bench holds RING_EN low for exactly two reference periods at four pulse positions, and row ring_restart finds no tap pulse in the last 2.5 ns of the low time and one pulse after each restart, at every corner. The ring bench raises RING_EN two periods after the supply, since a pulse made at power-up runs once through the ring at three corners.
    * - C5
      - The 3% stage-delay limit is spent by one error while two others are left out.
      - A 2.8% layout offset and a 25 ps phase error give 161.4 ps at lock, above the limit.

@@ -3,21 +3,15 @@
 The made-up taps follow the stops and restarts that the deck works out from the first two passes
 and the first return; the schedule below is the deck's, worked by hand."""
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "restart.sp"
+import madeup
+
 PERIOD = 5e-9
 LEAD = 0.6e-9
 WIDTH = 500e-12
 TRIG = 13e-9
 END = 130e-9
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 
 # stage 1's OUT_ falls through half the supply 40 ps after IN2 (OUT of stage 32) rises, and IN2
 # rises 200 ps before tap 1's pass
@@ -59,48 +53,25 @@ def trains(falls, injects, leftover=(), missing=(), doubled=()):
     return found
 
 
-def _pwl(rises, vdd=1.8, edge=15e-12):
-    points = [(0.0, 0.0)]
-    for rise in sorted(rises):
-        points += [(rise - edge, 0), (rise + edge, vdd), (rise + WIDTH - edge, vdd), (rise + WIDTH + edge, 0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
-def _ring(plan):
-    ports = " ".join(f"TAP{k}" for k in range(1, 33))
-    lines = [f".subckt ring_line TRIG RING_EN VCN {ports} VDD VSS"]
+def run(tmp_path, plan):
+    sources = []
     for k in range(1, 33):
         rises = []
         for start, stop in plan:
             rise = start + (k - 1) * PERIOD / 32
             while rise < min(stop + (k - 1) * PERIOD / 32, END - 1e-9):
-                rises.append(rise)
+                rises.append((rise, WIDTH))
                 rise += PERIOD
-        lines.append(f"V{k} TAP{k} VSS PWL({_pwl(rises)})")
+        sources.append(f"V{k} TAP{k} VSS PWL({madeup.pwl(rises)})")
 
     # stage 1 on the first return: IN2 high, OUT_ down through half the supply
     back = TRIG + LEAD + PERIOD - RETURN
-    lines.append(f"VO32 o32 VSS PWL(0 0 {back - 15e-12:.6e} 0 {back + 15e-12:.6e} 1.8 "
-                 f"{back + WIDTH:.6e} 1.8 {back + WIDTH + 30e-12:.6e} 0)")
+    sources.append(f"VO32 o32 VSS PWL(0 0 {back - 15e-12:.6e} 0 {back + 15e-12:.6e} 1.8 "
+                   f"{back + WIDTH:.6e} 1.8 {back + WIDTH + 30e-12:.6e} 0)")
     fall = back + DISCHARGE
-    lines.append(f"VOUTB x1.outb VSS PWL(0 1.8 {fall - 15e-12:.6e} 1.8 {fall + 15e-12:.6e} 0 "
-                 f"{fall + 300e-12:.6e} 0 {fall + 330e-12:.6e} 1.8)")
-    lines.append(".ends ring_line")
-    return "\n".join(lines)
-
-
-def run(tmp_path, plan):
-    shutil.copy(ROOT / "benches" / "ring_lock.inc", tmp_path)
-    body = DECK.read_text().split("\n", 1)[1]
-    (tmp_path / "run.sp").write_text(f"* made-up ring\n.param vdd=1.8\n.temp 27\n{_ring(plan)}\n{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    sources.append(f"VOUTB x1.outb VSS PWL(0 1.8 {fall - 15e-12:.6e} 1.8 {fall + 15e-12:.6e} 0 "
+                   f"{fall + 300e-12:.6e} 0 {fall + 330e-12:.6e} 1.8)")
+    return madeup.run(tmp_path, "restart.sp", sources)
 
 
 def test_clean_restarts(tmp_path):

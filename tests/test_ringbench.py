@@ -1,51 +1,22 @@
 """The ring bench's own counting, run by ngspice on a made-up ring whose taps replay given passes."""
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "ring.sp"
+import madeup
+
 PERIOD = 5e-9
 WIDTH = 500e-12
 FIRST = 33e-9
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-
-
-def _pwl(passes, edge=15e-12, vdd=1.8):
-    points = [(0.0, 0.0)]
-    for rise, width in sorted(passes):
-        points += [(rise - edge, 0), (rise + edge, vdd), (rise + width - edge, vdd), (rise + width + edge, 0)]
-    return " ".join(f"{t:.6e} {v:g}" for t, v in points)
-
-
-def _ring(passes, period=PERIOD, extra=None):
-    # every tap replays tap 1's passes, one thirty-second of a period later per stage
-    ports = " ".join(f"TAP{k}" for k in range(1, 33))
-    lines = [f".subckt ring_line TRIG RING_EN VCN {ports} VDD VSS"]
-    for k in range(1, 33):
-        shift = (k - 1) * period / 32
-        shifted = [(rise + shift, width) for rise, width in passes] + (extra or {}).get(k, [])
-        lines.append(f"V{k} TAP{k} VSS PWL({_pwl(shifted)})")
-    lines.append(".ends ring_line")
-    return "\n".join(lines)
 
 
 def run(tmp_path, passes, period=PERIOD, extra=None):
-    shutil.copy(ROOT / "benches" / "ring_lock.inc", tmp_path)
-    body = DECK.read_text().split("\n", 1)[1]
-    (tmp_path / "run.sp").write_text(f"* made-up ring\n.param vdd=1.8\n.temp 27\n{_ring(passes, period, extra)}\n{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures
+    # every tap replays tap 1's passes, one thirty-second of a period later per stage
+    sources = []
+    for k in range(1, 33):
+        shift = (k - 1) * period / 32
+        pulses = [(rise + shift, width) for rise, width in passes] + (extra or {}).get(k, [])
+        sources.append(f"V{k} TAP{k} VSS PWL({madeup.pwl(pulses)})")
+    return madeup.run(tmp_path, "ring.sp", sources)
 
 
 def passes(count=70, period=PERIOD, width=WIDTH, first=FIRST):

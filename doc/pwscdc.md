@@ -1,6 +1,6 @@
 # Delay cell and short-pulse generator on SKY130
 
-`pwscdc` is the pulse-width self-controlled delay cell of the vernier, and `spg` turns a clock edge into one pulse for the first cell. Both are drawn on SKY130 1.8 V devices from the sizes in design/sky130.toml, which `novtap size` writes from the timing target (Sizing the delay cell from a timing target), by Magic Tcl that `novtap views sky130` writes into build/. The ring, the replica line and the loop are built from these two cells in later steps.
+`pwscdc` is the pulse-width self-controlled delay cell of the vernier, and `spg` turns a clock edge into one pulse for the first cell. Both are drawn on SKY130 1.8 V devices from the sizes in design/sky130.toml, which `novtap size` writes from the timing target (Sizing the delay cell from a timing target), by Magic Tcl that `novtap views sky130` writes into build/. The ring line places these tiles as a block (The ring line and the arming of its SPG on SKY130), and the replica line and the loop are built from them in later steps.
 
 ## pwscdc
 

@@ -66,17 +66,17 @@ benches/ring.sp runs the extracted `ring_line` at every corner, with 5 fF on eve
 
 The period P is read from the first two passes at tap 1, and the window of cycle c is one period long, centred on r1 + (c - 1) P, so a ring 3% off period keeps its passes inside the windows for 64 cycles (R6). A cycle is good when exactly one pulse rises and falls at tap 1 in its window and its width at half the supply is within 15% of the first pass's. The count starts at the second pass and ends at the first bad cycle, and the deck stops simulating there too: it runs the transient three periods at a time (`stop when` and `resume`) and judges each window as its data comes in, so a broken ring costs little. `width_change_pct` is the largest change of a counted width against the first pass, and `period_ps` the mean over the counted cycles. A transient that gives up short of its stop leaves `good_cycles` unprinted, so the row is not measured rather than short.
 
-The first pass is partly set by the SPG. Its pulse (about 700 ps at tt) is still high on IN1 when stage 1 tries to end its own pulse, so the first width is set by the SPG at stage 1 and by the ring from the second pass on. The row's definition, against the first cycle, is kept, so the change includes that step.
+The first cycle is the first pass of the pulse at tap 1, which stage 1 made from the SPG's pulse on IN1. Where the SPG's pulse is still high when stage 1 ends its own, the first width is set in part by the SPG, and the later ones by the ring alone, so the width change includes that step. The row's definition, against the first cycle, is kept.
 
-`signoff sim signoff/vernier_sky130.toml ring --corner C`, one thread each, all five side by side on the drawn block:
+`signoff run signoff/vernier_sky130.toml` in the CI run of 7c883bb, on the drawn block (the CPU cost of each deck is in the run report Ring and restart benches on SKY130):
 
-| corner | VCN (V) | pulses while RING_EN low | idle pulses | first width (ps) | good cycles | width change (%) | period (ps) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.9516 | 32 | 0 | 581.8 | 64 | 0.28 | 4998.0 | 856 |
-| ss_cold | 1.1670 | 0 | 0 | 776.9 | 64 | 1.52 | 5002.0 | 805 |
-| ss_hot | 1.1363 | 0 | 0 | 714.0 | 64 | 2.38 | 5001.2 | 789 |
-| ff_cold | 0.8865 | 32 | 0 | 524.9 | 64 | 1.43 | 4997.7 | 937 |
-| ff_hot | 0.8177 | 32 | 0 | 570.0 | 64 | 0.93 | 4997.3 | 835 |
+| corner | VCN (V) | pulses while RING_EN low | idle pulses | first width (ps) | good cycles | width change (%) | period (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.9516 | 31 | 0 | 581.7 | 64 | 0.58 | 4995.7 |
+| ss_cold | 1.1670 | 0 | 0 | 778.2 | 64 | 1.86 | 5024.2 |
+| ss_hot | 1.1363 | 0 | 0 | 713.7 | 64 | 2.68 | 5017.6 |
+| ff_cold | 0.8865 | 32 | 0 | 528.5 | 64 | 2.25 | 4996.4 |
+| ff_hot | 0.8177 | 32 | 0 | 573.6 | 64 | 1.30 | 4994.9 |
 
 At tt, ff_cold and ff_hot a pulse made as the supply comes up runs once through the ring while RING_EN is low and dies at stage 1, which is why RING_EN waits the minimum low time from power-up.
 
@@ -84,15 +84,15 @@ At tt, ff_cold and ff_hot a pulse made as the supply comes up runs once through 
 
 benches/restart.sp starts the ring with one TRIG edge at 13 ns and reads the first two passes at tap 1 and the fall of stage 1's OUT\_ through half the supply while its IN2 is high. It then rewrites the RING_EN and TRIG sources (`alter` of their PWL) for four restarts in the same transient. RING_EN falls first in the middle of stage 1's discharge on the next return of the pulse (C1), and then a quarter, a half and three quarters of a period after the discharge that follows each restart. Each time it stays low for 10 ns, two reference periods between the midpoints of its edges, and one TRIG edge follows 1 ns after it rises. A restart is good when no tap pulses in the last 2.5 ns of the low time, every tap rises exactly once in the period after the injection, 32 rises in all, and tap 1 passes once in the period after that. Row ring_restart holds all four at every corner.
 
-| corner | OUT\_ at the first stop (% of supply) | IN2 of stage 1 at the first stop (%) | tap pulses after each fall | good restarts | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 50.6 | 91.5 | 32, 25, 17, 9 | 4 | 211 |
-| ss_cold | 61.7 | 86.9 | 1, 25, 17, 9 | 4 | 194 |
-| ss_hot | 63.6 | 88.8 | 1, 25, 17, 9 | 4 | 192 |
-| ff_cold | 48.2 | 93.3 | 1, 25, 17, 9 | 4 | 211 |
-| ff_hot | 47.7 | 95.7 | 32, 25, 16, 9 | 4 | 198 |
+| corner | OUT\_ at the first stop (% of supply) | IN2 of stage 1 at the first stop (%) | tap pulses after each fall | good restarts |
+|---|---|---|---|---|
+| tt | 53.8 | 90.0 | 33, 25, 17, 9 | 4 |
+| ss_cold | 79.8 | 78.2 | 1, 26, 17, 10 | 4 |
+| ss_hot | 68.2 | 89.4 | 1, 25, 17, 9 | 4 |
+| ff_cold | 46.9 | 94.9 | 33, 25, 17, 9 | 4 |
+| ff_hot | 48.5 | 95.3 | 33, 24, 17, 8 | 4 |
 
-The first stop is on the boundary between stage 1 firing and not. At tt and ff_hot stage 1 still fires and the pulse runs once more round the ring (32 tap pulses) before it dies at stage 1; at the other corners OUT\_ is left part way down and the keeper brings it back. Either way the restart is clean.
+The figures are from the same CI run. The first stop comes while stage 1's OUT\_ is on its way down, at 47 to 80% of the supply, which is on the boundary between stage 1 firing and not. At tt, ff_cold and ff_hot stage 1 still fires and the pulse runs once more round the ring (33 tap pulses in the 7.5 ns after the fall) before it dies at stage 1; at ss_cold and ss_hot OUT\_ is left part way down and the keeper brings it back. Either way the restart is clean. Which way it goes turns on a few millivolts and changes with the step (run report Ring and restart benches on SKY130), so it is printed and not judged.
 
 The arming needs time after RING_EN rises. A TRIG edge within about 0.6 ns of RING_EN's rise gave a runt FIRE of 0.79 V at ss_cold (0.69 V at tt within 0.3 ns), in a sweep of eight `ringarm` cells outside the benches, so the restart bench waits 1 ns, and TRIG must not rise within 1 ns after RING_EN.
 
