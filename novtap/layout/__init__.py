@@ -70,8 +70,22 @@ def _summary(planned):
     }
 
 
+def _draw(name, shapes, labels, size, summary, scripts, gds_dir, instances=()):
+    """Write build/layout/NAME.tcl and NAME.json, run Magic on the script and leave build/gds/NAME.gds."""
+    gds = (gds_dir / f"{name}.gds").resolve()
+    script = scripts / f"{name}.tcl"
+    script.write_text(magic.script(name, shapes, labels, gds, size, instances))
+    (scripts / f"{name}.mag").unlink(missing_ok=True)
+    try:
+        magic.run(script, gds)
+    except MagicError as err:
+        raise LayoutError(str(err)) from None
+    (scripts / f"{name}.json").write_text(json.dumps(summary, indent=2) + "\n")
+    return gds
+
+
 def build(kit, build_dir, path=None):
-    """Write build/layout/CELL.tcl, run Magic on it and leave build/gds/CELL.gds."""
+    """Every cell as a tile, then the ring line from them, into build/layout and build/gds."""
     tiles = plan(kit, path)
     build_dir = Path(build_dir)
     scripts = build_dir / "layout"
@@ -82,36 +96,20 @@ def build(kit, build_dir, path=None):
     written = {}
     for name, planned in tiles.items():
         shapes, labels = drawing.draw(planned)
-        gds = (gds_dir / f"{name}.gds").resolve()
-        script = scripts / f"{name}.tcl"
-        script.write_text(magic.script(name, shapes, labels, gds, (planned.width, planned.height)))
-        (scripts / f"{name}.mag").unlink(missing_ok=True)
-        try:
-            magic.run(script, gds)
-        except MagicError as err:
-            raise LayoutError(str(err)) from None
-        (scripts / f"{name}.json").write_text(json.dumps(_summary(planned), indent=2) + "\n")
-        written[name] = gds
+        written[name] = _draw(name, shapes, labels, (planned.width, planned.height), _summary(planned),
+                              scripts, gds_dir)
 
     # the ring line places the cells just drawn, whose .mag files are beside its script
     ring = block.plan(tiles)
-    gds = (gds_dir / f"{ring.name}.gds").resolve()
-    script = scripts / f"{ring.name}.tcl"
-    instances = [(p.cell.name, p.orient, p.x, p.y) for p in ring.placed]
-    script.write_text(magic.script(ring.name, ring.shapes, ring.labels, gds, (ring.width, ring.height), instances))
-    (scripts / f"{ring.name}.mag").unlink(missing_ok=True)
-    try:
-        magic.run(script, gds)
-    except MagicError as err:
-        raise LayoutError(str(err)) from None
     summary = {
         "cell": ring.name,
         "width_um": ring.width / 1000,
         "height_um": ring.height / 1000,
         "ports": {name: {"layer": layer, "um": [v / 1000 for v in rect]} for name, _, layer, *rect in ring.labels},
     }
-    (scripts / f"{ring.name}.json").write_text(json.dumps(summary, indent=2) + "\n")
-    written[ring.name] = gds
+    instances = [(p.cell.name, p.orient, p.x, p.y) for p in ring.placed]
+    written[ring.name] = _draw(ring.name, ring.shapes, ring.labels, (ring.width, ring.height), summary,
+                               scripts, gds_dir, instances)
     return written
 
 
