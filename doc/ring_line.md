@@ -104,7 +104,7 @@ The arming needs time after RING_EN rises. A TRIG edge within about 0.6 ns of RI
 | `spg_rearm_arm` | the same patch | arm_once of the arming bench: four fires |
 | `no_leakage_switch` | M3's gate fingers are not drawn, so diffusion runs through its channel and Y is tied to VSS | not a [[fault]] entry yet (signoff/pending) |
 
-Without M3 the ring breaks at ss_cold only. There the pulse at tap 1 widens from lap to lap (839, 1389 and 1913 ps in the first three passes), so no cycle is good. At tt, ss_hot, ff_cold and ff_hot the ring still carries 64 good cycles, 8.6 to 10.8% fast and with a width change of up to 14.2% (ss_hot). At ff_cold the faulted ring also simulates about 30 times slower than the clean one. `signoff run` runs a fault's corners one after another, so with the patch as a [[fault]] entry the ff_cold run timed out after the bench's 30 minutes, the fault counted as not caught, and the faults took 52 minutes of the CI run. The patch stays in tests/faults/ and the fault stands in signoff/pending under novtap:fault:no_leakage_switch.
+Without M3 the ring breaks at ss_cold only. There the pulse at tap 1 widens from lap to lap (839, 1389 and 1913 ps in the first three passes), so no cycle is good. At tt, ss_hot, ff_cold and ff_hot the ring still carries 64 good cycles, 8.6 to 10.8% fast and with a width change of up to 14.2% (ss_hot). At ff_cold the faulted ring also simulates a little over three times slower than the clean one, because every stage event holds M5 in a fight with the discharge path, which costs about four times the Newton iterations (run report Ring and restart benches on SKY130, section The fault without M3). `signoff run` runs a fault's corners one after another, so with the patch as a [[fault]] entry the ff_cold run timed out after the bench's 30 minutes, the fault counted as not caught, and the faults took 52 minutes of the CI run. The patch stays in tests/faults/ and the fault stands in signoff/pending under novtap:fault:no_leakage_switch.
 
 ## A ring of the extracted cells
 

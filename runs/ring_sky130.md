@@ -56,4 +56,30 @@ With tests/faults/no_leakage_switch.patch applied, the ring bench at 30 ps and t
 | ff_cold | not finished at 311 ns | 30 minutes, the bench's limit |
 | ff_hot | 64 | 6.7 minutes |
 
-The faulted ring at ff_cold advances about 10 ns a minute, some 30 times slower than the clean ring, and at reltol 5e-3 it was no faster (94 ns in 8.8 CPU-minutes). A fault's corners run one after another, so the faults check took 52 minutes, and the time-out left the fault not caught.
+At ff_cold the faulted ring went on carrying good cycles (width change 0.46% over the first eight, period 4543 ps) until the time-out at 311 ns, about 5.8 s of wall time a simulated nanosecond against 1.8 s for the clean ring at ff_cold in the CI run of 7c883bb (10.9 minutes for 355 ns), so a little over three times slower. A fault's corners run one after another, so the faults check took 52 minutes, and the time-out left the fault not caught.
+
+Where the time goes was measured at ff_cold with a copy of the ring deck on the drawn block with and without the patch, the two runs side by side, through `signoff sim` (the decks were not kept). The copy stops at 60 ns and prints ngspice's `rusage`:
+
+| ring at ff_cold, 60 ns | CPU (s) | time points | rejected | Newton iterations | per point |
+|---|---|---|---|---|---|
+| clean | 85.4 | 2,048 | 0 | 8,766 | 4.3 |
+| without M3 | 201.8 | 2,557 | 188 | 28,848 | 11.3 |
+
+The step is held by its 30 ps cap in both, and the extra cost is in Newton iterations. A second copy ran only the first 44 ns and printed the iteration count at 0.5, 2, 6, 12, 20, 32 and 38 ns:
+
+| window (ns) | what runs | clean | without M3 |
+|---|---|---|---|
+| 0.5 to 6 | power-up pulses | 994 | 3,552 |
+| 6 to 32 | no pulse (RING_EN low, then high with no TRIG edge) | 1,960 | 1,981 |
+| 32 to 44 | the injected pulse | 2,400 | 10,286 |
+
+With no pulse in the ring the two cost the same; each firing costs about four times the iterations. Without M3, M5 pulls OUT_ up while IN2 is still high and M2, MEN and M4 still conduct, and the cell holds a fight with a large DC current until the input pulse ends, which is the metastable state that the Novtap architecture (Delay cell) names. The fight resolves at ff_cold, so the ring survives, but it is a stiff point for Newton at every stage event. Four settings of the faulted 60 ns run gave no relief (four runs side by side, so their CPU reads about 20% high):
+
+| setting | CPU (s) | Newton iterations |
+|---|---|---|
+| reltol 1e-3 | 245.5 | 30,016 |
+| `method=gear` | 223.9 | 29,353 |
+| without `option klu` | 318.1 | 28,848 |
+| `itl4=30` | 240.0 | 28,848 |
+
+At about 4.4 CPU-s a simulated nanosecond the faulted ring at ff_cold needs some 26 CPU-minutes for its 355 ns alone, and the five corners one after another about 48 minutes (50 s, 7.5, 6.6, 26 and 6.7 minutes), so the fault cannot be judged by `signoff run` inside the hour while the ring survives at four corners.
