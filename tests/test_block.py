@@ -93,6 +93,18 @@ def test_short_metal3_is_refused():
     drawn.metal3(0, 0, block.LEAST)
 
 
+def test_short_jog_is_drawn_at_least_length():
+    drawn = block.Block("jog", 1000, 1000)
+    drawn.jog4(700, 420, 300)
+    drawn.jog4(420, 700, 900)
+    drawn.jog4(0, block.LEAST + 100, 600)
+    shapes = [shape[1:] for shape in drawn.shapes if shape[0] == "m4"]
+    half = block.WIRE // 2
+    assert shapes[0] == (560 - block.LEAST // 2, 300 - half, 560 + block.LEAST // 2, 300 + half)
+    assert shapes[1] == (560 - block.LEAST // 2, 900 - half, 560 + block.LEAST // 2, 900 + half)
+    assert shapes[2] == (0, 600 - half, block.LEAST + 100, 600 + half)
+
+
 def test_ring_netlist_closes_on_stage_one():
     text = cells.ring_line(design.load("sky130"))
     lines = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}

@@ -100,6 +100,15 @@ class Block:
             raise LayoutError(f"{self.name}: metal4 at y {y} from x {x0} to {x1} is under its least area")
         self.add("m4", x0, y - WIRE // 2, x1, y + WIRE // 2)
 
+    def jog4(self, x0, x1, y):
+        """A metal4 jog between two via3s; one shorter than the least area is drawn at that length,
+        centred on the two."""
+        if abs(x1 - x0) >= LEAST:
+            self.metal4(x0, x1, y)
+            return
+        middle = (x0 + x1) // 2
+        self.add("m4", middle - LEAST // 2, y - WIRE // 2, middle + LEAST // 2, y + WIRE // 2)
+
 
 def _cell(tile):
     shapes, _ = draw(tile)
@@ -227,7 +236,7 @@ def plan(tiles, name="ring_line"):
         ys = (tap_in_at[1], out_at[1], target_y)
         block.metal3(out_at[0], min(ys), max(ys))
         block.via3(out_at[0], target_y)
-        block.metal4(out_at[0], target_x, target_y)
+        block.jog4(out_at[0], target_x, target_y)
         block.via3(target_x, target_y)
         in2_at = stages[following].pin("IN2", in2_x)
         block.metal3(target_x, target_y, in2_at[1])
