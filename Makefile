@@ -10,7 +10,7 @@ CELL_RUNS := build/signoff/vernier_$(KIT)/spec/cell
 CHARGE_RUNS := build/signoff/vernier_$(KIT)/spec/cell_charge
 
 .PHONY: all views test checks unit generated kit-built equations-built size size-check signoff cell-charge \
-	charge-split compare kit pending cell-runs ring-lock ring-check clean
+	charge-split compare kit pending cell-runs ring-lock ring-check vcn-floor clean
 
 # the sizer writes the design that the views are drawn from
 all:
@@ -39,6 +39,10 @@ signoff: views generated
 
 kit:
 	$(PYTHON) -m novtap kit $(KIT)
+
+# the charge pump's DN floor at every corner, which the target's vcn_min must not be under
+vcn-floor:
+	$(PYTHON) -m novtap vcn-floor $(KIT)
 
 # charge per stage event at the nominal supply, from the runs of row cell_charge
 cell-charge:
@@ -104,7 +108,7 @@ pending:
 	@cat signoff/pending
 
 # unit tests beside signoff's simulations, then the steps that read its runs
-checks: unit signoff size-check charge-split compare
+checks: unit vcn-floor signoff size-check charge-split compare
 
 test:
 	$(MAKE) -j$(JOBS) --output-sync=target checks

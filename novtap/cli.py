@@ -199,6 +199,19 @@ def cmd_post(args):
         print(f"{name} = {value:.6g}")
 
 
+def cmd_vcn_floor(args):
+    from . import floor, target as targets
+    wanted = targets.load(args.target)
+    if wanted.kit != args.kit:
+        raise KitError(f"the target {args.target} is for kit '{wanted.kit}', not '{args.kit}'")
+    floors = floor.run(args.kit, args.runs or project() / "build" / "floor")
+    for found in floors:
+        print(f"{found.corner}: DN current {found.i_mid_ua:.2f} uA at half the supply, "
+              f"90% of it down to {found.vcn:.3f} V")
+    worst = floor.check(floors, wanted.vcn_min)
+    print(f"vcn_min {wanted.vcn_min:g} V is at or above the highest floor, {worst.vcn:.3f} V at {worst.corner}")
+
+
 def cmd_ring_lock(args):
     from . import ringlock
     found, missed, text = ringlock.run(args.kit, args.runs or project() / "build" / "ringlock", args.corner)
@@ -287,6 +300,12 @@ def main(argv=None):
     p.add_argument("--runs", help="run folders, PROJECT/build/ringlock by default")
     p.add_argument("--out", help="table in place of benches/ring_lock.inc")
     p.set_defaults(func=cmd_ring_lock)
+
+    p = sub.add_parser("vcn-floor", help="the charge pump's DN floor at every corner, against the target's vcn_min")
+    p.add_argument("kit")
+    p.add_argument("--target", default="targets/vernier.toml", help="timing target with vcn_min")
+    p.add_argument("--runs", help="run folders, PROJECT/build/floor by default")
+    p.set_defaults(func=cmd_vcn_floor)
 
     p = sub.add_parser("post", help="worst-case figures of one signoff run, from $SIGNOFF_DIR/run.log")
     p.add_argument("bench", choices=["cell", "hold"])

@@ -45,6 +45,11 @@ def conductance(cell):
     return 1 / sum(1 / cell[name]["w"] for name in ("men", "m2", "m3", "m4"))
 
 
+def lowest_vcn(params, floor):
+    """The floor, or the lowest VCN of the kit's figures where the floor lies under them."""
+    return max(floor, params["vcn_v"][0])
+
+
 def stack_scale_m4(params, sizes, vcn, wiring, want_ps):
     """Scale of the stack current that puts the stage delay at want_ps at this VCN."""
     def delay(scale):
@@ -70,11 +75,13 @@ def first_sizes(start, kit, wiring, target, fast_corners, slow_corners, fast_aim
     cell = sizes["pwscdc"]
     notes = {}
 
-    # M4: slow end at the fast process, lowest VCN, where M4 alone sets the stack current
+    # M4: slow end at the fast process and the lowest VCN, where M4 alone sets the stack current. The
+    # kit's figures start above the pump's floor, so the slow end is read at the lowest VCN that they
+    # cover: a stage that is slow enough there is slow enough at the floor.
     widths = {}
     for corner in slow_corners:
         params = model.corner_parameters(kit, corner)
-        scale = stack_scale_m4(params, sizes, target.vcn_min, wiring, slow_aim)
+        scale = stack_scale_m4(params, sizes, lowest_vcn(params, target.vcn_min), wiring, slow_aim)
         if scale is None:
             raise SeedError(f"the model finds no M4 for a slow end of {slow_aim:.1f} ps at {corner}")
         widths[corner] = measured_at["m4"]["w"] * scale
@@ -105,8 +112,10 @@ def first_sizes(start, kit, wiring, target, fast_corners, slow_corners, fast_aim
         found = []
         for corner in slow_corners:
             params = _scaled_inv5(model.corner_parameters(kit, corner), wn5 / kit_wn5)
+            # points under the kit's figures, such as the pump's floor, are past the model's reach
             for vcn in vcns:
-                found.append(margin_5(trial, params, min(vcn, params["vdd"]), wiring))
+                if vcn >= params["vcn_v"][0]:
+                    found.append(margin_5(trial, params, min(vcn, params["vdd"]), wiring))
         return min(found)
 
     # the narrowest on the grid that meets the aim; where none does, the width of the largest margin

@@ -86,3 +86,22 @@ def test_kit_without_its_sizes_fails():
 def test_slow_end_out_of_reach_fails():
     with pytest.raises(seed.SeedError, match="no M4"):
         first(slow=1.0)
+
+
+@pytest.mark.parametrize("floor, read_at", [(0.16, 0.9), (0.95, 0.95)])
+def test_slow_end_read_at_the_floor_or_the_lowest_point_of_the_figures(floor, read_at):
+    params = dict(KIT["corners"]["ff_hot"], vcn_v=[0.9, 1.0, 1.4])
+    assert seed.lowest_vcn(params, floor) == read_at
+
+
+def test_floor_under_the_figures_gives_the_sizes_of_the_lowest_point():
+    low = dataclasses.replace(TARGET, vcn_min=0.16)
+    start = {"pwscdc": copy.deepcopy(SIZES["pwscdc"]), "spg": copy.deepcopy(SIZES["spg"])}
+    lowest = min(KIT["corners"][corner]["vcn_v"][0] for corner in ("ff_cold", "ff_hot"))
+    at_floor = seed.first_sizes(start, KIT, WIRING, low, ["ss_cold", "ss_hot"], ["ff_cold", "ff_hot"],
+                                120.0, 250.0, 0.0, [0.16, *VCNS], 0.42, 12.0, 0.05)
+    at_lowest = seed.first_sizes(start, KIT, WIRING, dataclasses.replace(TARGET, vcn_min=lowest),
+                                 ["ss_cold", "ss_hot"], ["ff_cold", "ff_hot"], 120.0, 250.0, 0.0, VCNS,
+                                 0.42, 12.0, 0.05)
+    # the floor's VCN point is past the figures, so constraint (5) is read at the others alone
+    assert at_floor == at_lowest

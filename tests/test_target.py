@@ -28,7 +28,7 @@ def test_vernier_target():
     (("vdd = 1.8", "vdd = true"), "vdd must be a number"),
     (("range_margin = 0.15", "range_margin = 0.95"), "range_margin = 0.95 is outside"),
     (("vdd = 1.8", "vdd = 0.4"), "vdd = 0.4 is outside"),
-    (("vcn_min = 0.75", "vcn_min = 1.8"), "not below vdd"),
+    (("vcn_min = 0.16", "vcn_min = 1.8"), "not below vdd"),
     (("vdd = 1.8", "vdd = 1.8\nvddd = 1.8"), "unknown field vddd"),
     (("vdd = 1.8", "vdd = [1.8"), "not valid TOML"),
 ])
@@ -40,7 +40,7 @@ def test_bad_target_fails(tmp_path, edit, message):
 
 
 def test_limits_just_inside_pass(tmp_path):
-    text = TEXT.replace("range_margin = 0.15", "range_margin = 0.9").replace("vcn_min = 0.75", "vcn_min = 1.79")
+    text = TEXT.replace("range_margin = 0.15", "range_margin = 0.9").replace("vcn_min = 0.16", "vcn_min = 1.79")
     t = target.load(write(tmp_path, text))
     assert t.range_margin == 0.9 and t.vcn_min == 1.79
 
@@ -56,7 +56,7 @@ def test_budget_and_margin_just_above_zero_pass(tmp_path):
 
 
 def test_other_fields_still_take_their_lowest(tmp_path):
-    text = TEXT.replace("tap_load_ff = 5.0", "tap_load_ff = 0.0").replace("vcn_min = 0.75", "vcn_min = 0.0")
+    text = TEXT.replace("tap_load_ff = 5.0", "tap_load_ff = 0.0").replace("vcn_min = 0.16", "vcn_min = 0.0")
     t = target.load(write(tmp_path, text))
     assert (t.tap_load_ff, t.vcn_min) == (0.0, 0.0)
 
