@@ -17,7 +17,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VCN_LINE = re.compile(rf"^\s*VCN(\d+)\s+VCN(\d+)\s+0\s+(\{{vdd\}}|{NUMBER})\s*$", re.I)
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps",
+CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "busy", "lost", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps",
                  "charge_fc")
 CELL_FIGURES = re.compile(rf"(?:{'|'.join(CHAIN_FIGURES)})_\d+|m3_off_v|m5_on_v")
 
@@ -33,6 +33,8 @@ class Point:
     spg_width: float
     spg_stuck: bool = False
     out_stuck: bool = False
+    busy: bool = False         # still carrying its power-up pulse at the trigger
+    lost: bool = False         # the trigger's edges not all seen at stages 1 and 3
     td: float = math.nan
     width: float = math.nan
     m5_on: float = math.nan
@@ -42,7 +44,7 @@ class Point:
 
     @property
     def fired(self):
-        return self.pulses >= 1
+        return self.pulses >= 1 and not self.busy and not self.lost
 
     @property
     def extra(self):
@@ -50,7 +52,7 @@ class Point:
 
     @property
     def bad(self):
-        return self.pulses != 1 or self.spg_stuck or self.out_stuck
+        return self.pulses != 1 or self.spg_stuck or self.out_stuck or self.busy or self.lost
 
 
 @dataclass
@@ -144,12 +146,13 @@ def parse_corner(name, text, vcns, vdd, source="bench output"):
         pulses = get("pulses")
         if pulses < 0 or pulses != int(pulses):
             raise BenchError(f"{source}: pulses_{n} = {pulses:g} is not a count")
-        flags = {flag: get(flag) for flag in ("spg_stuck", "out_stuck")}
+        flags = {flag: get(flag) for flag in ("spg_stuck", "out_stuck", "busy", "lost")}
         for flag, value in flags.items():
             if value not in (0.0, 1.0):
                 raise BenchError(f"{source}: {flag}_{n} = {value:g} must be 0 or 1")
         point = Point(vdd if vcn is None else vcn, int(pulses), get("spg_width_ps"),
-                      flags["spg_stuck"] == 1.0, flags["out_stuck"] == 1.0, at_supply=vcn is None)
+                      flags["spg_stuck"] == 1.0, flags["out_stuck"] == 1.0, flags["busy"] == 1.0,
+                      flags["lost"] == 1.0, at_supply=vcn is None)
         if point.fired:
             point.td = get("td_ps")
             point.width = get("width_ps")
@@ -199,6 +202,14 @@ def bad_chains(points):
     return sum(1 for p in points if p.bad)
 
 
+def lowest_carried(points):
+    """VCN of the lowest chain that carries its one pulse."""
+    good = [p.vcn for p in points if p.fired and not p.bad]
+    if not good:
+        raise BenchError("no chain carried exactly one pulse")
+    return min(good)
+
+
 def lock_point(points):
     lock = at_lock(Corner("", points))
     if lock is None:
@@ -218,15 +229,18 @@ RANGE_CASES = {
     "m3_margin_ps": m3_margin,
     "spg_margin_ps": spg_margin,
     "bad_chains": bad_chains,
+    "lowest_carried_v": lowest_carried,
 }
 
 
 def lock_cases(points):
     """Charge and pulse width at the stage delay target. The width floor is the pulse width less a
     stage delay and the time from OUT rising to M5 turning on, positive when the input is still
-    high as M5 turns on."""
+    high as M5 turns on. The carry margin is the lock VCN less the lowest VCN that carries one
+    pulse, positive when the line still runs below its lock point."""
     lock = lock_point(points)
     return {
+        "carry_margin_v": lock["vcn"] - lowest_carried(points),
         "charge_fc": lock["charge"],
         "lock_width_ps": lock["width"],
         "lock_width_stages": lock["width"] / TARGET_PS,
@@ -556,13 +570,15 @@ def hold_steps(check):
 
 
 def report(corners, devices, command, setting, cell_check, hold_check, before=None, after=None):
+    points = corners[0].points
+    floor = min(p.vcn for p in points)
     lines = [
         "# Cell bench on SKY130",
         "",
-        "Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. "
+        f"Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at {len(points)} VCN points. "
         "The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. "
         "Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. "
-        "VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, "
+        f"VCN spans the range the loop can use, from the charge pump's floor of {floor:g} V up to the supply, "
         "where the start switch can hold it during reset. "
         "The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first. "
         "The charge is what the chain's four cells draw from their own supply over the pulse, less their idle current, "

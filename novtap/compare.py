@@ -149,10 +149,17 @@ def predicted(sizes, kit, corner, vcn, wiring, figure):
         return math.nan
 
 
+def covered(kit, corner, vcn):
+    """Whether the kit's figures reach down to this VCN; the pump's floor lies under them."""
+    return vcn >= model.corner_parameters(kit, corner)["vcn_v"][0] - 1e-9
+
+
 def points(sizes, kit, corners, wiring):
     found = []
     for name, corner in corners.items():
         for point in corner.points:
+            if not covered(kit, name, point.vcn):
+                continue
             sim = {"stage_delay": point.td, "pulse_width": point.width} if point.fired else {}
             for figure in FIGURES:
                 prediction = predicted(sizes, kit, name, point.vcn, wiring, figure)
@@ -211,8 +218,13 @@ def run(kit, runs=None, pending=None, folder=None):
         logs = signoff_logs(runs, corners)
     else:
         logs = simulate(kit, folder or project() / "build" / "compare", corners)
-    found = points(sizes, kit_data, simulated(logs, vcns, supplies), wiring)
+    corners_run = simulated(logs, vcns, supplies)
+    found = points(sizes, kit_data, corners_run, wiring)
     print(table(found))
+    under = sorted({p.vcn for corner in corners_run.values() for p in corner.points
+                    if not covered(kit_data, corner.name, p.vcn)})
+    if under:
+        print(f"not compared: VCN {', '.join(f'{v:g}' for v in under)} V, under the kit's figures")
 
     listed = listed_misses(pending or project() / "signoff" / "pending")
     for point in found:

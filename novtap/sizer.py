@@ -261,7 +261,8 @@ def choose(candidates):
 
 def worst_cases(points, stage_ps):
     """The cell bench's worst cases of one run, and the lock point; NaN where there is none."""
-    figures = {name: figure(points) for name, figure in cellbench.RANGE_CASES.items()}
+    # the lowest chain that carries is reported beside the rows and budgets nothing here
+    figures = {name: figure(points) for name, figure in cellbench.RANGE_CASES.items() if name != "lowest_carried_v"}
     lock = cellbench.at_lock(cellbench.Corner("", points), stage_ps)
     figures["lock_vcn_v"] = lock["vcn"] if lock else math.nan
     figures["lock_slope_ps_v"] = lock["slope_ps_v"] if lock else math.nan

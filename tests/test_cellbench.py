@@ -1,8 +1,9 @@
 import math
+import re
 
 import pytest
 
-from novtap import cellbench
+from novtap import cellbench, target
 from novtap.cellbench import BenchError, Corner, Point, Setting, StepCheck
 from novtap.design import ROOT
 from novtap.holdbench import Case
@@ -108,7 +109,7 @@ def test_empty_output_fails():
         cellbench.parse_corner("tt", "", VCNS, 1.8)
 
 
-@pytest.mark.parametrize("flag", ["spg_stuck_2", "out_stuck_2"])
+@pytest.mark.parametrize("flag", ["spg_stuck_2", "out_stuck_2", "busy_2", "lost_2"])
 @pytest.mark.parametrize("value", ["5.000000e-01", "2.000000e+00", "-1.000000e+00"])
 def test_garbled_flag_fails(flag, value):
     text = sample().replace(f"{flag} = 0.000000e+00", f"{flag} = {value}")
@@ -123,6 +124,25 @@ def test_stuck_flags_keep_their_own_pulse():
     text = sample().replace("out_stuck_4 = 0.000000e+00", "out_stuck_4 = 1.000000e+00")
     corner = cellbench.parse_corner("tt", text, VCNS, 1.8)
     assert (corner.points[3].spg_stuck, corner.points[3].out_stuck) == (False, True)
+
+
+@pytest.mark.parametrize("flag", ["busy_3", "lost_3"])
+def test_missing_busy_or_lost_flag_fails(flag):
+    text = "\n".join(line for line in sample().splitlines() if not line.startswith(flag))
+    with pytest.raises(BenchError, match=f"{flag} missing"):
+        cellbench.parse_corner("tt", text, VCNS, 1.8)
+
+
+@pytest.mark.parametrize("flag", ["busy", "lost"])
+def test_busy_or_lost_chain_carries_nothing(flag):
+    # a busy or lost chain prints no timing figures, and a pulse at stage 4 does not make it carry
+    text = "\n".join(line for line in sample().splitlines()
+                     if not re.match(r"(td_ps|width_ps|m5_on_ps|m3_margin_ps|charge_fc)_3 ", line))
+    text = text.replace(f"{flag}_3 = 0.000000e+00", f"{flag}_3 = 1.000000e+00")
+    point = cellbench.parse_corner("tt", text, VCNS, 1.8).points[2]
+    assert point.pulses == 1
+    assert not point.fired
+    assert point.bad
 
 
 def test_fired_chain_with_zero_delay_fails():
@@ -144,7 +164,12 @@ def test_supply_point_takes_the_corner_supply():
 # VCN sources of the deck
 
 def test_deck_vcn_points():
-    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == [0.75, 0.85, 1.0, 1.2, None]
+    assert cellbench.vcn_points(ROOT / "benches" / "cell.sp") == [0.16, 0.75, 0.85, 1.0, 1.2, None]
+
+
+def test_lowest_point_is_the_target_floor():
+    lowest = cellbench.vcn_points(ROOT / "benches" / "cell.sp")[0]
+    assert lowest == target.load(ROOT / "targets" / "vernier.toml").vcn_min
 
 
 def test_vcn_sources_in_any_case(tmp_path):
@@ -237,6 +262,20 @@ def test_bad_chains_by_cause():
     assert cellbench.bad_chains(points[:1] + points[-1:]) == 0
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_chain_that_carries_one_pulse(order):
+    busy, lost = point(0.5, 900.0), point(0.6, 700.0)
+    busy.busy, lost.lost = True, True
+    points = [busy, lost, point(0.7, 400.0, pulses=2), point(0.85, 300.0), point(0.75, 350.0),
+              point(1.8, 100.0, supply=True)][::order]
+    assert cellbench.lowest_carried(points) == 0.75
+
+
+def test_no_chain_with_one_pulse_fails():
+    with pytest.raises(BenchError, match="no chain carried exactly one pulse"):
+        cellbench.lowest_carried([point(0.75, 300.0, pulses=2), Point(1.8, 0, 900.0, at_supply=True)])
+
+
 def test_no_chain_carried_fails():
     with pytest.raises(BenchError, match="no chain carried a pulse"):
         cellbench.td_slow([Point(0.75, 0, 900.0), Point(1.8, 0, 900.0, at_supply=True)])
@@ -252,6 +291,10 @@ def test_worst_cases_of_the_case_log():
         # 1820 - 1665 at 0.85 V
         "spg_margin_ps": 155.0,
         "bad_chains": 1,
+        # chain 1 at 0.75 V carried nothing
+        "lowest_carried_v": 0.85,
+        # lock at 1.0 + 0.2 * 82.75 / 86.2 V, less 0.85 V
+        "carry_margin_v": pytest.approx(0.15 + 0.2 * 82.75 / 86.2, abs=1e-9),
         # lock between 1.0 V (239.0 ps, 155 fC) and 1.2 V (152.8 ps, 159 fC), f = 82.75 / 86.2
         "charge_fc": pytest.approx(155 + 82.75 / 86.2 * 4, abs=1e-9),
         # 681 and 650 ps wide, M5 on after 385 and 347 ps
@@ -343,10 +386,17 @@ def test_width_floor_of_stage_delay_and_m5(m5_on, floor):
     assert cellbench.lock_cases(lock_corner(400.0, m5_on=m5_on).points)["width_floor_ps"] == pytest.approx(floor)
 
 
+def test_carry_margin_below_zero_when_only_chains_above_lock_carry_one_pulse():
+    # the 0.75 V chain fires twice, so it brackets the lock point but does not carry
+    points = [point(0.75, 200.0, pulses=2), point(0.95, 150.0), point(1.8, 120.0, supply=True)]
+    # lock at 0.75 + 0.2 * 43.75 / 50 = 0.925 V, lowest carried 0.95 V
+    assert cellbench.lock_cases(points)["carry_margin_v"] == pytest.approx(-0.025)
+
+
 def test_post_figures_of_one_run():
     figures = cellbench.worst_cases(lock_corner(400.0, spg=420.0).points)
-    assert set(figures) == {"td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains", "charge_fc",
-                            "lock_width_ps", "lock_width_stages", "width_floor_ps"}
+    assert set(figures) == {"td_fast_ps", "td_slow_ps", "m3_margin_ps", "spg_margin_ps", "bad_chains",
+                            "lowest_carried_v", "carry_margin_v", "charge_fc", "lock_width_ps", "lock_width_stages", "width_floor_ps"}
     assert figures["spg_margin_ps"] == pytest.approx(20.0) and figures["lock_width_ps"] == pytest.approx(400.0)
 
 

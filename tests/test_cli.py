@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -49,6 +50,8 @@ def test_post_cell(run, capsys):
         "m3_margin_ps = -8.5\n"
         "spg_margin_ps = 155\n"
         "bad_chains = 1\n"
+        "lowest_carried_v = 0.85\n"
+        "carry_margin_v = 0.341995\n"
         "charge_fc = 158.84\n"
         "lock_width_ps = 651.241\n"
         "lock_width_stages = 4.16794\n"
@@ -127,17 +130,25 @@ def write_run(folder, name, text, cpu="50.0 2.0\n"):
     (folder / f"{name}.cpu").write_text(cpu)
 
 
+def at_the_floor(text):
+    """The case log with a chain at the deck's floor point first, which carries nothing."""
+    shifted = re.sub(r"^(\w+?)_(\d+)(\s*=)", lambda m: f"{m[1]}_{int(m[2]) + 1}{m[3]}", text, flags=re.M)
+    dead = ("spg_width_ps_1 = 6.0000000000e+03\npulses_1 = 0.0000000000e+00\nspg_stuck_1 = 1.0000000000e+00\n"
+            "out_stuck_1 = 0.0000000000e+00\nbusy_1 = 1.0000000000e+00\nlost_1 = 1.0000000000e+00\n")
+    return dead + shifted
+
+
 @pytest.fixture
 def cell_runs(tmp_path):
     """Every run of make cell-runs, the reference runs a little off the others."""
     folder = tmp_path / "cell"
     folder.mkdir()
-    cell = (CASES / "cell_run.txt").read_text()
+    cell = at_the_floor((CASES / "cell_run.txt").read_text())
     hold = (CASES / "hold_run.txt").read_text()
     for corner in cellbench.CORNERS:
         write_run(folder, corner, cell)
     (folder / "tt.cells.spice").write_text(NETLIST)
-    write_run(folder, "ref_cell_tt", cell.replace("td_ps_3 = 2.3900000000e+02", "td_ps_3 = 2.3850000000e+02"), "400.0 4.0\n")
+    write_run(folder, "ref_cell_tt", cell.replace("td_ps_4 = 2.3900000000e+02", "td_ps_4 = 2.3850000000e+02"), "400.0 4.0\n")
     write_run(folder, "hold_tt", hold, "30.0 1.0\n")
     write_run(folder, "ref_hold_tt", hold.replace("outb_final_pct_2 = 9.9366974814e+01", "outb_final_pct_2 = 9.9376974814e+01"),
               "120.0 4.0\n")
@@ -168,8 +179,9 @@ def test_cell_report(cell_runs, capsys):
     assert f"`{cellbench.read_setting(ROOT / 'benches' / 'cell.sp').tran}`" in text
     assert f"`{cellbench.read_setting(ROOT / 'benches' / 'hold.sp').tran}`" in text
     assert "`tran 2p 20.2n 0 2p` with `.options reltol=1e-4`" in text
-    # 52 s of CPU for 5 chains of 1 + 4 * 2 transistors over the deck's 16 ns
-    assert "| tt | 60 | 52 | 72.22 |" in text
+    # 52 s of CPU for 6 chains of 1 + 4 * 2 transistors over the deck's 16 ns
+    assert "| tt | 60 | 52 | 60.19 |" in text
+    assert "at 6 VCN points" in text and "floor of 0.16 V" in text
     assert "| 1.000 | stage delay | 238.5 | 239.0 | +0.5 | +0.21 |" in text
     assert "| 2 | 0.85 | 40 | 99.377 | 99.367 | -0.010 |" in text
     assert "| cell | 52 | 404 | 7.8 |" in text

@@ -160,3 +160,14 @@ def test_run_that_left_no_log_fails(tmp_path, monkeypatch):
     root = stand_in(tmp_path, monkeypatch, 2, write=False)
     with pytest.raises(BenchError, match="at tt exited with 2 and left no run.log"):
         compare.simulate("sky130", tmp_path / "runs", ["tt"], root=root)
+
+
+def test_points_under_the_kit_figures_are_not_compared():
+    import json
+    from novtap.cellbench import Corner, Point as Chain
+    kit = json.loads((CASES / "kit_fixture.json").read_text())
+    wiring = {"pwscdc": {"OUTB": 5.0, "OUT": 4.0, "SW1": 2.0, "A": 2.5, "SW3": 3.0, "G": 1.0, "SW2": 1.5}, "spg": {}}
+    lowest = kit["corners"]["tt"]["vcn_v"][0]
+    chains = [Chain(lowest - 0.01, 1, 900.0, td=500.0, width=1500.0), Chain(lowest, 1, 900.0, td=150.0, width=450.0)]
+    found = compare.points(kit["sizes"], kit, {"tt": Corner("tt", chains)}, wiring)
+    assert {p.vcn for p in found} == {lowest}

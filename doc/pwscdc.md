@@ -76,10 +76,10 @@ The SPG is drawn the same way with the same 2 um fingers and has no fixed height
 
 | Bench | Cells | What it runs | Figures |
 |---|---|---|---|
-| `cell` | pwscdc, spg | five chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | per chain `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `m3_margin_ps_N`, `charge_fc_N`, `spg_width_ps_N`, `pulses_N`; worst cases `td_fast_ps`, `td_slow_ps`, `m3_margin_ps`, `spg_margin_ps`, `bad_chains`, and `charge_fc` at lock |
+| `cell` | pwscdc, spg | six chains of the SPG and four cells, one per VCN point, supply ramped and triggered at 10 ns | per chain `td_ps_N`, `width_ps_N`, `m5_on_ps_N`, `m3_margin_ps_N`, `charge_fc_N`, `spg_width_ps_N`, `pulses_N`, `busy_N`, `lost_N`; worst cases `td_fast_ps`, `td_slow_ps`, `m3_margin_ps`, `spg_margin_ps`, `bad_chains`, `lowest_carried_v`, and `charge_fc` and `carry_margin_v` at lock |
 | `hold` | pwscdc | twelve idle cells with EN high at the operating point, then IN2 rising and EN falling 20, 40, 60 or 80 ps later, at VCN 0.8, 1.0 and 1.2 V | per case `outb_idle_pct_K`, `outb_final_pct_K`, `out_peak_pct_K`; worst cases `outb_idle_pct`, `outb_final_pct`, `unfired_cases` |
 
-The VCN points of `cell` are 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop is assumed to use: the charge pump pulls VCN down to 0.75 V, and the start switch holds it at V_START, which may be as high as the supply, during reset. The worst cases are taken by `novtap post`, which signoff runs after each deck.
+The VCN points of `cell` are 0.16, 0.75, 0.85, 1.0 and 1.2 V and the supply itself. The range they span is what the loop can use: the charge pump pulls VCN down to its floor of 0.16 V, the target's vcn_min (Sizing the delay cell from a timing target, section The VCN floor), and the start switch holds it at V_START, which may be as high as the supply, during reset. A chain counts as busy when the SPG's output or a cell's output is still high at the trigger, and as lost when cell 1 or cell 3 shows no rising edge, or cell 3 no M3 or M5 edge, by the end of the run. A busy or lost chain carries nothing and is a bad chain. Its edge measures are left negative instead of empty, so that no figure of the run rests on a failed measure. The worst cases are taken by `novtap post`, which signoff runs after each deck.
 
 In `hold`, the stop time is from IN2 to EN, both at half the supply, so it is measured against the moment MEN cuts the path. The early stops leave the cell unfired at every corner, so only the keeper can restore OUT_ there, and the later ones fire it. OUT_ is read 10 ns after each stop, which is the minimum RING_EN low time of two reference periods that the ring will state. A case counts as fired when OUT rises above half the supply. The operating point needs the idle state as a node-set guess, because at ff_cold it does not converge without one.
 
@@ -94,13 +94,14 @@ The project's own rows on these benches, at every corner on the extracted cells:
 | keeper_idle | `hold.outb_idle_pct`, OUT_ of an idle cell at its operating point, least over the cases | at least 95% of the supply |
 | keeper_recovery | `hold.outb_final_pct`, OUT_ 10 ns after the stop, least over the cases | at least 95% of the supply |
 | keeper_cases | `hold.unfired_cases`, cases in which the stop leaves the cell unfired | at least 1 |
-| cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger or whose SPG or cell pulse has not ended | 0 |
+| cell_pulses | `cell.bad_chains`, chains that give other than one pulse for one trigger, are busy or lost, or whose SPG or cell pulse has not ended | 0 |
+| cell_carry_margin | `cell.carry_margin_v`, the lock VCN less the lowest VCN point at which a chain carries exactly one pulse | at least 0 V |
 | cell_charge | `cell_charge.charge_fc` at lock, charge per stage event, with the supply at 1.8 V at every corner | at most 105 fC |
 | cell_width | `cell.lock_width_stages`, pulse width at lock in stage delays of 156.25 ps | 2 to 3 |
 | cell_width_floor | `cell.width_floor_ps`, pulse width at lock less a stage delay and the time from OUT rising to M5 turning on | at least 0 ps |
 | cell_flop_width | `cell.lock_width_ps`, pulse width at lock, at ss_cold and ss_hot only | at least 414.8 ps |
 
-Figures at lock are interpolated linearly in VCN between the two chains whose stage delays bracket 156.25 ps. cell_charge is held with the supply at 1.8 V, as the supply-current row is, so `signoff run` runs the cell bench once more at every corner for it, as a bench of its own (`cell_charge`, the same deck). A `signoff sim` of the bench `cell` at a corner therefore runs that corner alone. The floor of cell_flop_width is the minimum clock pulse of the counter and index flip-flops downstream (sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60), so the row is held at the slow corners. A row that misses stands in signoff/pending as `vernier_sky130:spec:ROW` with its best figure.
+Figures at lock are interpolated linearly in VCN between the two chains whose stage delays bracket 156.25 ps. cell_charge is held with the supply at 1.8 V, as the supply-current row is, so `signoff run` runs the cell bench once more at every corner for it, as a bench of its own (`cell_charge`, the same deck). A `signoff sim` of the bench `cell` at a corner therefore runs that corner alone. The floor of cell_flop_width is the minimum clock pulse of the counter and index flip-flops downstream (sky130_fd_sc_hd__dfxtp_1 at ss_n40C_1v60), so the row is held at the slow corners. cell_carry_margin holds the plan's condition that a line still runs below its lock point: under the lowest VCN at which the replica carries its pulse it goes quiet, the detector sees only REF_TAP, and the loop restarts from V_START (Novtap architecture, section Ring and replica). It is read on the bench's VCN points, so it is the least the margin can be. A row that misses stands in signoff/pending as `vernier_sky130:spec:ROW` with its best figure.
 
 The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper's switch M6 from the cell, which leaves nothing to hold OUT_ up. It is entered twice, as no_keeper_idle and no_keeper_recovery, and `signoff run` must see each row fail with it. In the fault runs of `signoff run signoff/vernier_sky130.toml`, OUT_ of an idle cell without M6 sat at 48% of the supply at ss_cold, 51% at ff_cold and 75% at tt. At the hot corners it stayed at 99.6% (ss_hot) and 99.8% (ff_hot), because there the off M5 leaks more than the discharge path does. OUT_ 10 ns after a stop was 50.5% at ss_cold and 94.5% at ff_cold, under 95%. At the other three corners every stopped cell drifted down far enough to fire, so M5 restored OUT_ and no case was left unfired there. Without the keeper OUT_ has no stable idle state, so the hold deck puts 1 Tohm from every node to ground to let the operating point converge. That adds 2 pA of leakage, the harder direction for keeper_idle.
 

@@ -11,7 +11,23 @@
 | tap_load_ff | 5.0 | the selector input that every tap drives |
 | supply_ma | 1.3 | the plan's budget for lines, tap buffers, SPGs, pump and bias at the fast corners (review finding R16) |
 | range_margin | 0.15 | tuning range to spare at both ends (review finding R11) |
-| vcn_min | 0.75 V | lowest VCN that the charge pump gives |
+| vcn_min | 0.16 V | lowest VCN that the charge pump gives (section The VCN floor) |
+
+## The VCN floor
+
+The lowest VCN is the charge pump's figure. The pump pulls VCN down through its DN branch, a switch over a cascoded current source, and VCN can go no lower than where that branch stops sinking its current. The pump is not drawn yet, so the floor comes from its DN output branch on its own (benches/pump_floor.sp): the switch at 4/0.15 um with its gate at the supply, the cascode at 32/0.5 um and the source at 32/1 um, biased at 40 uA through a wide-swing cascode bias whose cascode-gate diode is 2/0.5 um. A DC sweep of VCN from 0 V to the supply gives the current at half the supply, and the floor is the lowest VCN from which the current stays at or above 90% of it. `novtap vcn-floor sky130` (`make vcn-floor`, a step of `make test`) runs the deck with the kit's models at every corner and fails when the target's vcn_min is under the highest floor. On this machine it printed:
+
+| corner | DN current at half the supply (uA) | floor (V) |
+|---|---|---|
+| tt | 40.02 | 0.123 |
+| ss_cold | 39.99 | 0.106 |
+| ss_hot | 40.01 | 0.153 |
+| ff_cold | 40.03 | 0.103 |
+| ff_hot | 40.03 | 0.148 |
+
+The same deck through `signoff sim` at the five corners (with the switch's gate tied high through a cell, since signoff runs only a deck that places one; that copy is not kept) gave the same floors within 0.01 mV. ss_hot sets the floor, so vcn_min is 0.16 V, and the lowest VCN point of the cell bench follows it. Wider source and cascode devices lower the floor only slowly (0.251, 0.193, 0.153 and 0.127 V at ss_hot for widths of 8, 16, 32 and 64 um, from the same sweep in plain ngspice), and the floor rises with the pump current, which is not sized yet.
+
+The delay cell stops well above this floor. At 0.16 V no chain of the cell bench carries a pulse at any corner: the cells are still in their power-up pulse at the trigger, and the SPG's pulse does not end within the run. The cell bench therefore reports, beside row cell_pulses, the lowest of its VCN points at which a chain carries exactly one pulse, and the own row cell_carry_margin holds it under the lock point at every corner (Delay cell and SPG on SKY130, section Results). The tuning range is set by where the cell still runs, not by the pump.
 
 ## What the sizer sizes
 
@@ -59,6 +75,17 @@ M4 was also tried as two or three devices of 0.15 um in series, each with the wi
 | three in series, 8.0/0.15 each | 123.7 | 130.8 | 41.8 | not read | misses the slow end; no pulse at ff_cold and 0.75 V |
 
 For a stack, the ring-to-replica figure takes the sigma of one device over the square root of the count, which is only an estimate, since the devices of a stack do not weigh equally. The ratio of the slow end at ff_hot to the fast end at ss_hot is what the range needs, at least 179.7 / 132.8 = 1.35. It is 1.43 for the design, 1.37 for two 5.35 um devices in series, and lower for the others. Every way of giving M4 more area has so far cost range. Holding the ring-to-replica budget is the next step of the sizer, and it is a trade of range against matching rather than a size alone. It stands in signoff/pending under novtap:tool:sizing, and the stage_delay row stays open.
+
+With the floor now at the pump's 0.16 V, M4 was tried longer again, with M8 and M9, the starved pull-downs of INV2 and INV1 on the same VCN, made as long as M4 and widened in proportion so that they keep their current against M4's. Each candidate was a copy of the project with those sizes named, run through `signoff sim signoff/vernier_sky130.toml cell` at the five corners with the cell bench at VCN 0.45, 0.6, 0.75, 0.85, 1.0 and 1.2 V and the supply (the copies are not kept; the first row is the design on the same points). The ring-to-replica figure is the sizer's, from the chord slope at lock:
+
+| M4, M8, M9 (um) | ring-to-replica tt, ss_cold, ss_hot, ff_cold, ff_hot (%) | lock at ff_cold, ff_hot (V) | fast end, ss_hot (ps) | slowest carried, ff_hot (ps) | width at lock, ff_hot (stage delays) | lowest VCN with one pulse |
+|---|---|---|---|---|---|---|
+| 3.1/0.15, 4.0/0.15, 2.5/0.15 (design) | 4.15, 2.31, 1.15, 3.69, 3.98 | 0.886, 0.800 | 130.0 | 409.3 | 3.58 | 0.75 V (0.85 V at ss_cold) |
+| 7.25/0.35, 9.35/0.35, 5.85/0.35 | 2.87, 2.44, 0.98, 3.75, 2.23 | 0.822, 0.701 | 129.4 | 224.8 | 7.01 | 0.75 V (0.85 V at ss_cold and ff_cold) |
+| 8.0/0.5, 10.3/0.5, 6.45/0.5 | 1.85, 1.62, 1.36, 2.43, 1.36 | 0.797, 0.628 | 124.6 | 168.3 | 12.88 | 0.75 V (0.85 V at ss_cold and ff_cold) |
+| 6.0/0.5, 7.75/0.5, 4.85/0.5 | 1.24, 0.79, 1.02, 4.11, none | 0.837, none | 130.8 | 132.7 | none | 0.75 V (0.85 V at ss_cold) |
+
+None of them holds the budget with the range. The longer device's lower threshold puts the lock point lower, where the stage delay is steeper, so at ff_cold the gain in area is lost to the slope (1,280 and 954 ps/V at 0.35 and 0.5 um against 536 ps/V for the design). Dropping W/L to 12 raises the lock at ff_cold but steepens it further, and at ff_hot no chain is slow enough. The slow end at ff_hot is now set by the cell itself: below 0.75 V every chain of the longer candidates either fires twice, because the pulse then grows to several stage delays and retriggers the next stage, or keeps its SPG pulse past the end of the run, so the slowest carried stage is the one at 0.75 V or a chain that is already bad. Scaling M8 and M9 with M4 did not keep the pulse width: at ff_hot it grew from 3.6 to 7 and 13 stage delays at lock. Holding the budget therefore needs the pulse-width chain and the SPG to keep working down to the lock points of a longer M4, which is the sizing of the rest of the cell, and the budget stays reported and not held.
 
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
