@@ -1,6 +1,7 @@
 import pytest
 
 from novtap import design, layout
+from novtap.design import ROOT
 from novtap.layout import block, circuit
 from novtap.netlist import cells
 
@@ -116,3 +117,20 @@ def test_ring_netlist_closes_on_stage_one():
     assert lines["XA"] == ["TRIG", "RING_EN", "FIRE", "VDD", "VSS", "ringarm"]
     assert lines["XS"] == ["FIRE", "VCN", "P0", "VDD", "VSS", "spg"]
     assert len(lines) == 66
+
+
+def test_jogs_that_would_join_are_refused(tmp_path):
+    # M4, M8 and M9 as long as 0.3 um and wider in proportion put OUT 27 um from the next IN2,
+    # more than the 25 um pitch of that cell
+    text = (ROOT / "design" / "sky130.toml").read_text()
+    cell = text.index("[pwscdc]"), text.index("[spg]")
+    part = text[cell[0]:cell[1]]
+    for old, new in (("m4 = {w = 3.1, l = 0.15}", "m4 = {w = 6.2, l = 0.3}"),
+                     ("m8 = {w = 4.0, l = 0.15}", "m8 = {w = 8.0, l = 0.3}"),
+                     ("m9 = {w = 2.5, l = 0.15}", "m9 = {w = 5.0, l = 0.3}")):
+        assert old in part
+        part = part.replace(old, new)
+    path = tmp_path / "sky130.toml"
+    path.write_text(text[:cell[0]] + part + text[cell[1]:])
+    with pytest.raises(layout.LayoutError, match="jogs of stages 1 and 32 at y .* overlap"):
+        block.plan(layout.plan("sky130", path))

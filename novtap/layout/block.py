@@ -20,6 +20,7 @@ M2_PAD = VIA2 + 2 * 45
 VIA3 = 320
 M3_PAD = VIA3 + 2 * 30
 WIRE = 330
+M4_SPACE = 300
 LEAST = 500
 STRAP = 500
 STRAP_SPACE = 500
@@ -172,6 +173,22 @@ def _clear(cell, net, x):
     return all(_apart(pad, rect, R.M2_SPACE) for other, rect in cell.m2 if other != net)
 
 
+def _jogs_apart(block):
+    """Every chain jog runs on one metal4 level, so a cell whose OUT lies farther from the next IN2
+    than the pitch allows would join the jogs of its row; that is refused."""
+    spans = {}
+    for k, (_, out_at, (target_x, target_y), _) in block.chain.items():
+        low, high = sorted((out_at[0], target_x))
+        spans.setdefault(target_y, []).append((low - WIRE // 2, high + WIRE // 2, k))
+    for y, row in spans.items():
+        row.sort()
+        for (_, high, k), (low, _, following) in zip(row, row[1:]):
+            if low - high < M4_SPACE:
+                gap = "overlap" if low < high else f"are {low - high} nm apart, under {M4_SPACE} nm"
+                raise LayoutError(f"{block.name}: the metal4 jogs of stages {k} and {following} at y {y} {gap}: "
+                                  "OUT is too far from the next IN2 for the pitch")
+
+
 def plan(tiles, name="ring_line"):
     """Placement and wiring of the ring line from the planned tiles of its cells."""
     try:
@@ -242,6 +259,7 @@ def plan(tiles, name="ring_line"):
         block.metal3(target_x, target_y, in2_at[1])
         block.via2(*in2_at)
         block.chain[k] = (tap_in_at, out_at, (target_x, target_y), in2_at)
+    _jogs_apart(block)
 
     # IN1 of stages 2 to 32 to the VSS rail
     for k in range(2, STAGES + 1):

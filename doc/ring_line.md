@@ -35,6 +35,8 @@ Every two tiles are 1 um apart. The gap lets EN of stage 1 stop at its own tile 
 | EN of stages 2 to 32 | metal2 along each row to the VDD strap at the right end |
 | VDD, VSS | metal2 straps at the right end with a via on every rail of their net |
 
+Every chain jog runs on the one metal4 level, which serves while the jog from OUT to the next stage's IN2 is shorter than the pitch, as it is for the cell of design/sky130.toml (13.6 um at a pitch of 20.6 um). A cell with M4, M8 and M9 at 6.2/0.3, 8.0/0.3 and 5.0/0.3 um makes that jog 27.1 um at a pitch of 25.2 um, so the jogs of a row would join. The block builder refuses such a cell rather than draw the short, and a second jog level with the stages still wired alike is not drawn yet.
+
 The block holds only the cells' transistors and their wiring. It is clean in DRC and in netgen LVS in `signoff run signoff/vernier_sky130.toml` (999 devices after parallel fingers are merged, 37 ports), and its extraction gives 1,160 devices and 4,961 capacitors.
 
 ## Lock table
