@@ -16,7 +16,7 @@ design/sky130.toml is written by the sizer from the timing target targets/vernie
 
 `make test` runs its steps side by side (`make -j`, one job a core): the unit tests on four workers (pytest-xdist) beside the views, the kit figures and the equations study, then `signoff run`, and after it the steps that read its runs. Every row of the cell, hold, arming, ring and restart benches is a row of signoff/vernier_sky130.toml and is judged by `signoff run` alone. A row that misses stands in signoff/pending with its best figure. The kit figures (novtap/kits/sky130.json) and the equations study (doc/equations_sky130.md) are rebuilt into build/generated/ and compared with the committed files by `signoff run` (`[[rebuilt]]`).
 
-`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-charge` (`novtap cell-charge sky130`) prints the charge per stage event at lock at every corner from the runs of row cell_charge, which `signoff run` makes with the supply at 1.8 V; the sizer's supply estimate reads the same runs. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make ring-lock` (`novtap ring-lock sky130`) searches, on the drawn ring, the VCN at which it runs at 5.0 ns at each corner and writes the ring bench's lock table benches/ring_lock.inc. `make ring-check` runs the ring bench at tt over its first eight cycles at its own step, at twice that step and against a 2 ps reference. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml and the last `signoff run`).
+`make compare` (`novtap compare sky130`) predicts the stage delay and pulse width at every corner and VCN point of the cell bench and compares them with the runs of `signoff run`. A point more than 20% off must stand in signoff/pending as a `novtap:model_miss:` row. Without `--runs` it simulates the cell bench itself. `novtap equations sky130` writes the study of the equations at each corner's lock point. `make cell-charge` (`novtap cell-charge sky130`) prints the charge per stage event at lock at every corner from the runs of row cell_charge, which `signoff run` makes with the supply at 1.8 V; the sizer's supply estimate reads the same runs. `make charge-split` (`novtap charge-split sky130`) splits that charge by node on the tt run of `signoff run`, one supply branch for each PMOS that pulls a node up, and checks the committed run report Supply charge of the delay cell by node on SKY130 against it. `make vcn-floor` (`novtap vcn-floor sky130`), a step of `make test`, sweeps the charge pump's DN output branch (benches/pump_floor.sp) at every corner with the kit's models and fails when the target's vcn_min is under its floor, the lowest VCN at which the branch still sinks 90% of its current. `make ring-lock` (`novtap ring-lock sky130`) searches, on the drawn ring, the VCN at which it runs at 5.0 ns at each corner and writes the ring bench's lock table benches/ring_lock.inc. `make ring-check` runs the ring bench at tt over its first eight cycles at its own step, at twice that step and against a 2 ps reference. `make cell-runs` runs the cell bench at the five corners on the extracted cells, and the cell and hold benches at tt against a 2 ps run of each, and writes the run report Cell bench on SKY130 into runs/, with a table of the cell before and after its last change (from runs/cell_sky130_before.toml and the last `signoff run`).
 
 ## In a folder of your own
 

@@ -109,18 +109,20 @@ The planted fault `no_keeper` (tests/faults/no_keeper.patch) removes the keeper'
 
 The corner table of the cell bench is in the run report Cell bench on SKY130, made by `make cell-runs` on the extracted cells, and the rows below come from `signoff run signoff/vernier_sky130.toml`.
 
-| Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.950 | 88.5 | 464.9 | 3.45 | 77.2 | 156 | 99.71 |
-| ss_cold | 1.147 | 128.1 | 554.9 | 4.58 | 179.6 | 300 | 97.60 |
-| ss_hot | 1.043 | 130.0 | 395.7 | 4.43 | 121.1 | 219 | 97.47 |
-| ff_cold | 0.886 | 62.9 | 424.2 | 2.97 | 43.1 | 122 | 99.99 |
-| ff_hot | 0.800 | 70.0 | 185.6 | 3.58 | 23.5 | 112 | 99.86 |
+| Corner | VCN at 156.25 ps (V) | At the supply (ps) | Slowest carried (ps) | Width at lock (stage delays) | M3 margin (ps) | SPG margin (ps) | keeper_recovery (%) | Lowest VCN with one pulse (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.950 | 88.5 | 464.9 | 3.45 | 77.2 | 156 | 99.71 | 0.75 |
+| ss_cold | 1.147 | 128.1 | 554.9 | 4.58 | 179.6 | 300 | 97.60 | 0.85 |
+| ss_hot | 1.043 | 130.0 | 395.7 | 4.43 | 121.1 | 219 | 97.47 | 0.75 |
+| ff_cold | 0.886 | 62.9 | 424.2 | 2.97 | 43.1 | 122 | 99.99 | 0.75 |
+| ff_hot | 0.800 | 70.0 | 185.6 | 3.58 | 23.5 | 112 | 99.86 | 0.75 |
 
-The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (130.0 against 132.8 ps), the slow end at ff_hot (185.6 against 179.7 ps) and constraint (5) at ff_hot (23.5 against 20 ps), each about as much as the sizer keeps. keeper_idle is 99.997% at worst (ff_hot). cell_width_floor holds with 88.3 ps at the least (ff_cold), and cell_flop_width with 691.8 ps at the least (ss_hot). Three rows miss and stand in signoff/pending with their figures:
+The last column is from the CI run of 796f6e7, the first to run the chain at the pump's floor; the other figures were the same there.
+
+The stage delay reaches 156.25 ps inside the VCN range at every corner, and cell_range_fast, cell_range_slow, cell_m3_margin, cell_spg_margin, cell_carry_margin and the three keeper rows hold at every corner. The fast end has the least room at ss_hot (130.0 against 132.8 ps), the slow end at ff_hot (185.6 against 179.7 ps) and constraint (5) at ff_hot (23.5 against 20 ps), each about as much as the sizer keeps. keeper_idle is 99.997% at worst (ff_hot). cell_width_floor holds with 88.3 ps at the least (ff_cold), and cell_flop_width with 691.8 ps at the least (ss_hot). Three rows miss and stand in signoff/pending with their figures:
 
 - cell_charge: the charge per stage event at lock, with the supply at 1.8 V, is 124.0 (ff_cold) to 129.6 fC (ss_hot), against 105 fC. It was 150.7 to 159.4 fC for the cell at the start of the lighter cell (table Before and after of the run report Cell bench on SKY130). A ring of 32 of these cells at tt drew 128.2 fC a stage event against the chain's 126.4 fC (run report Supply charge per stage event on SKY130), so the chain's figure stands for the ring. The run report Supply charge of the delay cell by node on SKY130 splits the charge by node. OUT_ with X, N2 and Y takes 29.5 fC, OUT 24.2 fC, and the five nodes of the pulse-width logic 72.3 fC. Sixteen recorded attempts and the reasons why 105 fC is out of reach with this placement style are in the run report Attempts at the charge of the delay cell on SKY130.
-- cell_pulses: at ss_cold and VCN 0.75 V the SPG pulse does not end and the chain carries nothing. At the cold corners the cell stops firing just below 0.8 V, because M4 no longer outweighs the keeper.
+- cell_pulses: the chain at the pump's floor of 0.16 V carries nothing at any corner. Its cells still hold their power-up pulse at the trigger (busy), no cell-1 or cell-3 edge follows (lost), and its SPG pulse does not end within the run. At ss_cold the 0.75 V chain carries nothing either, because at the cold corners the cell stops firing just below 0.8 V, where M4 no longer outweighs the keeper. That makes one bad chain at tt, ss_hot, ff_cold and ff_hot and two at ss_cold. The lowest point with one pulse lies under the lock point at every corner, by 0.05 V at the least (ff_hot, row cell_carry_margin).
 - cell_width: the pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three at every corner but ff_cold. It was 3.02 to 3.97 before the lighter cell. The slower path from SW1 to M5, which now holds constraint (5) in place of the keeper's gate, made it wider.
 
 We split the charge by node with `make charge-split`, on the tt run of the cell bench. Every PMOS of the cell that draws from VDD gets a 0 V source of its own, so each branch carries what the supply gives the node that the device pulls up, with its short-circuit share. The chain is the cell bench's (the SPG and four cells at the lock VCN, 2 fF on every output), and the branches of cell 3 are read over the window in which the bench reads its charge. They must add up to the cell's supply charge within 2%, or the command fails.

@@ -153,7 +153,7 @@ Constraint (5) at the thresholds is the model's form of row cell_m3_margin: the 
 
 The model's figures are from `novtap equations sky130` (Equations (2) to (9) on SKY130), the bench's from `signoff run signoff/vernier_sky130.toml`, which takes the least over its VCN points; the margin is flat from 1.0 V up. The threshold form is within 2 ps of the bench at four corners and 14 ps under it at ss_hot, where the half-supply form is 31 ps over.
 
-For the design's start sizes the model gives M4 3.25 um (ff_hot), M3 4.2 um (ss_cold) and INV5's NMOS 2.1 um, where its (5) is 15.2 ps at the peak, under the aim. Three runs of the sizer were made from the model's sizes. Each was `novtap size` with the first candidate replaced (a script outside the repository calling `novtap.sizer.size` with its own first sizes), on this machine:
+With the lowest VCN at 0.75 V, the model gave M4 3.25 um (ff_hot), M3 4.2 um (ss_cold) and INV5's NMOS 2.1 um for the design's start sizes, where its (5) is 15.2 ps at the peak, under the aim. Now that the floor is 0.16 V, under the kit's figures, which start at 0.7 V, the model reads the slow end at 0.7 V and gives M4 4.25 um, and with that M4, M3 3.1 um and INV5's NMOS 1.85 um (18.3 ps), in the CI run of 796f6e7. Three runs of the sizer were made from the model's first sizes at 0.75 V. Each was `novtap size` with the first candidate replaced (a script outside the repository calling `novtap.sizer.size` with its own first sizes), on this machine:
 
 | attempt | first candidate (M4, M3, INV5 NMOS, um) | iterations | last candidate | its figures: fast end, slow end, (5) (ps) | result |
 |---|---|---|---|---|---|

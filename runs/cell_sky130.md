@@ -1,31 +1,36 @@
 # Cell bench on SKY130
 
-Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at five VCN points. The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. VCN spans the range the loop is assumed to use, from the charge pump's lowest output of 0.75 V up to the supply, where the start switch can hold it during reset. The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first. The charge is what the chain's four cells draw from their own supply over the pulse, less their idle current, per stage event, at the corner's own supply (the row cell_charge holds it at 1.8 V).
+Four extracted `pwscdc` cells in a chain, fed by the extracted `spg`, at 6 VCN points. The stage delay is half the time from the rise of cell 1 to the rise of cell 3, at half the supply. Widths are the area under the pulse of cell 3 and of the SPG divided by the supply, taken from the trigger to the end of the 16 ns run. VCN spans the range the loop can use, from the charge pump's floor of 0.16 V up to the supply, where the start switch can hold it during reset. The M3 margin is the time in cell 3 from M3 turning off to M5 turning on, positive when M3 is off first. The charge is what the chain's four cells draw from their own supply over the pulse, less their idle current, per stage event, at the corner's own supply (the row cell_charge holds it at 1.8 V).
 
 Made by `make cell-runs` (benches/cell.sp through `signoff sim` at each corner).
 
 | corner | VCN (V) | stage delay (ps) | width (ps) | width / stage delay | M5 on after OUT (ps) | M3 margin (ps) | charge (fC) | SPG width (ps) |
 |---|---|---|---|---|---|---|---|---|
+| tt | 0.160 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 6502 (still high) |
 | tt | 0.750 | 464.9 | 1343 | 2.89 | 557 | 129 | 118 | 2590 |
 | tt | 0.850 | 217.7 | 661 | 3.03 | 319 | 81 | 123 | 1088 |
 | tt | 1.000 | 125.5 | 479 | 3.81 | 254 | 77 | 128 | 716 |
 | tt | 1.200 | 97.6 | 456 | 4.67 | 244 | 77 | 130 | 633 |
 | tt | 1.800 | 88.5 | 449 | 5.08 | 240 | 77 | 131 | 605 |
+| ss_cold | 0.160 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 6594 (still high) |
 | ss_cold | 0.750 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 5146 (still high) |
 | ss_cold | 0.850 | 554.9 | 1382 | 2.49 | 646 | 194 | 105 | 1933 |
 | ss_cold | 1.000 | 201.1 | 738 | 3.67 | 412 | 180 | 111 | 1123 |
 | ss_cold | 1.200 | 140.0 | 708 | 5.06 | 394 | 180 | 114 | 1029 |
 | ss_cold | 1.620 | 128.1 | 703 | 5.49 | 389 | 180 | 115 | 1003 |
+| ss_hot | 0.160 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 5022 (still high) |
 | ss_hot | 0.750 | 395.7 | 1359 | 3.44 | 608 | 156 | 108 | 2148 |
 | ss_hot | 0.850 | 236.8 | 845 | 3.57 | 429 | 124 | 113 | 1261 |
 | ss_hot | 1.000 | 161.0 | 697 | 4.33 | 382 | 122 | 116 | 977 |
 | ss_hot | 1.200 | 138.9 | 674 | 4.85 | 371 | 121 | 117 | 911 |
 | ss_hot | 1.620 | 130.0 | 663 | 5.10 | 366 | 121 | 117 | 882 |
+| ff_cold | 0.160 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 6510 (still high) |
 | ff_cold | 0.750 | 424.2 | 1132 | 2.67 | 466 | 90 | 133 | 3231 |
 | ff_cold | 0.850 | 175.7 | 502 | 2.86 | 235 | 49 | 134 | 1010 |
 | ff_cold | 1.000 | 95.2 | 346 | 3.64 | 174 | 43 | 142 | 556 |
 | ff_cold | 1.200 | 70.8 | 323 | 4.56 | 165 | 43 | 144 | 467 |
 | ff_cold | 1.980 | 62.9 | 319 | 5.07 | 162 | 43 | 145 | 441 |
+| ff_hot | 0.160 | no pulse | no pulse | no pulse | no pulse | no pulse | no pulse | 6147 (still high) |
 | ff_hot | 0.750 | 185.6 | 675 | 3.64 | 284 | 39 | 143 | 1334 |
 | ff_hot | 0.850 | 126.9 | 444 | 3.50 | 208 | 26 | 144 | 772 |
 | ff_hot | 1.000 | 90.7 | 367 | 4.04 | 182 | 24 | 149 | 557 |
@@ -58,15 +63,15 @@ The fast end is the chain with VCN at the supply, the slow end the slowest chain
 
 ## Cost
 
-Each corner simulates 16 ns of 710 transistors on one thread with `tran 10p 16n 0 10p` at the default tolerances. The CPU time is the user and system time of `signoff sim` and the programs it starts, so it includes the extraction that `signoff sim` runs first and the model set-up. The five corners and the three runs of the next section ran at once on this machine. The hold bench runs only at tt here, so it has no row in this table, and its CPU time is given below.
+Each corner simulates 16 ns of 852 transistors on one thread with `tran 10p 16n 0 10p` at the default tolerances. The CPU time is the user and system time of `signoff sim` and the programs it starts, so it includes the extraction that `signoff sim` runs first and the model set-up. The five corners and the three runs of the next section ran at once on this machine. The hold bench runs only at tt here, so it has no row in this table, and its CPU time is given below.
 
 | corner | wall time (s) | CPU time (s) | ms of CPU per transistor per simulated ns |
 |---|---|---|---|
-| tt | 46 | 46 | 4.05 |
-| ss_cold | 43 | 43 | 3.78 |
-| ss_hot | 51 | 51 | 4.47 |
-| ff_cold | 48 | 48 | 4.24 |
-| ff_hot | 45 | 44 | 3.92 |
+| tt | 24 | 24 | 1.73 |
+| ss_cold | 23 | 23 | 1.70 |
+| ss_hot | 24 | 24 | 1.73 |
+| ff_cold | 27 | 27 | 1.99 |
+| ff_hot | 27 | 27 | 1.96 |
 
 ## Step and tolerance
 
@@ -78,6 +83,9 @@ The setting is `tran 10p 16n 0 10p` at the default tolerances, the tt rows above
 
 | VCN (V) | figure | reference (ps) | setting (ps) | difference (ps) | difference (%) |
 |---|---|---|---|---|---|
+| 0.160 | stage delay | no pulse | no pulse |  |  |
+| 0.160 | width | no pulse | no pulse |  |  |
+| 0.160 | M3 margin | no pulse | no pulse |  |  |
 | 0.750 | stage delay | 464.9 | 464.9 | -0.0 | -0.01 |
 | 0.750 | width | 1342.7 | 1342.7 | +0.0 | +0.00 |
 | 0.750 | M3 margin | 128.4 | 128.6 | +0.1 | +0.11 |
@@ -90,13 +98,13 @@ The setting is `tran 10p 16n 0 10p` at the default tolerances, the tt rows above
 | 1.200 | stage delay | 97.4 | 97.6 | +0.2 | +0.22 |
 | 1.200 | width | 455.9 | 456.3 | +0.4 | +0.09 |
 | 1.200 | M3 margin | 77.3 | 77.3 | +0.0 | +0.01 |
-| 1.800 | stage delay | 88.2 | 88.5 | +0.3 | +0.35 |
+| 1.800 | stage delay | 88.2 | 88.5 | +0.3 | +0.34 |
 | 1.800 | width | 448.5 | 449.0 | +0.5 | +0.10 |
 | 1.800 | M3 margin | 77.3 | 77.2 | -0.0 | -0.04 |
 
 | figure | largest difference (ps) | at VCN (V) | largest difference (%) | at VCN (V) |
 |---|---|---|---|---|
-| stage delay | +0.3 | 1.800 | +0.35 | 1.800 |
+| stage delay | +0.3 | 1.800 | +0.34 | 1.800 |
 | width | +0.5 | 1.800 | +0.10 | 1.800 |
 | M3 margin | +0.1 | 0.750 | -0.12 | 0.850 |
 
@@ -128,8 +136,8 @@ The setting is `tran 10p 20.2n 0 20p` with `.options rshunt=1e12` and the refere
 
 | bench | setting (s) | reference (s) | reference / setting |
 |---|---|---|---|
-| cell | 46 | 154 | 3.4 |
-| hold | 13 | 68 | 5.2 |
+| cell | 24 | 64 | 2.7 |
+| hold | 5 | 25 | 4.5 |
 
 ## Before and after
 
@@ -150,8 +158,8 @@ Before is the cell as of commit 6ee1fe3 (1 um fingers in a 6 um tile, M3 3 um, a
 | charge per stage event at lock, 1.8 V, ss_hot (fC) | 159.4 | 129.6 | -18.7 |
 | charge per stage event at lock, 1.8 V, ff_cold (fC) | 150.7 | 124.0 | -17.7 |
 | charge per stage event at lock, 1.8 V, ff_hot (fC) | 159.1 | 129.3 | -18.7 |
-| CPU time of the cell bench, tt (s) | 86 | 46 | -46.4 |
-| CPU time of the cell bench, ss_cold (s) | 87 | 43 | -50.7 |
-| CPU time of the cell bench, ss_hot (s) | 77 | 51 | -34.3 |
-| CPU time of the cell bench, ff_cold (s) | 86 | 48 | -43.8 |
-| CPU time of the cell bench, ff_hot (s) | 89 | 44 | -49.9 |
+| CPU time of the cell bench, tt (s) | 86 | 24 | -72.5 |
+| CPU time of the cell bench, ss_cold (s) | 87 | 23 | -73.4 |
+| CPU time of the cell bench, ss_hot (s) | 77 | 24 | -69.4 |
+| CPU time of the cell bench, ff_cold (s) | 86 | 27 | -68.4 |
+| CPU time of the cell bench, ff_hot (s) | 89 | 27 | -70.0 |
