@@ -168,7 +168,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - While M3 is off, part of M4's channel charge moves onto VCN, so VCN rises by 1.9 to 3.6 mV during a burst, 0.6 to 1.4% of a stage, and more with a larger M4. The replica locks with the lift in it, the ring sees it on one pass in two, and the controller of line held VCN stiff.
      - hides a fault in stage_delay
      - The controller of the line and power benches acts as a pump into a bench capacitor of the loop capacitor's value and leaves VCN floating between launches. The ring is timed on a pass during a burst and on one outside it, the worse is kept, and the lift is a figure of line. M7 is sized to keep the lift within its share.
-     - Not built yet (line and power benches, M7 in the sizer). It is pending under the rows vernier_sky130:spec:stage_delay, vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
+     - Not built yet (line and power benches, M7 in the sizer). A deck of 64 cells on a floating VCN with 2 pF of loop capacitor, 12 of them fired as a burst, measured a lift of 1.5 to 3.2 mV, 0.10 to 1.18% of a stage, over the 0.5% share at ff_cold and ff_hot, and 3.7 pF on VCN (Sizing the delay cell from a timing target, section VCN lift during a replica burst). It is pending under the rows vernier_sky130:spec:stage_delay, vernier_sky130:spec:supply_current and novtap:tool:sizing of signoff/pending.
    * - R27
      - The dll bench carried only the replica's half of C_VCN.
      - The gates of the ring's M4 and M7, about 0.45 pF today and 0.88 pF with a larger M4, were left out. A pump sized for alpha 0.5 then ran at 0.71 to 0.80 in the bench and locked in 9 comparisons, where the part needs 12.

@@ -89,6 +89,22 @@ None of them holds the budget with the range. The longer device's lower threshol
 
 Each budget keeps room for what the corner runs leave out, such as mismatch and the layout moving with the sizes. The fast end aims at 2% under its limit (130.2 ps), the slow end at 2% over (183.3 ps), and constraint (5) at 22 ps. Widths are on a 0.05 um grid and are rounded the way that keeps the room: M4 down, M3 and INV5's NMOS up.
 
+## VCN lift during a replica burst
+
+While a cell's M3 is off, M4 cuts off as Y rises, and M8 and M9 leave triode as their drains rise, so part of their channel charge moves onto VCN. During a replica burst three to four cells do this at once, VCN lifts, and the ring sees the lift on one pass in two (review finding R26). The budget is 0.5% of a stage. The sizer does not size M7 for it yet. The lift was measured on the design with a deck of the SPG and 12 cells fired in a chain on a VCN that is held at the corner's lock point (the ring bench's lock table) until 9 ns and then floats on 2 pF, standing for the loop capacitor until the pump is sized, and on 52 idle cells, 64 cells in all as in the two lines. Two chains of four cells at the lock point plus and minus 10 mV give the slope, and the lift is taken against their own stage delay, since gm / I sets the relative change whatever the load. The deck ran through `signoff sim` at the five corners in a copy of the project (it is not kept), about 50 CPU-s a corner:
+
+| corner | lift (mV) | slope at lock (ps/V) | stage of the slope chains (ps) | lift in % of a stage |
+|---|---|---|---|---|
+| tt | 1.48 | 437 | 143.0 | 0.45 |
+| ss_cold | 1.88 | 111 | 143.1 | 0.15 |
+| ss_hot | 2.04 | 70 | 142.6 | 0.10 |
+| ff_cold | 2.09 | 717 | 143.4 | 1.04 |
+| ff_hot | 3.25 | 515 | 141.9 | 1.18 |
+
+At tt a run at a 2 ps step and reltol 1e-4 gave 1.473 mV and 0.451%, against 1.477 mV and 0.452% at the deck's 10 ps and default tolerance. With the loop capacitor at 4 pF the lift fell to 0.96 mV at tt and 2.11 mV at ff_hot, so the capacitance on VCN is 3.72 and 3.69 pF with 2 pF of it in the loop capacitor, and the burst puts 5.5 fC (tt) and 12.0 fC (ff_hot) on it. A hand count from the kit's figures (`novtap kit sky130`) comes to 3.46 pF at tt: 2 pF, and per cell 4.70 fF of M4, 8.16 fF of M7, 6.06 fF of M8 and 3.79 fF of M9 (gate area times 7.81 fF/um2, with the overlap of both edges at 0.17 fF/um), and 9.3 fF for the SPG. The charge counted as M4's whole channel and a third of M8's and M9's at the lock overdrive, 1.94 fC a cell at tt, times the 3.45 stage delays of the pulse, is 6.7 fC, 22% over the measured 5.5 fC, but at ff_hot it is 6.1 fC, half the measured 12.0 fC. The count holds the capacitance to 7%, and not yet the charge at every corner, so the lift is a measured figure and not the sizer's estimate.
+
+The lift misses the budget at ff_cold and ff_hot. Holding 0.5% at ff_hot takes 8.7 pF on VCN, 5 pF more than today. As M7, that is about 78 fF more a cell, near 10 um2 of gate each. As loop capacitor it is 7 pF, which the pump's sizing (alpha = K_D I_CP / C_VCN) must take together with the pump current. Both stay open under novtap:tool:sizing, and the line bench will measure the lift in the line itself.
+
 ## Supply-current budget
 
 The plan's budget is 1.3 mA at the fast corners at 1.8 V, under the 1.5 mA of row supply_current (review findings R8, R13 and R16). After it has chosen, the sizer runs the cell bench on the chosen sizes at ff_cold and ff_hot with the supply at 1.8 V and reads the charge per stage event at lock. It runs the tap buffer's and the SPG's benches there too (benches/tap_charge.sp and benches/spg_charge.sp, about 7 CPU-s each), and estimates the current of the whole vernier per reference period (novtap/supply.py):
