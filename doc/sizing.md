@@ -27,7 +27,7 @@ The lowest VCN is the charge pump's figure. The pump pulls VCN down through its 
 
 The same deck through `signoff sim` at the five corners (with the switch's gate tied high through a cell, since signoff runs only a deck that places one; that copy is not kept) gave the same floors within 0.01 mV. ss_hot sets the floor, so vcn_min is 0.16 V, and the lowest VCN point of the cell bench follows it. Wider source and cascode devices lower the floor only slowly (0.251, 0.193, 0.153 and 0.127 V at ss_hot for widths of 8, 16, 32 and 64 um, from the same sweep in plain ngspice), and the floor rises with the pump current, which is not sized yet.
 
-The delay cell stops well above this floor. At 0.16 V no chain of the cell bench carries a pulse at any corner: the cells are still in their power-up pulse at the trigger, and the SPG's pulse does not end within the run. The cell bench therefore reports, beside row cell_pulses, the lowest of its VCN points at which a chain carries exactly one pulse, and the own row cell_carry_margin holds it under the lock point at every corner (Delay cell and SPG on SKY130, section Results). The tuning range is set by where the cell still runs, not by the pump.
+The delay cell stops well above this floor. At 0.16 V no chain of the cell bench carries a pulse at any corner: the cells are still in their power-up pulse at the trigger, and the SPG's pulse does not end within the run. The cell bench therefore reports, beside row cell_pulses, the lowest of its VCN points at which a chain carries exactly one pulse, and the own row cell_carry_margin holds it under the lock point at every corner (Delay cell and SPG on SKY130, section Results). The tuning range is set by where the cell still runs, not by the pump. Whose pulse is lost below 0.75 V was read on the design at 0.6 V, in the runs of the longer M4 candidates below (first row of their table): the SPG's pulse does not end within the run at any corner, and at ff_hot the four cells still carry their one pulse, so there the loss is the SPG's alone. At the other corners the cells lose the pulse too (no cell-3 edge by the end of the run), and at ss_cold and ff_cold the chain still holds its power-up pulse at the trigger.
 
 ## What the sizer sizes
 
