@@ -17,8 +17,8 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VCN_LINE = re.compile(rf"^\s*VCN(\d+)\s+VCN(\d+)\s+0\s+(\{{vdd\}}|{NUMBER})\s*$", re.I)
 ASSIGNMENT = re.compile(r"^\s*([A-Za-z_]\w*)\s*=")
 FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "busy", "lost", "td_ps", "width_ps", "m5_on_ps", "m3_margin_ps",
-                 "charge_fc")
+CHAIN_FIGURES = ("spg_width_ps", "pulses", "spg_stuck", "out_stuck", "busy", "lost", "td_ps", "width_ps", "m5_on_ps",
+                 "m3_margin_ps", "charge_fc")
 CELL_FIGURES = re.compile(rf"(?:{'|'.join(CHAIN_FIGURES)})_\d+|m3_off_v|m5_on_v")
 
 

@@ -150,8 +150,7 @@ def predicted(sizes, kit, corner, vcn, wiring, figure):
 
 
 def covered(kit, corner, vcn):
-    """Whether the kit's figures reach down to this VCN; the pump's floor lies under them."""
-    return vcn >= model.corner_parameters(kit, corner)["vcn_v"][0] - 1e-9
+    return model.above_floor(model.corner_parameters(kit, corner), vcn)
 
 
 def points(sizes, kit, corners, wiring):

@@ -183,11 +183,16 @@ def _interpolate(xs, ys, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def above_floor(params, vcn):
+    """Whether the kit's figures reach down to this VCN; the charge pump's floor lies under them."""
+    return vcn >= params["vcn_v"][0] - 1e-9
+
+
 def _at(params, values, vcn):
     # The grid stops at its last step under the supply, so the end segment is extended up to the supply.
     grid = params["vcn_v"]
     top = max(grid[-1], params["vdd"])
-    if not grid[0] - 1e-9 <= vcn <= top + 1e-9:
+    if not above_floor(params, vcn) or vcn > top + 1e-9:
         raise ModelError(f"VCN {vcn:g} V is outside the kit's range of {grid[0]:g} to {top:g} V")
     return _interpolate(grid, values, vcn)
 

@@ -114,7 +114,7 @@ def first_sizes(start, kit, wiring, target, fast_corners, slow_corners, fast_aim
             params = _scaled_inv5(model.corner_parameters(kit, corner), wn5 / kit_wn5)
             # points under the kit's figures, such as the pump's floor, are past the model's reach
             for vcn in vcns:
-                if vcn >= params["vcn_v"][0]:
+                if model.above_floor(params, vcn):
                     found.append(margin_5(trial, params, min(vcn, params["vdd"]), wiring))
         return min(found)
 

@@ -365,3 +365,9 @@ def test_margin_5_threshold_reads_the_nand_at_sw1s_ramp():
     # ramps, cross their thresholds (0.9 - 0.5) / 1.8 * 100 ps after and before half the supply
     expected = (30 + 2 * A) + (20 + 1.5 * SW3) - (40 + 2 * G) - (15 + 1 * SW2) - 2 * 0.4 / 1.8 * 100
     assert model.margin_5_threshold(SIZES, params, 1.0, WIRING) == close(expected)
+
+
+def test_figures_reach_down_to_their_first_point_only():
+    params = {"vcn_v": [0.7, 0.8, 1.0], "vdd": 1.8}
+    assert model.above_floor(params, 0.7)
+    assert not model.above_floor(params, 0.7 - 1e-6)
