@@ -134,3 +134,15 @@ def test_jogs_that_would_join_are_refused(tmp_path):
     path.write_text(text[:cell[0]] + part + text[cell[1]:])
     with pytest.raises(layout.LayoutError, match="jogs of stages 1 and 32 at y .* overlap"):
         block.plan(layout.plan("sky130", path))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_short_jog_counts_at_its_drawn_length(order):
+    # a 100 nm jog is drawn 500 nm long, which brings it within 290 nm of the next one
+    drawn = block.Block("spacing", 10000, 1000)
+    jogs = [((1000, 0), (1100, 500)), ((1755, 0), (4000, 500))][::order]
+    drawn.chain = {k: (None, out_at, target, None) for k, (out_at, target) in enumerate(jogs, 1)}
+    with pytest.raises(layout.LayoutError, match="290 nm apart"):
+        block._jogs_apart(drawn)
+    drawn.chain[2 if order == 1 else 1] = (None, (1790, 0), (4000, 500), None)
+    block._jogs_apart(drawn)

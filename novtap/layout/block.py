@@ -179,7 +179,9 @@ def _jogs_apart(block):
     spans = {}
     for k, (_, out_at, (target_x, target_y), _) in block.chain.items():
         low, high = sorted((out_at[0], target_x))
-        spans.setdefault(target_y, []).append((low - WIRE // 2, high + WIRE // 2, k))
+        middle = (low + high) // 2
+        spans.setdefault(target_y, []).append((min(low - WIRE // 2, middle - LEAST // 2),
+                                               max(high + WIRE // 2, middle + LEAST // 2), k))
     for y, row in spans.items():
         row.sort()
         for (_, high, k), (low, _, following) in zip(row, row[1:]):
