@@ -8,6 +8,9 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIG := signoff/vernier_$(KIT).toml
 CELL_RUNS := build/signoff/vernier_$(KIT)/spec/cell
 CHARGE_RUNS := build/signoff/vernier_$(KIT)/spec/cell_charge
+# The ring-to-replica budget is held and missed: no candidate drawn holds it with the tuning range
+# while M4 alone is sized (novtap:miss:sizer_ring_to_replica in signoff/pending).
+ACCEPT := --accept-miss ring-to-replica
 
 .PHONY: all views test checks unit generated kit-built equations-built size size-check signoff cell-charge \
 	charge-split compare kit pending cell-runs ring-lock ring-check vcn-floor clean
@@ -60,13 +63,13 @@ charge-split: signoff
 
 # sizes of the delay cell from the timing target (three iterations and the supply runs, about 15 CPU-minutes)
 size:
-	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT)
+	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) $(ACCEPT)
 
 # design file; the sizer reads candidates and supply runs of signoff run, so it follows signoff and is no [[rebuilt]] entry
 size-check: signoff
 	mkdir -p build/generated
 	$(PYTHON) -m novtap size targets/vernier.toml --kit $(KIT) --out build/generated/design_$(KIT).toml \
-		--charge $(CHARGE_RUNS) --reuse $(CELL_RUNS)
+		--charge $(CHARGE_RUNS) --reuse $(CELL_RUNS) $(ACCEPT)
 	diff -q design/$(KIT).toml build/generated/design_$(KIT).toml || { echo "design/$(KIT).toml is stale: run make size"; exit 1; }
 
 # lock table of the ring bench, benches/ring_lock.inc, searched on the drawn ring (about 25 CPU-minutes)

@@ -150,7 +150,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - With M4 at 3.1/0.15 um, the mismatch term alone (3 sigma of a stage over sqrt(16)) is 3.2 to 3.7% of the stage at tt, ff_cold and ff_hot, before the phase error and the layout offset are added. Seven recorded cells with a longer M4 or with M4 as a stack each lost part of the range. A longer M4 carries more current at the lowest VCN of 0.75 V, most likely through its lower threshold, and so loses the slow end.
      - blocks stage_delay on a share of parts
      - The lowest VCN becomes the charge pump's own figure, held by a row of the pump (its DN source keeps its current down to a few hundred millivolts), and the cell bench's lowest VCN point follows it. The sizer chooses M4's width and length together for the 3% sum.
-     - The floor is now the DN branch's figure: `novtap vcn-floor sky130` (a step of `make test`) sweeps the pump's DN output branch at every corner and fails when the target's vcn_min of 0.16 V is under it (0.153 V at ss_hot), and the cell bench's lowest point is that vcn_min, tested in tests/test_cellbench.py. The cell bench reports the lowest VCN at which a chain carries one pulse, held under the lock point by row cell_carry_margin. Not built yet: the pump itself and its row, and M4 sized for matching. Three longer M4 candidates with M8 and M9 scaled alike each lost the slow end at ff_hot, or the budget at ff_cold, because the chains stop carrying below 0.75 V. The sizer reports the budget at its four corners, and the seven cells and the three candidates are recorded in Sizing the delay cell from a timing target, sections The VCN floor and Ring-to-replica budget. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, with the estimate 8% above it (run report Stage-delay mismatch of the delay cell on SKY130). The pump's VCN range, the M4 trade and the 30-run Monte Carlo are pending under the rows novtap:cell:charge_pump, novtap:tool:sizing, novtap:study:monte_carlo and vernier_sky130:spec:stage_delay of signoff/pending.
+     - The floor is now the DN branch's figure: `novtap vcn-floor sky130` (a step of `make test`) sweeps the pump's DN output branch at every corner and fails when the target's vcn_min of 0.16 V is under it (0.153 V at ss_hot), and the cell bench's lowest point is that vcn_min, tested in tests/test_cellbench.py. The cell bench reports the lowest VCN at which a chain carries one pulse, held under the lock point by row cell_carry_margin. Not built yet: the pump itself and its row, and M4 sized for matching. Three longer M4 candidates with M8 and M9 scaled alike each lost the slow end at ff_hot, or the budget at ff_cold, because the chains stop carrying below 0.75 V. The sizer holds the budget at every corner and misses it, and `make size` accepts the miss by name (novtap:miss:sizer_ring_to_replica); the seven cells and the three candidates are recorded in Sizing the delay cell from a timing target, sections The VCN floor and Ring-to-replica budget. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, with the estimate 8% above it (run report Stage-delay mismatch of the delay cell on SKY130). The pump's VCN range, the M4 trade and the 30-run Monte Carlo are pending under the rows novtap:cell:charge_pump, novtap:tool:sizing, novtap:study:monte_carlo and vernier_sky130:spec:stage_delay of signoff/pending.
    * - R24
      - The supply budget missed at half rate, and a launch rate chosen from the budget ran away.
      - The sizer's estimate is 1.482 mA at ff_hot at 1.8 V before IBIAS, the VCN copy and a larger M4, whose channel and drain charge adds 43 to 91 uA, so the half-rate vernier passes the 1.5 mA limit. At a quarter rate the estimate is 1.26 mA, but the larger M4 takes it past 1.3 mA. A divider set from the budget then jumps to 8, and a cp_up_half run grows to about 750 ns.
@@ -264,7 +264,7 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - With M4 at 3.1/0.15 um, its threshold mismatch alone gives 3 sigma of the stage delay over sqrt(16), plus the loop's 0.5%, of 4.2% at tt, 3.7% at ff_cold and 4.0% at ff_hot, against 3% before any layout offset. A Monte Carlo of the extracted chain at ff_cold gave a sigma of one stage of 4.3%, 8% under the estimate.
      - blocks stage_delay
      - Not yet made. M4 needs about 4.5 times its area. Four cells with a longer M4 and three with M4 as a stack of short devices each lost part of the tuning range or of the margin of (5), so the fix is a trade of range against matching.
-     - The sizer reports the budget at its four corners (Sizing the delay cell from a timing target, section Ring-to-replica budget). The Monte Carlo is in the run report Stage-delay mismatch of the delay cell on SKY130. The stage_delay row and novtap:tool:sizing stay in signoff/pending.
+     - The sizer holds the budget at every corner and misses it, accepted by name in `make size` and `make size-check` (Sizing the delay cell from a timing target, section Ring-to-replica budget). The Monte Carlo is in the run report Stage-delay mismatch of the delay cell on SKY130. The stage_delay row and novtap:tool:sizing stay in signoff/pending.
    * - L7
      - The delay model moves M3 the wrong way for the fast end.
      - From the start sizes as drawn, the model's series stack asked M3 at 4.2 um for the fast end at ss_cold. The cell bench ran that candidate at 132.8 ps at ss_hot, against 126.3 ps with M3 at 3.5 um and everything else the same: a wider M3 made the stage slower at both ends and cut the margin of (5). Run from the model's sizes, the sizer diverged in three iterations.

@@ -11,7 +11,7 @@ from .cellbench import BenchError
 from . import design
 from .design import DesignError, project
 from .kit import KitError
-from .sizer import SizeError
+from .sizer import ACCEPTABLE, SizeError
 
 
 def cmd_views(args):
@@ -133,17 +133,24 @@ def cmd_size(args):
     kit_data = sizer.read_kit(args.kit)
     sizer.reach(wanted, kit_data)
     build = project() / "build" / "size"
+    accepted = tuple(args.accept_miss or ())
     candidates, chosen = sizer.size(wanted, args.kit, kit_data, project(), build, args.iterations,
                                     charges=Path(args.charge) if args.charge else None,
-                                    reuse=Path(args.reuse) if args.reuse else None)
+                                    reuse=Path(args.reuse) if args.reuse else None, accepted=accepted)
     if chosen is None:
-        best = min(candidates, key=lambda c: sum(v.held and not v.roomy for v in c.verdicts))
-        missed = "; ".join(v.describe() for v in best.verdicts if v.held and not v.roomy)
-        raise sizer.SizeError(f"no candidate met every budget in {len(candidates)} iterations; nearest: {missed}")
+        best, missed = sizer.nearest(candidates, accepted)
+        cell = best.sizes["pwscdc"]
+        raise sizer.SizeError(
+            f"no candidate met every budget in {len(candidates)} iterations; nearest, iteration "
+            f"{candidates.index(best)} (M4 {best.w4:g}/{cell['m4']['l']:g} um, M3 {best.w3:g} um, INV5 NMOS "
+            f"{best.wn5:g} um): " + "; ".join(v.describe() for v in missed))
+    misses = sizer.accepted_misses(chosen, accepted)
     out = Path(args.out) if args.out else project() / "design" / f"{args.kit}.toml"
     command = f"novtap size {args.target} --kit {args.kit}"
     sizer.write_atomic(out, sizer.write_design(chosen.sizes, args.kit, f"the timing target {args.target}", command))
     print(f"chose iteration {candidates.index(chosen)}: " + "; ".join(v.describe() for v in chosen.verdicts))
+    for verdict in misses:
+        print(f"accepted miss: {verdict.describe()}")
     for verdict in chosen.verdicts:
         if not verdict.held and not verdict.met:
             print(f"budget not held yet and missed: {verdict.describe()}")
@@ -278,6 +285,9 @@ def main(argv=None):
                                     "chosen sizes in place of running them")
     p.add_argument("--reuse", help="cell bench runs of signoff run (build/signoff/vernier_KIT/spec/cell) to read for "
                                    "a candidate whose extracted cells they simulated, in place of running it")
+    p.add_argument("--accept-miss", action="append", choices=ACCEPTABLE, metavar="BUDGET",
+                   help="a held budget that may miss, after recorded attempts show it out of reach "
+                        f"(repeatable; {', '.join(ACCEPTABLE)}); the design is written and the miss printed")
     p.set_defaults(func=cmd_size)
 
     p = sub.add_parser("charge-split", help="supply charge of the extracted delay cell, node by node, at lock")

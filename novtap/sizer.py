@@ -24,9 +24,10 @@ M3_MARGIN_GUARD_PS = 2.0
 SPG_MARGIN_PS = 0.0          # row cell_spg_margin
 
 # ring-to-replica budget: 3 sigma of the stage delay over sqrt(stages / 2), plus the loop's phase
-# error, under 3% of the stage. We aim at 2% to leave room for the layout offset and for the
-# devices other than M4. It is reported only, and choose() does not require it.
+# error, under 3% of the stage less 0.5% kept for the layout offset that the line bench measures.
+# We aim at 2% to leave room for the devices other than M4.
 MATCH_LIMIT_PCT = 3.0
+OFFSET_ROOM_PCT = 0.5
 MATCH_AIM_PCT = 2.0
 PHASE_PCT = 0.5
 
@@ -119,7 +120,7 @@ class Verdict:
     room: float          # the limit with the sizer's room added
     corner: str
     unit: str = "ps"
-    held: bool = True    # a budget that the sizer sizes for and that its choice requires
+    held: bool = True    # a budget that its choice requires
     digits: int = 1
 
     @property
@@ -162,8 +163,9 @@ def match_pct(slope_ps_v, sizes, pelgrom, target):
     return 100 * 3 * sigma * math.sqrt(2 / target.stages) + PHASE_PCT
 
 
-def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None):
-    """Each budget from the worst corner that bounds it."""
+def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None, match_corners=None):
+    """Each budget from the worst corner that bounds it; the ring-to-replica budget over match_corners,
+    the fast and slow corners unless named."""
     fast, fast_at = measured.worst("td_fast_ps", fast_corners, max)
     slow, slow_at = measured.worst("td_slow_ps", slow_corners, min)
     margin, margin_at = measured.worst("m3_margin_ps", slow_corners, min)
@@ -176,10 +178,11 @@ def judge(measured, target, fast_corners, slow_corners, sizes=None, pelgrom=None
     ]
     if pelgrom is not None:
         match = {c: match_pct(measured.corners[c]["lock_slope_ps_v"], sizes, pelgrom, target)
-                 for c in fast_corners + slow_corners}
+                 for c in match_corners or fast_corners + slow_corners}
         # a corner without a lock point has no figure, and counts as the worst
         worst = max(match, key=lambda c: (math.isnan(match[c]), 0.0 if math.isnan(match[c]) else match[c]))
-        verdicts.append(Verdict("ring-to-replica", match[worst], MATCH_LIMIT_PCT, MATCH_AIM_PCT, worst, "%", held=False))
+        verdicts.append(Verdict("ring-to-replica", match[worst], MATCH_LIMIT_PCT - OFFSET_ROOM_PCT, MATCH_AIM_PCT,
+                                worst, "%"))
     return verdicts
 
 
@@ -249,12 +252,39 @@ def _slope(candidate, previous, figure, corners, pick, size, default):
     return slope if (slope > 0) == (default > 0) else default
 
 
-def choose(candidates):
-    """The smallest candidate that meets every budget with its room, or None."""
-    passing = [c for c in candidates if c.verdicts and all(v.roomy for v in c.verdicts if v.held)]
+# held budgets whose miss can be accepted by name, after analysis and recorded attempts show it out of reach
+ACCEPTABLE = ("ring-to-replica",)
+
+
+def choose(candidates, accepted=()):
+    """The smallest candidate that meets every budget with its room, but the accepted ones, or None."""
+    passing = [c for c in candidates
+               if c.verdicts and all(v.roomy for v in c.verdicts if v.held and v.budget not in accepted)]
     if not passing:
         return None
     return min(passing, key=lambda c: (c.w3 + c.wn5, -c.w4))
+
+
+def accepted_misses(chosen, accepted):
+    """The verdicts of the accepted budgets; an accepted budget that the chosen candidate meets with
+    its room is no miss, and its name must be dropped."""
+    found = []
+    for name in accepted:
+        verdicts = [v for v in chosen.verdicts if v.budget == name]
+        if not verdicts:
+            raise SizeError(f"no budget '{name}' was judged, so its miss cannot be accepted")
+        if verdicts[0].roomy:
+            raise SizeError(f"the accepted miss of {name} is met: {verdicts[0].describe()}; drop --accept-miss {name}")
+        found.append(verdicts[0])
+    return found
+
+
+def nearest(candidates, accepted=()):
+    """The candidate with the fewest held budgets short of their room, and what it missed."""
+    def short(c):
+        return [v for v in c.verdicts if v.held and not v.roomy and v.budget not in accepted]
+    best = min(candidates, key=lambda c: len(short(c)))
+    return best, short(best)
 
 
 # runs
@@ -479,16 +509,16 @@ def first_sizes(sizes, kit_data, target, fast_corners, slow_corners, wiring, vcn
 
 
 def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, runner=None, charge_runner=None,
-         seeder=None, charges=None, reuse=None, bench_runner=None, log=print):
+         seeder=None, charges=None, reuse=None, bench_runner=None, accepted=(), log=print):
     """Candidates in order, and the chosen one or None.
 
-    runner(sizes, folder) measures a candidate at the corners that bound the budgets, seeder(sizes,
+    runner(sizes, folder) measures a candidate at every corner, seeder(sizes,
     wiring) gives the delay model's first sizes, which are printed, and charge_runner(sizes, folder,
     corners) measures the chosen one at the nominal supply for the supply estimate; with charges, a
     folder of such runs made before stands in for that. bench_runner(base, corners) gives the tap
     buffer's and the SPG's charge per event by corner, from their benches on the chosen candidate
     drawn in base. With reuse, a candidate whose extracted cells signoff run has simulated already
-    is read from that run.
+    is read from that run. The held budgets named in accepted may miss in the chosen candidate.
     """
     if target.kit != kit:
         raise SizeError(f"the target is for kit '{target.kit}', not '{kit}'")
@@ -497,7 +527,9 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
     fast_corners = corners_of(kit_data, FAST_END)
     slow_corners = corners_of(kit_data, SLOW_END)
     supplies = {name: corner["vdd"] for name, corner in kit_data["corners"].items()}
-    runner = runner or (lambda s, folder: simulate(s, kit, folder, fast_corners + slow_corners, root, supplies,
+    # every corner is run, as the ring-to-replica budget holds at each
+    every_corner = list(kit_data["corners"])
+    runner = runner or (lambda s, folder: simulate(s, kit, folder, every_corner, root, supplies,
                                                    target.stage_ps, reuse=reuse))
     charge_runner = charge_runner or (lambda s, folder, corners: simulate(s, kit, folder, corners, root, supplies,
                                                                           target.stage_ps, vdd=target.vdd))
@@ -526,7 +558,8 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
                     f"{notes['m4'][1]}, M3 {first['pwscdc']['m3']['w']:g} um for the fast end at {notes['m3'][1]}, "
                     f"INV5 NMOS {first['pwscdc']['inv5']['wn']:g} um for constraint (5) "
                     f"({notes['inv5'][0]:.1f} ps at the thresholds in the model); the runs start from the start sizes")
-        candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners, sizes, kit_data.get("pelgrom"))
+        candidate.verdicts = judge(candidate.measured, target, fast_corners, slow_corners, sizes, kit_data.get("pelgrom"),
+                                   match_corners=list(candidate.measured.corners))
         candidates.append(candidate)
         read = f" (read from {candidate.measured.read_from})" if candidate.measured.read_from else ""
         log(f"iteration {k}{read}: M4 {candidate.w4:g}/{candidate.sizes['pwscdc']['m4']['l']:g} um, M3 {candidate.w3:g} um, "
@@ -540,7 +573,7 @@ def size(target, kit, kit_data, root, build, iterations=ITERATIONS, start=None, 
         if not math.isfinite(sizes["pwscdc"]["m3"]["w"]):
             raise SizeError("the sizes did not stay finite")
 
-    chosen = choose(candidates)
+    chosen = choose(candidates, accepted)
     if chosen is not None:
         corners = corners_of(kit_data, SUPPLY_PROCESS)
         base = Path(build) / f"iteration{candidates.index(chosen)}" / "base"

@@ -114,17 +114,47 @@ def charges(fc):
 
 
 def test_size_converges_on_the_made_up_cell(tmp_path):
+    # at 500 ps/V the made-up cell misses the ring-to-replica budget, which is accepted here
     candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=4, runner=physics,
                                     charge_runner=charges(100.0), seeder=START, bench_runner=BENCHES,
-                                    log=lambda s: None)
+                                    accepted=("ring-to-replica",), log=lambda s: None)
     assert len(candidates) == 4
-    assert chosen is not None and all(v.roomy for v in chosen.verdicts if v.held)
-    # the matching and supply budgets are reported beside the held ones, and size nothing yet
-    assert [(v.budget, v.held) for v in chosen.verdicts][-2:] == [("ring-to-replica", False), ("supply current", False)]
+    assert chosen is not None and all(v.roomy for v in chosen.verdicts if v.held and v.budget != "ring-to-replica")
+    # the matching budget is held, the supply budget reported beside it
+    assert [(v.budget, v.held) for v in chosen.verdicts][-2:] == [("ring-to-replica", True), ("supply current", False)]
+    assert [v.budget for v in sizer.accepted_misses(chosen, ("ring-to-replica",))] == ["ring-to-replica"]
     assert chosen.supply[1].keys() == set(SLOW)
     assert chosen.sizes["pwscdc"]["m4"]["l"] == 0.15
     # as narrow an M3 as the fast end allows, within a step or two of the grid
     assert chosen.w3 <= 100.0 / (TARGET.fast_ps * (1 - sizer.RANGE_GUARD) - 100.0) + 3 * sizer.STEP
+
+
+def test_missed_match_not_accepted_chooses_none(tmp_path):
+    candidates, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=physics,
+                                    charge_runner=charges(100.0), seeder=START, bench_runner=BENCHES,
+                                    log=lambda s: None)
+    assert chosen is None
+    best, missed = sizer.nearest(candidates)
+    assert [v.budget for v in missed] == ["ring-to-replica"]
+
+
+def test_accepted_miss_that_is_met_fails(tmp_path):
+    def matched(sizes, folder):
+        m = physics(sizes, folder)
+        for c in m.corners:
+            m.corners[c]["lock_slope_ps_v"] = 100.0
+        return m
+    _, chosen = sizer.size(TARGET, "sky130", KIT, ROOT, tmp_path, iterations=2, runner=matched,
+                           charge_runner=charges(100.0), seeder=START, bench_runner=BENCHES,
+                           accepted=("ring-to-replica",), log=lambda s: None)
+    with pytest.raises(sizer.SizeError, match="accepted miss of ring-to-replica is met"):
+        sizer.accepted_misses(chosen, ("ring-to-replica",))
+
+
+def test_unknown_accepted_budget_fails():
+    chosen = sizer.Candidate({}, verdicts=[sizer.Verdict("slow end", 190.0, 179.6875, 183.28125, "ff_hot")])
+    with pytest.raises(sizer.SizeError, match="no budget 'ring-to-replica' was judged"):
+        sizer.accepted_misses(chosen, ("ring-to-replica",))
 
 
 def test_size_without_a_passing_candidate_chooses_none(tmp_path):
@@ -246,7 +276,8 @@ def test_match_by_hand():
 
 def test_match_just_past_and_worst_corner():
     sizes = sizer.load_start("sky130")
-    limit_slope = (3.0 - 0.5) / 100 / 3 / math.sqrt(2 / 32) * 156.25 / (sizer.sigma_vt_mv(sizes["pwscdc"]["m4"], KIT["pelgrom"]) / 1000)
+    # 3% less the 0.5% kept for the layout offset and the 0.5% of phase error leaves 2% to 3 sigma
+    limit_slope = (3.0 - 0.5 - 0.5) / 100 / 3 / math.sqrt(2 / 32) * 156.25 / (sizer.sigma_vt_mv(sizes["pwscdc"]["m4"], KIT["pelgrom"]) / 1000)
     assert verdicts(measured(ff_hot={"slope": limit_slope * 0.999}), sizes)["ring-to-replica"].met
     assert not verdicts(measured(ff_hot={"slope": limit_slope * 1.001}), sizes)["ring-to-replica"].met
     assert verdicts(measured(ff_cold={"slope": 600.0}, ff_hot={"slope": 500.0}), sizes)["ring-to-replica"].corner == "ff_cold"
@@ -283,10 +314,21 @@ def test_corner_without_a_lock_point_is_the_worst_first_or_last(corner):
     assert v.corner == corner and math.isnan(v.value) and not v.met
 
 
-def test_missed_match_is_reported_not_held():
+def test_missed_match_is_held():
     v = verdicts(measured(ff_hot={"slope": 900.0}))["ring-to-replica"]
-    assert not v.held and not v.met
-    assert v.describe().startswith("ring-to-replica: ") and "(reported, not held yet)" in v.describe()
+    assert v.held and not v.met
+    assert v.describe().startswith("ring-to-replica: ") and "at most 2.5" in v.describe()
+    assert "(reported, not held yet)" not in v.describe()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_match_over_every_corner_measured(order):
+    m = measured(ff_hot={"slope": 500.0})
+    m.corners["tt"] = figures(slope=600.0)
+    corners = (FAST + SLOW + ["tt"])[::order]
+    v = {v.budget: v for v in sizer.judge(m, TARGET, FAST, SLOW, sizer.load_start("sky130"), KIT["pelgrom"],
+                                          match_corners=corners)}["ring-to-replica"]
+    assert v.corner == "tt"
 
 
 # charge runs of signoff run at the nominal supply standing in for the sizer's own
@@ -388,3 +430,11 @@ def test_bench_charge_reads(text, value):
 def test_bench_charge_garbled_fails(text, message):
     with pytest.raises(SizeError, match=message):
         sizer.bench_charge(text, "run")
+
+
+def test_accept_miss_of_an_unknown_budget_is_refused(capsys):
+    from novtap import cli
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["size", "targets/vernier.toml", "--kit", "sky130", "--accept-miss", "slow end"])
+    assert stop.value.code == 2
+    assert "invalid choice: 'slow end'" in capsys.readouterr().err

@@ -12,7 +12,7 @@ make kit      # novtap kit sky130: device and gate figures of the kit into novta
 make size     # novtap size targets/vernier.toml --kit sky130: sizes of the delay cell into design/sky130.toml
 ```
 
-design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target). The sizer also prints the delay model's first sizes and the supply-current estimate of the whole vernier, which it reports and does not hold.
+design/sky130.toml is written by the sizer from the timing target targets/vernier.toml, and `make test` checks that it is what the sizer writes today (Sizing the delay cell from a timing target). The sizer also prints the delay model's first sizes and the supply-current estimate of the whole vernier, which it reports and does not hold. It holds the ring-to-replica budget and misses it, and `make size` and `make size-check` accept that miss by name (`--accept-miss ring-to-replica`, novtap:miss:sizer_ring_to_replica in signoff/pending).
 
 `make test` runs its steps side by side (`make -j`, one job a core): the unit tests on four workers (pytest-xdist) beside the views, the kit figures and the equations study, then `signoff run`, and after it the steps that read its runs. Every row of the cell, hold, arming, ring and restart benches is a row of signoff/vernier_sky130.toml and is judged by `signoff run` alone. A row that misses stands in signoff/pending with its best figure. The kit figures (novtap/kits/sky130.json) and the equations study (doc/equations_sky130.md) are rebuilt into build/generated/ and compared with the committed files by `signoff run` (`[[rebuilt]]`).
 

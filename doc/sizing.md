@@ -53,7 +53,7 @@ The ring shares the replica's VCN, so a difference between the mean stage delays
 | ff_cold | 0.886 | 537 | 3.7 |
 | ff_hot | 0.800 | 587 | 4.0 |
 
-The figures come from the cell bench runs of `signoff run signoff/vernier_sky130.toml`, through `novtap.sizer.lock_slope` and `match_pct`. The budget misses at tt, ff_cold and ff_hot, before any layout offset. The sizer prints it for its four corners as reported and not held: it sizes no device for it yet, and its choice does not require it. tt, where it is worst, is not one of the sizer's corners.
+The figures come from the cell bench runs of `signoff run signoff/vernier_sky130.toml`, through `novtap.sizer.lock_slope` and `match_pct`. The budget misses at tt, ff_cold and ff_hot, before any layout offset. The sizer holds it at every corner, at most 2.5%, which keeps 0.5% of the 3% for the layout offset that the line bench will measure, with 2% as its room. A candidate that misses it is not chosen. No candidate drawn so far meets it (below), and the sizer sizes no device for it yet, so `make size` and `make size-check` accept the miss by name (`--accept-miss ring-to-replica`). The sizer then writes the design and prints the miss, and an accepted budget that a design meets is an error, so the name is dropped as soon as the budget is held. The miss stands in signoff/pending as novtap:miss:sizer_ring_to_replica.
 
 Holding it needs M4 about 4.5 times larger in area (sigma goes as one over the square root of W times L), aimed at 2% to leave room for the layout offset and the other devices. A first try scaled W and L of M4 together, from 3.1/0.15 to 8.25/0.4 um, to keep W/L and so the current. At ff_hot the chain at 0.75 V then ran faster than 156.25 ps, so the slow end was lost. That points to a lower threshold of the longer device near the bottom of the VCN range. Its threshold was not measured. M4's length and width must therefore be chosen together against the slow end, with the fast end and constraint (5) following. Three more cells were drawn and run with a longer M4, each a copy of the project with the sizes named, through `novtap views sky130` and `signoff sim signoff/vernier_sky130.toml cell` at the five corners:
 
@@ -182,16 +182,16 @@ The first candidate of attempt 1 ran at 132.8 ps at the fast end, 179.9 ps at th
 ## How it runs
 
 1. The target is read and checked field by field, and the kit's figures come from the package (novtap/kits/KIT.json). Before any run, the fast end is compared with INV1's rise at the slow corners, the least that one stage can take. A target below that is out of reach, and the sizer stops there. A stage delay of 20 ps on SKY130 asks for a fast end of 17.0 ps, against 25.7 ps of INV1 alone at ss_cold.
-2. Iteration k draws the candidate (`novtap views`), copies the project four times, and runs the cell bench through `signoff sim` at ss_cold, ss_hot, ff_cold and ff_hot at once, one ngspice thread each. It then reads the worst cases that signoff's post-processing leaves. After the first iteration it prints the delay model's first sizes, from the wiring of that run.
+2. Iteration k draws the candidate (`novtap views`), copies the project five times, and runs the cell bench through `signoff sim` at the five corners at once, one ngspice thread each. The range, constraint (5) and constraint (8) are read at ss_cold, ss_hot, ff_cold and ff_hot, and the ring-to-replica budget at every corner. It then reads the worst cases that signoff's post-processing leaves. After the first iteration it prints the delay model's first sizes, from the wiring of that run.
 3. The next candidate is stepped from the misses, as in the table. There are three iterations by default (`--iterations`).
-4. The result is the measured candidate with the narrowest M3 and INV5 that meets every budget with its room, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs instead from the runs at 1.8 V of the bench cell_charge (the cell bench again, for row cell_charge) that a `signoff run` left in FOLDER, after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all four corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names each budget that the nearest candidate missed and by how much, exits with 2, and writes nothing.
+4. The result is the measured candidate with the narrowest M3 and INV5 that meets every held budget with its room, but those accepted by name, the widest M4 among equals. The sizer then runs the cell bench on it at ff_cold and ff_hot with the supply at 1.8 V and prints the supply estimate (section Supply-current budget). With `--charge FOLDER` it reads those runs instead from the runs at 1.8 V of the bench cell_charge (the cell bench again, for row cell_charge) that a `signoff run` left in FOLDER, after checking that they simulated the chosen candidate's extracted cells, as `--reuse` checks below. With `--reuse FOLDER`, a candidate whose cells, extracted by `signoff extract`, are the same as those that a run of `signoff run` in FOLDER simulated at all five corners is read from those runs instead of being simulated again. `make size-check` does both. The design file is written only then, in one step, and its first lines name the command and the target. Without such a candidate the sizer names the nearest candidate, its sizes and each budget it missed and by how much, exits with 2, and writes nothing.
 
 ## Not done yet
 
 - The first candidate is the kit's start sizes. The delay model's first sizes are printed, and from them the sizer did not converge in three recorded attempts (section The delay model's first sizes). Every candidate is placed anew, so its wiring can move by 10 fF when a device gains a finger. Keeping one placement across the candidates, and drawing the model's candidate before the model reads it, are the next steps for a first candidate from the model alone.
 - The pulse-width chain but INV5's NMOS, INV1, M2 and MEN, the keeper and the SPG keep their start sizes. Constraints (6), (7) and (9) are not budgets of the sizer. The delay model gives them at least 104 ps to spare at every corner (Equations (2) to (9) on SKY130). The pulse is 2.97 to 4.58 stage delays wide at lock, above the target of two to three (row cell_width), and no device is sized to make it the smallest that meets its floors.
 - The supply budget is estimated and missed, 1.482 mA at ff_hot against 1.3 mA, and it is not held (section Supply-current budget). IBIAS and the VCN copy are not counted, and the launch and reference gates are C times V until they are drawn.
-- The ring-to-replica budget is reported and not held (section Ring-to-replica budget). Its layout offset waits for the line bench.
+- The ring-to-replica budget is held and missed, and the miss is accepted by name (section Ring-to-replica budget). No device is stepped for it: M4's length is not sized. Its layout offset waits for the line bench.
 - The loop part (pump current, loop capacitor, V_START) comes with the charge pump.
 - The sizer runs the cell bench through `signoff sim`, so it needs the project's signoff configuration and benches. In a folder without them it stops with a message that names the missing file.
 
