@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit as kits
-from .design import project
+from .design import not_utf8, project
 from .kit import KitError
 
 DECK = Path("benches") / "pump_floor.sp"
@@ -31,8 +31,8 @@ def read_body(path):
         return Path(path).read_text(encoding="utf-8")
     except OSError as err:
         raise KitError(f"cannot read the floor deck {path}: {err.strerror}") from None
-    except UnicodeDecodeError:
-        raise KitError(f"the floor deck {path} is not UTF-8") from None
+    except UnicodeDecodeError as err:
+        raise KitError(not_utf8("floor deck", path, err)) from None
 
 
 def run(kit, folder, limits=None, deck_path=None):

@@ -256,10 +256,14 @@ def _slope(candidate, previous, figure, corners, pick, size, default):
 ACCEPTABLE = ("ring-to-replica",)
 
 
+def short(candidate, accepted=()):
+    """Held budgets, but the accepted ones, that the candidate misses or meets without its room."""
+    return [v for v in candidate.verdicts if v.held and not v.roomy and v.budget not in accepted]
+
+
 def choose(candidates, accepted=()):
     """The smallest candidate that meets every budget with its room, but the accepted ones, or None."""
-    passing = [c for c in candidates
-               if c.verdicts and all(v.roomy for v in c.verdicts if v.held and v.budget not in accepted)]
+    passing = [c for c in candidates if c.verdicts and not short(c, accepted)]
     if not passing:
         return None
     return min(passing, key=lambda c: (c.w3 + c.wn5, -c.w4))
@@ -281,10 +285,8 @@ def accepted_misses(chosen, accepted):
 
 def nearest(candidates, accepted=()):
     """The candidate with the fewest held budgets short of their room, and what it missed."""
-    def short(c):
-        return [v for v in c.verdicts if v.held and not v.roomy and v.budget not in accepted]
-    best = min(candidates, key=lambda c: len(short(c)))
-    return best, short(best)
+    best = min(candidates, key=lambda c: len(short(c, accepted)))
+    return best, short(best, accepted)
 
 
 # runs
