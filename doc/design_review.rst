@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), for the enable folded into the M3 gate (R20 to R22), and once more after the sizer and the ring study (R23 to R28). A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L8. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
+The plan of the vernier was reviewed before design work started (findings R1 to R9), again after the first cells landed (R10 to R14), when the replica became half-rate (R15 to R19), for the enable folded into the M3 gate (R20 to R22), and once more after the sizer and the ring study (R23 to R28). A mismatch run of the drawn ring added R29. A second reading of the plan and the specification added five cases (C1 to C5). A second simulation of the landed cells then found three faults in the cells and their benches, entered as S1 to S3. The lighter cell and the sizer added L1 to L8. This table keeps each finding with the test or run that covers it. "Not built yet" marks a part that a later step brings, together with the row of signoff/pending that keeps it open, and the row is filled in when that part lands.
 
 .. list-table::
    :header-rows: 1
@@ -181,6 +181,12 @@ The plan of the vernier was reviewed before design work started (findings R1 to 
      - blocks lock_time
      - REF_TAP fires one period after each launch, so once every second period.
      - Not built yet (loop schematic and dll bench). The supply estimate already counts REF_TAP every second period (Sizing the delay cell from a timing target, section Supply-current budget). It is pending under the rows vernier_sky130:spec:lock_time, novtap:schematic:dll and novtap:cell:charge_pump of signoff/pending.
+   * - R29
+     - The drawn ring fails tap DNL at ss_cold.
+     - With the kit's mismatch on, some samples of the extracted ring_line pass 0.3 LSB.
+     - blocks dnl
+     - Not yet made.
+     - Not built yet (taps bench), under vernier_sky130:spec:dnl of signoff/pending.
    * - C1
      - Nothing held OUT\_ high in an idle delay cell.
      - Leakage or a stop mid-edge leaves OUT\_ part way down, and the next TRIG starts early or the cell fires by itself.

@@ -82,6 +82,8 @@ The first cycle is the first pass of the pulse at tap 1, which stage 1 made from
 
 At tt, ff_cold and ff_hot a pulse made as the supply comes up runs once through the ring while RING_EN is low and dies at stage 1, which is why RING_EN waits the minimum low time from power-up.
 
+The tap DNL of the drawn ring fails row dnl at ss_cold in some mismatch samples, and it stands open under vernier_sky130:spec:dnl of signoff/pending until the taps bench is built.
+
 ## Restart bench
 
 benches/restart.sp starts the ring with one TRIG edge at 13 ns and reads the first two passes at tap 1 and the fall of stage 1's OUT\_ through half the supply while its IN2 is high. It then rewrites the RING_EN and TRIG sources (`alter` of their PWL) for four restarts in the same transient. RING_EN falls first in the middle of stage 1's discharge on the next return of the pulse (C1), and then a quarter, a half and three quarters of a period after the discharge that follows each restart. Each time it stays low for 10 ns, two reference periods between the midpoints of its edges, and one TRIG edge follows 1 ns after it rises. A restart is good when no tap pulses in the last 2.5 ns of the low time, every tap rises exactly once in the period after the injection, 32 rises in all, and tap 1 passes once in the period after that. Row ring_restart holds all four at every corner.
